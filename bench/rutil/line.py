@@ -1,0 +1,84 @@
+"""The line's tuning at one corner: phase error against vctrl for each band, and the lock voltage.
+
+The open line runs from the real input buffer, bias and control bias, with the PFD on ph0 and ph10 as their load.
+One transient sweeps vctrl slowly across the pump's window; each cycle gives one point (vctrl at mid-flight of the
+edge, phase error of ph10 against the next ph0). A DC run at the interpolated voltage then checks the point.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import decks, measure, sim
+
+# Pump window at which the vctrl monitor trips; the search takes the first band that reaches T inside it.
+WINDOW = (0.27, 0.45)
+SETTLE_CYCLES = 8
+
+
+def _deck(corner, band, period, vctrl_source, stop, probes):
+    codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0})
+    return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source +
+            "xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf\n"
+            "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
+            "xvcbias vctrl ibdl pdn vcn vcp vdd vss rutil_vcbias\n"
+            "xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
+            "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
+            "rcp ibcp 0 20k\n"
+            f".tran 1p {stop:.6g} uic\n.control\nrun\nwrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
+
+
+def _errors(corner, waves, period, start):
+    half = corner.vdd / 2
+    ref = measure.crossings(waves["time"], waves["ph0"], half)
+    line = measure.crossings(waves["time"], waves["ph10"], half)
+    ref = ref[ref > start]
+    nearest = np.array([ref[np.argmin(np.abs(ref - edge))] for edge in line[line > start + period / 2]])
+    edges = line[line > start + period / 2]
+    keep = np.abs(edges - nearest) < period / 2
+    return edges[keep], (edges - nearest)[keep]
+
+
+@dataclass
+class Curve:
+    band: int
+    vctrl: np.ndarray
+    error_ps: np.ndarray
+
+    def voltage_at(self, error_ps):
+        """vctrl at which the phase error is error_ps, by interpolation on the monotonic part of the curve."""
+        order = np.argsort(self.error_ps)
+        errors, volts = self.error_ps[order], self.vctrl[order]
+        if not errors[0] <= error_ps <= errors[-1]:
+            raise measure.MeasureError(f"band {self.band}: error {error_ps} ps lies outside {errors[0]:.1f} to {errors[-1]:.1f} ps")
+        return float(np.interp(error_ps, errors, volts))
+
+
+def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None):
+    """Phase error (ps) against vctrl over the window, fast end first."""
+    high, low = window[1] + 0.02, window[0] - 0.02
+    begin = SETTLE_CYCLES * period
+    stop = begin + cycles * period
+    source = f"vforce vctrl 0 pwl(0 {high} {begin:.6g} {high} {stop:.6g} {low})\n"
+    result = sim.run(name or f"tuning_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10", "vctrl"]), corner, seed)
+    waves = measure.read_wrdata(result.folder / "line.dat", ["ph0", "ph10", "vctrl"])
+    edges, errors = _errors(corner, waves, period, begin)
+
+    # past T + T/2 the nearest ph0 edge is the wrong one, and the curve is cut there
+    wrapped = np.nonzero(np.diff(errors) < -period / 4)[0]
+    if wrapped.size:
+        edges, errors = edges[:wrapped[0] + 1], errors[:wrapped[0] + 1]
+    flight = edges - (period + errors) / 2
+    return Curve(band, np.interp(flight, waves["time"], waves["vctrl"]), errors * 1e12)
+
+
+def error_at(corner, band, period, vctrl, seed=None, name=None):
+    """Settled phase error (ps) with vctrl held."""
+    stop = (SETTLE_CYCLES + 6) * period
+    source = f"vforce vctrl 0 {vctrl:.6g}\n"
+    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10"]), corner, seed)
+    waves = measure.read_wrdata(result.folder / "line.dat", ["ph0", "ph10"])
+    _, errors = _errors(corner, waves, period, SETTLE_CYCLES * period)
+    if errors.size < 3:
+        raise measure.MeasureError(f"band {band}: ph10 has no edge near ph0 at vctrl {vctrl}")
+    return float(np.mean(errors[-3:]) * 1e12)

@@ -1,0 +1,146 @@
+"""ngspice runs of flattened decks at one corner, inside signoff or from the limits file alone."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import netlist
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# The kit's schematic netlist: its extracted .sp holds milliohm resistors on attofarad nodes, which stall the
+# transient for no change in a static code driver.
+KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.cdl"
+UPPER_LEVELS = [ROOT / "spice/rutil_dline.sp", ROOT / "spice/rutil_analog.sp"]
+
+
+def upper_levels():
+    return [path for path in UPPER_LEVELS if path.exists()]
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed")
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed")
+VALUE = re.compile(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# CPU seconds of every ngspice run of this process, for the benches' own cost figures
+spent = {"cpu_seconds": 0.0}
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    def param(self, key):
+        return float(self.params[key])
+
+
+def limits_corners():
+    data = tomllib.loads((ROOT / "signoff/rutil.limits.toml").read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  dict(entry.get("params", {}))) for entry in data["corner"]}
+
+
+def current_corner(name=None):
+    """The corner that signoff gives through the environment, else the one named here or in RUTIL_CORNER."""
+    if name is None and "SIGNOFF_PROCESS" in os.environ:
+        known = limits_corners().get(os.environ["SIGNOFF_CORNER"])
+        params = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in (known.params if known else {})
+                  if f"SIGNOFF_{key.upper()}" in os.environ}
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), params)
+    corners = limits_corners()
+    name = name or os.environ.get("RUTIL_CORNER", "tt")
+    if name not in corners:
+        raise SimulationError(f"no corner {name} in the limits file")
+    return corners[name]
+
+
+def header(corner):
+    """signoff's header where it gave one; otherwise the same lines, written from the corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm", ".option seed=1",
+             f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines + [f".param {key}={value}" for key, value in corner.params.items()]) + "\n"
+
+
+def leaf_library(folder):
+    """The leaf cells: signoff's netlist where it gave one, else every leaf file of the project."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    leaves = sorted(path for path in (ROOT / "spice").glob("rutil_*.sp") if path not in UPPER_LEVELS)
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join(leaf.read_text() + "\n" for leaf in leaves))
+    return path
+
+
+def work_folder(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def spice_environment(folder):
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (Path(folder) / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
+@dataclass
+class Result:
+    log: str
+    values: dict
+    folder: Path
+    devices: int
+    cpu_seconds: float
+
+
+def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=()):
+    """Flatten body (instances of the project's cells plus bench lines) and run it in batch mode.
+    Raises SimulationError on any error in the log, a non-zero exit or a failed measure not listed as allowed."""
+    folder = work_folder(name)
+    sigma = corner.param("sigvt") if seed is not None else 0.0
+    flat, devices = netlist.flatten(body, [leaf_library(folder), *upper_levels()], KIT_CELLS, seed, sigma)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name} at {corner.name}\n{header(corner)}{flat}.end\n")
+    log_path = folder / f"{name}.log"
+    started = os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=spice_environment(folder),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                              timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes") from None
+    finished = os.times()
+    cpu = finished.children_user - started.children_user + finished.children_system - started.children_system
+    spent["cpu_seconds"] += cpu
+    log_path.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
+    fatal = [line.strip() for line in done.stdout.split("\n") if FATAL.search(line) and not FAILED_MEASURE.search(line)]
+    if fatal:
+        raise SimulationError(f"{name}: {fatal[0][:160]}; see {log_path}")
+    failed = {next(filter(None, match)).lower() for match in FAILED_MEASURE.findall(done.stdout)}
+    if failed - set(keep_failed_measures):
+        raise SimulationError(f"{name}: measure {sorted(failed)[0]} failed; see {log_path}")
+    values = {key.lower(): float(value) for key, value in VALUE.findall(done.stdout) if key.lower() not in failed}
+    return Result(done.stdout, values, folder, devices, cpu)
