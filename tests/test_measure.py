@@ -51,12 +51,18 @@ class ReadWrdata(unittest.TestCase):
 
     def test_bad_files(self):
         for name in ("missing.dat", "empty.dat", "single.dat", "ragged.dat", "text.dat", "nan.dat",
-                     "backwards.dat", "repeated.dat"):
+                     "backwards.dat"):
             signals = ["ph0", "ph10"] if name in ("single.dat", "ragged.dat") else ["ph0"]
             with self.subTest(file=name), warnings.catch_warnings():
                 warnings.simplefilter("ignore")
                 with self.assertRaises(measure.MeasureError):
                     measure.read_wrdata(CASES / name, signals)
+
+
+    def test_repeated_time_keeps_the_later_sample(self):
+        waves = measure.read_wrdata(CASES / "repeated.dat", ["ph0"])
+        self.assertEqual(list(waves["time"][:2]), [0.0, 1.0e-11])
+        self.assertEqual(waves["ph0"][1], 0.7)
 
 
 class Crossings(unittest.TestCase):
@@ -171,6 +177,14 @@ class Duty(unittest.TestCase):
 
     def test_partial_pulses_dropped(self):
         assert_allclose(measure.duty(edges(100, 500), edges(50, 300), PERIOD), [0.5], rtol=0, atol=1e-12)
+
+    def test_lost_fall_fails(self):
+        for rises, falls in ((edges(100, 500, 900), edges(300, 1100)), (edges(0, 2, 4, 6), edges(1, 5))):
+            with self.subTest(rises=rises), self.assertRaises(measure.MeasureError):
+                measure.duty(rises, falls, PERIOD)
+
+    def test_open_last_pulse_left_out(self):
+        assert_allclose(measure.duty(edges(100, 500, 900), edges(300, 700), PERIOD), [0.5, 0.5], rtol=0, atol=1e-12)
 
     def test_no_pulse(self):
         for rises, falls in (([], edges(300)), (edges(100), []), (edges(400), edges(300))):

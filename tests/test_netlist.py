@@ -130,6 +130,18 @@ class Offsets(unittest.TestCase):
         self.assertEqual(netlist.offset(3, "xline.xc0.n1", SIGMA), draws[0])
 
 
+class KitFingers(unittest.TestCase):
+    def test_lumped_fingers_split_at_four(self):
+        text, count = flatten("xinv a y vdd vss invx3_asap7_75t_l\n", seed=3)
+        devices = transistors(text)
+        self.assertEqual(count, 4)
+        fins = {name: [word for word in line.split() if word.startswith("nfin=")] for name, line in devices.items()}
+        self.assertEqual(fins, {"n.xinv.mm0_0": ["nfin=3"], "n.xinv.mm0_1": ["nfin=3"],
+                                "n.xinv.mm1_0": ["nfin=4"], "n.xinv.mm1_1": ["nfin=3"]})
+        self.assertEqual(len(set(offsets(text).values())), 4)
+        self.assertNotIn("y", loaded(text))
+
+
 class Refusals(unittest.TestCase):
     def assert_refused(self, top, libraries=(CELLS, CASES / "faulty.sp"), pattern=""):
         with self.assertRaisesRegex(netlist.NetlistError, pattern):
@@ -149,6 +161,12 @@ class Refusals(unittest.TestCase):
 
     def test_zero_fins(self):
         self.assert_refused("x1 a y vdd vss case_no_fins\n", pattern="nfin")
+
+    def test_fractional_fins(self):
+        self.assert_refused("x1 a y vdd vss case_half_fins\n", pattern="nfin")
+
+    def test_transistor_outside_blocks(self):
+        self.assert_refused("n1 y a vss vss nmos_lvt l=20n nfin=1\n", pattern="outside every block")
 
     def test_written_offset(self):
         self.assert_refused("x1 a y vdd vss case_fixed_offset\n", pattern="delvtrand")

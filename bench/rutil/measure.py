@@ -19,9 +19,12 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: a sample is not a number")
     waves = {"time": data[:, 0]}
     waves.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return waves
+    step = np.diff(waves["time"])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    # ngspice writes a breakpoint twice; the later sample is kept
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in waves.items()}
 
 
 def crossings(time, value, level, rising=True):
@@ -71,15 +74,15 @@ def settling(errors, band):
 
 
 def duty(rises, falls, period):
-    """Duty of each whole pulse, rise to the following fall, as a share of the period.
-    A rise whose next edge is another rise has lost its fall, and fails."""
-    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    """Duty of each whole pulse, rise to the following fall, as a share of the period. A last rise with no fall
+    after it is an open pulse and is left out; any other rise whose next edge is another rise fails."""
+    rises, falls = np.sort(np.asarray(rises, float)), np.sort(np.asarray(falls, float))
     following = next_after(falls, rises)
-    widths = following - rises
-    complete = np.isfinite(widths)
-    if np.any(following[complete][:-1] > rises[1:][complete[:-1]]):
+    later_rise = np.append(rises[1:], np.inf)
+    open_end = np.isnan(following) & np.isinf(later_rise)
+    if np.any(np.isnan(following) & ~open_end) or np.any(following > later_rise):
         raise MeasureError("a rise is followed by another rise before any fall")
-    widths = widths[complete]
+    widths = (following - rises)[~open_end]
     if widths.size == 0:
         raise MeasureError("no pulse with both edges")
     return widths / period

@@ -18,3 +18,7 @@ N1 out in vss vss nmos_lvt l=20n nfin=1 delvtrand=0.01
 .subckt case_shell in out vdd vss
 xinner in out vdd vss case_missing
 .ends
+
+.subckt case_half_fins in out vdd vss
+N1 out in vss vss nmos_lvt l=20n nfin=2.5
+.ends

@@ -32,3 +32,9 @@ c1 3 VSS 0.0212f
 .subckt INVx1_ASAP7_75t_L VSS VDD A Y params: drive=1
 E1 Y 0 A 0 -1
 .ends
+
+* schematic form of a kit cell, with its fingers lumped into one device
+.SUBCKT INVx3_ASAP7_75t_L A VDD VSS Y
+MM0 Y A VSS VSS nmos_lvt w=162.00n l=20n nfin=6
+MM1 Y A VDD VDD pmos_lvt w=189.00n l=20n nfin=7
+.ENDS
