@@ -16,6 +16,8 @@ CODE = 3
 CYCLES = 80
 SETTLE_CYCLES = 10
 START_ERROR_PS = -30.0
+START_TOLERANCE_PS = 2.0
+START_STEPS = 3
 LOCK_BAND_PS = 3.0
 SEED = 1001
 POWER_CYCLES = 20
@@ -38,13 +40,20 @@ def choose_band(corner):
 
 
 def start_voltage(corner, band, curve):
-    """vctrl for the start error: interpolated on the curve, then one secant step on a held run."""
-    first = curve.voltage_at(START_ERROR_PS)
-    error = line.error_at(corner, band, PERIOD, first, seed=SEED, name="loop_hold")
-    slope = np.polyfit(curve.vctrl, curve.error_ps, 1)[0]
-    second = first + (START_ERROR_PS - error) / slope
-    log(f"start: {first:.4f} V gives {error:.1f} ps; secant step to {second:.4f} V")
-    return second
+    """vctrl for the start error: interpolated on the curve, then secant steps on held runs (three at most)."""
+    tried = [curve.voltage_at(START_ERROR_PS)]
+    errors = [line.error_at(corner, band, PERIOD, tried[0], seed=SEED, name="loop_hold0")]
+    near = np.argsort(np.abs(curve.vctrl - tried[0]))[:6]
+    slope = np.polyfit(curve.vctrl[near], curve.error_ps[near], 1)[0]
+    for step in range(1, START_STEPS):
+        if abs(errors[-1] - START_ERROR_PS) <= START_TOLERANCE_PS:
+            break
+        if step > 1:
+            slope = (errors[-1] - errors[-2]) / (tried[-1] - tried[-2])
+        tried.append(tried[-1] + (START_ERROR_PS - errors[-1]) / slope)
+        errors.append(line.error_at(corner, band, PERIOD, tried[-1], seed=SEED, name=f"loop_hold{step}"))
+    log("start: " + ", ".join(f"{volts:.4f} V gives {error:.1f} ps" for volts, error in zip(tried, errors)))
+    return tried[-1]
 
 
 def deck(corner, band, vctrl):

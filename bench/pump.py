@@ -13,7 +13,7 @@ from rutil import decks, measure, sim  # noqa: E402
 
 PERIOD = 1 / 3.2e9
 SKEW = 20e-12
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 40
 CYCLES = 12
 SEEDS = range(1001, 1017)
 
@@ -30,6 +30,7 @@ def deck(vctrl, skew):
             "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
             "xcp up upb dn dnb en preset ibcp vctrl vdd vss rutil_cp\n"
             f"vhold vctrl 0 {vctrl}\n"
+            f".ic v(xcp.vrep)={vctrl}\n"
             "rdl ibdl 0 20k\n"
             f".tran 1p {stop:.6g} uic\n"
             ".control\nrun\nwrdata pump.dat i(vhold) v(up) v(dn)\n.endc\n"), stop
@@ -63,6 +64,15 @@ def balance(corner, vctrl, seed):
     return -aligned / current, current, widths
 
 
+def seeded(corner, vctrl, seed):
+    """balance() for one seed; a pump whose up current no longer responds is a result of the design, kept as nan."""
+    try:
+        return balance(corner, vctrl, seed)
+    except measure.MeasureError as error:
+        print(f"pump: {error}", file=sys.stderr)
+        return float("nan"), float("nan"), (float("nan"), float("nan"))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vctrl", type=float, default=0.32, help="held control voltage, near the 3.2 GHz lock point")
@@ -77,12 +87,15 @@ def main():
     print(f"dn_width_ps = {down_width * 1e12:.4g}")
 
     with concurrent.futures.ProcessPoolExecutor(options.workers) as pool:
-        found = list(pool.map(balance, [corner] * len(SEEDS), [options.vctrl] * len(SEEDS), SEEDS))
+        found = list(pool.map(seeded, [corner] * len(SEEDS), [options.vctrl] * len(SEEDS), SEEDS))
     offsets = np.array([item[0] for item in found]) * 1e12
     for seed, value in zip(SEEDS, offsets):
         print(f"pump_balance_seed{seed}_ps = {value:.4g}")
-    print(f"pump_balance_worst_ps = {np.max(np.abs(offsets)):.4g}")
-    print(f"pump_balance_sigma_ps = {np.std(offsets, ddof=1):.4g}")
+    working = offsets[np.isfinite(offsets)]
+    print(f"pump_dead_seeds = {offsets.size - working.size}")
+    if working.size > 1:
+        print(f"pump_balance_worst_ps = {np.max(np.abs(working)):.4g}")
+        print(f"pump_balance_sigma_ps = {np.std(working, ddof=1):.4g}")
 
 
 if __name__ == "__main__":

@@ -1,26 +1,27 @@
-* Rutil charge pump: cascoded current steering, with a replica follower that servos up against down
+* Rutil charge pump: current steering ahead of the cascodes, with a replica follower that servos up against down
 .subckt rutil_cp up upb dn dnb en preset ibcp vctrl vdd vss
 
-* bias: ibcp sets vbn, cascode gates from weak diodes
+* bias: ibcp sets vbn, which also drives the down cascodes
 N1 ibcp ibcp vss vss nmos_lvt l=40n nfin=1
-N2 pm ibcp vss vss nmos_lvt l=40n nfin=1
-N3 pm pm vdd vdd pmos_lvt l=40n nfin=2
-N4 vbnc pm vdd vdd pmos_lvt l=40n nfin=2
-N5 vbnc vbnc vss vss nmos_lvt l=160n nfin=1  $ weak diode: gate sits about 0.1 V above vbn
-N6 vbpc ibcp vss vss nmos_lvt l=40n nfin=1
-N7 vbpc vbpc vdd vdd pmos_lvt l=160n nfin=1
+N2 vbpc ibcp vss vss nmos_lvt l=40n nfin=1
+N3 vbpc vbpc vdd vdd pmos_lvt l=40n nfin=1   $ dense diode: leaves the up source about 0.1 V
 
-* down source, twice ibcp
-N8 ns ibcp vss vss nmos_lvt l=40n nfin=2
-N9 nc vbnc ns vss nmos_lvt l=20n nfin=2
-N10 vctrl dn nc vss nmos_lvt l=20n nfin=1
-N11 vrep dnb nc vss nmos_lvt l=20n nfin=1
+* down: source, steering pair, one cascode to each side
+* The switches sit below the cascodes, so vctrl never shares charge with a switched node.
+N4 ns ibcp vss vss nmos_lvt l=40n nfin=2      $ twice ibcp
+N5 na dn ns vss nmos_lvt l=20n nfin=2
+N6 nr dnb ns vss nmos_lvt l=20n nfin=2
+N7 vctrl ibcp na vss nmos_lvt l=20n nfin=4   $ cascodes at an eighth of the source's density, so their sources sit about 0.1 V up
+N8 vctrl ibcp na vss nmos_lvt l=20n nfin=4
+N9 vrep ibcp nr vss nmos_lvt l=20n nfin=4
+N10 vrep ibcp nr vss nmos_lvt l=20n nfin=4
 
-* up source, gate set by the servo
-N12 ps vbp vdd vdd pmos_lvt l=40n nfin=4
-N13 pc vbpc ps vdd pmos_lvt l=20n nfin=4
-N14 vctrl upb pc vdd pmos_lvt l=20n nfin=2
-N15 vrep up pc vdd pmos_lvt l=20n nfin=2
+* up, source gate set by the servo
+N11 ps vbp vdd vdd pmos_lvt l=40n nfin=4
+N12 pa upb ps vdd pmos_lvt l=20n nfin=2
+N13 pr up ps vdd pmos_lvt l=20n nfin=2
+N14 vctrl vbpc pa vdd pmos_lvt l=20n nfin=4
+N15 vrep vbpc pr vdd pmos_lvt l=20n nfin=4
 
 * replica follower: holds vrep at vctrl by trimming the up current, so up equals down there
 N16 oa vrep ot vss nmos_lvt l=40n nfin=1
@@ -28,7 +29,7 @@ N17 vbp vctrl ot vss nmos_lvt l=40n nfin=1
 N18 oa oa vdd vdd pmos_lvt l=40n nfin=1
 N19 vbp oa vdd vdd pmos_lvt l=40n nfin=1
 N20 ot ibcp vss vss nmos_lvt l=40n nfin=1
-Crep vrep vss {1p*cfac}                      $ dominant pole of the servo
+Crep vrep vss {1p*cfac}                       $ dominant pole of the servo
 
 * preset to the fast end of the window
 N21 presetb preset vss vss nmos_lvt l=20n nfin=1
@@ -45,5 +46,5 @@ N29 ibcp enb vss vss nmos_lvt l=20n nfin=1
 N30 vbp en vdd vdd pmos_lvt l=20n nfin=1
 
 * loop capacitor
-Cloop vctrl vss {300f*cfac}
+Cloop vctrl vss {320f*cfac}                   $ loop gain about 0.13 a cycle at 3.2 GHz in band 0
 .ends
