@@ -30,10 +30,10 @@ N23 rpp rpn vss vss nmos_lvt l=20n nfin=1
 N24 rpp rpn vdd vdd pmos_lvt l=20n nfin=2
 
 * write devices: each pulse drives both sides of the latch
-N25 lt spn vdd vdd pmos_lvt l=20n nfin=3      $ sized with N20 so set-to-rise matches rst-to-fall
-N26 ltb spp vss vss nmos_lvt l=20n nfin=3
+N25 lt spn vdd vdd pmos_lvt l=20n nfin=3      $ sized with N26 and N28 so set-to-rise matches rst-to-fall
+N26 ltb spp vss vss nmos_lvt l=20n nfin=4
 N27 ltb rpn vdd vdd pmos_lvt l=20n nfin=3
-N28 lt rpp vss vss nmos_lvt l=20n nfin=2
+N28 lt rpp vss vss nmos_lvt l=20n nfin=1
 
 * latch
 N29 ltb lt vss vss nmos_lvt l=20n nfin=1

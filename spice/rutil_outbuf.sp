@@ -21,15 +21,15 @@ N14 a m x vdd pmos_lvt l=20n nfin=1
 N15 byp m x vss nmos_lvt l=20n nfin=1
 N16 byp mb x vdd pmos_lvt l=20n nfin=1
 
-* chain into 20 fF, about 2.5 a stage; N17 and N18 balance rise against fall
+* chain into 20 fF, about 2.5 a stage
 N17 y1 x vss vss nmos_lvt l=20n nfin=2
 N18 y1 x vdd vdd pmos_lvt l=20n nfin=3
 N19 y2 y1 vss vss nmos_lvt l=20n nfin=2
 N20 y2 y1 vdd vdd pmos_lvt l=20n nfin=4
 N21 y3 y2 vss vss nmos_lvt l=20n nfin=4
 N22 y3 y2 vdd vdd pmos_lvt l=20n nfin=4
-N23 y3 y2 vdd vdd pmos_lvt l=20n nfin=4
-N24 y y3 vss vss nmos_lvt l=20n nfin=4        $ twelve fins down, sixteen up: edges of about 30 ps into 20 fF
+N23 y3 y2 vdd vdd pmos_lvt l=20n nfin=3        $ with N17 and N18, sets rise against fall
+N24 y y3 vss vss nmos_lvt l=20n nfin=4        $ twelve fins down and sixteen up give edges of about 30 ps into 20 fF
 N25 y y3 vss vss nmos_lvt l=20n nfin=4
 N26 y y3 vss vss nmos_lvt l=20n nfin=4
 N27 y y3 vdd vdd pmos_lvt l=20n nfin=4
