@@ -39,4 +39,4 @@ pump duty-path monitors:
 
 lock-plot:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) scripts/plot_lock.py build/signoff/rutil/spec/loop doc/img/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/signoff doc/img/lock_transient.png

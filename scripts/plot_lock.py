@@ -12,9 +12,9 @@ import numpy as np  # noqa: E402
 
 
 def main(where, picture):
-    found = sorted(Path(where).rglob("lock.csv"))
+    found = sorted(Path(where).rglob("tt/loop/lock.csv"), key=lambda path: path.stat().st_mtime)
     if not found:
-        sys.exit(f"no lock.csv under {where}; run make loop first")
+        sys.exit(f"no lock.csv of the typical corner under {where}; run make loop first")
     source = found[-1]
     cycle, error, vctrl = np.loadtxt(source, delimiter=",", unpack=True, ndmin=2)
 
