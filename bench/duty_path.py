@@ -97,13 +97,7 @@ def deck(band, vctrl, period, duty, schedule, stop):
     levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "fb": 0}
     levels.update(select_levels(schedule, period))
     return (decks.supplies() + decks.clock("clk_in", period, delay=CLOCK_DELAY, duty=duty) + decks.codes(levels) +
-            f"vforce vctrl 0 {vctrl:.6g}\n"
-            "xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf\n"
-            "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
-            "xvcbias vctrl ibdl pdn vcn vcp vdd vss rutil_vcbias\n"
-            "xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
-            "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
-            "rcp ibcp 0 20k\n"
+            f"vforce vctrl 0 {vctrl:.6g}\n" + decks.open_line() +
             "xselsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss rutil_selsync\n"
             "xtapmux ph2 ph3 ph4 ph5 ph6 ph7 ph8 sel6 sel5 sel4 sel3 sel2 sel1 sel0 set vdd vss rutil_tapmux\n"
             "xdummymux hold rst vdd vss rutil_dummymux\n"

@@ -18,13 +18,7 @@ SETTLE_CYCLES = 8
 
 def _deck(corner, band, period, vctrl_source, stop, probes):
     codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0})
-    return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source +
-            "xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf\n"
-            "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
-            "xvcbias vctrl ibdl pdn vcn vcp vdd vss rutil_vcbias\n"
-            "xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
-            "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
-            "rcp ibcp 0 20k\n"
+    return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source + decks.open_line() +
             f".tran 1p {stop:.6g} uic\n.control\nrun\nwrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
 
 
