@@ -36,8 +36,9 @@ through the kit's buffer cells.
 ## Results
 
 All figures are from the transistor schematic with estimated wire loads
-(0.15 fF on every net), at the typical corner (tt, 0.7 V, 25 °C), with
-mismatch seed 1001 where a seed is named. Each names the run that made it.
+(0.15 fF on every net), at the typical corner (tt, 0.7 V, 25 °C) unless a row
+names others, with mismatch seed 1001 where a seed is named. Each names the
+run that made it.
 Nothing here is signed off: only a `signoff run` that ends in SIGNOFF PASS is.
 
 | Figure | Result | Specification | Run |
