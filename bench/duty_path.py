@@ -94,7 +94,7 @@ def select_levels(schedule, period):
 
 
 def deck(band, vctrl, period, duty, schedule, stop):
-    levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "fb": 0}
+    levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0, "fb": 0}
     levels.update(select_levels(schedule, period))
     return (decks.supplies() + decks.clock("clk_in", period, delay=CLOCK_DELAY, duty=duty) + decks.codes(levels) +
             f"vforce vctrl 0 {vctrl:.6g}\n" + decks.open_line() +

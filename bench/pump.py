@@ -28,10 +28,10 @@ def deck(vctrl, skew):
             "xtf fb_in ph10 vdd vss rutil_tapbuf\n"
             "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
             "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
-            "xcp up upb dn dnb en preset ibcp vctrl vdd vss rutil_cp\n"
+            "xvcbias vctrl ibdl pdn vcn vcp ipump vdd vss rutil_vcbias\n"
+            "xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp\n"
             f"vhold vctrl 0 {vctrl}\n"
             f".ic v(xcp.vrep)={vctrl}\n"
-            "rdl ibdl 0 20k\n"
             f".tran 1p {stop:.6g} uic\n"
             ".control\nrun\nwrdata pump.dat i(vhold) v(up) v(dn)\n.endc\n"), stop
 

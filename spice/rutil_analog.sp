@@ -11,7 +11,7 @@ xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold v
 
 * loop
 xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd
-xcp up upb dn dnb en preset ibcp vctrl vdd vss rutil_cp
+xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp
 
 * monitors
 xvmon vctrl vlo vhi vdd vss rutil_vmon

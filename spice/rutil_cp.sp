@@ -1,5 +1,5 @@
 * Rutil charge pump: current steering ahead of the cascodes, with a replica follower that servos up against down
-.subckt rutil_cp up upb dn dnb en preset ibcp vctrl vdd vss
+.subckt rutil_cp up upb dn dnb en preset ibcp ipump vctrl vdd vss
 
 * bias: ibcp sets vbn, which also drives the down cascodes
 N1 ibcp ibcp vss vss nmos_lvt l=40n nfin=1
@@ -44,6 +44,9 @@ N27 enb en vss vss nmos_lvt l=20n nfin=1
 N28 enb en vdd vdd pmos_lvt l=20n nfin=1
 N29 ibcp enb vss vss nmos_lvt l=20n nfin=1
 N30 vbp en vdd vdd pmos_lvt l=20n nfin=1
+
+* pump current from the control bias (not used yet)
+N31 ipump ipump vss vss nmos_lvt l=40n nfin=1
 
 * loop capacitor
 Cloop vctrl vss {320f*cfac}                   $ loop gain about 0.13 a cycle at 3.2 GHz in band 0

@@ -1,5 +1,5 @@
 * Rutil control bias: turns vctrl into the starving gate voltages
-.subckt rutil_vcbias vctrl ibdl pdn vcn vcp vdd vss
+.subckt rutil_vcbias vctrl ibdl pdn vcn vcp ipump vdd vss
 
 * floor current from the bias, so the slow end stays bounded
 N1 ibdl ibdl vss vss nmos_lvt l=40n nfin=3  $ takes the bias current, passes a third on
@@ -14,6 +14,9 @@ N4 vcp vcp vdd vdd pmos_lvt l=40n nfin=1
 * nMOS replica through a mirror
 N5 vcn vcp vdd vdd pmos_lvt l=40n nfin=1
 N6 vcn vcn vss vss nmos_lvt l=40n nfin=1
+
+* pump current, a copy of the replica's, so that the loop gain tracks the line
+N11 ipump vcp vdd vdd pmos_lvt l=40n nfin=1
 
 * power-down: line current off
 N7 pdnb pdn vss vss nmos_lvt l=20n nfin=1

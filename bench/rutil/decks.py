@@ -28,10 +28,11 @@ def codes(levels, supply="vdd"):
 
 
 def open_line():
-    """The line with its input buffer and biases, and the PFD on ph0 and ph10 as their load; vctrl comes from the bench."""
+    """The line with its input buffer and biases, loaded as in the loop: the PFD on ph0 and ph10, and the bias and
+    control bias feeding a disabled pump. vctrl and the codes b0, b1, pdn, en and preset come from the bench."""
     return ("xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf\n"
             "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
-            "xvcbias vctrl ibdl pdn vcn vcp vdd vss rutil_vcbias\n"
+            "xvcbias vctrl ibdl pdn vcn vcp ipump vdd vss rutil_vcbias\n"
             "xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
             "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
-            "rcp ibcp 0 20k\n")
+            "xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp\n")

@@ -16,10 +16,17 @@ WINDOW = (0.27, 0.45)
 SETTLE_CYCLES = 8
 
 
-def _deck(corner, band, period, vctrl_source, stop, probes):
-    codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0})
+# Steps a cycle: ps-level figures (lock voltage, phase error) and frequency figures (band ends)
+FINE_STEPS = 200
+COARSE_STEPS = 50
+
+
+def _deck(corner, band, period, vctrl_source, stop, probes, steps=FINE_STEPS):
+    codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0})
+    step = period / steps
     return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source + decks.open_line() +
-            f".tran 1p {stop:.6g} uic\n.control\nrun\nwrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
+            f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
+            f"wrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
 
 
 def _errors(corner, waves, period, start):
@@ -66,13 +73,45 @@ def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None)
     return Curve(band, np.interp(flight, waves["time"], waves["vctrl"]), errors * 1e12)
 
 
-def error_at(corner, band, period, vctrl, seed=None, name=None):
+def error_at(corner, band, period, vctrl, seed=None, name=None, steps=FINE_STEPS):
     """Settled phase error (ps) with vctrl held."""
     stop = (SETTLE_CYCLES + 6) * period
     source = f"vforce vctrl 0 {vctrl:.6g}\n"
-    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10"]), corner, seed)
+    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10"], steps),
+                     corner, seed)
     waves = measure.read_wrdata(result.folder / "line.dat", ["ph0", "ph10"])
     _, errors = _errors(corner, waves, period, SETTLE_CYCLES * period)
     if errors.size < 3:
         raise measure.MeasureError(f"band {band}: ph10 has no edge near ph0 at vctrl {vctrl}")
     return float(np.mean(errors[-3:]) * 1e12)
+
+
+def band_for(corner, period, seed=None, tag="", window=WINDOW):
+    """The first band, from band 0, whose held errors at the window's fast and slow ends bracket zero, as the
+    search takes it; returns (band, {band: (fast-end error, slow-end error)}) in ps."""
+    ends = {}
+    for band in range(4):
+        fast = error_at(corner, band, period, window[1], seed, f"band{tag}_b{band}_fast", COARSE_STEPS)
+        slow = error_at(corner, band, period, window[0], seed, f"band{tag}_b{band}_slow", COARSE_STEPS)
+        ends[band] = (fast, slow)
+        if fast <= 0 <= slow:
+            return band, ends
+    raise measure.MeasureError(f"no band brackets T = {period * 1e12:.1f} ps inside the window: {ends}")
+
+
+def lock_voltage(corner, band, period, target_ps=0.0, seed=None, tag="", window=WINDOW, tolerance_ps=0.5, steps=4):
+    """vctrl at which the held line's error is target_ps, by secant steps on held runs from the window's ends.
+    Returns (vctrl, held error in ps) of the last step; fails if it has not come within tolerance_ps."""
+    tried = [window[1], window[0]]
+    errors = [error_at(corner, band, period, volts, seed, f"lock{tag}_b{band}_{index}") for index, volts in enumerate(tried)]
+    for step in range(steps):
+        if abs(errors[-1] - target_ps) <= tolerance_ps:
+            break
+        if errors[-1] == errors[-2]:
+            raise measure.MeasureError(f"band {band}: the held error does not move with vctrl")
+        slope = (errors[-1] - errors[-2]) / (tried[-1] - tried[-2])
+        tried.append(float(np.clip(tried[-1] + (target_ps - errors[-1]) / slope, window[0] - 0.05, window[1] + 0.05)))
+        errors.append(error_at(corner, band, period, tried[-1], seed, f"lock{tag}_b{band}_{step + 2}"))
+    if abs(errors[-1] - target_ps) > tolerance_ps:
+        raise measure.MeasureError(f"band {band}: the held error is {errors[-1]:.2f} ps after {steps} secant steps")
+    return tried[-1], errors[-1]

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import tempfile
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -105,6 +107,27 @@ def spice_environment(folder):
     return environment
 
 
+def _ngspice(deck, folder, timeout_minutes, name):
+    """(exit status, output, CPU seconds) of one batch run. The CPU comes from the run's own rusage, so runs in
+    parallel threads each get their own."""
+    with tempfile.TemporaryFile(mode="w+", errors="replace") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=spice_environment(folder),
+                                   stdout=output, stderr=subprocess.STDOUT, text=True)
+        deadline = time.monotonic() + timeout_minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes")
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        return process.returncode, output.read(), usage.ru_utime + usage.ru_stime
+
+
 @dataclass
 class Result:
     log: str
@@ -123,24 +146,84 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{header(corner)}{flat}.end\n")
     log_path = folder / f"{name}.log"
-    started = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=spice_environment(folder),
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes") from None
-    finished = os.times()
-    cpu = finished.children_user - started.children_user + finished.children_system - started.children_system
+    returncode, output, cpu = _ngspice(deck.name, folder, timeout_minutes, name)
     spent["cpu_seconds"] += cpu
-    log_path.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
-    fatal = [line.strip() for line in done.stdout.split("\n") if FATAL.search(line) and not FAILED_MEASURE.search(line)]
+    log_path.write_text(output)
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}; see {log_path}")
+    fatal = [line.strip() for line in output.split("\n") if FATAL.search(line) and not FAILED_MEASURE.search(line)]
     if fatal:
         raise SimulationError(f"{name}: {fatal[0][:160]}; see {log_path}")
-    failed = {next(filter(None, match)).lower() for match in FAILED_MEASURE.findall(done.stdout)}
+    failed = {next(filter(None, match)).lower() for match in FAILED_MEASURE.findall(output)}
     if failed - set(keep_failed_measures):
         raise SimulationError(f"{name}: measure {sorted(failed)[0]} failed; see {log_path}")
-    values = {key.lower(): float(value) for key, value in VALUE.findall(done.stdout) if key.lower() not in failed}
-    return Result(done.stdout, values, folder, devices, cpu)
+    values = {key.lower(): float(value) for key, value in VALUE.findall(output) if key.lower() not in failed}
+    return Result(output, values, folder, devices, cpu)
+
+
+# ---------------------------------------------------------------- bench decks
+
+HAND_RUN = re.compile(r"(?im)^\s*\.include\s+\S*build/bench/\S+\s*$")
+PARAMETER = re.compile(r"(?i)([a-z_]\w*)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def deck_text(path, parameters=None):
+    """A bench deck under bench/ as sim.run takes it: its hand-run includes (corner and cells) dropped, its .end
+    dropped, and the named .param values replaced. Every name given must be a .param of the deck."""
+    path = ROOT / path if not Path(path).is_absolute() else Path(path)
+    text = path.read_text()
+    if not HAND_RUN.search(text):
+        raise SimulationError(f"{path}: no .include of build/bench, so it is not a bench deck")
+    text = HAND_RUN.sub("", text)
+    text = re.sub(r"(?im)^\s*\.end\s*$", "", text)
+    wanted = {key.lower(): value for key, value in (parameters or {}).items()}
+    found = set()
+
+    def replace(line):
+        if not line.lower().lstrip().startswith(".param"):
+            return line
+
+        def value(match):
+            key = match[1].lower()
+            if key not in wanted:
+                return match[0]
+            found.add(key)
+            given = wanted[key]
+            return f"{match[1]}={given:.9g}" if isinstance(given, (int, float)) else f"{match[1]}={given}"
+        return PARAMETER.sub(value, line)
+
+    text = "\n".join(replace(line) for line in text.split("\n"))
+    missing = set(wanted) - found
+    if missing:
+        raise SimulationError(f"{path}: no .param {sorted(missing)[0]}")
+    return text
+
+
+def run_deck(name, path, corner, parameters=None, seed=None, extra="", **options):
+    """Run a bench deck with its parameters set; extra lines (sources, .ic) go before its .control block."""
+    text = deck_text(path, parameters)
+    if extra:
+        place = re.search(r"(?im)^\s*\.control\b", text)
+        text = text[:place.start()] + extra + text[place.start():] if place else text + extra
+    return run(name, text, corner, seed, **options)
+
+
+def hand_run_files(corner, folder=None):
+    """build/bench/corner.inc, cells.inc and .spiceinit, so that a bench deck runs by hand:
+    cd build/bench && ngspice ../../bench/NAME.sp"""
+    folder = Path(folder or ROOT / "build/bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.inc").write_text(f"* {corner.name}\n{header(corner)}")
+    leaves = sorted(path for path in (ROOT / "spice").glob("rutil_*.sp") if path not in UPPER_LEVELS)
+    kit = netlist.read_subcircuits(KIT_CELLS, kit=True, wanted=[decks_buffer()])
+    lines = [f".include {path}" for path in [*leaves, *upper_levels()]]
+    for sub in kit.values():
+        lines += [f".subckt {sub.name} {' '.join(sub.ports)}", *(f"n{line}" if line[0] == "m" else line for line in sub.body), ".ends"]
+    (folder / "cells.inc").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+def decks_buffer():
+    from .decks import KIT_BUFFER
+    return KIT_BUFFER
