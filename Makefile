@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
-.PHONY: help test unit signoff pending loop pump duty-path monitors lock-plot
+.PHONY: help test unit signoff pending loop pump duty-path monitors lock-plot bench-env
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim)"
@@ -36,6 +36,10 @@ pump duty-path monitors:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
+
+# Corner and cells for running a bench deck by hand: cd build/bench && ngspice ../../bench/NAME.sp
+bench-env:
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'bench'); from rutil import sim; sim.hand_run_files(sim.current_corner('$(CORNER)'))"
 
 lock-plot:
 	$(PYTHON) -m pip install --quiet matplotlib

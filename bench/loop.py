@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: 80 input cycles at 3.2 GHz, 50 % setting, from 30 ps short of lock."""
+"""Closed loop on transistors at one corner: 80 input cycles (3.2 GHz unless --fin), 50 % setting, from 30 ps short of lock."""
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -8,19 +9,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rutil import decks, line, measure, sim  # noqa: E402
+from rutil import line, measure, sim  # noqa: E402
 
-FREQUENCY = 3.2e9
-PERIOD = 1 / FREQUENCY
 CODE = 3
 CYCLES = 80
 SETTLE_CYCLES = 10
 START_ERROR_PS = -30.0
 START_TOLERANCE_PS = 2.0
-START_STEPS = 3
 LOCK_BAND_PS = 3.0
+# half-width of the window sampler's lock window, about 10 ps
+LOCK_WINDOW_PS = 10.0
 SEED = 1001
 POWER_CYCLES = 20
+STEPS_PER_CYCLE = 200
 PROBES = ["ph0", "ph10", "vctrl", "clk_out", "idd"]
 
 
@@ -28,77 +29,53 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def choose_band(corner):
-    """The first band whose window reaches T at its slow end and the start point at its fast end, as the search does."""
+def choose_band(corner, period):
+    """The first band, from band 0, whose held line reaches the start error at the window's fast end and T at its
+    slow end, as the search takes it; only the bands tried are run."""
     for band in range(4):
-        curve = line.tuning(corner, band, PERIOD, seed=SEED, name=f"loop_tuning_b{band}")
-        log(f"band {band}: error {curve.error_ps.min():.1f} to {curve.error_ps.max():.1f} ps over vctrl "
-            f"{curve.vctrl.min():.3f} to {curve.vctrl.max():.3f} V")
-        if curve.error_ps.min() <= START_ERROR_PS and curve.error_ps.max() >= 0:
-            return band, curve
-    raise measure.MeasureError("no band reaches both the lock point and the start point inside the window")
+        fast = line.error_at(corner, band, period, line.WINDOW[1], SEED, f"loop_b{band}_fast", line.COARSE_STEPS)
+        slow = line.error_at(corner, band, period, line.WINDOW[0], SEED, f"loop_b{band}_slow", line.COARSE_STEPS)
+        log(f"band {band}: held error {fast:+.1f} ps at {line.WINDOW[1]} V, {slow:+.1f} ps at {line.WINDOW[0]} V")
+        if fast <= START_ERROR_PS and slow >= 0:
+            return band
+    raise measure.MeasureError("no band reaches both the start point and T inside the window")
 
 
-def start_voltage(corner, band, curve):
-    """vctrl for the start error: interpolated on the curve, then secant steps on held runs (three at most)."""
-    tried = [curve.voltage_at(START_ERROR_PS)]
-    errors = [line.error_at(corner, band, PERIOD, tried[0], seed=SEED, name="loop_hold0")]
-    near = np.argsort(np.abs(curve.vctrl - tried[0]))[:6]
-    slope = np.polyfit(curve.vctrl[near], curve.error_ps[near], 1)[0]
-    for step in range(1, START_STEPS):
-        if abs(errors[-1] - START_ERROR_PS) <= START_TOLERANCE_PS:
-            break
-        if step > 1:
-            slope = (errors[-1] - errors[-2]) / (tried[-1] - tried[-2])
-        tried.append(tried[-1] + (START_ERROR_PS - errors[-1]) / slope)
-        errors.append(line.error_at(corner, band, PERIOD, tried[-1], seed=SEED, name=f"loop_hold{step}"))
-    log("start: " + ", ".join(f"{volts:.4f} V gives {error:.1f} ps" for volts, error in zip(tried, errors)))
-    return tried[-1]
+def deck_parameters(period, band, vctrl, step):
+    settle = SETTLE_CYCLES * period
+    stop = settle + CYCLES * period
+    return {"period": period, "settle": settle, "stop": stop, "step": step, "b0": band & 1, "b1": band >> 1,
+            "vstart": vctrl}, settle, stop
 
 
-def deck(corner, band, vctrl):
-    settle = SETTLE_CYCLES * PERIOD
-    stop = settle + CYCLES * PERIOD
-    select = {f"sel_in{bit}": int(bit == CODE) for bit in range(7)}
-    enable = f"0 0 {settle:.6g} 0 {settle + 20e-12:.6g} {{vdd}}"
-    levels = {"b0": band & 1, "b1": band >> 1, "preset": 0, "pdn": 0, "fb": 0, "rstn": 1, "en": enable, **select}
-    ports = ("clk_in clk_out clk_div4 rstn en preset pdn fb b0 b1 sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 "
-             "sel_in0 early late harm vlo vhi clk_ok rdy vdd vss")
-    return (decks.supplies() + "vddc vddc 0 {vdd}\n" + decks.clock("clk_in", PERIOD) + decks.codes(levels, "vddc") +
-            f"xrutil {ports} rutil_analog\n"
-            "cload clk_out 0 20f\n"
-            f".ic v(xrutil.vctrl)={vctrl:.6g} v(xrutil.xcp.vrep)={vctrl:.6g}\n"
-            f".tran 1p {stop:.6g} uic\n"
-            ".control\nrun\n"
-            "wrdata loop.dat v(xrutil.ph0) v(xrutil.ph10) v(xrutil.vctrl) v(clk_out) i(vdd)\n"
-            ".endc\n"), settle, stop
-
-
-def figures(corner, waves, settle, stop):
+def figures(corner, period, waves, settle, stop):
     half = corner.vdd / 2
     time_axis = waves["time"]
     ref = measure.crossings(time_axis, waves["ph0"], half)
     fed = measure.crossings(time_axis, waves["ph10"], half)
-    fed = fed[fed > settle + PERIOD / 2]
-    ref = ref[ref > settle - PERIOD]
+    fed = fed[fed > settle + period / 2]
+    ref = ref[ref > settle - period]
     target = np.array([ref[np.argmin(np.abs(ref - edge))] for edge in fed])
     errors = (fed - target) * 1e12
-    if errors.size < CYCLES - 4 or np.any(np.abs(errors) > PERIOD * 1e12 / 2):
+    if errors.size < CYCLES - 4 or np.any(np.abs(errors) > period * 1e12 / 2):
         raise measure.MeasureError(f"{errors.size} line edges paired for {CYCLES} cycles, or one lies off by half a period")
-    settled, first, final = measure.settling(errors, LOCK_BAND_PS)
+    verdict = measure.lock_verdict(errors, LOCK_BAND_PS, LOCK_WINDOW_PS)
 
-    window = time_axis > stop - POWER_CYCLES * PERIOD
+    window = time_axis > stop - POWER_CYCLES * period
     power = -np.trapezoid(waves["idd"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]) * corner.vdd
 
     rises = measure.crossings(time_axis, waves["clk_out"], half)
     falls = measure.crossings(time_axis, waves["clk_out"], half, rising=False)
-    late = stop - POWER_CYCLES * PERIOD
-    duties = measure.duty(rises[rises > late], falls[falls > late], PERIOD)
+    late = stop - POWER_CYCLES * period
+    duties = measure.duty(rises[rises > late], falls[falls > late], period)
     vctrl = np.interp(fed, time_axis, waves["vctrl"])
     return {
-        "locked": int(settled),
-        "lock_cycles": first,
-        "static_phase_err_ps": abs(final),
+        "locked": int(verdict["locked"]),
+        "lock_cycles": verdict["lock_cycles"],
+        "static_phase_err_ps": abs(verdict["final"]),
+        "static_phase_err_signed_ps": verdict["final"],
+        "settled_err_fit_ps": verdict["fitted"],
+        "alpha": verdict["alpha"],
         "power_mw": power * 1e3,
         "start_err_ps": errors[0],
         "output_duty_pct": float(np.mean(duties) * 100),
@@ -106,17 +83,27 @@ def figures(corner, waves, settle, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fin", type=float, default=3.2, help="input frequency, GHz")
+    parser.add_argument("--step", type=float, help="largest time step, ps (default: a 200th of the period)")
+    options = parser.parse_args()
     corner = sim.current_corner()
+    period = 1e-9 / options.fin
+    step = options.step * 1e-12 if options.step else period / STEPS_PER_CYCLE
     started = time.time()
-    band, curve = choose_band(corner)
-    vctrl = start_voltage(corner, band, curve)
+
+    band = choose_band(corner, period)
+    vctrl, start_error = line.lock_voltage(corner, band, period, START_ERROR_PS, SEED, "_loop",
+                                           tolerance_ps=START_TOLERANCE_PS)
+    log(f"start: {vctrl:.4f} V gives {start_error:+.2f} ps on the held line")
     tuning_cpu = sim.spent["cpu_seconds"]
-    text, settle, stop = deck(corner, band, vctrl)
-    result = sim.run("loop", text, corner, seed=SEED, timeout_minutes=80)
+
+    parameters, settle, stop = deck_parameters(period, band, vctrl, step)
+    result = sim.run_deck("loop", "bench/loop.sp", corner, parameters, seed=SEED, timeout_minutes=80)
     waves = measure.read_wrdata(result.folder / "loop.dat", PROBES)
-    values, transient = figures(corner, waves, settle, stop)
+    values, transient = figures(corner, period, waves, settle, stop)
     np.savetxt(result.folder / "lock.csv", transient, fmt="%.6g", delimiter=",", header="cycle,error_ps,vctrl_v")
-    values |= {"band": band, "start_vctrl_v": vctrl, "devices": result.devices,
+    values |= {"band": band, "start_vctrl_v": vctrl, "devices": result.devices, "step_ps": step * 1e12,
                "cpu_tuning_s": tuning_cpu, "cpu_loop_s": result.cpu_seconds}
     log(f"tuning and loop took {time.time() - started:.0f} s of wall time")
     for name, value in values.items():

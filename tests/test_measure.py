@@ -165,6 +165,69 @@ class Settling(unittest.TestCase):
             measure.settling([1, 0, 0, 0, 0, 0, 0], 0.5)
 
 
+# First-order loop samples: e[n] = final + amplitude * (1 - alpha)**n
+def loop_errors(final, amplitude, alpha, count=80):
+    return final + amplitude * (1 - alpha) ** np.arange(count)
+
+
+class ExponentialFit(unittest.TestCase):
+    def test_damped(self):
+        final, amplitude, ratio, residual = measure.exponential_fit(loop_errors(1.5, -30, 0.15))
+        self.assertAlmostEqual(final, 1.5, places=3)
+        self.assertAlmostEqual(amplitude, -30, places=2)
+        self.assertAlmostEqual(ratio, 0.85, places=3)
+        self.assertLess(residual, 1e-3)
+
+    def test_ringing(self):
+        final, _, ratio, _ = measure.exponential_fit(loop_errors(-0.8, 20, 1.6, count=30))
+        self.assertAlmostEqual(final, -0.8, places=3)
+        self.assertAlmostEqual(ratio, -0.6, places=3)
+
+    def test_bad_input(self):
+        for errors in ([1, 2, 3], [0, 1, np.nan, 2, 3, 4, 5]):
+            with self.subTest(errors=errors), self.assertRaises(measure.MeasureError):
+                measure.exponential_fit(errors)
+
+
+class LockVerdict(unittest.TestCase):
+    def test_settled(self):
+        verdict = measure.lock_verdict(loop_errors(-2.0, -30, 0.15), 3, 10)
+        self.assertTrue(verdict["locked"])
+        self.assertAlmostEqual(verdict["alpha"], 0.15, places=3)
+        self.assertAlmostEqual(verdict["fitted"], -2.0, places=3)
+        self.assertAlmostEqual(verdict["final"], -2.0, places=2)
+        # 30 * 0.85**n stays below 3 ps from n = 15
+        self.assertEqual(verdict["lock_cycles"], 15)
+
+    def test_drifting_reads_unlocked(self):
+        # 0.15 ps a cycle, 18 ps from lock at the end: the old rule alone called this locked
+        errors = -30 + 0.15 * np.arange(80)
+        self.assertTrue(measure.settling(errors, 3)[0])
+        verdict = measure.lock_verdict(errors, 3, 10)
+        self.assertFalse(verdict["locked"])
+
+    def test_slow_crawl_reads_unlocked(self):
+        verdict = measure.lock_verdict(loop_errors(0.0, -30, 0.01), 3, 10)
+        self.assertFalse(verdict["locked"])
+        self.assertAlmostEqual(verdict["alpha"], 0.01, places=3)
+
+    def test_ringing_reads_locked(self):
+        verdict = measure.lock_verdict(loop_errors(1.0, -30, 1.5), 3, 10)
+        self.assertTrue(verdict["locked"])
+        self.assertAlmostEqual(verdict["alpha"], 1.5, places=3)
+        # 30 * 0.5**n stays below 3 ps from n = 4
+        self.assertEqual(verdict["lock_cycles"], 4)
+
+    def test_settled_outside_the_window(self):
+        verdict = measure.lock_verdict(loop_errors(-18.0, -12, 0.3), 3, 10)
+        self.assertFalse(verdict["locked"])
+        self.assertAlmostEqual(verdict["final"], -18.0, places=3)
+
+    def test_too_short(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_verdict([1, 0, 0, 0, 0, 0, 0], 3, 10)
+
+
 class Duty(unittest.TestCase):
     def test_square(self):
         waves = square()

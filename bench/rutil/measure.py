@@ -73,6 +73,46 @@ def settling(errors, band):
     return settled, first, final
 
 
+def exponential_fit(errors):
+    """Least-squares fit of errors[n] = final + amplitude * ratio**n, as (final, amplitude, ratio, rms residual).
+    ratio = 1 - alpha runs over -0.99 to 0.995, so a ringing loop (negative ratio) fits as well as a damped one;
+    a drift that never settles fits only with a ratio near 1 and a final value far from the samples."""
+    errors = np.asarray(errors, float)
+    if errors.size < 6 or not np.all(np.isfinite(errors)):
+        raise MeasureError("an exponential fit needs six finite samples at least")
+    steps = np.arange(errors.size)
+
+    def solve(ratio):
+        basis = np.column_stack([np.ones_like(steps, dtype=float), ratio ** steps])
+        coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        residual = float(np.sqrt(np.mean((basis @ coefficients - errors) ** 2)))
+        return residual, coefficients
+
+    grid = np.linspace(-0.99, 0.995, 400)
+    best = min(grid, key=lambda ratio: solve(ratio)[0])
+    spacing = grid[1] - grid[0]
+    fine = np.linspace(max(best - spacing, -0.99), min(best + spacing, 0.995), 201)
+    ratio = float(min(fine, key=lambda ratio: solve(ratio)[0]))
+    residual, (final, amplitude) = solve(ratio)
+    return float(final), float(amplitude), ratio, residual
+
+
+def lock_verdict(errors, band, window, agreement=1.0):
+    """Lock figures of a phase-error sequence, one sample a cycle.
+
+    The tail is the last quarter. Locked needs three things: the old settling rule (the tail stays within band of
+    its mean, entered before the tail), the exponential fit of the second half settled inside +-window, and that
+    settled value within agreement of the tail's mean, so that a loop still drifting reads unlocked. alpha comes
+    from the fit of the whole sequence."""
+    errors = np.asarray(errors, float)
+    settled, first, mean = settling(errors, band)
+    half = errors[errors.size // 2:]
+    fitted, _, _, _ = exponential_fit(half)
+    _, _, ratio, _ = exponential_fit(errors)
+    locked = bool(settled and abs(fitted) <= window and abs(fitted - mean) <= agreement)
+    return {"locked": locked, "lock_cycles": first, "final": mean, "fitted": fitted, "alpha": 1 - ratio}
+
+
 def duty(rises, falls, period):
     """Duty of each whole pulse, rise to the following fall, as a share of the period. A last rise with no fall
     after it is an open pulse and is left out; any other rise whose next edge is another rise fails."""

@@ -62,11 +62,26 @@ def current_corner(name=None):
                   if f"SIGNOFF_{key.upper()}" in os.environ}
         return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                       float(os.environ["SIGNOFF_TEMP"]), params)
-    corners = limits_corners()
+    corners = limits_corners() | crossings()
     name = name or os.environ.get("RUTIL_CORNER", "tt")
     if name not in corners:
-        raise SimulationError(f"no corner {name} in the limits file")
-    return corners[name]
+        raise SimulationError(f"no corner {name} in the limits file or the crossings")
+    corner = corners[name]
+    if "RUTIL_KWIRE" in os.environ:
+        corner.params["kwire"] = os.environ["RUTIL_KWIRE"]
+    return corner
+
+
+def crossings():
+    """Corners that the specification's ranges allow beyond the three of the limits file, run once outside CI:
+    slow and cold, fast and hot at the low supply, and the passives against the transistors."""
+    slow, fast = limits_corners()["ss"], limits_corners()["ff"]
+    return {
+        "ss_cold": Corner("ss_cold", "ss", slow.vdd, -40, dict(slow.params)),
+        "ff_hot_low": Corner("ff_hot_low", "ff", slow.vdd, 125, dict(fast.params)),
+        "ss_passives_low": Corner("ss_passives_low", "ss", slow.vdd, slow.temp, slow.params | {"rfac": 0.8, "cfac": 0.8}),
+        "ff_passives_high": Corner("ff_passives_high", "ff", fast.vdd, fast.temp, fast.params | {"rfac": 1.2, "cfac": 1.2}),
+    }
 
 
 def header(corner):
