@@ -190,6 +190,8 @@ def deck_text(path, parameters=None):
     if not HAND_RUN.search(text):
         raise SimulationError(f"{path}: no .include of build/bench, so it is not a bench deck")
     text = HAND_RUN.sub("", text)
+    # the title line stays a comment, since sim.run writes its own
+    text = "* " + text.lstrip("* ") if not text.startswith("*") else text
     text = re.sub(r"(?im)^\s*\.end\s*$", "", text)
     wanted = {key.lower(): value for key, value in (parameters or {}).items()}
     found = set()
@@ -233,7 +235,8 @@ def hand_run_files(corner, folder=None):
     kit = netlist.read_subcircuits(KIT_CELLS, kit=True, wanted=[decks_buffer()])
     lines = [f".include {path}" for path in [*leaves, *upper_levels()]]
     for sub in kit.values():
-        lines += [f".subckt {sub.name} {' '.join(sub.ports)}", *(f"n{line}" if line[0] == "m" else line for line in sub.body), ".ends"]
+        body = [" ".join(word for word in line.split() if not word.startswith("w=")) for line in sub.body]
+        lines += [f".subckt {sub.name} {' '.join(sub.ports)}", *(f"n{line}" if line[0] == "m" else line for line in body), ".ends"]
     (folder / "cells.inc").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
     return folder
