@@ -1,114 +1,167 @@
 * Rutil select retimer: loads the one-hot select at the start of track, break before make
 .subckt rutil_selsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss
 
-* load pulse: ldn low for three inverter delays after trk rises
-N1 trk1 trk vss vss nmos_lvt l=20n nfin=1        $ small first stage keeps the load on trk low
-N2 trk1 trk vdd vdd pmos_lvt l=20n nfin=1
-N3 trk2 trk1 vss vss nmos_lvt l=40n nfin=1
-N4 trk2 trk1 vdd vdd pmos_lvt l=40n nfin=1
-N5 trkd trk2 vss vss nmos_lvt l=40n nfin=1
-N6 trkd trk2 vdd vdd pmos_lvt l=40n nfin=1
-N7 ldn trk lx vss nmos_lvt l=20n nfin=4          $ ldn drives seven latch gates and must reach ground
-N8 lx trkd vss vss nmos_lvt l=20n nfin=4
-N9 ldn trk vdd vdd pmos_lvt l=20n nfin=1
-N10 ldn trkd vdd vdd pmos_lvt l=20n nfin=1
+* A master-slave register clocked by trk. The master is open in hold and the slave in track, so a code that
+* changes while track starts waits for the next period instead of settling late. The slave's gates take trk
+* directly, because at code 0 and 3.2 GHz the select has only 0.2 T less the combiner's delay to settle.
+
+* clock
+N1 trkn trk vss vss nmos_lvt l=20n nfin=4      $ drives 21 gate fins of the master and slave pMOS halves
+N2 trkn trk vdd vdd pmos_lvt l=20n nfin=4
 
 * any bit held
-N11 any qb6 vdd vdd pmos_lvt l=20n nfin=1
-N12 any qb5 vdd vdd pmos_lvt l=20n nfin=1
-N13 any qb4 vdd vdd pmos_lvt l=20n nfin=1
-N14 any qb3 vdd vdd pmos_lvt l=20n nfin=1
-N15 any qb2 vdd vdd pmos_lvt l=20n nfin=1
-N16 any qb1 vdd vdd pmos_lvt l=20n nfin=1
-N17 any qb0 vdd vdd pmos_lvt l=20n nfin=1
-N18 any qb6 ay1 vss nmos_lvt l=20n nfin=1   $ slow stack: it only has to open the latches after power-up
-N19 ay1 qb5 ay2 vss nmos_lvt l=20n nfin=1
-N20 ay2 qb4 ay3 vss nmos_lvt l=20n nfin=1
-N21 ay3 qb3 ay4 vss nmos_lvt l=20n nfin=1
-N22 ay4 qb2 ay5 vss nmos_lvt l=20n nfin=1
-N23 ay5 qb1 ay6 vss nmos_lvt l=20n nfin=1
-N24 ay6 qb0 vss vss nmos_lvt l=20n nfin=1
-
-* enable: the pulse, or no bit held
-N25 en ldn ex vss nmos_lvt l=20n nfin=2
-N26 ex any vss vss nmos_lvt l=20n nfin=2
-N27 en ldn vdd vdd pmos_lvt l=20n nfin=3
-N28 en any vdd vdd pmos_lvt l=20n nfin=1
+N3 any qb6 vdd vdd pmos_lvt l=20n nfin=1
+N4 any qb5 vdd vdd pmos_lvt l=20n nfin=1
+N5 any qb4 vdd vdd pmos_lvt l=20n nfin=1
+N6 any qb3 vdd vdd pmos_lvt l=20n nfin=1
+N7 any qb2 vdd vdd pmos_lvt l=20n nfin=1
+N8 any qb1 vdd vdd pmos_lvt l=20n nfin=1
+N9 any qb0 vdd vdd pmos_lvt l=20n nfin=1
+N10 any qb6 ay1 vss nmos_lvt l=20n nfin=1   $ slow stack: it only has to open the latches after power-up
+N11 ay1 qb5 ay2 vss nmos_lvt l=20n nfin=1
+N12 ay2 qb4 ay3 vss nmos_lvt l=20n nfin=1
+N13 ay3 qb3 ay4 vss nmos_lvt l=20n nfin=1
+N14 ay4 qb2 ay5 vss nmos_lvt l=20n nfin=1
+N15 ay5 qb1 ay6 vss nmos_lvt l=20n nfin=1
+N16 ay6 qb0 vss vss nmos_lvt l=20n nfin=1
 
 * bit 6
-N29 sel_in6 en q6 vss nmos_lvt l=20n nfin=2      $ the pMOS half opens first, on ldn
-N30 sel_in6 ldn q6 vdd pmos_lvt l=20n nfin=2
-N31 sel_in6 any q6 vdd pmos_lvt l=20n nfin=1     $ completes the gate while no bit is held
-N32 qb6 q6 vss vss nmos_lvt l=20n nfin=1           $ weak fall delays the make
-N33 qb6 q6 vdd vdd pmos_lvt l=20n nfin=2
-N34 q6 qb6 vss vss nmos_lvt l=60n nfin=1           $ keeper
-N35 q6 qb6 vdd vdd pmos_lvt l=60n nfin=1
-N36 sel6 qb6 vss vss nmos_lvt l=20n nfin=3         $ strong break, weak make
-N37 sel6 qb6 vdd vdd pmos_lvt l=20n nfin=1
+N17 sel_in6 trkn m6 vss nmos_lvt l=20n nfin=1
+N18 sel_in6 trk m6 vdd pmos_lvt l=20n nfin=1
+N19 sel_in6 any m6 vdd pmos_lvt l=20n nfin=1    $ both latches open while no bit is held, after power-up
+N20 mb6 m6 vss vss nmos_lvt l=20n nfin=1
+N21 mb6 m6 vdd vdd pmos_lvt l=20n nfin=1
+N22 m6 mb6 vss vss nmos_lvt l=60n nfin=1    $ keepers: a third of a pass gate's drive, which still wins with a 60 mV offset
+N23 m6 mb6 vdd vdd pmos_lvt l=60n nfin=1
+N24 md6 mb6 vss vss nmos_lvt l=20n nfin=2
+N25 md6 mb6 vdd vdd pmos_lvt l=20n nfin=2
+N26 md6 trk q6 vss nmos_lvt l=20n nfin=2    $ the nMOS half opens first, so a falling bit breaks before a rising one makes
+N27 md6 trkn q6 vdd pmos_lvt l=20n nfin=2
+N28 md6 any q6 vdd pmos_lvt l=20n nfin=1
+N29 qb6 q6 vss vss nmos_lvt l=20n nfin=4
+N30 qb6 q6 vdd vdd pmos_lvt l=20n nfin=3
+N31 q6 qb6 vss vss nmos_lvt l=60n nfin=1
+N32 q6 qb6 vdd vdd pmos_lvt l=60n nfin=1
+N33 sel6 qb6 vss vss nmos_lvt l=20n nfin=4    $ the break leads by the slave's nMOS half
+N34 sel6 qb6 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 5
-N38 sel_in5 en q5 vss nmos_lvt l=20n nfin=2
-N39 sel_in5 ldn q5 vdd pmos_lvt l=20n nfin=2
-N40 sel_in5 any q5 vdd pmos_lvt l=20n nfin=1
-N41 qb5 q5 vss vss nmos_lvt l=20n nfin=1
-N42 qb5 q5 vdd vdd pmos_lvt l=20n nfin=2
-N43 q5 qb5 vss vss nmos_lvt l=60n nfin=1
-N44 q5 qb5 vdd vdd pmos_lvt l=60n nfin=1
-N45 sel5 qb5 vss vss nmos_lvt l=20n nfin=3
-N46 sel5 qb5 vdd vdd pmos_lvt l=20n nfin=1
+N35 sel_in5 trkn m5 vss nmos_lvt l=20n nfin=1
+N36 sel_in5 trk m5 vdd pmos_lvt l=20n nfin=1
+N37 sel_in5 any m5 vdd pmos_lvt l=20n nfin=1
+N38 mb5 m5 vss vss nmos_lvt l=20n nfin=1
+N39 mb5 m5 vdd vdd pmos_lvt l=20n nfin=1
+N40 m5 mb5 vss vss nmos_lvt l=60n nfin=1
+N41 m5 mb5 vdd vdd pmos_lvt l=60n nfin=1
+N42 md5 mb5 vss vss nmos_lvt l=20n nfin=2
+N43 md5 mb5 vdd vdd pmos_lvt l=20n nfin=2
+N44 md5 trk q5 vss nmos_lvt l=20n nfin=2
+N45 md5 trkn q5 vdd pmos_lvt l=20n nfin=2
+N46 md5 any q5 vdd pmos_lvt l=20n nfin=1
+N47 qb5 q5 vss vss nmos_lvt l=20n nfin=4
+N48 qb5 q5 vdd vdd pmos_lvt l=20n nfin=3
+N49 q5 qb5 vss vss nmos_lvt l=60n nfin=1
+N50 q5 qb5 vdd vdd pmos_lvt l=60n nfin=1
+N51 sel5 qb5 vss vss nmos_lvt l=20n nfin=4
+N52 sel5 qb5 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 4
-N47 sel_in4 en q4 vss nmos_lvt l=20n nfin=2
-N48 sel_in4 ldn q4 vdd pmos_lvt l=20n nfin=2
-N49 sel_in4 any q4 vdd pmos_lvt l=20n nfin=1
-N50 qb4 q4 vss vss nmos_lvt l=20n nfin=1
-N51 qb4 q4 vdd vdd pmos_lvt l=20n nfin=2
-N52 q4 qb4 vss vss nmos_lvt l=60n nfin=1
-N53 q4 qb4 vdd vdd pmos_lvt l=60n nfin=1
-N54 sel4 qb4 vss vss nmos_lvt l=20n nfin=3
-N55 sel4 qb4 vdd vdd pmos_lvt l=20n nfin=1
+N53 sel_in4 trkn m4 vss nmos_lvt l=20n nfin=1
+N54 sel_in4 trk m4 vdd pmos_lvt l=20n nfin=1
+N55 sel_in4 any m4 vdd pmos_lvt l=20n nfin=1
+N56 mb4 m4 vss vss nmos_lvt l=20n nfin=1
+N57 mb4 m4 vdd vdd pmos_lvt l=20n nfin=1
+N58 m4 mb4 vss vss nmos_lvt l=60n nfin=1
+N59 m4 mb4 vdd vdd pmos_lvt l=60n nfin=1
+N60 md4 mb4 vss vss nmos_lvt l=20n nfin=2
+N61 md4 mb4 vdd vdd pmos_lvt l=20n nfin=2
+N62 md4 trk q4 vss nmos_lvt l=20n nfin=2
+N63 md4 trkn q4 vdd pmos_lvt l=20n nfin=2
+N64 md4 any q4 vdd pmos_lvt l=20n nfin=1
+N65 qb4 q4 vss vss nmos_lvt l=20n nfin=4
+N66 qb4 q4 vdd vdd pmos_lvt l=20n nfin=3
+N67 q4 qb4 vss vss nmos_lvt l=60n nfin=1
+N68 q4 qb4 vdd vdd pmos_lvt l=60n nfin=1
+N69 sel4 qb4 vss vss nmos_lvt l=20n nfin=4
+N70 sel4 qb4 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 3
-N56 sel_in3 en q3 vss nmos_lvt l=20n nfin=2
-N57 sel_in3 ldn q3 vdd pmos_lvt l=20n nfin=2
-N58 sel_in3 any q3 vdd pmos_lvt l=20n nfin=1
-N59 qb3 q3 vss vss nmos_lvt l=20n nfin=1
-N60 qb3 q3 vdd vdd pmos_lvt l=20n nfin=2
-N61 q3 qb3 vss vss nmos_lvt l=60n nfin=1
-N62 q3 qb3 vdd vdd pmos_lvt l=60n nfin=1
-N63 sel3 qb3 vss vss nmos_lvt l=20n nfin=3
-N64 sel3 qb3 vdd vdd pmos_lvt l=20n nfin=1
+N71 sel_in3 trkn m3 vss nmos_lvt l=20n nfin=1
+N72 sel_in3 trk m3 vdd pmos_lvt l=20n nfin=1
+N73 sel_in3 any m3 vdd pmos_lvt l=20n nfin=1
+N74 mb3 m3 vss vss nmos_lvt l=20n nfin=1
+N75 mb3 m3 vdd vdd pmos_lvt l=20n nfin=1
+N76 m3 mb3 vss vss nmos_lvt l=60n nfin=1
+N77 m3 mb3 vdd vdd pmos_lvt l=60n nfin=1
+N78 md3 mb3 vss vss nmos_lvt l=20n nfin=2
+N79 md3 mb3 vdd vdd pmos_lvt l=20n nfin=2
+N80 md3 trk q3 vss nmos_lvt l=20n nfin=2
+N81 md3 trkn q3 vdd pmos_lvt l=20n nfin=2
+N82 md3 any q3 vdd pmos_lvt l=20n nfin=1
+N83 qb3 q3 vss vss nmos_lvt l=20n nfin=4
+N84 qb3 q3 vdd vdd pmos_lvt l=20n nfin=3
+N85 q3 qb3 vss vss nmos_lvt l=60n nfin=1
+N86 q3 qb3 vdd vdd pmos_lvt l=60n nfin=1
+N87 sel3 qb3 vss vss nmos_lvt l=20n nfin=4
+N88 sel3 qb3 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 2
-N65 sel_in2 en q2 vss nmos_lvt l=20n nfin=2
-N66 sel_in2 ldn q2 vdd pmos_lvt l=20n nfin=2
-N67 sel_in2 any q2 vdd pmos_lvt l=20n nfin=1
-N68 qb2 q2 vss vss nmos_lvt l=20n nfin=1
-N69 qb2 q2 vdd vdd pmos_lvt l=20n nfin=2
-N70 q2 qb2 vss vss nmos_lvt l=60n nfin=1
-N71 q2 qb2 vdd vdd pmos_lvt l=60n nfin=1
-N72 sel2 qb2 vss vss nmos_lvt l=20n nfin=3
-N73 sel2 qb2 vdd vdd pmos_lvt l=20n nfin=1
+N89 sel_in2 trkn m2 vss nmos_lvt l=20n nfin=1
+N90 sel_in2 trk m2 vdd pmos_lvt l=20n nfin=1
+N91 sel_in2 any m2 vdd pmos_lvt l=20n nfin=1
+N92 mb2 m2 vss vss nmos_lvt l=20n nfin=1
+N93 mb2 m2 vdd vdd pmos_lvt l=20n nfin=1
+N94 m2 mb2 vss vss nmos_lvt l=60n nfin=1
+N95 m2 mb2 vdd vdd pmos_lvt l=60n nfin=1
+N96 md2 mb2 vss vss nmos_lvt l=20n nfin=2
+N97 md2 mb2 vdd vdd pmos_lvt l=20n nfin=2
+N98 md2 trk q2 vss nmos_lvt l=20n nfin=2
+N99 md2 trkn q2 vdd pmos_lvt l=20n nfin=2
+N100 md2 any q2 vdd pmos_lvt l=20n nfin=1
+N101 qb2 q2 vss vss nmos_lvt l=20n nfin=4
+N102 qb2 q2 vdd vdd pmos_lvt l=20n nfin=3
+N103 q2 qb2 vss vss nmos_lvt l=60n nfin=1
+N104 q2 qb2 vdd vdd pmos_lvt l=60n nfin=1
+N105 sel2 qb2 vss vss nmos_lvt l=20n nfin=4
+N106 sel2 qb2 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 1
-N74 sel_in1 en q1 vss nmos_lvt l=20n nfin=2
-N75 sel_in1 ldn q1 vdd pmos_lvt l=20n nfin=2
-N76 sel_in1 any q1 vdd pmos_lvt l=20n nfin=1
-N77 qb1 q1 vss vss nmos_lvt l=20n nfin=1
-N78 qb1 q1 vdd vdd pmos_lvt l=20n nfin=2
-N79 q1 qb1 vss vss nmos_lvt l=60n nfin=1
-N80 q1 qb1 vdd vdd pmos_lvt l=60n nfin=1
-N81 sel1 qb1 vss vss nmos_lvt l=20n nfin=3
-N82 sel1 qb1 vdd vdd pmos_lvt l=20n nfin=1
+N107 sel_in1 trkn m1 vss nmos_lvt l=20n nfin=1
+N108 sel_in1 trk m1 vdd pmos_lvt l=20n nfin=1
+N109 sel_in1 any m1 vdd pmos_lvt l=20n nfin=1
+N110 mb1 m1 vss vss nmos_lvt l=20n nfin=1
+N111 mb1 m1 vdd vdd pmos_lvt l=20n nfin=1
+N112 m1 mb1 vss vss nmos_lvt l=60n nfin=1
+N113 m1 mb1 vdd vdd pmos_lvt l=60n nfin=1
+N114 md1 mb1 vss vss nmos_lvt l=20n nfin=2
+N115 md1 mb1 vdd vdd pmos_lvt l=20n nfin=2
+N116 md1 trk q1 vss nmos_lvt l=20n nfin=2
+N117 md1 trkn q1 vdd pmos_lvt l=20n nfin=2
+N118 md1 any q1 vdd pmos_lvt l=20n nfin=1
+N119 qb1 q1 vss vss nmos_lvt l=20n nfin=4
+N120 qb1 q1 vdd vdd pmos_lvt l=20n nfin=3
+N121 q1 qb1 vss vss nmos_lvt l=60n nfin=1
+N122 q1 qb1 vdd vdd pmos_lvt l=60n nfin=1
+N123 sel1 qb1 vss vss nmos_lvt l=20n nfin=4
+N124 sel1 qb1 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 0
-N83 sel_in0 en q0 vss nmos_lvt l=20n nfin=2
-N84 sel_in0 ldn q0 vdd pmos_lvt l=20n nfin=2
-N85 sel_in0 any q0 vdd pmos_lvt l=20n nfin=1
-N86 qb0 q0 vss vss nmos_lvt l=20n nfin=1
-N87 qb0 q0 vdd vdd pmos_lvt l=20n nfin=2
-N88 q0 qb0 vss vss nmos_lvt l=60n nfin=1
-N89 q0 qb0 vdd vdd pmos_lvt l=60n nfin=1
-N90 sel0 qb0 vss vss nmos_lvt l=20n nfin=3
-N91 sel0 qb0 vdd vdd pmos_lvt l=20n nfin=1
+N125 sel_in0 trkn m0 vss nmos_lvt l=20n nfin=1
+N126 sel_in0 trk m0 vdd pmos_lvt l=20n nfin=1
+N127 sel_in0 any m0 vdd pmos_lvt l=20n nfin=1
+N128 mb0 m0 vss vss nmos_lvt l=20n nfin=1
+N129 mb0 m0 vdd vdd pmos_lvt l=20n nfin=1
+N130 m0 mb0 vss vss nmos_lvt l=60n nfin=1
+N131 m0 mb0 vdd vdd pmos_lvt l=60n nfin=1
+N132 md0 mb0 vss vss nmos_lvt l=20n nfin=2
+N133 md0 mb0 vdd vdd pmos_lvt l=20n nfin=2
+N134 md0 trk q0 vss nmos_lvt l=20n nfin=2
+N135 md0 trkn q0 vdd pmos_lvt l=20n nfin=2
+N136 md0 any q0 vdd pmos_lvt l=20n nfin=1
+N137 qb0 q0 vss vss nmos_lvt l=20n nfin=4
+N138 qb0 q0 vdd vdd pmos_lvt l=20n nfin=3
+N139 q0 qb0 vss vss nmos_lvt l=60n nfin=1
+N140 q0 qb0 vdd vdd pmos_lvt l=60n nfin=1
+N141 sel0 qb0 vss vss nmos_lvt l=20n nfin=4
+N142 sel0 qb0 vdd vdd pmos_lvt l=20n nfin=4
 .ends

@@ -12,18 +12,31 @@ import numpy as np
 from . import decks, measure, sim
 
 # Pump window at which the vctrl monitor trips; the search takes the first band that reaches T inside it.
-WINDOW = (0.27, 0.45)
+WINDOW = (0.27, 0.42)
 SETTLE_CYCLES = 8
+# The control bias charges its gate lines from zero after a uic start, which takes about 4 ns at the slow end.
+SETTLE_TIME = 5e-9
 
 
 # Steps a cycle: ps-level figures (lock voltage, phase error) and frequency figures (band ends)
 FINE_STEPS = 200
 COARSE_STEPS = 50
+# The input node (50 Ohm into the receiver's gate) is stiff, and trap stopped with a timestep too small at
+# steps above about 3 ps, so no step is longer than this.
+MAX_STEP = 2.5e-12
+
+
+def settle_time(period):
+    return max(SETTLE_CYCLES * period, SETTLE_TIME)
+
+
+def step_for(period, steps):
+    return min(period / steps, MAX_STEP)
 
 
 def _deck(corner, band, period, vctrl_source, stop, probes, steps=FINE_STEPS):
     codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0})
-    step = period / steps
+    step = step_for(period, steps)
     return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source + decks.open_line() +
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
             f"wrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
@@ -58,7 +71,7 @@ class Curve:
 def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None):
     """Phase error (ps) against vctrl over the window, fast end first."""
     high, low = window[1] + 0.02, window[0] - 0.02
-    begin = SETTLE_CYCLES * period
+    begin = settle_time(period)
     stop = begin + cycles * period
     source = f"vforce vctrl 0 pwl(0 {high} {begin:.6g} {high} {stop:.6g} {low})\n"
     result = sim.run(name or f"tuning_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10", "vctrl"]), corner, seed)
@@ -74,16 +87,16 @@ def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None)
 
 
 def error_at(corner, band, period, vctrl, seed=None, name=None, steps=FINE_STEPS):
-    """Settled phase error (ps) with vctrl held."""
-    stop = (SETTLE_CYCLES + 6) * period
+    """Settled line delay less the period (ps) with vctrl held. Each edge is followed tap by tap, so a line more
+    than half a period off still reads its own delay instead of wrapping onto the next reference edge."""
+    settle = settle_time(period)
+    stop = settle + 6 * period
     source = f"vforce vctrl 0 {vctrl:.6g}\n"
-    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, ["ph0", "ph10"], steps),
-                     corner, seed)
-    waves = measure.read_wrdata(result.folder / "line.dat", ["ph0", "ph10"])
-    _, errors = _errors(corner, waves, period, SETTLE_CYCLES * period)
-    if errors.size < 3:
-        raise measure.MeasureError(f"band {band}: ph10 has no edge near ph0 at vctrl {vctrl}")
-    return float(np.mean(errors[-3:]) * 1e12)
+    probes = [f"ph{tap}" for tap in range(11)]
+    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, probes, steps), corner, seed)
+    waves = measure.read_wrdata(result.folder / "line.dat", probes)
+    rows = tap_edges(waves["time"], [waves[probe] for probe in probes], corner.vdd / 2, period, settle)
+    return float((settled_delay(rows) - period) * 1e12)
 
 
 def band_for(corner, period, seed=None, tag="", window=WINDOW):
@@ -115,3 +128,61 @@ def lock_voltage(corner, band, period, target_ps=0.0, seed=None, tag="", window=
     if abs(errors[-1] - target_ps) > tolerance_ps:
         raise measure.MeasureError(f"band {band}: the held error is {errors[-1]:.2f} ps after {steps} secant steps")
     return tried[-1], errors[-1]
+
+
+# ---------------------------------------------------------------- line delay and band ends
+
+def tap_edges(time, taps, level, period, start=0.0):
+    """Crossing times of each input edge after start along the line, one row (ph0 … ph10) an edge. Every tap's edge is
+    the first one after the previous tap's, so a line slower than a period still pairs its own edges; a cell that
+    takes half a period or more means a lost pulse and fails."""
+    if len(taps) < 2:
+        raise measure.MeasureError("the line needs at least two taps")
+    edges = [measure.crossings(time, tap, level) for tap in taps]
+    rows = []
+    for first in edges[0][edges[0] > start]:
+        row = [first]
+        for later in edges[1:]:
+            following = later[later > row[-1]]
+            if following.size == 0:
+                break
+            if following[0] - row[-1] >= period / 2:
+                raise measure.MeasureError(f"a cell took {(following[0] - row[-1]) * 1e12:.1f} ps, half a period or more")
+            row.append(following[0])
+        if len(row) == len(taps):
+            rows.append(row)
+    if not rows:
+        raise measure.MeasureError("no edge went through the whole line")
+    return np.array(rows)
+
+
+def settled_delay(rows, count=3, tolerance=0.01):
+    """Mean line delay (first to last tap) of the last count edges, which must agree within tolerance of it."""
+    delays = rows[-count:, -1] - rows[-count:, 0]
+    if delays.size < count:
+        raise measure.MeasureError(f"{delays.size} edges through the line, {count} needed")
+    mean = float(np.mean(delays))
+    if mean <= 0 or np.ptp(delays) > tolerance * mean:
+        raise measure.MeasureError(f"line delay not settled: {', '.join(f'{d * 1e12:.1f}' for d in delays)} ps")
+    return mean
+
+
+def band_figures(ends):
+    """Range figures from each band's held line delays {band: (fast end, slow end)} in seconds: the lowest and highest
+    lock frequency in GHz and the least overlap of adjacent bands, f_high(b+1) / f_low(b) - 1, in %."""
+    bands = sorted(ends)
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise measure.MeasureError(f"bands {bands} given, 0 to 3 expected")
+    for band in bands:
+        fast, slow = ends[band]
+        if not 0 < fast < slow:
+            raise measure.MeasureError(f"band {band}: fast end {fast} s is not below slow end {slow} s")
+    figures = {"f_low_ghz": 1e-9 / ends[bands[-1]][1], "f_high_ghz": 1e-9 / ends[0][0]}
+    overlaps = [ends[band][1] / ends[band + 1][0] - 1 for band in bands[:-1]]
+    figures["overlap_min_pct"] = 100 * min(overlaps)
+    for band in bands:
+        figures[f"band{band}_fast_ghz"] = 1e-9 / ends[band][0]
+        figures[f"band{band}_slow_ghz"] = 1e-9 / ends[band][1]
+    for band, overlap in zip(bands, overlaps):
+        figures[f"overlap{band}{band + 1}_pct"] = 100 * overlap
+    return figures
