@@ -1,0 +1,215 @@
+"""Known-answer tests of the duty bench's measurements."""
+
+import itertools
+import unittest
+
+import numpy as np
+from numpy.testing import assert_allclose
+
+from bench import duty
+
+PS = 1e-12
+PERIOD = 400 * PS
+Error = duty.measure.MeasureError
+
+
+def ps(*values):
+    return np.array(values, float) * PS
+
+
+def assert_ps(actual, expected):
+    assert_allclose(np.asarray(actual) / PS, expected, rtol=0, atol=1e-6)
+
+
+class PulseWidths(unittest.TestCase):
+    def test_widths(self):
+        rises, widths = duty.pulse_widths(ps(100, 500, 900), ps(300, 660, 1000), 0, 800 * PS)
+        assert_ps(rises, [100, 500])
+        assert_ps(widths, [200, 160])
+
+    def test_fall_before_rise_is_not_taken(self):
+        _, widths = duty.pulse_widths(ps(100), ps(50, 130), 0, 200 * PS)
+        assert_ps(widths, [30])
+
+    def test_second_rise_before_fall_fails(self):
+        with self.assertRaises(Error):
+            duty.pulse_widths(ps(100, 200), ps(300), 0, 150 * PS)
+
+    def test_no_rise_or_no_fall(self):
+        with self.assertRaises(Error):
+            duty.pulse_widths(ps(100), ps(300), 200 * PS, 400 * PS)
+        with self.assertRaises(Error):
+            duty.pulse_widths(ps(100), ps(50), 0, 400 * PS)
+        with self.assertRaises(Error):
+            duty.pulse_widths([], [], 0, 400 * PS)
+
+
+class DutyErrors(unittest.TestCase):
+    def test_known_codes(self):
+        # code 3 sets 50 %, code 0 sets 20 %; pulses of 210 ps and 76 and 84 ps in a 400 ps period
+        rises = ps(100, 500, 600)
+        falls = ps(310, 576, 684)
+        found = duty.duty_errors(rises, falls, PERIOD, [(3, 0, 400 * PS), (0, 400 * PS, 800 * PS)])
+        assert_allclose(found[3], (0.525, 0.025), atol=1e-12)
+        assert_allclose(found[0], (0.20, 0.01), atol=1e-12)
+
+    def test_nominal_settings(self):
+        self.assertEqual([duty.nominal_duty(code) for code in range(7)], [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8])
+        self.assertEqual([duty.tap(code) for code in range(7)], [8, 7, 6, 5, 4, 3, 2])
+
+
+class WorstCode(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(duty.worst_code({0: 1.0, 5: 2.5}), (5, 2.5))
+        self.assertEqual(duty.worst_code({0: 2.5, 5: 1.0}), (0, 2.5))
+        self.assertEqual(duty.worst_code({5: 1.0, 0: 2.5}), (0, 2.5))
+
+    def test_tie_takes_the_lower_code(self):
+        self.assertEqual(duty.worst_code({4: 1.0, 2: 1.0}), (2, 1.0))
+
+
+class BadPeriods(unittest.TestCase):
+    boundaries = ps(0, 400, 800, 1200)
+
+    def test_clean(self):
+        self.assertEqual(duty.bad_periods(self.boundaries, ps(150, 550, 950), ps(40, 440, 840)), 0)
+
+    def test_lost_and_extra_pulse(self):
+        self.assertEqual(duty.bad_periods(self.boundaries, ps(150, 950), ps(40, 440, 840)), 1)
+        self.assertEqual(duty.bad_periods(self.boundaries, ps(150, 550, 600, 950), ps(40, 440, 580, 840)), 1)
+        self.assertEqual(duty.bad_periods(self.boundaries, [], []), 3)
+
+    def test_garbled_boundaries(self):
+        for boundaries in (ps(0), ps(400, 0), []):
+            with self.subTest(boundaries=boundaries), self.assertRaises(Error):
+                duty.bad_periods(boundaries, ps(150), ps(40))
+
+
+class PeriodBoundaries(unittest.TestCase):
+    def test_ahead_of_each_fall(self):
+        # falls 50 ps after rst: boundaries a tenth of a period (40 ps) ahead of them
+        found = duty.period_boundaries(ps(0, 400, 800), ps(50, 450, 850), PERIOD, 0, 1000 * PS)
+        assert_ps(found, [10, 410, 810])
+
+    def test_no_fall(self):
+        with self.assertRaises(Error):
+            duty.period_boundaries(ps(0, 400), [], PERIOD, 0, 1000 * PS)
+
+
+class TapDelays(unittest.TestCase):
+    def test_taps(self):
+        found = duty.tap_delays(ps(0, 400), [ps(205, 605), ps(396, 796), ps(3, 401)], PERIOD, 0, 800 * PS, [5, 10, 0])
+        assert_allclose([found[5] / PS, found[10] / PS, found[0] / PS], [205, 396, 2], atol=1e-6)
+
+    def test_tap_far_from_its_place(self):
+        with self.assertRaises(Error):
+            duty.tap_delays(ps(0, 400), [ps(260, 660)], PERIOD, 0, 800 * PS, [5])
+        with self.assertRaises(Error):
+            duty.tap_delays(ps(0, 400), [ps(205)], PERIOD, 0, 800 * PS, [5])
+        with self.assertRaises(Error):
+            duty.tap_delays(ps(0), [ps(205)], PERIOD, 100 * PS, 800 * PS, [5])
+
+
+class Skew(unittest.TestCase):
+    def test_sign(self):
+        assert_allclose(duty.skew(ps(250, 650), ps(0, 400), 240 * PS, 0, 800 * PS) / PS, 10, atol=1e-6)
+        assert_allclose(duty.skew(ps(230, 630), ps(0, 400), 240 * PS, 0, 800 * PS) / PS, -10, atol=1e-6)
+
+    def test_set_without_rst(self):
+        with self.assertRaises(Error):
+            duty.skew(ps(250), ps(300), 240 * PS, 0, 800 * PS)
+
+
+class SelectMargin(unittest.TestCase):
+    def test_later_of_make_and_break(self):
+        rst = ps(150, 460)
+        assert_ps(duty.select_margin(ps(100, 500), ps(90, 480), rst, 50 * PS), 50)
+        assert_ps(duty.select_margin(ps(100, 500), ps(120, 480), rst, 50 * PS), 30)
+        assert_ps(duty.select_margin(ps(120, 500), ps(100, 480), rst, 50 * PS), 30)
+
+    def test_no_settling(self):
+        with self.assertRaises(Error):
+            duty.select_margin(ps(100), [], ps(150), 50 * PS)
+        with self.assertRaises(Error):
+            duty.select_margin(ps(100), ps(90), ps(80), 50 * PS)
+
+
+class EveryChange(unittest.TestCase):
+    def test_euler_circuit(self):
+        sequence = duty.every_change()
+        pairs = list(zip(sequence[:-1], sequence[1:]))
+        self.assertEqual(len(sequence), 43)
+        self.assertEqual(sorted(pairs), sorted(itertools.permutations(range(7), 2)))
+
+
+class ChangeFailures(unittest.TestCase):
+    # code 0 at 80 ps and code 6 at 320 ps in a 400 ps period; a change 0 to 6 at 450 ps
+    boundaries = ps(0, 400, 800, 1200, 1600)
+    widths = {0: 80 * PS, 6: 320 * PS}
+    changes = [(0, 6, 450 * PS)]
+
+    def test_clean_change(self):
+        rises = ps(360, 460, 860, 1250)
+        falls = ps(440, 780, 1180, 1570)
+        self.assertEqual(duty.change_failures(rises, falls, PERIOD, self.boundaries, self.changes, self.widths), [])
+
+    def test_runt_and_stretch(self):
+        rises = ps(360, 460, 860, 1250)
+        for falls, share in ((ps(440, 500, 1180, 1570), 0.1), (ps(440, 800, 1180, 1570), 0.85)):
+            found = duty.change_failures(rises, falls, PERIOD, self.boundaries, self.changes, self.widths)
+            self.assertEqual(len(found), 1)
+            self.assertEqual(found[0][:2], (0, 6))
+            self.assertAlmostEqual(found[0][2], share)
+
+    def test_lost_pulse(self):
+        found = duty.change_failures(ps(360, 1250), ps(440, 1570), PERIOD, self.boundaries, self.changes, self.widths)
+        self.assertTrue(np.isnan(found[0][2]))
+
+    def test_change_outside_the_run(self):
+        with self.assertRaises(Error):
+            duty.change_failures(ps(360), ps(440), PERIOD, self.boundaries, [(0, 6, 1500 * PS)], self.widths)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class BiasTableLookup(unittest.TestCase):
+    def setUp(self):
+        # vcn falls 0.5 V a volt of vctrl, given in descending order as the ramp gives it
+        self.table = duty.BiasTable([0.45, 0.35, 0.25], {"vcn": [0.50, 0.45, 0.40], "vcp": [0.2, 0.3, 0.4]})
+
+    def test_interpolation(self):
+        found = self.table.at(0.30)
+        self.assertAlmostEqual(found["vcn"], 0.425)
+        self.assertAlmostEqual(found["vcp"], 0.35)
+
+    def test_initial_line(self):
+        self.assertEqual(self.table.initial(0.35, "xrutil."), ".ic v(xrutil.vcn)=0.45 v(xrutil.vcp)=0.3\n")
+
+    def test_outside_the_table(self):
+        with self.assertRaises(Error):
+            self.table.at(0.20)
+        with self.assertRaises(Error):
+            self.table.at(0.50)
+
+
+class SecantStep(unittest.TestCase):
+    def test_linear_frequency_in_one_step(self):
+        # 2.8 GHz at 0.42 V and 10 GHz a volt: the 400 ps period (2.5 GHz) lies at 0.39 V
+        period = 400 * PS
+        points = [0.42, 0.40]
+        errors = [(1 / (2.8e9 + 10e9 * (volts - 0.42)) - period) / PS for volts in points]
+        self.assertAlmostEqual(duty.next_voltage(points, errors, period), 0.39, places=9)
+        self.assertAlmostEqual(duty.next_voltage(points[::-1], errors[::-1], period), 0.39, places=9)
+
+    def test_outside_the_bracket_halves_it(self):
+        self.assertAlmostEqual(duty.next_voltage([0.42, 0.41], [-100.0, -99.0], 400 * PS, (0.27, 0.41)), 0.34)
+        self.assertAlmostEqual(duty.next_voltage([0.30, 0.29], [-2.0, -1.0], 400 * PS, (0.20, 0.40)), 0.28, places=3)
+        self.assertAlmostEqual(duty.next_voltage([0.30, 0.29], [-2.0, -1.0], 400 * PS, (0.285, 0.40)), 0.3425)
+
+    def test_wrong_sign_or_same_point(self):
+        with self.assertRaises(Error):
+            duty.next_voltage([0.42, 0.39], [-20.0, -30.0], 400 * PS)
+        with self.assertRaises(Error):
+            duty.next_voltage([0.40, 0.40], [-20.0, -10.0], 400 * PS)
