@@ -5,13 +5,22 @@ PYTHON ?= python3
 CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
-.PHONY: help test unit signoff pending loop pump duty-path monitors lock-plot bench-env
+.PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
+	dline line-seeds dline-crossings tuning-plot lock-plot bench-env
 
 help:
-	@echo "make loop        closed loop on transistors at CORNER (through signoff sim)"
+	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
 	@echo "make test        unit tests, then signoff run on the whole configuration"
 	@echo "make pump        PFD and pump balance point, nominal and seeds 1001 to 1016"
+	@echo "make pump-64     pump balance over seeds 3001 to 3064 at tt and ss"
+	@echo "make duty        duty bench, seed 1001 at 1.6 and 3.2 GHz (RUTIL_KWIRE=2 for doubled wire loads)"
+	@echo "make duty-seeds  duty bench over seeds 1001 to 1016 with every ordered code change"
 	@echo "make duty-path   combiner, tap mux and skew checks of the duty path"
+	@echo "make duty-path-stages  set and hold stages alone over seeds 9001 to 9016"
+	@echo "make dline       delay-line range at CORNER (KWIRE=2 for doubled wire loads), with a 1 ps step check"
+	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 and 7001 to 7016 at tt"
+	@echo "make dline-crossings  line range at the four corner crossings"
+	@echo "make tuning-plot tuning curves from the last dline run"
 	@echo "make monitors    window, harmonic, vctrl monitor, divider and clock detector"
 	@echo "make lock-plot   lock transient picture from the last loop run at tt"
 
@@ -36,6 +45,59 @@ pump duty-path monitors:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
+
+# Seeds outside the named set, recorded as runs/pump64-CORNER.txt
+PUMP_SEEDS = 3001-3064
+pump-64:
+	@mkdir -p runs build
+	@for corner in tt ss; do \
+	  record=runs/pump64-$$corner.txt; \
+	  RUTIL_CORNER=$$corner $(PYTHON) bench/pump.py --seeds $(PUMP_SEEDS) --seeds-only 2>build/pump64-$$corner.log >$$record.new; \
+	  status=$$?; { echo "# RUTIL_CORNER=$$corner python3 bench/pump.py --seeds $(PUMP_SEEDS) --seeds-only (make pump-64), exit status $$status"; cat $$record.new; } >$$record; \
+	  rm -f $$record.new; cat $$record; [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# Duty benches outside signoff, recorded the same way: the bench with seed 1001 at both frequencies, the named
+# seeds with every ordered code change, and the set and hold stages alone over seeds outside the named set.
+DUTY_ARGS_duty = bench/duty.py
+DUTY_ARGS_duty-seeds = bench/duty.py --seeds 1001-1016 --changes --workers 4
+DUTY_ARGS_duty-path-stages = bench/duty_path.py --stages 9001-9016
+DUTY_RECORD = runs/$@-$(CORNER)$(if $(filter 2,$(RUTIL_KWIRE)),-2w,).txt
+duty duty-seeds duty-path-stages:
+	@mkdir -p runs build
+	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) $(DUTY_ARGS_$@) 2>build/$@-$(CORNER)$(RUTIL_KWIRE).log | tee $(DUTY_RECORD).new; \
+	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) ($(DUTY_ARGS_$@)), exit status $$status"; cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
+
+# Delay-line range, recorded as runs/dline-CORNER.txt (KWIRE=2: runs/dline-CORNER-2w.txt); the named seeds and
+# seeds outside them at tt; the corner crossings once
+KWIRE ?= 1
+DLINE_RECORD = runs/dline-$(CORNER)$(if $(filter 2,$(KWIRE)),-2w,).txt
+dline:
+	@mkdir -p runs build
+	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/dline.py --kwire $(KWIRE) --check-1ps 2>build/dline-$(CORNER)-$(KWIRE).log | tee $(DLINE_RECORD).new; \
+	status=$$?; { echo "# make dline CORNER=$(CORNER) KWIRE=$(KWIRE) (python3 bench/dline.py --kwire $(KWIRE) --check-1ps), exit status $$status"; cat $(DLINE_RECORD).new; } > $(DLINE_RECORD); rm -f $(DLINE_RECORD).new; exit $$status
+
+line-seeds:
+	@mkdir -p runs build
+	@for set in 1001-1016:tt 7001-7016:outside-tt; do \
+	  seeds=$${set%%:*}; record=runs/line-seeds-$${set##*:}.txt; \
+	  RUTIL_CORNER=tt $(PYTHON) bench/dline.py --seeds $$seeds 2>build/line-seeds-$$seeds.log >$$record.new; \
+	  status=$$?; { echo "# RUTIL_CORNER=tt python3 bench/dline.py --seeds $$seeds (make line-seeds), exit status $$status"; cat $$record.new; } >$$record; \
+	  rm -f $$record.new; [ $$status -eq 0 ] || exit $$status; \
+	done
+
+dline-crossings:
+	@mkdir -p runs build
+	@for crossing in ss_cold ff_hot_low ss_passives_low ff_passives_high; do \
+	  record=runs/dline-$$crossing.txt; \
+	  $(PYTHON) bench/dline.py --crossing $$crossing 2>build/dline-$$crossing.log >$$record.new; \
+	  status=$$?; { echo "# python3 bench/dline.py --crossing $$crossing (make dline-crossings), exit status $$status"; cat $$record.new; } >$$record; \
+	  rm -f $$record.new; \
+	done
+
+tuning-plot:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_tuning.py build/run/dline/tuning_points.csv doc/img/tuning_curves.png
 
 # Corner and cells for running a bench deck by hand: cd build/bench && ngspice ../../bench/NAME.sp
 bench-env:

@@ -31,14 +31,41 @@ def log(text):
 
 def choose_band(corner, period):
     """The first band, from band 0, whose held line reaches the start error at the window's fast end and T at its
-    slow end, as the search takes it; only the bands tried are run."""
+    slow end, as the search takes it; only the bands tried are run. A line that loses its pulses at the slow end
+    is slower than T there."""
     for band in range(4):
         fast = line.error_at(corner, band, period, line.WINDOW[1], SEED, f"loop_b{band}_fast", line.COARSE_STEPS)
-        slow = line.error_at(corner, band, period, line.WINDOW[0], SEED, f"loop_b{band}_slow", line.COARSE_STEPS)
+        try:
+            slow = line.error_at(corner, band, period, line.WINDOW[0], SEED, f"loop_b{band}_slow", line.COARSE_STEPS)
+        except measure.MeasureError as error:
+            log(f"band {band}: at {line.WINDOW[0]} V {error}")
+            slow = np.inf
         log(f"band {band}: held error {fast:+.1f} ps at {line.WINDOW[1]} V, {slow:+.1f} ps at {line.WINDOW[0]} V")
         if fast <= START_ERROR_PS and slow >= 0:
-            return band
+            return band, {line.WINDOW[1]: fast, line.WINDOW[0]: slow}
     raise measure.MeasureError("no band reaches both the start point and T inside the window")
+
+
+def start_voltage(corner, band, period, ends, steps=4):
+    """vctrl at which the held line is START_ERROR_PS from T: first interpolated between the band's two held ends
+    (or a second point near the fast end, if the slow end lost its pulses), then secant steps on held runs."""
+    if np.isfinite(ends[line.WINDOW[0]]):
+        tried, errors = list(ends), list(ends.values())
+    else:
+        tried = [line.WINDOW[1], line.WINDOW[1] - 0.03]
+        errors = [ends[line.WINDOW[1]], line.error_at(corner, band, period, tried[1], SEED, "loop_start")]
+    for step in range(steps):
+        slope = (errors[-1] - errors[-2]) / (tried[-1] - tried[-2])
+        if not slope < 0:
+            raise measure.MeasureError(f"the held error does not fall with vctrl: {errors}")
+        tried.append(float(np.clip(tried[-1] + (START_ERROR_PS - errors[-1]) / slope, line.WINDOW[0], line.WINDOW[1])))
+        errors.append(line.error_at(corner, band, period, tried[-1], SEED, f"loop_start{step}"))
+        if abs(errors[-1] - START_ERROR_PS) <= START_TOLERANCE_PS:
+            break
+    log("start: " + ", ".join(f"{volts:.4f} V gives {error:+.1f} ps" for volts, error in zip(tried, errors)))
+    if abs(errors[-1] - START_ERROR_PS) > START_TOLERANCE_PS:
+        raise measure.MeasureError(f"the start search ended {errors[-1] - START_ERROR_PS:+.1f} ps from its target")
+    return tried[-1]
 
 
 def deck_parameters(period, band, vctrl, step):
@@ -92,10 +119,8 @@ def main():
     step = options.step * 1e-12 if options.step else period / STEPS_PER_CYCLE
     started = time.time()
 
-    band = choose_band(corner, period)
-    vctrl, start_error = line.lock_voltage(corner, band, period, START_ERROR_PS, SEED, "_loop",
-                                           tolerance_ps=START_TOLERANCE_PS)
-    log(f"start: {vctrl:.4f} V gives {start_error:+.2f} ps on the held line")
+    band, ends = choose_band(corner, period)
+    vctrl = start_voltage(corner, band, period, ends)
     tuning_cpu = sim.spent["cpu_seconds"]
 
     parameters, settle, stop = deck_parameters(period, band, vctrl, step)

@@ -164,3 +164,156 @@ and 14.8 ps (1.6 GHz) away from the wanted error, because vctrl moves while
 edges are in flight and the control bias lags the ramp. One secant step on a
 held run left -0.5 ps, so the benches take a second step through two held
 points (three held runs at most).
+
+Corners and mismatch
+====================
+
+The entries below were met while opening the corners and repairing the
+loop against mismatch. Figures come from the transistor schematic; each
+names its corner and seeds.
+
+No room for a pump cascode
+--------------------------
+At ss (0.665 V, 125 °C) with vctrl at the window's top of 0.42 V, the up
+side of the pump has 0.245 V. A source held 0.15 V off its rail plus a
+cascode near 0.1 V, with offsets, needs about 0.26 V. The cascodes were
+removed on both sides, and the servo now carries the balance alone.
+
+Pump servo oscillated
+---------------------
+A high-gain follower driving the up source's gate, with the dump node's
+capacitor integrating, has two slow poles. With seed 3001 it settled into a
+2.7 ns limit cycle that swung the up current between 0 and 65 uA. The servo
+is now a differential pair loaded by diodes, which leaves the dump node as
+its only slow pole. It settles within about 1 ns.
+
+Servo offset turned into charge
+-------------------------------
+Without cascodes, every steering edge moves the source nodes by vctrl minus
+the dump node's voltage. We measured about 1.45 aC per mV, so a 14 mV servo
+offset costs about 1 ps of balance. The servo's pair, its diodes and its
+mirrors are now repeated one-fin units (16 tail units, 8 a side in the pair).
+Its share of the balance spread over seeds 3001 to 3012 fell from 2.0 ps to
+0.6 ps at tt.
+
+Pump current set by weakly inverted single devices
+--------------------------------------------------
+The balance at zero skew is a fixed charge a cycle divided by the pump
+current, so the seed-to-seed spread of that current (10 to 63 uA at tt,
+from mirrors of one or two devices in weak inversion) spread the balance
+point as well. Repeated units in the pump's mirrors and in the control
+bias's copy of its replica current brought the spread over the named seeds
+to 24 to 49 uA. The nominal charge itself came mostly from a slow 9 ps rise
+of upb, which turned the pMOS switch off gradually. Sharp switch drivers
+removed most of it (nominal balance -0.07 ps at tt).
+
+PFD pulses too wide, then missing
+---------------------------------
+The old reset path (two NANDs and an inverter into the cell's pull-up)
+gave up and down pulses of 24 ps. Ending the pulses at the output gates
+through one AOI gives about one gate of width, but with light output loads
+the reset then fell before the output NANDs had switched and no pulse came
+at all. The reset now reaches the NANDs through two inverters and disarms
+the cells through three, so the outputs always end before the cells reset.
+The up pulse was also 4 ps wider than the down pulse because of an extra,
+badly loaded inverter on the up side. Both sides now run through the same
+NAND and inverter chain. The pulses are 8.5 ps wide at tt, 12.1 ps at ss and
+6.2 ps at ff.
+
+Offsets do not average with fins
+--------------------------------
+Every transistor instance carries its own 20 mV offset whatever its number
+of fins, so a 4-fin device matches no better than a 1-fin one. Every device
+that moves an edge in the combiner, the output buffer and both muxes, and
+every device of the PFD, the pump's servo, the bias core and the control
+bias, is now drawn as repeated one-fin units.
+
+Whole line moved by the biases
+------------------------------
+With seeds outside the named set, the held line at 3.2 GHz, band 0 and
+vctrl 0.33 V moved by 53 ps sigma from the control bias's offsets alone and
+by 38 ps from the bias's, because both were built from one or two devices a
+group in weak inversion. The loop corrects such a shift, but it moved the
+lock point by 25 mV sigma over the named seeds, and some seeds then had no
+band at 1.6 GHz. The control bias's groups are now 16 units (the floor
+mirror 8), and the bias core 8 and 32 units. The same check then gave 17 ps
+from each block.
+
+Delay cell limited by charge sharing and a weak second stage
+------------------------------------------------------------
+The first degenerated cell had a large first-stage switch that dumped the
+middle node's charge into the starved node, so the edge began with a fast
+drop, and its 0.4 V of degeneration drop cut band 0's range to 1.17:1. The
+drop is now about 0.12 V at the fast end. A single weak second-stage
+starver then let falling edges lag at low vcn, so the duty drifted along the
+line and pulses were lost at ss with doubled wires. The second stage now has
+two nMOS starvers and four switch units a side, which also averages its trip
+point on the slow middle-node ramp.
+
+Band loads on pMOS switches
+---------------------------
+Band loads first hung on pMOS switches alone. The load then started at vdd
+for the falling ramp but at |Vtp| for the rising one, and the duty collapsed
+at band 3's slow end. The loads now hang on transmission gates.
+
+Stiff input node
+----------------
+Trap stopped with "timestep too small" at clk_in for steps above about
+3 ps. Every bench caps its step at 2.5 ps.
+
+Slow bias settling
+------------------
+The bias and the control bias take about 4 ns to settle after a ``uic``
+start, so held runs read a moving line. Held runs now settle for 5 ns, and
+the dline deck starts vcn and vcp with an ``.ic``.
+
+Held error wrapped for a slow line
+----------------------------------
+With seed 1001, band 0 at vctrl 0.27 V read -98.5 ps on the held line while
+0.42 V read -59.7 ps, because the line was over half a period slow and its
+last tap was paired with the next reference edge. Held runs now follow each
+edge tap by tap through the line, so a line far off reads its own delay.
+
+PFD enabled before the line had started
+---------------------------------------
+After a ``uic`` start, a PFD enabled at once kicked the loop about 10 ps off
+before the line's edges had settled. The duty bench enables it after twice
+the line's settling time.
+
+Line too slow at its slow end with a seed
+-----------------------------------------
+With seed 1001 at ff, band 3 held at the window's bottom (0.27 V) read
+-1.4 ps against the 625 ps of 1.6 GHz, so no band reached 1.6 GHz and the
+loop at ff and 1.6 GHz found no band. The floor mirror of the control bias
+(one diode group feeding the floor current into vcp) ran undegenerated in
+weak inversion, so its offsets and temperature moved the slow end a long
+way. Its sources now sit on ideal resistors (10 kΩ under the diode group,
+7.5 kΩ under the copy, about 0.1 V each), and band 2's switched load went
+from 1.15 fF to 1.4 fF. The same seed and corner then read +100 ps, the loop
+at ff and 1.6 GHz locked in band 3 in 4 cycles, and the ranges at kwire 2
+still hold at every corner (transistor schematic, ``signoff run``).
+
+Combiner pulse longer than the shortest track
+---------------------------------------------
+At ss with doubled wire loads and 3.2 GHz, code 0 read 22.28 % (2.28 %
+off; the duty row allows 2 %), though every other code was within 0.9 %.
+Code 0 sets 62.5 ps before the hold edge, and the combiner's set pulse,
+timed by three long-channel inverters, lasted 69 ps in the loop (57 ps in
+a bench of the combiner alone). The rst pulse then fought the still-active
+set pulse, and the output fell about 10 ps late. The delay inverters are
+now minimum length: the pulse is 36 ps at ss with doubled wires, 20 ps at
+tt and 15 ps at ff, and the combiner alone keeps its width error within
+1.7 ps for gaps down to 45 ps over six seeds at ss with doubled wires and
+at ff. The duty bench at ss, kwire 2 and 3.2 GHz then read 0.79 %, and at
+ff 0.88 % (hand runs of ``bench/duty.py`` with seed 1001).
+
+Range bench stopped by a slow line
+----------------------------------
+The planted slip that puts 3 fF on the cell's middle node slows every band
+so much that at ss its fast-end runs, made at an input period near the
+band's typical delay, lost every pulse, and the bench stopped without a
+figure instead of reporting a range that fails. A fast end that loses its
+pulses is now run again at twice the input period (twice at most), and a
+slow end that loses them is read 30 mV higher, where pulses pass, since no
+loop can lock where the line drops pulses. The bench prints each band's
+slow-end vctrl, so a cut window shows.
