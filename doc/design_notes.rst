@@ -253,7 +253,7 @@ point on the slow middle-node ramp.
 Band loads on pMOS switches
 ---------------------------
 Band loads first hung on pMOS switches alone. The load then started at vdd
-for the falling ramp but at |Vtp| for the rising one, and the duty collapsed
+for the falling ramp but at the pMOS threshold for the rising one, and the duty collapsed
 at band 3's slow end. The loads now hang on transmission gates.
 
 Stiff input node
@@ -317,3 +317,71 @@ pulses is now run again at twice the input period (twice at most), and a
 slow end that loses them is read 30 mV higher, where pulses pass, since no
 loop can lock where the line drops pulses. The bench prints each band's
 slow-end vctrl, so a cut window shows.
+
+Select change racing the start of track
+---------------------------------------
+The duty-path bench changes sel_in at a fixed 0.37 of the bench's cycle. At
+3.2 GHz that now lands about 20 ps before code 0's track starts, when the
+select register's master closes. At tt and at ss the master took bit 0's
+fall but not bit 1's rise, so no tap was held for one period and one pulse
+was lost (2 bad periods at each corner, ``make duty-path``). This is the
+case of a select captured while it changes; the register's recovery limits
+it to one lost pulse. The fix belongs to the logic, which is not built yet:
+it holds sel_in still and loads it with one request retimed to the
+reference. The bench keeps its change time, so the case stays in view.
+
+Duty spread over the named seeds: three attempts
+------------------------------------------------
+The review found a duty sigma near 1.1 % of T with the seed on every
+instance. Three attempts were made on the line and the duty path:
+
+1. The cell's first stage became six one-fin starvers on an ideal 2 kΩ
+   degeneration resistor, with light switched loads; over seeds 1001 to
+   1016 at tt the line alone, at each seed's lock point, then spread 1.80 ps
+   a cell at 3.2 GHz and 3.98 ps at 1.6 GHz (``make line-seeds``).
+2. The second stage got two starvers and four switch units a side, and the
+   tap mux, dummy mux, combiner, select retimer and output buffer became
+   one-fin units: the duty error that the set and hold stages alone add,
+   over seeds 9001 to 9016, fell from 1.76 ps sigma (3.56 ps worst) to
+   0.73 ps (1.79 ps worst) at 3.2 GHz (``make duty-path-stages``).
+3. The bias and the control bias became repeated units, which cut the
+   whole line's shift with seeds outside the named set from 53 and 38 ps
+   sigma to 17 ps each.
+
+The duty bench over the named seeds at tt (``make duty-seeds``,
+``runs/duty-seeds-tt.txt``) still reads a worst code of 4.32 % at 1.6 GHz
+and 4.43 % at 3.2 GHz (seed 1015), with 11 and 8 of the 16 seeds over the
+2 % row; seed 1001, the one CI carries, reads 1.10 % and 0.68 %. The largest
+single term is the hold replica against cell 0: 7.9 ps sigma at 1.6 GHz and
+3.5 ps at 3.2 GHz (1.3 % and 1.1 % of T), common to every code. The taps
+follow at 2.3 to 3.5 ps sigma at 3.2 GHz. Both are full starved cells of the
+line, so their offset grows with the cell's delay. The next step is on the
+pair that sets the hold edge: cell 0 and its replica need not be as slow as
+a line cell, and a delay's offset shrinks with the delay. That is not tried
+here; the row over the named seeds stays open
+(``review_R16_line_spread``).
+
+Pump balance spread: three attempts
+-----------------------------------
+The review asked for a balance sigma of at most 1 ps over seeds 1001 to
+1016 and no seed beyond 3 ps; the first loop's pump read 3.10 ps sigma and
+7.35 ps worst at tt. Three attempts were made:
+
+1. The cascodes went, and the servo became a diode-loaded differential
+   pair of one-fin units with a tail from the control bias. Its share of
+   the spread over seeds 3001 to 3012 fell from 2.0 ps to 0.6 ps at tt.
+2. The pump's mirrors and the control bias's copy of its replica current
+   became repeated units: over the named seeds the pump current went from
+   10 to 63 µA to 23 to 53 µA at tt (``make pump``).
+3. Both PFD outputs now run through identical NAND and inverter chains of
+   one-fin units, with a dummy retimer so that ph0 and ph10 carry equal
+   loads: nominal balance -0.04 ps and 8.5 ps pulses at tt.
+
+The pump bench then reads 2.41 ps sigma (4.7 ps worst) at tt, 2.48 ps at ss
+and 2.36 ps at ff over the named seeds (``make pump``), and 1.89 ps and
+1.98 ps over seeds 3001 to 3064 at tt and ss with no dead pump
+(``make pump-64``). What is left splits into the PFD's own spread (1.3 to
+1.6 ps) and the tap buffers of ph0 and ph10 (1.9 ps with the bench's 30 ps
+edges). The closed loop's static error with seed 1001 stays within 1.3 ps
+at every corner, so the static error row holds on that seed; the aim over
+the seeds stays open (``review_R13_balance_spread``).

@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design by readers who had only the
 specification and the plan, and a second reading of the plan found five more
-cases. The table keeps each finding with the case that fails, its severity,
-what was done about it and the test or run that covers it. A finding whose
-test is not built yet says so, and its key stands in ``signoff/pending``.
-Figures are from the transistor schematic at the typical corner.
+cases (S1 to S5). The first closed loop was then reviewed again on mismatch
+seeds outside the named set (R13 to R19). The table keeps each finding with
+the case that fails, its severity, what was done about it and the test or
+run that covers it. A finding whose test is not built yet, or whose aim is
+missed, says so, and its key stands in ``signoff/pending``. Figures are from
+the transistor schematic; each names its corner, seed and run.
 
 .. list-table::
    :header-rows: 1
@@ -18,86 +20,98 @@ Figures are from the transistor schematic at the typical corner.
      - Fix, or reason for none
      - Test or run
    * - R1
-     - A reset TSPC combiner is held low while rst is high, so at 3.2 GHz
-       codes 4 to 6 set inside rst's high phase never rise, and code 3 races.
+     - A reset TSPC combiner is held low while rst is high, so at 3.2 GHz codes
+       4 to 6 set inside rst's high phase never rise, and code 3 races.
      - blocker
      - ``rutil_comb`` acts on the rising edges of set and rst through two
        identical edge-to-pulse stages.
-     - Duty-path bench, one transient a frequency through every code and
-       code change: 0 periods without exactly one rise and one fall at 1.6
-       and 3.2 GHz, and 0 at code 3 with 48 % and 52 % input duty; worst duty
-       error 0.25 % with no seed (``make duty-path``).
+     - Duty-path bench at forced lock, no seed, one transient a frequency
+       through every code and code change (``make duty-path``): at tt and at
+       ss, 0 periods without exactly one rise and one fall at 1.6 GHz and at
+       code 3 with 48 % and 52 % input duty; worst duty error 0.37 % and 0.55 %
+       at tt (1.6 and 3.2 GHz), 0.62 % and 1.69 % at ss. At 3.2 GHz both
+       corners show 2 bad periods: the change from code 0 to code 1 reaches the
+       select register about 20 ps before track starts, the register takes bit
+       0's fall but not bit 1's rise, and one pulse is lost (the S3 case,
+       ``review_S3_select_load``).
    * - R2
-     - The selected tap carries the mux node, so its cell slows by about
-       15 ps at 3.2 GHz and code 6 loses 3.8 % of T.
+     - The selected tap carries the mux node, so its cell slows by about 15 ps
+       at 3.2 GHz and code 6 loses 3.8 % of T.
      - blocker
      - Every tap, ph0 to ph10, and the hold path have an identical
        ``rutil_tapbuf``; mux, PFD and samplers hang on the buffers. The last
        cell and the hold replica drive a spare buffer so that every cell has
        the same load.
-     - Largest change of a cell-to-cell delay between code 0 and code 6:
-       1.49 ps at 1.6 GHz and 1.30 ps at 3.2 GHz, all of it in the selected
-       tap buffer; delays away from that tap agree to 0.01 ps
-       (``make duty-path``).
+     - Largest change of a cell-to-cell delay between code 0 and code 6: 2.08
+       ps at 1.6 GHz and 1.82 ps at 3.2 GHz at tt, 2.78 ps and 2.56 ps at ss
+       (``make duty-path``); this run does not say which stage carries the
+       change.
    * - R3
-     - Sharp reference edges against slow tap edges give 1.7 to 3.4 ps of
-       PFD offset and up to 8 ps of set against rst skew.
+     - Sharp reference edges against slow tap edges give 1.7 to 3.4 ps of PFD
+       offset and up to 8 ps of set against rst skew.
      - blocker
-     - Cell 0 conditions the reference into ph0; the PFD compares buffered
-       ph0 and ph10; the hold path is a replica of cell 0 and a tap buffer
-       before the dummy mux.
+     - Cell 0 conditions the reference into ph0; the PFD compares buffered ph0
+       and ph10; the hold path is a replica of cell 0 and a tap buffer before
+       the dummy mux.
      - PFD and pump balance point with ph0 and ph10 aligned at the tap buffers'
-       inputs, vctrl held at 0.32 V: balance 1.22 ps, up 23.8 ps and dn 25.7 ps wide (``make pump``, ``runs/pump-tt.txt``).
-       Set against rst skew at the combiner inputs, worst code: 1.55 ps at
-       1.6 GHz and 0.53 ps at 3.2 GHz, over the 0.5 ps asked
-       (``make duty-path``, ``review_R3_skew``). Slow and fast corners are not run yet
-       (``review_R3_corners``).
+       inputs: -0.03 ps at tt, -0.93 ps at ss, +0.49 ps at ff (``make pump``).
+       Set against rst skew at the combiner inputs, worst code, no seed: 2.68
+       ps at 1.6 GHz and 1.70 ps at 3.2 GHz at tt, 2.30 and 1.58 ps at ss, over
+       the 0.5 ps asked (``make duty-path``, ``review_R3_skew``); ff is not run
+       yet (``review_R3_corners``).
    * - R4
-     - Range budget has no margin at the worst products (ss with doubled
-       wires, ff at cfac 0.8).
+     - Range budget has no margin at the worst products (ss with doubled wires,
+       ff at cfac 0.8).
      - blocker
-     - Bands are sized for about 185 to 900 ps at typical: band 0 spans
-       174 to 298 ps and band 3 463 to 891 ps over vctrl 0.30 to 0.46 V
-       (open line, tt).
-     - The dline bench at the corners is not built yet (``rutil:spec:range_*``).
+     - Bands are sized for about 185 to 900 ps at typical: band 0 spans 174 to
+       298 ps and band 3 463 to 891 ps over vctrl 0.30 to 0.46 V (open line,
+       tt).
+     - dline bench, held band ends at vctrl 0.27 and 0.42 V, in every ``signoff
+       run``: f_low 0.92 / 0.95 / 1.10 GHz and f_high 5.42 / 4.06 / 7.21 GHz at
+       tt / ss / ff; with doubled wire loads f_low 0.82 / 0.85 / 0.98 GHz and
+       f_high 4.84 / 3.61 / 6.48 GHz; least band overlap 27 % (ss). The worst
+       products of the plan: ss with doubled wires keeps 3.61 GHz (3.36 asked);
+       ff at cfac 0.8 is the ff corner (1.10 GHz, 1.52 asked); the ss crossing
+       at rfac and cfac 0.8 gives 1.37 to 4.57 GHz (``make dline-crossings``).
+       The ff crossing at 125 °C and 0.665 V reaches only 1.82 GHz at band 3's
+       slow end, and ss at −40 °C loses its pulses at 0.27 V in bands 1 to 3
+       (0.57 to 4.25 GHz with those slow ends read at 0.30 V;
+       ``line_crossings``).
    * - R5
-     - A single starved unit has about 2.6 ps of delay sigma at 3.2 GHz
-       against 0.9 ps needed.
+     - A single starved unit has about 2.6 ps of delay sigma at 3.2 GHz against
+       0.9 ps needed.
      - blocker
-     - Each stage's starving current is split over four devices at twice
-       minimum length, not the ten unit cells of the plan, because the
-       closed loop's CPU time grows with every device (see R12). Whether four
-       is enough is open.
-     - The duty bench over sixteen seeds is not built yet
-       (``rutil:spec:duty_error``).
+     - See R16: the first stage is six one-fin starvers on an ideal 2 kΩ
+       degeneration resistor, the second stage two starvers and four switch
+       units a side.
+     - See R16.
    * - R6
      - Pump offsets at low overdrive give about 10 ps of static error.
      - blocker
-     - The follower servos the up current to the down current at the dump
-       node, and the steering pairs sit below the cascodes so that vctrl
-       never shares charge with a switched node. Still open: the follower's
-       own offset and the down source's headroom leave a balance spread of
-       3.10 ps sigma and 7.35 ps worst (``review_R6_spread``).
-     - Pump with equal pulses over seeds 1001 to 1016: 3.10 ps sigma,
-       7.35 ps worst, seed 1001 at -4.3 ps (``make pump``). Closed loop with
-       seed 1001: static error 3.22 ps at tt, 2.86 ps at ss, 0.92 ps at ff
-       (loop bench, ``signoff run``).
+     - The servo (a diode-loaded differential pair of one-fin units) trims up
+       against down at the dump node; see R13 for the spread that is left.
+     - Closed loop with seed 1001 at 3.2 GHz: static error -0.58 ps at tt,
+       -1.21 ps at ss and +0.20 ps at ff (loop bench, ``signoff run``). Pump
+       balance over seeds: see R13.
    * - R7
-     - For T just past a band's end, vctrl runs out of the pump's window
-       and the loop settles 3 to 10 ps early inside the lock window.
+     - For T just past a band's end, vctrl runs out of the pump's window and
+       the loop settles 3 to 10 ps early inside the lock window.
      - major
-     - ``rutil_vmon`` trips at the window's ends; the logic that uses it is
-       not built yet.
-     - Trips at 266 mV and 443 mV against a pump window of about 269 mV to
-       448 mV (``make monitors``). The model sweep and the transistor run at ss are not built
-       yet (``review_R7``).
+     - ``rutil_vmon`` trips at the window's ends; the logic that uses it is not
+       built yet.
+     - Trips at 266 mV and 443 mV against a pump window of about 269 mV to 448
+       mV (``make monitors``). The model sweep and the transistor run at ss are
+       not built yet (``review_R7``).
    * - R8
-     - A duty change that lands in hold drops a pulse (ph8 to ph2 at
-       3.2 GHz).
+     - A duty change that lands in hold drops a pulse (ph8 to ph2 at 3.2 GHz).
      - major
-     - ``rutil_selsync`` loads the select at the start of track, break
-       before make.
-     - The 42 code changes at each corner are not built yet (``review_R8``).
+     - ``rutil_selsync`` loads the select at the start of track, break before
+       make.
+     - The 42 ordered code changes, nominal and seed 1001 (``make
+       duty-seeds``): none fails at 1.6 GHz at tt or ss. At 3.2 GHz each of the
+       6 changes that leave code 0 loses a pulse at tt (nominal) and at ss
+       (nominal and seed 1001): the change lands at code 0's start of track,
+       the S3 case (``review_R8``). ff is not run.
    * - R9
      - A fallback switch during track cuts a pulse into a runt.
      - major
@@ -108,41 +122,145 @@ Figures are from the transistor schematic at the typical corner.
      - major
      - ``rutil_window`` samples ph3 at ph0's rising edge (harm); every band
        change goes through the preset.
-     - harm reads low at D = T in 101 of 101 cycles and high at 2T and 3T
-       in every cycle (``make monitors``). The model cases are not built yet (``review_R10``).
+     - harm reads low at D = T in 101 of 101 cycles and high at 2T and 3T in
+       every cycle (``make monitors``). The model cases are not built yet
+       (``review_R10``).
    * - R11
      - With the input stopped, the logic freezes with locked set.
      - major
-     - ``rutil_clkdet`` resets the logic after 2 to 5 ns without an edge;
-       the sequencer waits for the bias's rdy.
-     - Time-out 3.34 ns (input stopped low) and 3.45 ns (stopped high)
-       (``make monitors``). The stopped-clock case at each corner and in the Icarus
+     - ``rutil_clkdet`` resets the logic after 2 to 5 ns without an edge; the
+       sequencer waits for the bias's rdy.
+     - Time-out 3.34 ns (input stopped low) and 3.45 ns (stopped high) (``make
+       monitors``). The stopped-clock case at each corner and in the Icarus
        reset test are not built yet (``review_R11``).
    * - R12
      - The duty bench alone overruns CI.
      - major
      - Each bench is budgeted from the loop's measured cost.
-     - CPU of one loop corner at tt: 405 s to find the start voltage and
-       836 s for the 80-cycle loop of 838 devices, on one thread (loop bench,
-       ``signoff run``). CPU of one duty transient (one
-       seed, seven codes, one frequency): 1281 s at 3.2 GHz and 2668 s at
-       1.6 GHz for 698 devices, on a machine shared with other runs.
+     - See R18.
+   * - R13
+     - With seeds outside the named set the pump gave almost no current or
+       balanced 10 to 18 ps off; sources at the edge of saturation, single
+       follower and steering devices, 24 to 26 ps of up and down overlap.
+     - blocker
+     - Cascodes removed for headroom; the servo is a diode-loaded pair of
+       one-fin units with a tail from the control bias; the pump's mirrors, the
+       PFD and the tap buffers of ph0 and ph10 are repeated units; both PFD
+       outputs run through identical NAND and inverter chains, with a dummy
+       retimer so that ph0 and ph10 see equal loads. Three recorded attempts
+       (design notes, "Pump balance spread: three attempts") left the spread
+       above the aim: ``review_R13_balance_spread``. The up source's headroom
+       at the window's top is under the 0.15 V asked (``review_R13_headroom``).
+     - ``make pump`` at each corner (balance with ph0 and ph10 aligned at the
+       tap buffers' inputs): nominal -0.03 ps (tt), -0.93 ps (ss), +0.49 ps
+       (ff); pulses 8.5, 12.1 and 6.2 ps wide; over seeds 1001 to 1016 2.41 /
+       2.48 / 2.36 ps sigma, 4.7 / 4.7 / 4.2 ps worst, no dead pump. ``make
+       pump-64``, seeds 3001 to 3064: 1.89 ps sigma (tt) and 1.98 ps (ss),
+       worst 3.97 and 4.69 ps, no dead pump. Each source's and switch's
+       saturation margin with a 3-sigma offset is printed; the up source's at
+       0.42 V is -85 mV at tt, -162 mV at ss and -30 mV at ff.
+   * - R14
+     - ``locked`` called a loop that crawled 0.15 ps a cycle, 18 ps from lock,
+       locked.
+     - major
+     - ``locked`` needs the settled error of an exponential fit of the tail
+       inside the ±10 ps lock window and within 1 ps of the tail's mean; the
+       bench prints the signed static error and α.
+     - Known-answer tests of the measure: a drifting sequence reads unlocked, a
+       settled one and a ringing one read as they are
+       (``tests/test_measure.py``). In the loop at 3.2 GHz the fit and the
+       tail's mean agree to 0.001 ps at every corner (loop bench, ``signoff
+       run``).
+   * - R15
+     - The loop gain α came from unrelated quantities: 0.05 at ss to 0.21 at
+       ff.
+     - major
+     - The pump's current is mirrored from the control bias's replica current,
+       so it follows the line.
+     - α printed by the loop bench at 3.2 GHz: 0.31 at tt, 0.17 at ss and 0.34
+       at ff. At ff and 1.6 GHz (band 3) the loop locks in 4 cycles with α =
+       0.77, over the 0.5 aim (``runs/loop-1p6-ff.txt``,
+       ``review_R15_alpha_ff_1p6``). The sweep of α over every band end waits
+       for the model.
+   * - R16
+     - Duty mismatch near 1.1 % of T sigma; the duty bench carried no seed and
+       forced zero phase error.
+     - blocker
+     - The cell's first stage is six one-fin starvers on an ideal 2 kΩ
+       resistor, the second stage two starvers and four switch units a side;
+       the tap mux, dummy mux, combiner, select retimer and output buffer are
+       one-fin units; the bias and the control bias are repeated units, which
+       cut the whole line's shift with seeds outside the named set from 53 and
+       38 ps sigma to 17 ps each. The duty bench closes the loop with the seed
+       on every instance, from the seed's own held lock point. Three recorded
+       attempts (design notes, "Duty spread over the named seeds: three
+       attempts") left the spread above the budget
+       (``review_R16_line_spread``).
+     - duty bench, seed 1001, in every ``signoff run``: worst code 1.10 % and
+       0.68 % at tt (1.6 and 3.2 GHz), 0.82 % and 0.98 % at ss, 1.24 % and 0.88
+       % at ff; with doubled wire loads 1.05 / 0.54 %, 0.85 / 0.79 % and 1.29 /
+       0.82 %. Over the named seeds: worst code 4.32 % and 4.43 % at tt (1.6
+       and 3.2 GHz), 3.43 % and 4.18 % at ss, with 11 and 8 (tt) and 6 and 7
+       (ss) of the 16 seeds over 2 % (``make duty-seeds``,
+       ``runs/duty-seeds-*.txt``); the hold replica against cell 0 spreads 7.9
+       and 3.5 ps sigma at tt and is the largest term. Line alone at its lock
+       point over seeds 1001 to 1016 at tt (before the bias units): cell sigma
+       1.80 ps at 3.2 GHz and 3.98 ps at 1.6 GHz, tap 5 2.48 and 5.21 ps
+       (``make line-seeds``).
+   * - R17
+     - Benches loaded the bias with ideal resistors instead of the pump and the
+       control bias.
+     - minor
+     - The line, tuning and duty decks instantiate the disabled pump and the
+       control bias; the pump bench takes its current from the control bias.
+     - Every deck under ``bench/`` reads the blocks as the loop does; the held
+       start voltage then led the loop to within 1 ps of the 30 ps start error
+       at every corner (it started 31.7 to 34.1 ps short of lock).
+   * - R18
+     - One loop corner cost 1240 s of CPU, 405 s of it in a band sweep at 1 ps
+       steps.
+     - major
+     - Steps follow what each bench measures (200 a cycle near a ps-level row,
+       50 for the range); held runs only of the bands the search tries, then
+       secant steps.
+     - CPU of the last ``signoff run`` (one ngspice thread a run): loop 992 to
+       1158 s a corner, 300 to 478 s of it finding the start voltage; dline 411
+       to 451 s a wire load; duty 257 to 294 s at 3.2 GHz and 405 to 538 s at
+       1.6 GHz; 10,200 s in all; a whole run took 32 minutes of wall time on 8
+       cores with nothing else running (the run before the combiner's change).
+       A 1 ps step moved the loop's static error at tt from 0.498 ps to 0.486
+       ps, both before the floor mirror's change (``runs/loop-1ps-tt.txt``),
+       and band 0's held fast end at tt by -0.75 ps of 184 ps (``make dline``,
+       ``runs/dline-tt.txt``). The dline and duty benches run over their
+       budgets (``bench_cpu``).
+   * - R19
+     - Band 0 lost 3.2 GHz at ss with doubled wire loads (314 ps against 312.5
+       ps).
+     - blocker
+     - A faster band 0 from the degenerated unit cell, with lighter switched
+       loads (0.2 fF, 1.4 fF) on transmission gates.
+     - f_high at ss with doubled wire loads 3.61 GHz (3.36 asked with the
+       plan's 5 % margin); f_low there 0.85 GHz (dline bench, ``signoff run``).
+       The planted slip of a 3 fF load in the cell
+       (``tests/faults/cell_load_decade.patch``) takes f_high to 2.10 GHz at tt
+       and 1.42 GHz at ss, so ``spec:range_high`` fails
+       (``runs/fault-cell-load-decade-ss.txt``).
    * - S1
      - Entering fallback at 80 % duty can leave clk_out high: if the line and
        hold replica are powered down before OUTBUF has switched, no hold edge
        comes and OUTBUF never sees both sources low.
      - major
-     - Rule for the sequencer: assert fb first, power the line and the
-       hold replica down only after OUTBUF's select has changed, and on
-       exit restart them before releasing fb. The logic is not built yet.
+     - Rule for the sequencer: assert fb first, power the line and the hold
+       replica down only after OUTBUF's select has changed, and on exit restart
+       them before releasing fb. The logic is not built yet.
      - Transistor entry at 80 % duty is not built yet
        (``review_S1_fallback_order``).
    * - S2
      - SELSYNC powering up with no tap selected never loads a select, since
        with no set edge track never starts.
      - major
-     - ``rutil_selsync`` loads sel_in without waiting for track while none
-       of its outputs is set.
+     - ``rutil_selsync`` loads sel_in without waiting for track while none of
+       its outputs is set.
      - Every closed-loop run starts the selector from zero (``uic``); the
        output then runs at 51.6 % duty at tt, 50.9 % at ss and 51.1 % at ff
        (loop bench, ``signoff run``).
@@ -153,7 +271,9 @@ Figures are from the transistor schematic at the typical corner.
      - SELSYNC's recovery (S2) limits the case to a lost pulse. Rule for the
        logic: hold sel_in still and send one load request retimed to the
        reference. The logic is not built yet.
-     - The swept write time on transistors is not built yet
+     - Seen on transistors: at tt and ss and 3.2 GHz a code change 20 ps before
+       the start of track lost one pulse (``make duty-path``, see R1). The
+       swept write time with the logic's retimed load request is not built yet
        (``review_S3_select_load``).
    * - S4
      - The jitter budget leaves out bias, control-bias, pump and vctrl noise,
@@ -166,7 +286,7 @@ Figures are from the transistor schematic at the typical corner.
      - A second loss of lock, however late, forces fallback although a band
        would lock.
      - major
-     - Rule for the logic: a failure is a search that ends without lock,
-       and the count clears after a stated time in lock. Not built yet.
+     - Rule for the logic: a failure is a search that ends without lock, and
+       the count clears after a stated time in lock. Not built yet.
      - The model case with two separated drifts is not built yet
        (``review_S5_relock``).
