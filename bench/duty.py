@@ -227,20 +227,11 @@ def bias_table(corner, seed, name):
 
 
 def held_error(corner, band, period, vctrl, seed, table, name, steps=line.FINE_STEPS):
-    """Held line delay less the period (ps), with vctrl forced and the bias started from the table."""
-    stop = HELD_CYCLES * period
-    step = line.step_for(period, steps)
-    probes = [f"ph{k}" for k in range(11)]
-    codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0})
-    body = (decks.supplies() + decks.clock("clk_in", period) + codes + f"vforce vctrl 0 {vctrl:.6g}\n" +
-            decks.open_line() + table.initial(vctrl) +
-            f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
-            f"wrdata line.dat {' '.join(f'v({probe})' for probe in probes)}\n.endc\n")
-    result = sim.run(name, body, corner, seed)
-    waves = measure.read_wrdata(result.folder / "line.dat", probes)
-    rows = line.tap_edges(waves["time"], [waves[probe] for probe in probes], corner.vdd / 2, period,
-                          HELD_SETTLE_CYCLES * period)
-    return float((line.settled_delay(rows) - period) * 1e12), result.cpu_seconds
+    """Held line delay less the period (ps) and the run's CPU, with vctrl forced and the bias started from the
+    table."""
+    error, result = line.held_run(corner, band, period, vctrl, seed, name, steps, HELD_SETTLE_CYCLES * period,
+                                  HELD_CYCLES * period, table.initial(vctrl))
+    return error, result.cpu_seconds
 
 
 def next_voltage(tried, errors, period, bracket=line.WINDOW):

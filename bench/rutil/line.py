@@ -34,10 +34,10 @@ def step_for(period, steps):
     return min(period / steps, MAX_STEP)
 
 
-def _deck(corner, band, period, vctrl_source, stop, probes, steps=FINE_STEPS):
+def _deck(corner, band, period, vctrl_source, stop, probes, steps=FINE_STEPS, initial=""):
     codes = decks.codes({"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0})
     step = step_for(period, steps)
-    return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source + decks.open_line() +
+    return (decks.supplies() + decks.clock("clk_in", period) + codes + vctrl_source + decks.open_line() + initial +
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
             f"wrdata line.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n")
 
@@ -86,17 +86,22 @@ def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None)
     return Curve(band, np.interp(flight, waves["time"], waves["vctrl"]), errors * 1e12)
 
 
-def error_at(corner, band, period, vctrl, seed=None, name=None, steps=FINE_STEPS):
-    """Settled line delay less the period (ps) with vctrl held. Each edge is followed tap by tap, so a line more
-    than half a period off still reads its own delay instead of wrapping onto the next reference edge."""
-    settle = settle_time(period)
-    stop = settle + 6 * period
+def held_run(corner, band, period, vctrl, seed, name, steps, settle, stop, initial=""):
+    """(settled line delay less the period in ps, the run's result) with vctrl held, from the edges after settle.
+    Each edge is followed tap by tap, so a line more than half a period off still reads its own delay instead of
+    wrapping onto the next reference edge. initial: .ic lines that start the bias nearer its working point."""
     source = f"vforce vctrl 0 {vctrl:.6g}\n"
     probes = [f"ph{tap}" for tap in range(11)]
-    result = sim.run(name or f"hold_b{band}", _deck(corner, band, period, source, stop, probes, steps), corner, seed)
+    result = sim.run(name, _deck(corner, band, period, source, stop, probes, steps, initial), corner, seed)
     waves = measure.read_wrdata(result.folder / "line.dat", probes)
     rows = tap_edges(waves["time"], [waves[probe] for probe in probes], corner.vdd / 2, period, settle)
-    return float((settled_delay(rows) - period) * 1e12)
+    return float((settled_delay(rows) - period) * 1e12), result
+
+
+def error_at(corner, band, period, vctrl, seed=None, name=None, steps=FINE_STEPS):
+    """Settled line delay less the period (ps) with vctrl held, the bias started from zero."""
+    settle = settle_time(period)
+    return held_run(corner, band, period, vctrl, seed, name or f"hold_b{band}", steps, settle, settle + 6 * period)[0]
 
 
 def band_for(corner, period, seed=None, tag="", window=WINDOW):
