@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rutil import measure, sim  # noqa: E402
+from rutil import line, measure, sim  # noqa: E402
 
 DECK = "bench/pump.sp"
 PERIOD = 1 / 3.2e9
@@ -18,7 +18,6 @@ AVERAGED = 6
 STEPS = 200
 SKEW = 20e-12
 NAMED_SEEDS = range(1001, 1017)
-WINDOW = (0.27, 0.42)
 THREE_SIGMA = 0.06
 
 # A pump whose charge moves by less than this share of the nominal current with skew counts as dead.
@@ -34,8 +33,8 @@ PUMP = Path(__file__).resolve().parents[1] / "spice/rutil_cp.sp"
 def units(drain, gate, path=PUMP):
     """Names of the pump's transistors with this drain and gate, in lower case."""
     found = []
-    for line in Path(path).read_text().lower().split("\n"):
-        words = line.split()
+    for text in Path(path).read_text().lower().split("\n"):
+        words = text.split()
         if len(words) > 3 and words[0].startswith("n") and words[1:3] == [drain, gate]:
             found.append(words[0])
     if not found:
@@ -195,7 +194,7 @@ def main():
         print(f"dn_width_ps = {down_width * 1e12:.4g}")
         check, _, _ = balance(corner, options.vctrl, None, f"{corner.name}_nominal_1ps", steps=round(PERIOD / 1e-12))
         print(f"pfd_balance_1ps_step_ps = {check * 1e12:.4g}")
-        for end, vhold in zip(("lo", "hi"), WINDOW):
+        for end, vhold in zip(("lo", "hi"), line.WINDOW):
             for label, value in margins(corner, vhold).items():
                 print(f"{label}_{end}_mv = {value * 1e3:.4g}")
 
