@@ -142,6 +142,39 @@ class KitFingers(unittest.TestCase):
         self.assertNotIn("y", loaded(text))
 
 
+class XspiceLines(unittest.TestCase):
+    def test_bridges_and_models_pass(self):
+        top = ("xpath a y vdd vss case_buf\n"
+               "ain [y clk]\n+ [d_y d_clk] to_logic\n"
+               "actrl [d_y d_clk] [d_en] null ctrl\n"
+               ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
+               ".model ctrl d_cosim simulation=\"cosim/rutil_ctrl_cosim.so\" delay=1p\n")
+        text, count = flatten(top, seed=1)
+        lines = text.split("\n")
+        self.assertEqual(count, 4)
+        self.assertIn("ain [y clk]  [d_y d_clk] to_logic", lines)
+        self.assertIn("actrl [d_y d_clk] [d_en] null ctrl", lines)
+        self.assertIn(".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p", lines)
+        self.assertIn('.model ctrl d_cosim simulation="cosim/rutil_ctrl_cosim.so" delay=1p', lines)
+        self.assertNotIn("d_y", loaded(text))
+
+
+    def test_inside_a_subcircuit(self):
+        text, count = flatten("xtop a y vdd vss case_logic\n", seed=1, libraries=(CELLS, CASES / "xspice.sp"))
+        lines = text.split("\n")
+        self.assertEqual(count, 4)
+        self.assertIn("a.xtop.ain [xtop.mid a] [xtop.d_mid xtop.d_a] xtop_to_logic", lines)
+        self.assertIn("a.xtop.actrl [xtop.d_mid xtop.d_a] [xtop.d_y] null xtop_ctrl", lines)
+        self.assertIn("a.xtop.aout [xtop.d_y] [y] xtop_from_logic", lines)
+        self.assertIn('.model xtop_ctrl d_cosim simulation="cosim/rutil_ctrl_cosim.so" delay=1p', lines)
+        self.assertIn(".model xtop_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p", lines)
+        self.assertNotIn("xtop.d_mid", loaded(text))
+
+    def test_instance_without_model_refused(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "connections and a model"):
+            netlist.Flattener({}).xspice("aout xtop_model", "xtop.", lambda net: net)
+
+
 class Refusals(unittest.TestCase):
     def assert_refused(self, top, libraries=(CELLS, CASES / "faulty.sp"), pattern=""):
         with self.assertRaisesRegex(netlist.NetlistError, pattern):

@@ -104,6 +104,11 @@ def offset(seed, key, sigma):
     return sigma * random.Random(f"rutil:{seed}:{key}").gauss(0.0, 1.0)
 
 
+def model_name(prefix, name):
+    """A subcircuit's own .model, named after the instance path, so that each instance has its own."""
+    return (prefix + name).replace(".", "_")
+
+
 class Flattener:
     def __init__(self, subcircuits, seed=None, sigma=0.0, wire="0.15f*kwire"):
         self.subcircuits, self.seed, self.sigma, self.wire = subcircuits, seed, sigma, wire
@@ -140,8 +145,23 @@ class Flattener:
                 self.instance(line, prefix, node, key)
             elif kind in TERMINALS:
                 self.element(line, prefix, node, key, own=not sub.kit)
+            elif kind == "a" and not sub.kit:
+                self.xspice(line, prefix, node)
+            elif line.startswith(".model ") and not sub.kit:
+                words = line.split()
+                self.lines.append(" ".join([".model", model_name(prefix, words[1]), *words[2:]]))
             else:
                 raise NetlistError(f"{sub.origin}: subcircuit {sub.name} holds a line this flow does not take: {line!r}")
+
+    def xspice(self, line, prefix, node):
+        """An XSPICE instance: its nodes, bare or in [ ] vectors, mapped like any other, null kept, and its model
+        renamed with the instance's path, as the subcircuit's own .model lines are."""
+        words = line.replace("[", " [ ").replace("]", " ] ").split()
+        if len(words) < 3:
+            raise NetlistError(f"{prefix}{words[0]}: an XSPICE instance needs connections and a model")
+        mapped = [word if word in ("[", "]", "null") else node(word) for word in words[1:-1]]
+        text = " ".join(mapped).replace("[ ", "[").replace(" ]", "]")
+        self.lines.append(f"a.{prefix}{words[0]} {text} {model_name(prefix, words[-1])}")
 
     def element(self, line, prefix, node, key, own):
         words = line.split()
