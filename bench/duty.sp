@@ -19,7 +19,7 @@ vddc vddc 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 100.2p 37.5p 37.5p {period/2-37.5p} {period})
 rclk clk_src clk_in 50
 
-* static codes
+* static codes, with ld held high so that the select retimer loads in every hold
 vb0_code b0_code 0 {band0*vdd}
 xb0_buf b0_code vddc vss b0 bufx2_asap7_75t_l
 vb1_code b1_code 0 {band1*vdd}
@@ -32,6 +32,8 @@ vpdn_code pdn_code 0 0
 xpdn_buf pdn_code vddc vss pdn bufx2_asap7_75t_l
 vfb_code fb_code 0 0
 xfb_buf fb_code vddc vss fb bufx2_asap7_75t_l
+vld_code ld_code 0 {vdd}
+xld_buf ld_code vddc vss ld bufx2_asap7_75t_l
 
 * PFD enable
 ven_code en_code 0 pwl(0 0 {enable*period} 0 {enable*period+20p} {vdd})
@@ -60,7 +62,7 @@ xsel_in0_buf sel_in0_code vddc vss sel_in0 bufx2_asap7_75t_l
 
 * the analog top, into the sampler load
 xrutil clk_in clk_out clk_div4 rstn en preset pdn fb b0 b1 sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0
-+ early late harm vlo vhi clk_ok rdy vdd vss rutil_analog
++ ld early late harm vlo vhi clk_ok rdy vdd vss rutil_analog
 cload clk_out 0 20f
 
 * loop start

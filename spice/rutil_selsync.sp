@@ -1,13 +1,32 @@
-* Rutil select retimer: loads the one-hot select at the start of track, break before make
-.subckt rutil_selsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss
+* Rutil select retimer: loads the one-hot select on the logic's load request, at the start of track, break before make
+.subckt rutil_selsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 ld trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss
 
-* A master-slave register clocked by trk. The master is open in hold and the slave in track, so a code that
-* changes while track starts waits for the next period instead of settling late. The slave's gates take trk
-* directly, because at code 0 and 3.2 GHz the select has only 0.2 T less the combiner's delay to settle.
+* A master-slave register clocked by trk. The master is open only in hold and only while the load request,
+* retimed in track, is high, so the logic's still select is taken whole and a changing one is never sampled. The
+* slave is open in track. The slave's gates take trk directly, because at code 0 and 3.2 GHz the select has only
+* 0.2 T less the combiner's delay to settle.
 
 * clock
-N1 trkn trk vss vss nmos_lvt l=20n nfin=4      $ drives 21 gate fins of the master and slave pMOS halves
+N1 trkn trk vss vss nmos_lvt l=20n nfin=4      $ drives 16 gate fins of the slave's pMOS halves and the load latch
 N2 trkn trk vdd vdd pmos_lvt l=20n nfin=4
+
+* load request, retimed in track
+N143 ld trk lt vss nmos_lvt l=20n nfin=1      $ ld comes from a kit buffer and only has to charge the latch node
+N144 ld trkn lt vdd pmos_lvt l=20n nfin=1
+N145 ltb lt vss vss nmos_lvt l=20n nfin=2     $ 8 gate fins of the gate below and the feedback
+N146 ltb lt vdd vdd pmos_lvt l=20n nfin=2
+N147 lt ltb lk1 vss nmos_lvt l=20n nfin=1     $ clocked feedback, off in track: no ratio against the pass gate, and
+N148 lk1 trkn vss vss nmos_lvt l=20n nfin=1   $ a full-drive pair resolves an ld that changes as hold starts
+N149 lt ltb lk2 vdd pmos_lvt l=20n nfin=1
+N150 lk2 trk vdd vdd pmos_lvt l=20n nfin=1
+
+* master open: hold with the load request
+N151 opn trk vss vss nmos_lvt l=20n nfin=2    $ closes the master within one gate of the start of track
+N152 opn ltb vss vss nmos_lvt l=20n nfin=2
+N153 opn trk os vdd pmos_lvt l=20n nfin=4     $ two-high stack into 11 fins. New bits then pass three more gates
+N154 os ltb vdd vdd pmos_lvt l=20n nfin=4     $ before they reach the slave, which closes one gate after hold starts
+N155 opnb opn vss vss nmos_lvt l=20n nfin=2   $ the master's 7 pMOS gate fins
+N156 opnb opn vdd vdd pmos_lvt l=20n nfin=2
 
 * any bit held
 N3 any qb6 vdd vdd pmos_lvt l=20n nfin=1
@@ -26,8 +45,8 @@ N15 ay5 qb1 ay6 vss nmos_lvt l=20n nfin=1
 N16 ay6 qb0 vss vss nmos_lvt l=20n nfin=1
 
 * bit 6
-N17 sel_in6 trkn m6 vss nmos_lvt l=20n nfin=1
-N18 sel_in6 trk m6 vdd pmos_lvt l=20n nfin=1
+N17 sel_in6 opn m6 vss nmos_lvt l=20n nfin=1
+N18 sel_in6 opnb m6 vdd pmos_lvt l=20n nfin=1
 N19 sel_in6 any m6 vdd pmos_lvt l=20n nfin=1    $ both latches open while no bit is held, after power-up
 N20 mb6 m6 vss vss nmos_lvt l=20n nfin=1
 N21 mb6 m6 vdd vdd pmos_lvt l=20n nfin=1
@@ -46,8 +65,8 @@ N33 sel6 qb6 vss vss nmos_lvt l=20n nfin=4    $ the break leads by the slave's n
 N34 sel6 qb6 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 5
-N35 sel_in5 trkn m5 vss nmos_lvt l=20n nfin=1
-N36 sel_in5 trk m5 vdd pmos_lvt l=20n nfin=1
+N35 sel_in5 opn m5 vss nmos_lvt l=20n nfin=1
+N36 sel_in5 opnb m5 vdd pmos_lvt l=20n nfin=1
 N37 sel_in5 any m5 vdd pmos_lvt l=20n nfin=1
 N38 mb5 m5 vss vss nmos_lvt l=20n nfin=1
 N39 mb5 m5 vdd vdd pmos_lvt l=20n nfin=1
@@ -66,8 +85,8 @@ N51 sel5 qb5 vss vss nmos_lvt l=20n nfin=4
 N52 sel5 qb5 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 4
-N53 sel_in4 trkn m4 vss nmos_lvt l=20n nfin=1
-N54 sel_in4 trk m4 vdd pmos_lvt l=20n nfin=1
+N53 sel_in4 opn m4 vss nmos_lvt l=20n nfin=1
+N54 sel_in4 opnb m4 vdd pmos_lvt l=20n nfin=1
 N55 sel_in4 any m4 vdd pmos_lvt l=20n nfin=1
 N56 mb4 m4 vss vss nmos_lvt l=20n nfin=1
 N57 mb4 m4 vdd vdd pmos_lvt l=20n nfin=1
@@ -86,8 +105,8 @@ N69 sel4 qb4 vss vss nmos_lvt l=20n nfin=4
 N70 sel4 qb4 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 3
-N71 sel_in3 trkn m3 vss nmos_lvt l=20n nfin=1
-N72 sel_in3 trk m3 vdd pmos_lvt l=20n nfin=1
+N71 sel_in3 opn m3 vss nmos_lvt l=20n nfin=1
+N72 sel_in3 opnb m3 vdd pmos_lvt l=20n nfin=1
 N73 sel_in3 any m3 vdd pmos_lvt l=20n nfin=1
 N74 mb3 m3 vss vss nmos_lvt l=20n nfin=1
 N75 mb3 m3 vdd vdd pmos_lvt l=20n nfin=1
@@ -106,8 +125,8 @@ N87 sel3 qb3 vss vss nmos_lvt l=20n nfin=4
 N88 sel3 qb3 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 2
-N89 sel_in2 trkn m2 vss nmos_lvt l=20n nfin=1
-N90 sel_in2 trk m2 vdd pmos_lvt l=20n nfin=1
+N89 sel_in2 opn m2 vss nmos_lvt l=20n nfin=1
+N90 sel_in2 opnb m2 vdd pmos_lvt l=20n nfin=1
 N91 sel_in2 any m2 vdd pmos_lvt l=20n nfin=1
 N92 mb2 m2 vss vss nmos_lvt l=20n nfin=1
 N93 mb2 m2 vdd vdd pmos_lvt l=20n nfin=1
@@ -126,8 +145,8 @@ N105 sel2 qb2 vss vss nmos_lvt l=20n nfin=4
 N106 sel2 qb2 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 1
-N107 sel_in1 trkn m1 vss nmos_lvt l=20n nfin=1
-N108 sel_in1 trk m1 vdd pmos_lvt l=20n nfin=1
+N107 sel_in1 opn m1 vss nmos_lvt l=20n nfin=1
+N108 sel_in1 opnb m1 vdd pmos_lvt l=20n nfin=1
 N109 sel_in1 any m1 vdd pmos_lvt l=20n nfin=1
 N110 mb1 m1 vss vss nmos_lvt l=20n nfin=1
 N111 mb1 m1 vdd vdd pmos_lvt l=20n nfin=1
@@ -146,8 +165,8 @@ N123 sel1 qb1 vss vss nmos_lvt l=20n nfin=4
 N124 sel1 qb1 vdd vdd pmos_lvt l=20n nfin=4
 
 * bit 0
-N125 sel_in0 trkn m0 vss nmos_lvt l=20n nfin=1
-N126 sel_in0 trk m0 vdd pmos_lvt l=20n nfin=1
+N125 sel_in0 opn m0 vss nmos_lvt l=20n nfin=1
+N126 sel_in0 opnb m0 vdd pmos_lvt l=20n nfin=1
 N127 sel_in0 any m0 vdd pmos_lvt l=20n nfin=1
 N128 mb0 m0 vss vss nmos_lvt l=20n nfin=1
 N129 mb0 m0 vdd vdd pmos_lvt l=20n nfin=1
