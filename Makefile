@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot lock-plot bench-env
+	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -22,7 +22,10 @@ help:
 	@echo "make dline-crossings  line range at the four corner crossings"
 	@echo "make tuning-plot tuning curves from the last dline run"
 	@echo "make monitors    window, harmonic, vctrl monitor, divider and clock detector"
-	@echo "make lock-plot   lock transient picture from the last loop run at tt"
+	@echo "make lock-plot   lock transient picture, transistors and model, from the last loop run at tt"
+	@echo "make model       block benches and the model's cold start at CORNER"
+	@echo "make model-params  regenerate the model's parameter sets model/params/{tt,ss,ff}.txt"
+	@echo "make logic       the logic's reset test and its bench around the model, every corner's parameter set"
 
 test: unit signoff
 
@@ -41,7 +44,7 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Block benches outside signoff; each records what it printed, failures too.
-pump duty-path monitors:
+pump duty-path monitors model:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
@@ -106,3 +109,17 @@ bench-env:
 lock-plot:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plot_lock.py build/signoff doc/img/lock_transient.png
+
+# The parameter sets that the logic bench reads, one a corner, from the same script as bench model
+model-params:
+	@mkdir -p build
+	@for corner in tt ss ff; do \
+	  RUTIL_CORNER=$$corner SIGNOFF_DIR=build/model-params-$$corner $(PYTHON) bench/model.py --write model/params/$$corner.txt \
+	    >build/model-params-$$corner.out 2>build/model-params-$$corner.log & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat build/model-params-*.out; exit $$status
+
+logic:
+	@mkdir -p runs build
+	@set -o pipefail; $(PYTHON) bench/logic.py 2>build/logic.log | tee runs/logic.txt.new; \
+	status=$$?; { echo "# make logic (python3 bench/logic.py), exit status $$status"; cat runs/logic.txt.new; } > runs/logic.txt; rm -f runs/logic.txt.new; exit $$status

@@ -18,7 +18,7 @@ STEPS = 50
 CHECK_STEP = 1e-12
 MEASURED_EDGES = 3
 TAPS = [f"ph{k}" for k in range(11)]
-PROBES = TAPS + ["ref", "refh", "hold"]
+PROBES = TAPS + ["ref", "refh", "hold", "clk_in", "reff"]
 # The deck starts the gate lines near their working values, so the line settles sooner than from zero.
 SETTLE_TIME = 3.5e-9
 
@@ -45,14 +45,14 @@ def held_run(corner, band, vctrl, period, step, name, seed=None):
     return rows, waves, result
 
 
-def fast_end(corner, band, step, name):
+def fast_end(corner, band, step, name, seed=None):
     """(delay, devices) of the band's fast end. A line far slower than its band's FAST_PERIOD loses the pulses of
     that input, so the run is repeated at twice the period, up to FAST_RETRIES times: the delay is still read
     with the input period near it, as in lock."""
     period = FAST_PERIOD[band]
     for attempt in range(FAST_RETRIES + 1):
         try:
-            return held_delay(corner, band, line.WINDOW[1], period, step(period), name)
+            return held_delay(corner, band, line.WINDOW[1], period, step(period), name, seed)
         except measure.MeasureError as error:
             if attempt == FAST_RETRIES:
                 raise
@@ -60,14 +60,14 @@ def fast_end(corner, band, step, name):
             period, name = 2 * period, f"{name}_slower"
 
 
-def slow_end(corner, band, period, step, name):
+def slow_end(corner, band, period, step, name, seed=None):
     """(delay, devices, vctrl) of the band's slow end: the window's low edge, or, where the line loses its pulses
     there, the first SLOW_END_STEP above it that carries them. A loop cannot lock where pulses are lost, so the
     band's lockable range ends there."""
     vctrl = line.WINDOW[0]
     while True:
         try:
-            return (*held_delay(corner, band, round(vctrl, 4), period, step, name), vctrl)
+            return (*held_delay(corner, band, round(vctrl, 4), period, step, name, seed), vctrl)
         except measure.MeasureError as error:
             log(f"{name}: at {vctrl:.3f} V {error}")
             vctrl += SLOW_END_STEP
@@ -76,13 +76,23 @@ def slow_end(corner, band, period, step, name):
             name = f"{name}_up"
 
 
-def held_delay(corner, band, vctrl, period, step, name):
+def held_delay(corner, band, vctrl, period, step, name, seed=None):
     """Line delay (s) with vctrl held, from the last edges after the bias has settled."""
-    rows, _, result = held_run(corner, band, vctrl, period, step, name)
+    rows, _, result = held_run(corner, band, vctrl, period, step, name, seed)
     delay = line.settled_delay(rows, MEASURED_EDGES)
     log(f"{name}: band {band}, vctrl {vctrl} V, period {period * 1e12:.1f} ps: {delay * 1e12:.2f} ps "
         f"({result.cpu_seconds:.0f} s)")
     return delay, result.devices
+
+
+def band_ends(corner, pool, seed=None, tag="dline"):
+    """Each band's held fast end {band: (delay, devices)} and slow end {band: (delay, devices, vctrl)}."""
+    step = lambda period: line.step_for(period, STEPS)
+    fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"{tag}_b{band}_fast", seed), BANDS)))
+    slow_period = {band: SLOW_RATIO * fast[band][0] for band in BANDS}
+    jobs = [pool.submit(slow_end, corner, band, slow_period[band], step(slow_period[band]), f"{tag}_b{band}_slow", seed)
+            for band in BANDS]
+    return fast, {band: job.result() for band, job in zip(BANDS, jobs)}
 
 
 # Crossings that the specification's ranges allow, run once outside signoff
@@ -217,15 +227,10 @@ def main():
             print(f"{name} = {value:.6g}")
         return
     fast_v = line.WINDOW[1]
-    step = lambda period: line.step_for(period, STEPS)
     with ThreadPoolExecutor(WORKERS) as pool:
-        fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"dline_b{band}_fast"), BANDS)))
-        slow_period = {band: SLOW_RATIO * fast[band][0] for band in BANDS}
-        jobs = [pool.submit(slow_end, corner, band, slow_period[band], step(slow_period[band]), f"dline_b{band}_slow")
-                for band in BANDS]
         check = options.check_1ps and pool.submit(held_delay, corner, 0, fast_v, FAST_PERIOD[0], CHECK_STEP,
                                                   "dline_b0_fast_1ps")
-        slow = {band: job.result() for band, job in zip(BANDS, jobs)}
+        fast, slow = band_ends(corner, pool)
 
     ends = {band: (fast[band][0], slow[band][0]) for band in BANDS}
     points = sim.work_folder("dline") / "tuning_points.csv"

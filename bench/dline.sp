@@ -38,6 +38,6 @@ xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp
 
 .control
 run
-wrdata dline.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ref) v(refh) v(hold)
+wrdata dline.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ref) v(refh) v(hold) v(clk_in) v(reff)
 .endc
 .end

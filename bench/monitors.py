@@ -199,6 +199,7 @@ def div4_run(corner, frequency):
             f"div4_{tag}_input_edges_per_period_max": max(counts),
             f"div4_{tag}_period_ps": 1e12 * float(np.mean(np.diff(rises_on))),
             f"div4_{tag}_duty_pct": 100 * float(np.mean(widths)),
+            f"div4_{tag}_delay_ps": 1e12 * float(np.mean([rise - clock[clock < rise][-1] for rise in rises_on])),
             f"div4_{tag}_edges_to_first_rise": first_edges,
             f"div4_{tag}_reset_to_low_ps": 1e12 * stopped,
             f"div4_{tag}_q_in_reset_max_mv": 1e3 * float(np.max(data["q"][held]))}

@@ -16,7 +16,7 @@ class SlowEnd(unittest.TestCase):
         """slow_end on a line that loses its pulses below passes_from volts and reads 1 ns there."""
         tried = []
 
-        def held(corner, band, vctrl, period, step, name):
+        def held(corner, band, vctrl, period, step, name, seed=None):
             tried.append(vctrl)
             if vctrl < passes_from - 1e-9:
                 raise measure.MeasureError("no edge went through the whole line")
@@ -47,7 +47,7 @@ class FastEnd(unittest.TestCase):
         """fast_end on a line that loses the pulses of any input period under shortest_period."""
         periods = []
 
-        def held(corner, band, vctrl, period, step, name):
+        def held(corner, band, vctrl, period, step, name, seed=None):
             periods.append(period)
             self.assertEqual(vctrl, line.WINDOW[1])
             if period < shortest_period:

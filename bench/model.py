@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Real-number model at one corner: its parameters from the block benches, then its cold start at 1.6 GHz."""
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rutil import line, measure, sim  # noqa: E402
+import dline  # noqa: E402
+import monitors  # noqa: E402
+import pump  # noqa: E402
+
+WORKERS = 3
+COLD_FIN_GHZ = 1.6
+COLD_LIMIT_US = 10
+
+# pump on its own loop capacitor: ph10 this far either side of ph0, over the first cycles after enable
+CHARGE_DECK = "bench/charge.sp"
+CHARGE_PERIOD = pump.PERIOD
+CHARGE_SKEW = 20e-12
+CHARGE_SETTLE_CYCLES = 10
+CHARGE_CYCLES = 2
+CHARGE_STEPS = 200
+PUMP_VOLTS = (line.WINDOW[0], sum(line.WINDOW) / 2, line.WINDOW[1])
+
+# a healthy bias is up within a nanosecond; only a slow one is run again, for 3 us
+BIAS_RUNS = ((20e-9, 10e-12), (3e-6, 100e-12))
+TIMING_PROBES = ["ph0", "hold", "clk_in", "reff"]
+OUTPATH_PROBES = ["ph5", "hold", "reff", "clk_out"]
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- pump on the loop capacitor
+
+def quiet_levels(time, vctrl, ph0, level, start, count):
+    """vctrl a quarter period before each of count ph0 rising edges from start on, when the pump is idle."""
+    edges = measure.crossings(time, ph0, level)
+    edges = edges[edges > start][:count]
+    if edges.size < count:
+        raise measure.MeasureError(f"charge: {edges.size} ph0 edges after the pump's enable, {count} needed")
+    return np.interp(edges - CHARGE_PERIOD / 4, time, vctrl)
+
+
+def charge_step(corner, vstart, skew, seed, name):
+    """(vctrl change per cycle in V, skew at ph0 and ph10 in s, up width, down width, mean vctrl) over the first
+    whole cycles after the pump is enabled."""
+    settle = CHARGE_SETTLE_CYCLES * CHARGE_PERIOD + 0.2e-12
+    stop = settle + (CHARGE_CYCLES + 2.5) * CHARGE_PERIOD
+    parameters = {"period": CHARGE_PERIOD, "skew": skew, "vstart": vstart, "settle": settle, "stop": stop,
+                  "step": CHARGE_PERIOD / CHARGE_STEPS}
+    result = sim.run_deck(name, CHARGE_DECK, corner, parameters, seed=seed)
+    waves = measure.read_wrdata(result.folder / "charge.dat", ["vctrl", "ph0", "ph10", "upb", "dn"])
+    time, half = waves["time"], corner.vdd / 2
+    start = settle + CHARGE_PERIOD
+    levels = quiet_levels(time, waves["vctrl"], waves["ph0"], half, start, CHARGE_CYCLES + 1)
+    widths = (pump.pulse_width(time, waves["upb"], half, start, active_low=True),
+              pump.pulse_width(time, waves["dn"], half, start))
+    measured = pump.input_skew(time, waves["ph0"], waves["ph10"], half, start)
+    return float(np.mean(np.diff(levels))), measured, widths[0], widths[1], float(np.mean(levels))
+
+
+def pump_gain(early, late):
+    """(gain in mV/ps, balance point in ps, reset width in ps, vctrl) from charge_step() with ph10 early and late:
+    the vctrl change per ps of skew, the skew at which it is zero, and the pulse width both pulses share."""
+    (step_early, skew_early, up_early, _, v_early), (step_late, skew_late, _, down_late, v_late) = early, late
+    if not skew_late > skew_early:
+        raise measure.MeasureError("pump gain: the late run's skew is not later than the early run's")
+    gain = (step_late - step_early) / (skew_late - skew_early)
+    if not gain > 0:
+        raise measure.MeasureError(f"pump gain: a later ph10 does not raise vctrl ({step_early:.3g}, {step_late:.3g} V)")
+    balance = skew_early - step_early / gain
+    return gain * 1e-9, balance * 1e12, 0.5 * (up_early + down_late) * 1e12, 0.5 * (v_early + v_late)
+
+
+def pump_point(corner, vstart, seed, tag):
+    runs = [charge_step(corner, vstart, skew, seed, f"{tag}_{label}")
+            for label, skew in (("early", -CHARGE_SKEW), ("late", CHARGE_SKEW))]
+    return pump_gain(*runs)
+
+
+# ---------------------------------------------------------------- line, bias, output path, monitors
+
+def line_tables(corner, pool, seed, tag="model"):
+    """{band: [(vctrl, delay in ps), ...]} ascending in vctrl, from each band's held ends."""
+    fast, slow = dline.band_ends(corner, pool, seed, tag)
+    return {band: [(slow[band][2], slow[band][0] * 1e12), (line.WINDOW[1], fast[band][0] * 1e12)]
+            for band in dline.BANDS}
+
+
+def first_after(edges, moments):
+    found = measure.next_after(edges, moments)
+    return np.asarray(found, float)
+
+
+def input_timing(corner, seed):
+    """(clk_in to ph0, clk_in to the hold tap, clk_in falling to reff rising) in ps, from band 0's held fast end."""
+    period = dline.FAST_PERIOD[0]
+    rows, waves, _ = dline.held_run(corner, 0, line.WINDOW[1], period, line.step_for(period, dline.STEPS),
+                                    "model_timing", seed)
+    time, half = waves["time"], corner.vdd / 2
+    rises = measure.crossings(time, waves["clk_in"], half)
+    falls = measure.crossings(time, waves["clk_in"], half, rising=False)
+    launch = rises[rises > dline.SETTLE_TIME][:2]
+    to_ph0 = first_after(measure.crossings(time, waves["ph0"], half), launch) - launch
+    to_hold = first_after(measure.crossings(time, waves["hold"], half), launch) - launch
+    dropped = falls[falls > dline.SETTLE_TIME][:2]
+    to_reff = first_after(measure.crossings(time, waves["reff"], half), dropped) - dropped
+    return tuple(float(np.mean(value)) * 1e12 for value in (to_ph0, to_hold, to_reff))
+
+
+def output_path(corner, seed):
+    """(tap to output rise, hold tap to output fall, fallback source to output rise) in ps."""
+    result = sim.run_deck("model_outpath", "bench/outpath.sp", corner, {}, seed=seed)
+    waves = measure.read_wrdata(result.folder / "outpath.dat", OUTPATH_PROBES)
+    time, half = waves["time"], corner.vdd / 2
+    switch = 5.1e-9
+    edge = {name: measure.crossings(time, waves[name], half) for name in OUTPATH_PROBES}
+    falls = measure.crossings(time, waves["clk_out"], half, rising=False)
+    taps = edge["ph5"][(edge["ph5"] > 1e-9) & (edge["ph5"] < switch - 0.7e-9)]
+    holds = edge["hold"][(edge["hold"] > 1e-9) & (edge["hold"] < switch - 0.7e-9)]
+    sources = edge["reff"][edge["reff"] > switch + 1.5e-9]
+    set_delay = first_after(edge["clk_out"], taps) - taps
+    rst_delay = first_after(falls, holds) - holds
+    fb_delay = first_after(edge["clk_out"], sources) - sources
+    return tuple(float(np.mean(value)) * 1e12 for value in (set_delay, rst_delay, fb_delay))
+
+
+def bias_startup(corner, seed):
+    """pdn falling to rdy rising, in ps. A bias that is not up when the run ends has taken longer than the run, so
+    the run's length after the release is returned then, a lower bound, and said in the log."""
+    for stop, step in BIAS_RUNS:
+        result = sim.run_deck(f"model_bias_{stop * 1e9:.0f}ns", "bench/bias.sp", corner, {"stop": stop, "step": step}, seed=seed)
+        waves = measure.read_wrdata(result.folder / "bias.dat", ["pdn", "rdy"])
+        time, half = waves["time"], corner.vdd / 2
+        released = measure.crossings(time, waves["pdn"], half, rising=False)
+        if released.size != 1:
+            raise measure.MeasureError("bias: pdn does not fall once")
+        ready = measure.crossings(time, waves["rdy"], half)
+        ready = ready[ready > released[0]]
+        if ready.size:
+            break
+    if ready.size == 0:
+        log(f"model: rdy has not risen {(time[-1] - released[0]) * 1e9:.0f} ns after pdn fell; t_rdy_ps is that time, "
+            "a lower bound")
+        return (time[-1] - released[0]) * 1e12
+    return (ready[0] - released[0]) * 1e12
+
+
+def preset_pull(corner, seed):
+    """(preset target in V, time constant of the preset on the loop capacitor in ps)."""
+    result = sim.run_deck("model_preset", "bench/preset.sp", corner, {}, seed=seed)
+    waves = measure.read_wrdata(result.folder / "preset.dat", ["preset", "vctrl", "vpre"])
+    time, half = waves["time"], corner.vdd / 2
+    preset = measure.crossings(time, waves["preset"], half)
+    if preset.size != 1:
+        raise measure.MeasureError("preset: the preset does not rise once")
+    target = float(waves["vpre"][-1])
+    start = float(np.interp(preset[0], time, waves["vctrl"]))
+    reached = measure.crossings(time, waves["vctrl"], start + (1 - np.exp(-1)) * (target - start))
+    reached = reached[reached > preset[0]]
+    if reached.size == 0:
+        raise measure.MeasureError("preset: vctrl does not come 63 % of the way to its target")
+    return target, (reached[0] - preset[0]) * 1e12
+
+
+def divider_delay(corner):
+    """Input buffer's refd to clk_div4 rising, in ps, at 1.6 GHz."""
+    return monitors.div4_run(corner, 1.6e9)["div4_1p6_delay_ps"]
+
+
+def block_parameters(corner, seed=None):
+    """Every parameter of the model at this corner, from the block benches, as {name: value}."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "pump": [pool.submit(pump_point, corner, volts, seed, f"model_pump{index}") for index, volts in enumerate(PUMP_VOLTS)],
+            "timing": pool.submit(input_timing, corner, seed),
+            "out": pool.submit(output_path, corner, seed),
+            "bias": pool.submit(bias_startup, corner, seed),
+            "preset": pool.submit(preset_pull, corner, seed),
+            "window": pool.submit(monitors.window, corner),
+            "vmon": pool.submit(monitors.vmon, corner),
+            "clkdet": pool.submit(monitors.clkdet, corner),
+            "div4": pool.submit(divider_delay, corner),
+        }
+        tables = line_tables(corner, pool, seed)
+        found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
+                 for key, value in jobs.items()}
+    return assemble(corner.name, tables, found)
+
+
+def assemble(corner_name, tables, found):
+    """The parameter set from the measured pieces; names and units as the model reads them."""
+    pumps = sorted(found["pump"], key=lambda point: point[3])
+    to_ph0, to_hold, to_reff = found["timing"]
+    set_delay, rst_delay, fb_path = found["out"]
+    vpre, tpre = found["preset"]
+    params = {"corner": corner_name, "t_rdy_ps": found["bias"], "t_ph0_ps": to_ph0}
+    for band, points in sorted(tables.items()):
+        params[f"line_b{band}_n"] = len(points)
+        for index, (volts, delay) in enumerate(points):
+            params[f"line_b{band}_v{index}"] = volts
+            params[f"line_b{band}_d{index}"] = delay
+    params["cp_n"] = len(pumps)
+    for index, (gain, _, _, volts) in enumerate(pumps):
+        params[f"cp_v{index}"] = volts
+        params[f"cp_gain{index}"] = gain
+    middle = pumps[len(pumps) // 2]
+    params |= {"cp_offset_ps": middle[1], "pfd_reset_ps": middle[2], "cp_vpre": vpre, "cp_tpre_ps": tpre,
+               "win_early_ps": found["window"]["window_tau_early_ps"], "win_late_ps": found["window"]["window_tau_late_ps"],
+               "vmon_lo": found["vmon"]["vmon_lo_up_mv"] / 1e3, "vmon_hi": found["vmon"]["vmon_hi_up_mv"] / 1e3,
+               "div_delay_ps": to_reff + found["div4"], "clkdet_timeout_ps": found["clkdet"]["clkdet_timeout_low_ns"] * 1e3,
+               "set_delay_ps": set_delay, "hold_delay_ps": to_hold + rst_delay, "fb_delay_ps": to_reff + fb_path}
+    return params
+
+
+# ---------------------------------------------------------------- parameter files and model runs
+
+def write_parameters(path, params, origin):
+    lines = [f"# {origin}"]
+    for name, value in params.items():
+        lines.append(f"+{name}={value}" if isinstance(value, (str, int)) else f"+{name}={value:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """The +name=value lines of a parameter file, as vvp arguments; a line of another form fails."""
+    arguments = []
+    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+        text = text.strip()
+        if not text or text.startswith("#"):
+            continue
+        name, equals, value = text.partition("=")
+        if not (name.startswith("+") and equals and value and name[1:].replace("_", "").isalnum()):
+            raise measure.MeasureError(f"{path}:{number}: not a +name=value line: {text!r}")
+        arguments.append(text)
+    if not arguments:
+        raise measure.MeasureError(f"{path}: no parameter")
+    return arguments
+
+
+def model_sources():
+    sources = sorted((sim.ROOT / "rtl").glob("*.sv")) + sorted((sim.ROOT / "model").glob("*.sv"))
+    if not any(path.name == "rutil_model_top.sv" for path in sources) or not any(path.parent.name == "rtl" for path in sources):
+        raise sim.SimulationError("the model's top or the logic's RTL is missing")
+    return sources
+
+
+def compile_model(folder):
+    target = (Path(folder) / "model.vvp").resolve()
+    command = ["iverilog", "-g2012", "-s", "rutil_model_top", "-o", str(target)] + [str(path) for path in model_sources()]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        raise sim.SimulationError(f"iverilog failed: {done.stderr.strip()[-2000:]}")
+    return target
+
+
+def parse_figures(text):
+    """{name: value} of the 'name = number' lines a model run prints; a name printed twice fails."""
+    figures = {}
+    for name, value in sim.VALUE.findall(text):
+        if name in figures:
+            raise measure.MeasureError(f"model: {name} printed twice")
+        figures[name] = float(value)
+    return figures
+
+
+def run_model(compiled, parameter_file, arguments, folder, timeout=600):
+    """(exit status, figures) of one model run; its whole output is kept in the folder as model.log."""
+    command = ["vvp", "-n", str(compiled)] + read_parameters(parameter_file) + arguments
+    done = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
+    (Path(folder) / "model.log").write_text(done.stdout + done.stderr)
+    return done.returncode, parse_figures(done.stdout), (done.stdout + done.stderr).strip()[-1500:]
+
+
+def cold_start(compiled, parameter_file, folder):
+    """The model's cold start figures. A model that has not locked when the run ends has taken longer than the run,
+    so cold_start_us is then the run's length, a lower bound, with cold_start_locked = 0."""
+    status, figures, tail = run_model(compiled, parameter_file,
+                                      ["+mode=cold", f"+fin_ghz={COLD_FIN_GHZ}", f"+limit_us={COLD_LIMIT_US}"], folder)
+    if figures.get("locked") == 0 and "cold_start_us" not in figures:
+        log(f"model: no lock within {COLD_LIMIT_US} us at {COLD_FIN_GHZ} GHz; cold_start_us is the run's length")
+        return {"cold_start_locked": 0, "cold_start_us": COLD_LIMIT_US}
+    if status != 0 or figures.get("locked") != 1 or "cold_start_us" not in figures:
+        raise sim.SimulationError(f"the model's cold start failed (exit status {status}): {tail}")
+    return figures | {"cold_start_locked": 1}
+
+
+# ---------------------------------------------------------------- the closed loop's step, model against transistors
+
+def held_table(period, held):
+    """[(vctrl, line delay in ps)] ascending in vctrl from the loop's held runs {vctrl: error against T in ps}; the
+    delay must fall as vctrl rises."""
+    table = sorted((float(volts), period * 1e12 + float(error)) for volts, error in held.items() if np.isfinite(error))
+    if len(table) < 2:
+        raise measure.MeasureError("loop model: fewer than two held points of the loop's band")
+    if any(not later[0] > earlier[0] or not later[1] < earlier[1] for earlier, later in zip(table, table[1:])):
+        raise measure.MeasureError(f"loop model: the held line delay does not fall as vctrl rises: {table}")
+    return table
+
+
+def loop_parameters(corner, period, band, held, start, seed):
+    """The model's parameters for the closed loop's step: the loop's band from the loop's own held runs, the pump on
+    its loop capacitor at the start and at the lock voltage, every other block from its bench. The other bands are
+    not measured here, and the model stops if one is selected."""
+    table = held_table(period, held)
+    volts, delays = zip(*table)
+    lock = float(np.interp(period * 1e12, delays[::-1], volts[::-1]))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {
+            "pump": [pool.submit(pump_point, corner, point, seed, f"loop_pump{index}") for index, point in enumerate((lock, start))],
+            "timing": pool.submit(input_timing, corner, seed),
+            "out": pool.submit(output_path, corner, seed),
+            "bias": pool.submit(bias_startup, corner, seed),
+            "preset": pool.submit(preset_pull, corner, seed),
+            "window": pool.submit(monitors.window, corner),
+            "vmon": pool.submit(monitors.vmon, corner),
+            "clkdet": pool.submit(monitors.clkdet, corner),
+            "div4": pool.submit(divider_delay, corner),
+        }
+        found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
+                 for key, value in jobs.items()}
+    return assemble(corner.name, {other: table if other == band else [] for other in dline.BANDS}, found)
+
+
+def model_error_pct(model, transistors, step_ps):
+    """Largest cycle-by-cycle difference of two phase-error sequences (ps), over the cycles both have, as a
+    percentage of the step."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    count = min(model.size, transistors.size)
+    if count < 10 or not np.all(np.isfinite(model[:count])) or not np.all(np.isfinite(transistors[:count])):
+        raise measure.MeasureError(f"loop model: {count} cycles to compare, 10 at least and finite")
+    return float(np.max(np.abs(model[:count] - transistors[:count])) / abs(step_ps) * 100)
+
+
+def read_step(path):
+    """(cycles, errors in ps, vctrl) of the model's step file, one 'cycle error vctrl' line a cycle from 0."""
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 3 or rows.shape[0] < 2 or not np.array_equal(rows[:, 0], np.arange(rows.shape[0])):
+        raise measure.MeasureError(f"{path}: not a model step file of numbered cycles")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def loop_comparison(corner, period, band, held, start, errors, step_ps, cycles, seed, folder):
+    """(model_err_pct, figures of the model's run, the model's errors) for the transistor loop's phase errors, the
+    loop started at vctrl start."""
+    params = loop_parameters(corner, period, band, held, start, seed)
+    parameter_file = Path(folder) / "loop_params.txt"
+    write_parameters(parameter_file, params, f"Generated by bench/loop.py at corner {corner.name}, seed {seed}")
+    output = (Path(folder) / "model_step.txt").resolve()
+    status, figures, tail = run_model(compile_model(folder), parameter_file,
+                                      ["+mode=step", f"+fin_ghz={1e-9 / period:.6g}", f"+band={band}",
+                                       f"+start_err_ps={errors[0]:.6g}", f"+cycles={cycles}", f"+out={output}"], folder)
+    if status != 0:
+        raise sim.SimulationError(f"the model's step run failed (exit status {status}): {tail}")
+    _, model_errors, _ = read_step(output)
+    return model_error_pct(model_errors, errors, step_ps), figures, model_errors
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write", help="also keep the parameter set at this path (model/params/CORNER.txt)")
+    options = parser.parse_args()
+    corner = sim.current_corner()
+    folder = sim.work_folder("model")
+
+    params = block_parameters(corner)
+    parameter_file = folder / "params.txt"
+    origin = (f"Generated by bench/model.py from the block benches at corner {corner.name} (transistor schematic, "
+              f"nominal, kwire {corner.param('kwire'):g}); do not edit.")
+    write_parameters(parameter_file, params, origin)
+    if options.write:
+        write_parameters(options.write, params, origin)
+    blocks_cpu = sim.spent["cpu_seconds"]
+
+    figures = cold_start(compile_model(folder), parameter_file, folder)
+    names = ["cold_start_locked", "cold_start_us"]
+    if figures["cold_start_locked"]:
+        names += ["band", "rdy_cycles", "search_cycles", "confirm_cycles", "failed_bands"]
+    for name in names:
+        if name not in figures:
+            raise measure.MeasureError(f"the model's cold start printed no {name}")
+        print(f"{name} = {figures[name]:.6g}")
+    for name in ("t_rdy_ps", "cp_gain1", "cp_offset_ps", "cp_tpre_ps", "cp_vpre", "vmon_lo", "vmon_hi"):
+        print(f"param_{name} = {params[name]:.6g}")
+    print(f"cpu_blocks_s = {blocks_cpu:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        log(f"model: {error}")
+        sys.exit(1)
