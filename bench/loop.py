@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: 80 input cycles (3.2 GHz unless --fin), 50 % setting, from 30 ps short of lock."""
+"""Closed loop on transistors at one corner under the logic rutil_ctrl (d_cosim): 80 input cycles from the PFD's
+release (3.2 GHz unless --fin), 50 % setting, from 30 ps short of lock.
+
+The band and the start voltage come from held runs of the line. The logic is taken to that start through its
+register port, as a host would do it: rst_n is released, BAND is written with the band, and CTRL is written to
+manual mode with hold, so the PFD stays off, no preset is made and vctrl keeps its .ic. At the settle time CTRL is
+written to manual mode without hold, and the logic releases the PFD and runs its lock detection itself. The logic
+has no input, register or mode that exists only for benches.
+"""
 
 import argparse
 import sys
@@ -9,11 +17,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rutil import line, measure, sim  # noqa: E402
+from rutil import cosim, line, measure, sim  # noqa: E402
+import model  # noqa: E402
 
 CODE = 3
 CYCLES = 80
-SETTLE_CYCLES = 10
 START_ERROR_PS = -30.0
 START_TOLERANCE_PS = 2.0
 LOCK_BAND_PS = 3.0
@@ -22,7 +30,28 @@ LOCK_WINDOW_PS = 10.0
 SEED = 1001
 POWER_CYCLES = 20
 STEPS_PER_CYCLE = 200
-PROBES = ["ph0", "ph10", "vctrl", "clk_out", "idd"]
+PROBES = ["ph0", "ph10", "vctrl", "clk_out", "idd", "clk_div4", "rst_n", "en", "preset", "b1", "b0", "locked",
+          "rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1", "rdata0"]
+FLAGS = ["early", "late", "harm", "vlo", "vhi"]
+
+# Host timing, in input periods from the first input edge (the deck's first_edge). clk_div4 first rose 1.16
+# periods after it at tt; the check of the bus against the measured clock allows an error of 1.5 periods.
+FIRST_EDGE = 100e-12
+RESET_RELEASE = 0.25
+FIRST_LOGIC_EDGE = 1.2
+# The bus changes half a logic cycle before the logic edge that takes it.
+HOST_SETUP = 2
+# Logic edges are counted from clk_div4's first rise after the reset release. The reset synchroniser lets go at
+# edge 2, so BAND is taken at edge 3 and CTRL at edge 4. With rdy up before edge 3, HOLD is entered at edge 8; the
+# release write is taken at edge 9, one edge late, so that a slower rdy still finds the logic in HOLD. The
+# sequencer then passes RELEASE and drives en at edge 11.
+BAND_WRITE_EDGE = 3
+RELEASE_WRITE_EDGE = 9
+RELEASE_EDGES = 2
+LOGIC_PERIODS = 4
+BUS_EDGE = 20e-12
+# least distance of a bus change from a logic clock edge, in input periods
+HOST_MARGIN = 0.5
 
 
 def log(text):
@@ -47,8 +76,9 @@ def choose_band(corner, period):
 
 
 def start_voltage(corner, band, period, ends, steps=4):
-    """vctrl at which the held line is START_ERROR_PS from T: first interpolated between the band's two held ends
-    (or a second point near the fast end, if the slow end lost its pulses), then secant steps on held runs."""
+    """(vctrl at which the held line is START_ERROR_PS from T, every held point {vctrl: error in ps}): first
+    interpolated between the band's two held ends (or a second point near the fast end, if the slow end lost its
+    pulses), then secant steps on held runs."""
     if np.isfinite(ends[line.WINDOW[0]]):
         tried, errors = list(ends), list(ends.values())
     else:
@@ -65,27 +95,84 @@ def start_voltage(corner, band, period, ends, steps=4):
     log("start: " + ", ".join(f"{volts:.4f} V gives {error:+.1f} ps" for volts, error in zip(tried, errors)))
     if abs(errors[-1] - START_ERROR_PS) > START_TOLERANCE_PS:
         raise measure.MeasureError(f"the start search ended {errors[-1] - START_ERROR_PS:+.1f} ps from its target")
-    return tried[-1]
+    return tried[-1], dict(zip(tried, errors))
 
 
-def deck_parameters(period, band, vctrl, step):
-    settle = SETTLE_CYCLES * period
-    stop = settle + CYCLES * period
-    return {"period": period, "settle": settle, "stop": stop, "step": step, "b0": band & 1, "b1": band >> 1,
-            "vstart": vctrl}, settle, stop
+def deck_parameters(period, band, vctrl, step, cycles):
+    """Deck parameters and the host's schedule: the bus changes and the logic edge expected to drive en."""
+    cycle = LOGIC_PERIODS * period
+    first_logic_edge = FIRST_EDGE + FIRST_LOGIC_EDGE * period
+    access = first_logic_edge + (BAND_WRITE_EDGE - 1) * cycle - HOST_SETUP * period
+    settle = first_logic_edge + (RELEASE_WRITE_EDGE - 1) * cycle - HOST_SETUP * period
+    enable = first_logic_edge + (RELEASE_WRITE_EDGE - 1 + RELEASE_EDGES) * cycle
+    stop = enable + cycles * period
+    schedule = {"access": access, "settle": settle, "enable": enable, "stop": stop,
+                "changes": [access, access + cycle, access + 2 * cycle, settle, settle + cycle],
+                "writes": [(access, access + 2 * cycle), (settle, settle + cycle)]}
+    return {"period": period, "first_edge": FIRST_EDGE, "release": FIRST_EDGE + RESET_RELEASE * period,
+            "access": access, "settle": settle, "stop": stop, "step": step, "edge": BUS_EDGE, "b0": band & 1,
+            "b1": band >> 1, "vstart": vctrl}, schedule
 
 
-def figures(corner, period, waves, settle, stop):
+def logic_figures(corner, period, band, waves, schedule):
+    """Checks that the logic took the host's writes and reached the start as planned, and its own lock flag.
+    Returns the figures and the time at which en rose."""
+    half = corner.vdd / 2
+    time_axis = waves["time"]
+
+    clock = measure.crossings(time_axis, waves["clk_div4"], half)
+    slack = cosim.margin(np.array(schedule["changes"]) + BUS_EDGE / 2, clock)
+    if slack < HOST_MARGIN * period:
+        raise measure.MeasureError(f"a host bus change lies {slack * 1e12:.0f} ps from a logic clock edge")
+
+    # STATUS is read a period after each logic edge, outside the writes
+    moments = clock + period
+    moments = moments[moments < time_axis[-1]]
+    for begin, end in schedule["writes"]:
+        moments = moments[(moments < begin - BUS_EDGE) | (moments > end + 2 * BUS_EDGE)]
+    states = cosim.bus(time_axis, [waves[f"rdata{bit}"] for bit in range(7, 3, -1)], moments, half)
+    runs = cosim.state_runs(moments, states)
+    log("logic: " + ", ".join(f"{name} from {moment * 1e9:.2f} ns" for moment, name in runs))
+
+    enabled, released = cosim.release_edge(time_axis, waves["en"], waves["ph0"], half, after=schedule["settle"])
+    path = [name for moment, name in runs if moment < enabled]
+    if path != ["WAIT_RDY", "HOLD", "RELEASE"]:
+        raise measure.MeasureError(f"the logic went {' '.join(path)} before it released the PFD, not WAIT_RDY HOLD RELEASE")
+    if np.max(waves["preset"][time_axis < enabled]) > half:
+        raise measure.MeasureError("preset rose before the PFD was released")
+    used = int(cosim.bus(time_axis, [waves["b1"], waves["b0"]], [released], half)[0])
+    if used != band:
+        raise measure.MeasureError(f"the logic released the PFD in band {used}, not {band}")
+    if abs(enabled - schedule["enable"]) > LOGIC_PERIODS * period / 2:
+        raise measure.MeasureError(f"en rose at {enabled * 1e9:.3f} ns, not near the planned {schedule['enable'] * 1e9:.3f} ns")
+
+    # analog flags after the release, for the log
+    after = time_axis > released
+    for flag in FLAGS:
+        high = time_axis[after][waves[flag][after] > half]
+        seen = f"last high {(high[-1] - released) / period:.1f} cycles after the release" if high.size else "low"
+        log(f"{flag}: {seen}")
+
+    values = {}
+    rose = cosim.locked_cycle(time_axis, waves["locked"], half, released, period)
+    values["logic_locked"] = int(rose is not None and waves["locked"][-1] > half)
+    if rose is not None:
+        values["logic_locked_cycle"] = rose
+    return values, released
+
+
+def figures(corner, period, waves, released, stop, cycles):
     half = corner.vdd / 2
     time_axis = waves["time"]
     ref = measure.crossings(time_axis, waves["ph0"], half)
     fed = measure.crossings(time_axis, waves["ph10"], half)
-    fed = fed[fed > settle + period / 2]
-    ref = ref[ref > settle - period]
+    # the first ph10 edge that the PFD compares is the one launched by the ph0 edge that released it
+    fed = fed[fed > released]
+    ref = ref[ref > released - period]
     target = np.array([ref[np.argmin(np.abs(ref - edge))] for edge in fed])
     errors = (fed - target) * 1e12
-    if errors.size < CYCLES - 4 or np.any(np.abs(errors) > period * 1e12 / 2):
-        raise measure.MeasureError(f"{errors.size} line edges paired for {CYCLES} cycles, or one lies off by half a period")
+    if errors.size < cycles - 4 or np.any(np.abs(errors) > period * 1e12 / 2):
+        raise measure.MeasureError(f"{errors.size} line edges paired for {cycles} cycles, or one lies off by half a period")
     verdict = measure.lock_verdict(errors, LOCK_BAND_PS, LOCK_WINDOW_PS)
 
     window = time_axis > stop - POWER_CYCLES * period
@@ -110,9 +197,10 @@ def figures(corner, period, waves, settle, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--fin", type=float, default=3.2, help="input frequency, GHz")
     parser.add_argument("--step", type=float, help="largest time step, ps (default: a 200th of the period)")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles after the PFD's release")
     options = parser.parse_args()
     corner = sim.current_corner()
     period = 1e-9 / options.fin
@@ -120,17 +208,32 @@ def main():
     started = time.time()
 
     band, ends = choose_band(corner, period)
-    vctrl = start_voltage(corner, band, period, ends)
+    vctrl, held = start_voltage(corner, band, period, ends)
     tuning_cpu = sim.spent["cpu_seconds"]
 
-    parameters, settle, stop = deck_parameters(period, band, vctrl, step)
+    _, build_cpu = cosim.build(sim.work_folder("loop"))
+    parameters, schedule = deck_parameters(period, band, vctrl, step, options.cycles)
     result = sim.run_deck("loop", "bench/loop.sp", corner, parameters, seed=SEED, timeout_minutes=80)
-    waves = measure.read_wrdata(result.folder / "loop.dat", PROBES)
-    values, transient = figures(corner, period, waves, settle, stop)
+    cosim.check_log(result.log, "loop")
+    waves = measure.read_wrdata(result.folder / "loop.dat", PROBES + FLAGS)
+    logic, released = logic_figures(corner, period, band, waves, schedule)
+    values, transient = figures(corner, period, waves, released, schedule["stop"], options.cycles)
     np.savetxt(result.folder / "lock.csv", transient, fmt="%.6g", delimiter=",", header="cycle,error_ps,vctrl_v")
+    values |= logic
+    loop_cpu = sim.spent["cpu_seconds"]
+
+    # the model on the same step, with parameters from this corner's block benches and the loop's own held runs
+    errors = transient[:, 1]
+    values["model_err_pct"], model_figures, model_errors = model.loop_comparison(
+        corner, period, band, held, vctrl, errors, START_ERROR_PS, options.cycles, SEED, result.folder)
+    np.savetxt(result.folder / "model_step.csv", np.column_stack([np.arange(model_errors.size), model_errors]),
+               fmt="%.6g", delimiter=",", header="cycle,error_ps")
+    if "logic_locked_cycle" in model_figures:
+        values["model_logic_locked_cycle"] = model_figures["logic_locked_cycle"]
     values |= {"band": band, "start_vctrl_v": vctrl, "devices": result.devices, "step_ps": step * 1e12,
-               "cpu_tuning_s": tuning_cpu, "cpu_loop_s": result.cpu_seconds}
-    log(f"tuning and loop took {time.time() - started:.0f} s of wall time")
+               "cpu_tuning_s": tuning_cpu, "cpu_logic_build_s": build_cpu, "cpu_loop_s": result.cpu_seconds,
+               "cpu_model_s": sim.spent["cpu_seconds"] - loop_cpu}
+    log(f"tuning, build and loop took {time.time() - started:.0f} s of wall time")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

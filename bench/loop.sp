@@ -1,51 +1,49 @@
-* Rutil closed loop: the analog top at 50 % setting, pump enabled after a settling time, 20 fF load
+* Rutil closed loop: the top rutil, its logic joined through d_cosim, 50 % setting, 20 fF load
 .include ../build/bench/corner.inc
 .include ../build/bench/cells.inc
 
-.param period=312.5p settle=3.125n stop=28.125n step=1.5625p
+* The host releases rst_n, writes BAND, then CTRL manual with hold, and at settle CTRL manual without hold.
+* Each write holds the bus for one logic cycle, and between writes the host reads STATUS.
+.param period=312.5p first_edge=100p release=178p access=2.3n settle=9.8n stop=40n step=1.5625p
 .param b0=0 b1=0 vstart=0.34
+.param cycle={4*period} edge=20p
 
-* supplies; the codes have their own rail so that their buffers stay out of the power figure
+* supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
-vddc vddc 0 {vdd}
 
 * input, 50 Ohm with 30 ps 10-90 % edges
-vclk clk_src 0 pulse(0 {vdd} 100p 37.5p 37.5p {period/2-37.5p} {period})
+vclk clk_src 0 pulse(0 {vdd} {first_edge} 37.5p 37.5p {period/2-37.5p} {period})
 rclk clk_src clk_in 50
 
-* codes through kit buffers: band, 50 % setting (code 3), pump enabled after the settling time
-vb0 b0_code 0 {b0*vdd}
-xb0 b0_code vddc vss b0 BUFx2_ASAP7_75t_L
-vb1 b1_code 0 {b1*vdd}
-xb1 b1_code vddc vss b1 BUFx2_ASAP7_75t_L
-ven en_code 0 pwl(0 0 {settle} 0 {settle+20p} {vdd})
-xen en_code vddc vss en BUFx2_ASAP7_75t_L
-vlow low_code 0 0
-xpreset low_code vddc vss preset BUFx2_ASAP7_75t_L
-xpdn low_code vddc vss pdn BUFx2_ASAP7_75t_L
-xfb low_code vddc vss fb BUFx2_ASAP7_75t_L
-xsel6 low_code vddc vss sel_in6 BUFx2_ASAP7_75t_L
-xsel5 low_code vddc vss sel_in5 BUFx2_ASAP7_75t_L
-xsel4 low_code vddc vss sel_in4 BUFx2_ASAP7_75t_L
-xsel2 low_code vddc vss sel_in2 BUFx2_ASAP7_75t_L
-xsel1 low_code vddc vss sel_in1 BUFx2_ASAP7_75t_L
-xsel0 low_code vddc vss sel_in0 BUFx2_ASAP7_75t_L
-vhigh high_code 0 {vdd}
-xsel3 high_code vddc vss sel_in3 BUFx2_ASAP7_75t_L
-xrstn high_code vddc vss rstn BUFx2_ASAP7_75t_L
+* host reset
+vrst rst_n 0 pwl(0 0 {release} 0 {release+edge} {vdd})
 
-xrutil clk_in clk_out clk_div4 rstn en preset pdn fb b0 b1 sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0
-+ early late harm vlo vhi clk_ok rdy vdd vss rutil_analog
+* host register port
+vwe reg_we 0 pwl(0 0 {access} 0 {access+edge} {vdd} {access+2*cycle} {vdd} {access+2*cycle+edge} 0
++ {settle} 0 {settle+edge} {vdd} {settle+cycle} {vdd} {settle+cycle+edge} 0)
+vaddr1 reg_addr1 0 pwl(0 {vdd} {access+cycle} {vdd} {access+cycle+edge} 0 {access+2*cycle} 0 {access+2*cycle+edge} {vdd}
++ {settle} {vdd} {settle+edge} 0 {settle+cycle} 0 {settle+cycle+edge} {vdd})
+vaddr0 reg_addr0 0 pwl(0 {vdd} {access} {vdd} {access+edge} 0 {access+2*cycle} 0 {access+2*cycle+edge} {vdd}
++ {settle} {vdd} {settle+edge} 0 {settle+cycle} 0 {settle+cycle+edge} {vdd})
+vdata0 reg_wdata0 0 pwl(0 0 {access} 0 {access+edge} {b0*vdd} {access+cycle} {b0*vdd} {access+cycle+edge} {vdd}
++ {access+2*cycle} {vdd} {access+2*cycle+edge} 0 {settle} 0 {settle+edge} {vdd} {settle+cycle} {vdd} {settle+cycle+edge} 0)
+vdata1 reg_wdata1 0 pwl(0 0 {access} 0 {access+edge} {b1*vdd} {access+cycle} {b1*vdd} {access+cycle+edge} 0)
+vdata2 reg_wdata2 0 pwl(0 0 {access+cycle} 0 {access+cycle+edge} {vdd} {access+2*cycle} {vdd} {access+2*cycle+edge} 0)
+vlow low 0 0
+
+* Rutil: the analog top under its logic, whose library the script builds into cosim/ of the run folder
+xtop clk_in clk_out clk_div4 rst_n reg_we reg_addr1 reg_addr0 low low low low low reg_wdata2 reg_wdata1 reg_wdata0
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 locked vdd vss rutil
 cload clk_out 0 20f
 
 * the start voltage on vctrl and on the pump's dump node
-.ic v(xrutil.vctrl)={vstart} v(xrutil.xcp.vrep)={vstart}
+.ic v(xtop.xrutil.vctrl)={vstart} v(xtop.xrutil.xcp.vrep)={vstart}
 
 .tran {step} {stop} 0 {step} uic
 
 .control
 run
-wrdata loop.dat v(xrutil.ph0) v(xrutil.ph10) v(xrutil.vctrl) v(clk_out) i(vdd)
+wrdata loop.dat v(xtop.xrutil.ph0) v(xtop.xrutil.ph10) v(xtop.xrutil.vctrl) v(clk_out) i(vdd) v(clk_div4) v(rst_n) v(xtop.en) v(xtop.preset) v(xtop.b1) v(xtop.b0) v(locked) v(rdata7) v(rdata6) v(rdata5) v(rdata4) v(rdata3) v(rdata2) v(rdata1) v(rdata0) v(xtop.early) v(xtop.late) v(xtop.harm) v(xtop.vlo) v(xtop.vhi)
 .endc
 .end

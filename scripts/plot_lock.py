@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lock transient picture from a loop run's lock.csv: phase error and vctrl against input cycles."""
+"""Lock transient picture from a loop run's lock.csv and model_step.csv: phase error and vctrl against input cycles,
+transistors and model."""
 
 import sys
 from pathlib import Path
@@ -18,16 +19,20 @@ def main(where, picture):
     source = found[-1]
     cycle, error, vctrl = np.loadtxt(source, delimiter=",", unpack=True, ndmin=2)
 
+    model_cycle, model_error = np.loadtxt(source.parent / "model_step.csv", delimiter=",", unpack=True, ndmin=2)
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=100)
-    top.plot(cycle, error, marker=".", linewidth=1)
+    top.plot(cycle, error, marker=".", linewidth=1, label="transistors")
+    top.plot(model_cycle, model_error, linewidth=1, linestyle="--", label="model")
+    top.legend(fontsize=8)
     top.axhspan(error[-20:].mean() - 3, error[-20:].mean() + 3, color="0.9")
     top.set_ylabel("ph10 - ph0 (ps)")
     top.grid(True, linewidth=0.3)
     bottom.plot(cycle, vctrl * 1e3, linewidth=1)
     bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("input cycle after the pump is enabled (3.2 GHz)")
+    bottom.set_xlabel("input cycle after the PFD's release (3.2 GHz)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title("Rutil lock transient, transistor schematic, typical corner, seed 1001", fontsize=9)
+    top.set_title("Rutil lock transient, transistor schematic and model, typical corner, seed 1001", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     print(f"{picture} from {source}")

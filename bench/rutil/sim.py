@@ -16,7 +16,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # The kit's schematic netlist: its extracted .sp holds milliohm resistors on attofarad nodes, which stall the
 # transient for no change in a static code driver.
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.cdl"
-UPPER_LEVELS = [ROOT / "spice/rutil_dline.sp", ROOT / "spice/rutil_analog.sp"]
+UPPER_LEVELS = [ROOT / "spice/rutil_dline.sp", ROOT / "spice/rutil_analog.sp", ROOT / "spice/rutil.sp"]
 
 
 def upper_levels():
@@ -226,8 +226,8 @@ def run_deck(name, path, corner, parameters=None, seed=None, extra="", **options
 
 
 def hand_run_files(corner, folder=None):
-    """build/bench/corner.inc, cells.inc and .spiceinit, so that a bench deck runs by hand:
-    cd build/bench && ngspice ../../bench/NAME.sp"""
+    """build/bench/corner.inc, cells.inc, .spiceinit and the logic's library cosim/, so that a bench deck runs by
+    hand: cd build/bench && ngspice ../../bench/NAME.sp"""
     folder = Path(folder or ROOT / "build/bench")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(f"* {corner.name}\n{header(corner)}")
@@ -239,6 +239,9 @@ def hand_run_files(corner, folder=None):
         lines += [f".subckt {sub.name} {' '.join(sub.ports)}", *(f"n{line}" if line[0] == "m" else line for line in body), ".ends"]
     (folder / "cells.inc").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    # the closed-loop deck loads the logic from cosim/ beside it
+    from . import cosim
+    cosim.build(folder)
     return folder
 
 
