@@ -23,13 +23,25 @@ STEPS_PER_CYCLE = 200
 # the line has settled, at least SETTLE_CYCLES and twice the control bias's settling time after the start.
 SETTLE_CYCLES = 8
 FIRST_CODE_CYCLE = 2
-CYCLES_PER_CODE = 4
 CHANGE_PHASE = 0.37
+
+# load request as the logic sends it: sel moves, ld rises one logic cycle later for two, and sel then stays for one
+# more, so a code lasts four logic cycles
+LOGIC_CYCLE = 4
+LOAD_DELAY = LOGIC_CYCLE
+LOAD_CYCLES = 2 * LOGIC_CYCLE
+CYCLES_PER_CODE = 4 * LOGIC_CYCLE
+
+# Codes 0 to 6 in turn, then the widest tap steps between codes 0 and 6, and code 0 to 1 again, which lost a pulse
+# while the retimer loaded in every hold.
+# Each change after the first moves its sel_in edge a tenth of a period later, so the ten sweep one whole period.
+SEQUENCE = (0, 1, 2, 3, 4, 5, 6, 0, 6, 0, 1)
+SWEEP_STEPS = 10
 SHORT_RUN_CYCLES = 14
 CLOCK_DELAY = 100.2e-12
 
 TOP = ("xrutil clk_in clk_out clk_div4 rstn en preset pdn fb b0 b1 sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 "
-       "sel_in0 early late harm vlo vhi clk_ok rdy vdd vss rutil_analog\n")
+       "sel_in0 ld early late harm vlo vhi clk_ok rdy vdd vss rutil_analog\n")
 PROBES = [f"ph{k}" for k in range(11)] + ["hold", "set", "rst", "trk", "clk_out"] + [f"sel{bit}" for bit in CODES]
 
 
@@ -38,29 +50,44 @@ def settle_cycles(period):
 
 
 def change_cycles(period):
-    later = [settle_cycles(period) + 2 + CYCLES_PER_CODE * index for index in range(len(CODES) - 1)]
-    return [FIRST_CODE_CYCLE] + later
+    """Time of each sel_in change in input cycles, its phase included."""
+    start = settle_cycles(period) + 2
+    later = [start + CYCLES_PER_CODE * index + index / SWEEP_STEPS for index in range(len(SEQUENCE) - 1)]
+    return [FIRST_CODE_CYCLE + CHANGE_PHASE] + later
 
 
-def select_levels(schedule, period):
-    """PWL text for each sel_in bit from (cycle, code) steps, every bit low before the first."""
+def schedule_of(period):
+    return list(zip(change_cycles(period), SEQUENCE))
+
+
+def select_levels(schedule, period, load=True):
+    """PWL text for each sel_in bit from (cycle, code) steps, every bit low before the first. With load, ld pulses
+    after each step as the logic drives it, else it stays high and the retimer loads in every hold."""
     levels = {}
     for bit in CODES:
         points, level = ["0 0"], 0
         for cycle, code in schedule:
             new = int(code == bit)
-            when = (cycle + CHANGE_PHASE) * period
+            when = cycle * period
             points += [f"{when:.6g} {{{level}*vdd}}", f"{when + 10e-12:.6g} {{{new}*vdd}}"]
             level = new
         levels[f"sel_in{bit}"] = " ".join(points)
+    if not load:
+        levels["ld"] = 1
+        return levels
+    points = ["0 0"]
+    for cycle, _ in schedule:
+        for start, low, high in ((cycle + LOAD_DELAY, 0, 1), (cycle + LOAD_DELAY + LOAD_CYCLES, 1, 0)):
+            points += [f"{start * period:.6g} {{{low}*vdd}}", f"{start * period + 10e-12:.6g} {{{high}*vdd}}"]
+    levels["ld"] = " ".join(points)
     return levels
 
 
 # ---------------------------------------------------------------- whole path at forced lock voltage
 
-def deck(band, vctrl, period, input_duty, schedule, stop):
+def deck(band, vctrl, period, input_duty, schedule, stop, load):
     levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0, "fb": 0, "rstn": 1}
-    levels.update(select_levels(schedule, period))
+    levels.update(select_levels(schedule, period, load))
     step = period / STEPS_PER_CYCLE
     probes = " ".join("v(clk_out)" if probe == "clk_out" else f"v(xrutil.{probe})" for probe in PROBES)
     return (decks.supplies() + "vddc vddc 0 {vdd}\n" +
@@ -69,8 +96,8 @@ def deck(band, vctrl, period, input_duty, schedule, stop):
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\nwrdata path.dat {probes}\n.endc\n")
 
 
-def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles):
-    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period), corner)
+def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles, load):
+    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period, load), corner)
     waves = measure.read_wrdata(result.folder / "path.dat", PROBES)
     half = corner.vdd / 2
     edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in PROBES}
@@ -80,27 +107,79 @@ def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles):
 
 
 def code_windows(boundaries, period):
-    """(code, start, end) of the second period after each code's change, the first code's after the settling."""
+    """(code, start, end) of the third period after each load request rises, the first code's after the settling.
+    An ld that rises late in a short track is only taken in the next one, and the select loaded in the hold after
+    it sets the pulse after that."""
     first = (settle_cycles(period) - 2 + CHANGE_PHASE) * period
-    return [(code, *duty.settled_interval(boundaries, max((cycle + CHANGE_PHASE) * period, first if code == 0 else 0)))
-            for code, cycle in zip(CODES, change_cycles(period))]
+    return [(code, *duty.settled_interval(boundaries, max((cycle + LOAD_DELAY + 1) * period, first if index == 0 else 0)))
+            for index, (cycle, code) in enumerate(schedule_of(period))]
 
 
 def select_margin(edges, period):
     """Least time from a settled select to the next rst edge over the code changes: (margin, old code, new code)."""
-    margins = [(duty.select_margin(edges[f"sel{new}"], edges["sel_falls"][old], edges["rst"],
-                                   (cycle + CHANGE_PHASE) * period), old, new)
-               for old, new, cycle in zip(CODES[:-1], CODES[1:], change_cycles(period)[1:])]
+    margins = [(duty.select_margin(edges[f"sel{new}"], edges["sel_falls"][old], edges["rst"], cycle * period), old, new)
+               for old, new, cycle in zip(SEQUENCE[:-1], SEQUENCE[1:], change_cycles(period)[1:])]
     return min(margins)
+
+
+def span_failures(boundaries, rises, falls, start, end, low, high):
+    """Over the periods from the one holding start to the one ending at end: the number without exactly one rise
+    and one fall, and every pulse rising in them whose width lies outside [low, high] (nan for a pulse with no
+    fall before the next rise)."""
+    boundaries = np.asarray(boundaries, float)
+    first = int(np.searchsorted(boundaries, start, side="right")) - 1
+    last = int(np.searchsorted(boundaries, end - 1e-15))
+    if first < 0 or last >= boundaries.size or last <= first:
+        raise measure.MeasureError(f"the span {start * 1e9:.4f} to {end * 1e9:.4f} ns lies outside the checked periods")
+    span = boundaries[first:last + 1]
+    bad = duty.bad_periods(span, rises, falls)
+    rises, falls = np.sort(np.asarray(rises, float)), np.sort(np.asarray(falls, float))
+    chosen = rises[(rises >= span[0]) & (rises < span[-1])]
+    following = measure.next_after(falls, chosen)
+    later = measure.next_after(rises, chosen + 1e-15)
+    widths = np.where(following < np.nan_to_num(later, nan=np.inf), following - chosen, np.nan)
+    return bad, [float(width) for width in widths if not low <= width <= high]
+
+
+def sweep_figures(tag, period, edges, boundaries, windows):
+    """Each change from its sel_in edge to the new code's settled period: bad periods and pulses outside the two
+    codes' settled widths, widened by the duty bench's tolerance."""
+    rises, falls = edges["clk_out"], edges["clk_out_fall"]
+    settled = {}
+    for code, start, end in windows:
+        settled.setdefault(code, []).extend(duty.pulse_widths(rises, falls, start, end)[1])
+    widths = {code: float(np.median(values)) for code, values in settled.items()}
+    tolerance = duty.WIDTH_TOLERANCE * period
+
+    figures, bad_total, outside_total = {}, 0, 0
+    changes = zip(SEQUENCE[:-1], SEQUENCE[1:], change_cycles(period)[1:], windows[1:])
+    for index, (old, new, cycle, (_, _, end)) in enumerate(changes):
+        low = min(widths[old], widths[new]) - tolerance
+        high = max(widths[old], widths[new]) + tolerance
+        bad, outside = span_failures(boundaries, rises, falls, cycle * period, end, low, high)
+        shares = ", ".join("no fall" if np.isnan(width) else f"{100 * width / period:.2f} %" for width in outside)
+        figures[f"sweep_{tag}_change{index + 1}"] = (f"code {old} to {new}, sel_in phase {cycle % 1:.1f} T, "
+                                                    f"bad periods {bad}, pulses out of range {len(outside)}"
+                                                    + (f" ({shares})" if outside else ""))
+        bad_total += bad
+        outside_total += len(outside)
+    figures[f"sweep_bad_periods_{tag}"] = bad_total
+    figures[f"sweep_pulses_out_of_range_{tag}"] = outside_total
+    return figures
+
+
+def stepping_cycles(period):
+    return change_cycles(period)[-1] + LOAD_DELAY + 5.2
 
 
 def stepping_figures(tag, period, edges):
     figures = {}
-    stop = (change_cycles(period)[-1] + CYCLES_PER_CODE) * period
+    stop = (stepping_cycles(period) - 0.2) * period
     boundaries = duty.period_boundaries(edges["rst"], edges["clk_out_fall"], period, settle_cycles(period) * period / 2,
                                         stop)
     figures[f"bad_periods_{tag}"] = duty.bad_periods(boundaries, edges["clk_out"], edges["clk_out_fall"])
-    windows = code_windows(boundaries, period)
+    every = code_windows(boundaries, period)
+    windows = every[:len(CODES)]
 
     errors = {}
     for code, (value, error) in duty.duty_errors(edges["clk_out"], edges["clk_out_fall"], period, windows).items():
@@ -129,6 +208,7 @@ def stepping_figures(tag, period, edges):
     margin, old, new = select_margin(edges, period)
     figures[f"select_margin_{tag}_ps"] = 1e12 * margin
     figures[f"select_margin_change_{tag}"] = f"{old} to {new}"
+    figures.update(sweep_figures(tag, period, edges, boundaries, every))
     return figures
 
 
@@ -149,24 +229,23 @@ def forced(corner):
     runs = []
     for tag in FREQUENCIES:
         period = 1 / FREQUENCIES[tag]
-        stepping = list(zip(change_cycles(period), CODES))
-        stepping_stop = change_cycles(period)[-1] + CYCLES_PER_CODE + 1.2
         band, vctrl, check = locks[tag]
         figures[f"band_{tag}"] = band
         figures[f"lock_vctrl_{tag}_mv"] = 1e3 * vctrl
         figures[f"lock_error_{tag}_ps"] = check
-        runs.append((f"path_steps_{tag}", tag, 0.5, stepping, stepping_stop))
+        runs.insert(0, (f"path_steps_{tag}", tag, 0.5, schedule_of(period), stepping_cycles(period), True))
         for input_duty in (0.48, 0.52):
-            runs.append((f"path_code3_{round(100 * input_duty)}_{tag}", tag, input_duty, [(0, 3)],
-                         settle_cycles(period) + SHORT_RUN_CYCLES))
+            runs.append((f"path_code3_{round(100 * input_duty)}_{tag}", tag, input_duty, [(CHANGE_PHASE, 3)],
+                         settle_cycles(period) + SHORT_RUN_CYCLES, False))
 
+    # the long stepping runs go first
     def one(run):
-        name, tag, input_duty, schedule, cycles = run
+        name, tag, input_duty, schedule, cycles, load = run
         band, vctrl, _ = locks[tag]
-        return run, transient(name, corner, band, vctrl, 1 / FREQUENCIES[tag], input_duty, schedule, cycles)
+        return run, transient(name, corner, band, vctrl, 1 / FREQUENCIES[tag], input_duty, schedule, cycles, load)
 
     with ThreadPoolExecutor(duty.WORKERS) as pool:
-        for (name, tag, input_duty, _, _), (result, edges) in pool.map(one, runs):
+        for (name, tag, input_duty, _, _, _), (result, edges) in pool.map(one, runs):
             period = 1 / FREQUENCIES[tag]
             if name.startswith("path_steps"):
                 figures.update(stepping_figures(tag, period, edges))
@@ -174,6 +253,7 @@ def forced(corner):
                 figures[f"transient_devices_{tag}"] = result.devices
             else:
                 figures.update(short_figures(f"bad_periods_code3_duty{round(100 * input_duty)}_{tag}", period, edges))
+    figures["cpu_s"] = sim.spent["cpu_seconds"]
     return figures
 
 
@@ -191,8 +271,9 @@ STAGE_PROBES = [f"ph{k}" for k in range(2, 9)] + ["hold", "set", "rst", "clk_out
 def stage_deck(stop):
     period = STAGE_PERIOD
     step = period / STEPS_PER_CYCLE
-    schedule = [(STAGE_SETTLE - 1 + STAGE_CYCLES_PER_CODE * index, code) for index, code in enumerate(CODES)]
-    levels = select_levels(schedule, period)
+    schedule = [(STAGE_SETTLE - 1 + STAGE_CYCLES_PER_CODE * index + CHANGE_PHASE, code)
+                for index, code in enumerate(CODES)]
+    levels = select_levels(schedule, period, load=False)
     lines = [decks.supplies(), "vddc vddc 0 {vdd}\n", decks.codes({**levels, "fb": 0}, "vddc")]
     for k in range(2, 9):
         lines.append(decks.clock(f"tap{k}", period, delay=CLOCK_DELAY + k * period / 10, name=f"tap{k}"))
@@ -200,7 +281,7 @@ def stage_deck(stop):
     lines.append(decks.clock("holdsrc", period, delay=CLOCK_DELAY, name="hold"))
     lines.append("xdrivehold holdsrc hold vdd vss rutil_tapbuf\n")
     lines.append(decks.clock("reffsrc", period, delay=CLOCK_DELAY, name="reff"))
-    lines.append("xselsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss rutil_selsync\n"
+    lines.append("xselsync sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 sel_in0 ld trk sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss rutil_selsync\n"
                  "xtapmux ph2 ph3 ph4 ph5 ph6 ph7 ph8 sel6 sel5 sel4 sel3 sel2 sel1 sel0 set vdd vss rutil_tapmux\n"
                  "xdummymux hold rst vdd vss rutil_dummymux\n"
                  "xcomb set rst trk vdd vss rutil_comb\n"
@@ -224,11 +305,11 @@ def stage_figures(corner, seed):
     edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in STAGE_PROBES}
     falls = measure.crossings(waves["time"], waves["clk_out"], half, rising=False)
     boundaries = duty.period_boundaries(edges["rst"], falls, period, period, cycles * period)
-    first, _ = duty.settled_interval(boundaries, (schedule[0][0] + CHANGE_PHASE) * period)
+    first, _ = duty.settled_interval(boundaries, schedule[0][0] * period)
     checked = boundaries[boundaries >= first]
     found = {"bad_periods": duty.bad_periods(checked, edges["clk_out"], falls), "cpu": result.cpu_seconds}
     for cycle, code in schedule:
-        start, end = duty.settled_interval(boundaries, (cycle + CHANGE_PHASE) * period)
+        start, end = duty.settled_interval(boundaries, cycle * period)
         rises, widths = duty.pulse_widths(edges["clk_out"], falls, start, end)
         tap = edges[f"ph{duty.tap(code)}"]
         launched = tap[np.searchsorted(tap, rises[0]) - 1]

@@ -20,11 +20,14 @@ N148 lk1 trkn vss vss nmos_lvt l=20n nfin=1   $ a full-drive pair resolves an ld
 N149 lt ltb lk2 vdd pmos_lvt l=20n nfin=1
 N150 lk2 trk vdd vdd pmos_lvt l=20n nfin=1
 
-* master open: hold with the load request
-N151 opn trk vss vss nmos_lvt l=20n nfin=2    $ closes the master within one gate of the start of track
-N152 opn ltb vss vss nmos_lvt l=20n nfin=2
+* master open: hold with the load request, or no bit held
+N151 opn trk od vss nmos_lvt l=20n nfin=2     $ closes the master within two gates of the start of track
+N152 opn ltb od vss nmos_lvt l=20n nfin=2
+N157 od any vss vss nmos_lvt l=20n nfin=4
 N153 opn trk os vdd pmos_lvt l=20n nfin=4     $ two-high stack into 11 fins. New bits then pass three more gates
 N154 os ltb vdd vdd pmos_lvt l=20n nfin=4     $ before they reach the slave, which closes one gate after hold starts
+N158 opn any vdd vdd pmos_lvt l=20n nfin=1    $ power-up only: the master's full gate then follows a code that
+*                                               changes before any bit is held down as well as up
 N155 opnb opn vss vss nmos_lvt l=20n nfin=2   $ the master's 7 pMOS gate fins
 N156 opnb opn vdd vdd pmos_lvt l=20n nfin=2
 
@@ -47,7 +50,6 @@ N16 ay6 qb0 vss vss nmos_lvt l=20n nfin=1
 * bit 6
 N17 sel_in6 opn m6 vss nmos_lvt l=20n nfin=1
 N18 sel_in6 opnb m6 vdd pmos_lvt l=20n nfin=1
-N19 sel_in6 any m6 vdd pmos_lvt l=20n nfin=1    $ both latches open while no bit is held, after power-up
 N20 mb6 m6 vss vss nmos_lvt l=20n nfin=1
 N21 mb6 m6 vdd vdd pmos_lvt l=20n nfin=1
 N22 m6 mb6 vss vss nmos_lvt l=60n nfin=1    $ keepers: a third of a pass gate's drive, which still wins with a 60 mV offset
@@ -56,7 +58,7 @@ N24 md6 mb6 vss vss nmos_lvt l=20n nfin=2
 N25 md6 mb6 vdd vdd pmos_lvt l=20n nfin=2
 N26 md6 trk q6 vss nmos_lvt l=20n nfin=2    $ the nMOS half opens first, so a falling bit breaks before a rising one makes
 N27 md6 trkn q6 vdd pmos_lvt l=20n nfin=2
-N28 md6 any q6 vdd pmos_lvt l=20n nfin=1
+N28 md6 any q6 vdd pmos_lvt l=20n nfin=1    $ slave open for a rising bit while no bit is held, after power-up
 N29 qb6 q6 vss vss nmos_lvt l=20n nfin=4
 N30 qb6 q6 vdd vdd pmos_lvt l=20n nfin=3
 N31 q6 qb6 vss vss nmos_lvt l=60n nfin=1
@@ -67,7 +69,6 @@ N34 sel6 qb6 vdd vdd pmos_lvt l=20n nfin=4
 * bit 5
 N35 sel_in5 opn m5 vss nmos_lvt l=20n nfin=1
 N36 sel_in5 opnb m5 vdd pmos_lvt l=20n nfin=1
-N37 sel_in5 any m5 vdd pmos_lvt l=20n nfin=1
 N38 mb5 m5 vss vss nmos_lvt l=20n nfin=1
 N39 mb5 m5 vdd vdd pmos_lvt l=20n nfin=1
 N40 m5 mb5 vss vss nmos_lvt l=60n nfin=1
@@ -87,7 +88,6 @@ N52 sel5 qb5 vdd vdd pmos_lvt l=20n nfin=4
 * bit 4
 N53 sel_in4 opn m4 vss nmos_lvt l=20n nfin=1
 N54 sel_in4 opnb m4 vdd pmos_lvt l=20n nfin=1
-N55 sel_in4 any m4 vdd pmos_lvt l=20n nfin=1
 N56 mb4 m4 vss vss nmos_lvt l=20n nfin=1
 N57 mb4 m4 vdd vdd pmos_lvt l=20n nfin=1
 N58 m4 mb4 vss vss nmos_lvt l=60n nfin=1
@@ -107,7 +107,6 @@ N70 sel4 qb4 vdd vdd pmos_lvt l=20n nfin=4
 * bit 3
 N71 sel_in3 opn m3 vss nmos_lvt l=20n nfin=1
 N72 sel_in3 opnb m3 vdd pmos_lvt l=20n nfin=1
-N73 sel_in3 any m3 vdd pmos_lvt l=20n nfin=1
 N74 mb3 m3 vss vss nmos_lvt l=20n nfin=1
 N75 mb3 m3 vdd vdd pmos_lvt l=20n nfin=1
 N76 m3 mb3 vss vss nmos_lvt l=60n nfin=1
@@ -127,7 +126,6 @@ N88 sel3 qb3 vdd vdd pmos_lvt l=20n nfin=4
 * bit 2
 N89 sel_in2 opn m2 vss nmos_lvt l=20n nfin=1
 N90 sel_in2 opnb m2 vdd pmos_lvt l=20n nfin=1
-N91 sel_in2 any m2 vdd pmos_lvt l=20n nfin=1
 N92 mb2 m2 vss vss nmos_lvt l=20n nfin=1
 N93 mb2 m2 vdd vdd pmos_lvt l=20n nfin=1
 N94 m2 mb2 vss vss nmos_lvt l=60n nfin=1
@@ -147,7 +145,6 @@ N106 sel2 qb2 vdd vdd pmos_lvt l=20n nfin=4
 * bit 1
 N107 sel_in1 opn m1 vss nmos_lvt l=20n nfin=1
 N108 sel_in1 opnb m1 vdd pmos_lvt l=20n nfin=1
-N109 sel_in1 any m1 vdd pmos_lvt l=20n nfin=1
 N110 mb1 m1 vss vss nmos_lvt l=20n nfin=1
 N111 mb1 m1 vdd vdd pmos_lvt l=20n nfin=1
 N112 m1 mb1 vss vss nmos_lvt l=60n nfin=1
@@ -167,7 +164,6 @@ N124 sel1 qb1 vdd vdd pmos_lvt l=20n nfin=4
 * bit 0
 N125 sel_in0 opn m0 vss nmos_lvt l=20n nfin=1
 N126 sel_in0 opnb m0 vdd pmos_lvt l=20n nfin=1
-N127 sel_in0 any m0 vdd pmos_lvt l=20n nfin=1
 N128 mb0 m0 vss vss nmos_lvt l=20n nfin=1
 N129 mb0 m0 vdd vdd pmos_lvt l=20n nfin=1
 N130 m0 mb0 vss vss nmos_lvt l=60n nfin=1
