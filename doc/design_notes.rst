@@ -326,9 +326,59 @@ select register's master closes. At tt and at ss the master took bit 0's
 fall but not bit 1's rise, so no tap was held for one period and one pulse
 was lost (2 bad periods at each corner, ``make duty-path``). This is the
 case of a select captured while it changes; the register's recovery limits
-it to one lost pulse. The fix belongs to the logic, which is not built yet:
-it holds sel_in still and loads it with one request retimed to the
-reference. The bench keeps its change time, so the case stays in view.
+it to one lost pulse. The fix is in the next entry: the logic holds sel_in
+still and the retimer loads it on one request retimed to the reference.
+
+Select retimer loaded on the logic's request
+--------------------------------------------
+The select register above lost a pulse because its master was open in every
+hold, so it sampled sel_in whenever sel_in moved. The retimer now has a load
+input, ld. A latch that is transparent while trk is high takes ld and holds
+it through hold, and the master opens only in hold while that retimed load
+is high. The logic moves sel one logic cycle before it raises sel_load for
+two cycles and keeps sel still for one cycle after, so the master only ever
+sees a still select and takes all seven bits together. While no output bit
+is set the master stays open and the slave passes a rising bit, so a
+power-up with no tap selected recovers as before. The latch's feedback is
+clocked and off in track, so it has no ratio to meet against the pass gate,
+and an ld that changes as hold starts is resolved by a full-drive pair. The
+retimer has 151 transistors, 9 more than before. Benches with static codes
+hold ld high, and the retimer then loads in every hold as it used to.
+
+The duty-path bench drives sel_in and ld as the logic does, so a code now
+lasts 16 input cycles, and each of its ten code changes moves sel_in a tenth
+of a period later than the one before. At tt and at ss, 1.6 and 3.2 GHz, no
+period lacks its pulse and no pulse leaves the range of the two codes'
+widths (``make duty-path``). Note that the select still settles only 7.3 ps
+before the next rst edge at ss and 3.2 GHz when it leaves code 0 (20.2 ps at
+tt), against the 15 ps of the architecture's Logic section. That is the
+slave's own delay (30 ps from trk at ss) inside code 0's 62.5 ps of track,
+less the combiner's delay, and the load request does not change it. No pulse
+was lost to it in these runs, because the new tap is low or already high
+when the mux switches.
+
+Duty-path windows read the old code
+-----------------------------------
+The first swept run at ss and 3.2 GHz reported 13 pulses outside the two
+codes' widths, all of them correct code 6 pulses. The bench took a code's
+settled width from the second period after ld rose. An ld that rises just
+after code 0's short track has ended is only taken in the next track, so
+the new tap sets the output one period later, and the window read a code 0
+pulse as code 6. The settled window is now the third period after ld
+rises, and the unit test builds its pulses with exactly that latency.
+
+Power-up select stuck on two taps
+---------------------------------
+The first version opened the master only through one pMOS a bit while no
+bit was held, as the slave does. In a check of the duty path alone at ff
+and 3.2 GHz, with seed 1001 and three times the mismatch sigma, code 0 was
+not loaded at power-up. Code 1 then arrived, and the lone pMOS could not
+pull bit 0 of the master low again, so two taps were selected, the output
+stopped, and without track the load request never got in. The master's
+gate now also opens while no bit is held, so its full pass gates follow
+sel_in both ways. The same check then lost only the periods before code 1
+and ran every later code with one pulse a period. At tt and ss without
+mismatch it runs clean after power-up.
 
 Duty spread over the named seeds: three attempts
 ------------------------------------------------
@@ -385,3 +435,64 @@ and 2.36 ps at ff over the named seeds (``make pump``), and 1.89 ps and
 edges). The closed loop's static error with seed 1001 stays within 1.3 ps
 at every corner, so the static error row holds on that seed; the aim over
 the seeds stays open (``review_R13_balance_spread``).
+
+Logic and model
+===============
+
+Failures met while building the logic, the real-number model and their
+benches. Figures come from the model with each corner's parameter set
+(``make logic``, ``make model``) unless an entry names a transistor run.
+
+Preset too short for its switch
+-------------------------------
+The first sequencer held the preset for 4 logic cycles. The preset switch
+pulls the 360 fF loop capacitor toward a diode biased by the pump's reference
+current, so it settles with a time constant of 4.3 ns at tt, 6.7 ns at ss
+and 2.5 ns at ff (``bench/preset.sp``). At ss and 3.2 GHz the 5 ns preset
+left vctrl at 0.20 V, the line started slower than T, and cold start, the
+clock-stop restart and the 3.2 GHz duty cases failed in the model. The preset
+now lasts 16 logic cycles, three time constants at 3.2 GHz and ss, which
+adds 0.1 µs to a cold start at 1.6 GHz.
+
+Model pump overshot from the preset
+-----------------------------------
+The first model moved vctrl by the gain at the start of a pump pulse times its
+width. From the preset at ff and 1.6 GHz the first pulse is about 370 ps wide
+at 0.58 mV/ps, so the model threw vctrl 0.19 V down to where the line passes
+no edge, and ff never locked. The pump current follows the line's bias, so it
+falls with vctrl during a wide pulse. The model now integrates the gain over
+the pulse in 1 ps steps, and ff locks at 1.6 GHz in band 2.
+
+Model line answered a cycle late
+--------------------------------
+The first model took the whole line delay at the moment of the reference
+edge, so a pump correction reached only the edge after next, and the model's
+first step back from a 30 ps error was zero where the transistors had already
+moved 4.8 ps. The model now gives each cell the delay of the control voltage
+at the moment the edge enters it: the pump acts about 7 ps after ph0, so nine
+cells of ten of the next edge see the correction, as on transistors.
+
+Pump gain from a held control voltage
+-------------------------------------
+The pump bench holds vctrl with an ideal source, and its charge per ps of
+skew gives 0.093 mV/ps at tt, 3.2 GHz. The closed loop moved vctrl by 0.137
+mV/ps in its first cycles. On the free loop capacitor the replica node and the
+servo follow vctrl within the cycle, which the held bench does not see. The
+model takes its gain from the pump on its own loop capacitor
+(``bench/charge.sp``), which gave 0.15 mV/ps there.
+
+Hold drops lock at one step
+---------------------------
+After a step from 1.6 to 3.0 or 2.9 GHz at tt and ff, the loop pulled D from
+2T back to T in band 2 before eight bad samples came, so locked never fell.
+The end state is right (D = T, harm low), and the logic bench checks that
+instead of a fall of locked in those cases.
+
+Harmonic sampler blind at 4T
+----------------------------
+At ss a restart from 3.2 GHz to 6.4 GHz, outside the input range, found no
+band that reaches 156 ps, and band 2 locked at D = 4T (624 ps). harm reads
+ph3 at ph0's rising edge, that is the reference 0.3 D earlier, which is low at
+T and 4T alike. Inside the input range D never reaches 4T (band 3's slow end
+is below 1.25 ns at every corner), so the case is kept as a listed miss of the
+logic bench.

@@ -29,11 +29,9 @@ the transistor schematic; each names its corner, seed and run.
        through every code and code change (``make duty-path``): at tt and at
        ss, 0 periods without exactly one rise and one fall at 1.6 GHz and at
        code 3 with 48 % and 52 % input duty; worst duty error 0.37 % and 0.55 %
-       at tt (1.6 and 3.2 GHz), 0.62 % and 1.69 % at ss. At 3.2 GHz both
-       corners show 2 bad periods: the change from code 0 to code 1 reaches the
-       select register about 20 ps before track starts, the register takes bit
-       0's fall but not bit 1's rise, and one pulse is lost (the S3 case,
-       ``review_S3_select_load``).
+       at tt (1.6 and 3.2 GHz), 0.62 % and 1.69 % at ss. Before the retimer
+       took the logic's load request, both corners showed 2 bad periods at 3.2
+       GHz (the S3 case); with it, none (see S3).
    * - R2
      - The selected tap carries the mux node, so its cell slows by about 15 ps
        at 3.2 GHz and code 6 loses 3.8 % of T.
@@ -97,11 +95,18 @@ the transistor schematic; each names its corner, seed and run.
      - For T just past a band's end, vctrl runs out of the pump's window and
        the loop settles 3 to 10 ps early inside the lock window.
      - major
-     - ``rutil_vmon`` trips at the window's ends; the logic that uses it is not
-       built yet.
-     - Trips at 266 mV and 443 mV against a pump window of about 269 mV to 448
-       mV (``make monitors``). The model sweep and the transistor run at ss are
-       not built yet (``review_R7``).
+     - ``rutil_vmon`` trips at the window's ends, and the sequencer takes a
+       sample as good only while vlo and vhi are both low.
+     - Trips at 271 and 448 mV (tt), 283 and 422 mV (ss), 270 and 469 mV (ff)
+       (``make monitors``, ``make model``). Logic bench on the model (``make
+       logic``): the input swept across each band's two edges in 0.2 % steps,
+       nine steps an edge, at each corner's parameter set; no band is accepted
+       with vctrl more than 0.5 mV (two cycles of flag delay) outside the
+       monitor's window, and every point whose outcome the tables decide locks
+       in the band predicted or falls back. Points whose start from the preset
+       lies within a PFD reset width of T are printed as notes and not judged.
+       The transistor run at ss preset to band 1 at 1.6 GHz is not built
+       (``review_R7``).
    * - R8
      - A duty change that lands in hold drops a pulse (ph8 to ph2 at 3.2 GHz).
      - major
@@ -111,7 +116,12 @@ the transistor schematic; each names its corner, seed and run.
        duty-seeds``): none fails at 1.6 GHz at tt or ss. At 3.2 GHz each of the
        6 changes that leave code 0 loses a pulse at tt (nominal) and at ss
        (nominal and seed 1001): the change lands at code 0's start of track,
-       the S3 case (``review_R8``). ff is not run.
+       the S3 case. These 42 changes are not run again with the load request
+       (``review_R8``), and ff is not run. Logic bench on the model:
+       every ordered pair of codes 0 to 6 and 7 at 1.6 and 3.2 GHz, the write
+       swept over a logic cycle in 16 steps, exactly one rise and one fall a
+       period with widths within the two settings, code 7 refused with
+       STATUS.err; no failure at any corner (``make logic``).
    * - R9
      - A fallback switch during track cuts a pulse into a runt.
      - major
@@ -123,16 +133,30 @@ the transistor schematic; each names its corner, seed and run.
      - ``rutil_window`` samples ph3 at ph0's rising edge (harm); every band
        change goes through the preset.
      - harm reads low at D = T in 101 of 101 cycles and high at 2T and 3T in
-       every cycle (``make monitors``). The model cases are not built yet
-       (``review_R10``).
+       every cycle (``make monitors``). Logic bench on the model at each
+       corner's parameters: locked at 1.6 GHz, then a step to 3.2 GHz at eight
+       phases and to 3.0 and 2.9 GHz, and a manual band write from 0 to 3.
+       Locked falls within 10 logic cycles, or, where the loop pulls back to D
+       = T by itself in fewer than 8 bad samples (3.0 and 2.9 GHz at tt and
+       ff), stays set with D = T and harm low; every case ends locked at D = T
+       (``make logic``). Leaving harm out of the good sample
+       (``tests/faults/harm_ignored.patch``) fails 58 checks, as the fault of
+       the logic in the configuration.
    * - R11
      - With the input stopped, the logic freezes with locked set.
      - major
      - ``rutil_clkdet`` resets the logic after 2 to 5 ns without an edge; the
        sequencer waits for the bias's rdy.
      - Time-out 3.34 ns (input stopped low) and 3.45 ns (stopped high) (``make
-       monitors``). The stopped-clock case at each corner and in the Icarus
-       reset test are not built yet (``review_R11``).
+       monitors``). Logic bench on the model at each corner's parameters: a 20
+       ns stop while locked at 1.6 and 3.2 GHz, restarted at the same and at
+       twice the frequency; locked falls within the detector's time-out, and
+       the restarts inside the input range relock. The restart from 3.2 to 6.4
+       GHz, outside the range, is a listed miss at ss: no band reaches 156 ps,
+       and the line locks at D = 4T in band 2, which harm does not see (it
+       reads 0.3 D, low at 4T); tt and ff fall back as they should. The Icarus
+       reset test stops the clock for 20 ns with clk_ok low and asserts rst_n
+       with the clock stopped: no unknown output (``logic.reset_unknowns``).
    * - R12
      - The duty bench alone overruns CI.
      - major
@@ -180,8 +204,8 @@ the transistor schematic; each names its corner, seed and run.
      - α printed by the loop bench at 3.2 GHz: 0.31 at tt, 0.17 at ss and 0.34
        at ff. At ff and 1.6 GHz (band 3) the loop locks in 4 cycles with α =
        0.77, over the 0.5 aim (``runs/loop-1p6-ff.txt``,
-       ``review_R15_alpha_ff_1p6``). The sweep of α over every band end waits
-       for the model.
+       ``review_R15_alpha_ff_1p6``). The sweep of α over every band end is
+       not run on the model yet.
    * - R16
      - Duty mismatch near 1.1 % of T sigma; the duty bench carried no seed and
        forced zero phase error.
@@ -250,10 +274,15 @@ the transistor schematic; each names its corner, seed and run.
        hold replica are powered down before OUTBUF has switched, no hold edge
        comes and OUTBUF never sees both sources low.
      - major
-     - Rule for the sequencer: assert fb first, power the line and the hold
-       replica down only after OUTBUF's select has changed, and on exit restart
-       them before releasing fb. The logic is not built yet.
-     - Transistor entry at 80 % duty is not built yet
+     - The sequencer asserts fb with the line still running, powers the line
+       and the hold replica down four logic cycles later (16 input periods,
+       during which OUTBUF sees both sources low at least once), and on exit
+       powers up, searches with fb held and releases fb only at lock.
+     - Logic bench on the model: code 6 at 1.6 GHz with the line scaled so
+       that band 3 fails; fb rises first, pdn four cycles later, the output is
+       never high for more than a period and carries the input with no runt;
+       on exit pdn falls before fb, and fb falls at lock (``make logic``). The
+       transistor entry at 80 % duty is not built yet
        (``review_S1_fallback_order``).
    * - S2
      - SELSYNC powering up with no tap selected never loads a select, since
@@ -268,13 +297,20 @@ the transistor schematic; each names its corner, seed and run.
      - A select captured bit by bit while it changes can hold no tap, which
        drops a pulse.
      - major
-     - SELSYNC's recovery (S2) limits the case to a lost pulse. Rule for the
-       logic: hold sel_in still and send one load request retimed to the
-       reference. The logic is not built yet.
-     - Seen on transistors: at tt and ss and 3.2 GHz a code change 20 ps before
-       the start of track lost one pulse (``make duty-path``, see R1). The
-       swept write time with the logic's retimed load request is not built yet
-       (``review_S3_select_load``).
+     - The logic changes sel one logic cycle before it raises sel_load for two
+       cycles, and holds sel still until a cycle after sel_load falls.
+       ``rutil_selsync`` retimes ld in a latch open in track and opens its
+       master only in hold while that retimed load is high, so it takes all
+       seven bits of a still select.
+     - Before the change, at tt and ss and 3.2 GHz, a code change 20 ps before
+       the start of track lost one pulse (``make duty-path``). With it, the
+       duty-path bench drives sel and ld as the logic does and moves the change
+       through the period in tenths (ten changes, 0 to 0.9 T): at tt and ss,
+       1.6 and 3.2 GHz, no period without its pulse and no pulse outside the
+       two codes' widths (``make duty-path``, ``runs/duty-path-*.txt``). Leaving
+       code 0 at ss and 3.2 GHz the select settles only 7.3 ps before the hold
+       edge against the 15 ps asked (``review_R8_select_settle``). Logic bench
+       on the model: see R8.
    * - S4
      - The jitter budget leaves out bias, control-bias, pump and vctrl noise,
        which reaches the hold edge through the starved hold replica.
@@ -286,7 +322,11 @@ the transistor schematic; each names its corner, seed and run.
      - A second loss of lock, however late, forces fallback although a band
        would lock.
      - major
-     - Rule for the logic: a failure is a search that ends without lock, and
-       the count clears after a stated time in lock. Not built yet.
-     - The model case with two separated drifts is not built yet
-       (``review_S5_relock``).
+     - A failure is a search that ends without lock. Two failed searches in a
+       row enter fallback, and the count clears after 1024 logic cycles in lock
+       (0.4 to 2.6 µs over the input range).
+     - Logic bench on the model: two drifts of the input, separated by more
+       than the clearing time; each holds the input outside every band until
+       one search has failed and then brings it into another band, and each
+       relocks without fallback, at every corner's parameters (``make
+       logic``).

@@ -25,19 +25,56 @@ clk_in -50R-> INBUF -ref--> CELL0 -ph0-> 10 CELLS -ph1..ph10-> TAPBUF x11
                 +-refh-> HOLD REPLICA -> TAPBUF -> DUMMYMUX -rst-------+-> COMB -> OUTBUF -> clk_out (20 fF)
                 +-reff (inverted) --------------------------------------------> OUTBUF (fallback)
                 +-refd-> DIV4 -> clk_div4, CLKDET -> clk_ok
-BIAS feeds CP and VCBIAS; VMON watches vctrl; SELSYNC retimes the select at the start of track.
+BIAS feeds CP and VCBIAS; VMON watches vctrl; SELSYNC takes the select on the logic's load request.
+
+clk_div4, rdy, early, late, harm, vlo, vhi, clk_ok -> RUTIL_CTRL (SystemVerilog) <-> register port (host)
+RUTIL_CTRL -> en, preset, pdn, fb, b1 b0, sel[6:0], sel_load, locked -> kit buffers -> analog blocks
 ```
 
 Every leaf block is a hand-written SPICE subcircuit in `spice/`. The line
-(`rutil_dline`) and the analog top (`rutil_analog`) are the levels above them.
-The SystemVerilog logic (sequencer, band search, lock detection, registers) is
-not built yet, so the benches drive its control inputs with fixed codes
-through the kit's buffer cells.
+(`rutil_dline`), the analog top (`rutil_analog`) and the top `rutil` are the
+levels above them. The logic, `rutil_ctrl`, is synthesisable SystemVerilog in
+`rtl/` on clk_div4. After reset it waits for the bias's rdy, then searches
+the bands from band 0: each band is preset to the window's fast end for 16
+logic cycles, the PFD is released just after a ph0 edge, and the band is
+taken once ph10 lies in the lock window with harm, vlo and vhi low. Lock is
+declared after 16 good samples in a row and dropped after 8 bad ones, which
+starts a new search. Two searches in a row that end without lock enter
+fallback: fb is asserted first, and the line is powered down four logic
+cycles later, once the output buffer has switched. In `rutil` the logic joins
+the analog top through ngspice's d_cosim, built from `rtl/` by Verilator for
+every closed-loop run, and its outputs reach the blocks through the kit's
+buffer cells.
+
+| Register | Address | Fields | Reset |
+|---|---|---|---|
+| CTRL | 0 | [1:0] mode (0 auto, 1 manual band, 2 fallback, 3 power-down), [2] hold, [3] restart | 0x00 |
+| DUTY | 1 | [2:0] code 0 to 6 (20 % to 80 % track); code 7 is refused and sets STATUS.err | 3 |
+| BAND | 2 | write [1:0] band for manual mode; read [1:0] band in use, [5:4] manual band | 0 |
+| STATUS | 3 | [0] locked, [1] cal_fail, [2] fallback, [3] err (write 1 to clear), [7:4] state | 0 |
+
+Hold freezes the loop where it is: the PFD stays off, no preset is made and
+the control voltage stays on the loop capacitor. The closed-loop bench uses
+it to start the logic at its chosen band and start voltage, and a host can
+use it to stop the loop's corrections during a capture or to measure the line
+open-loop. A new duty code is put on sel one logic cycle before sel_load rises
+for two cycles, so the select retimer takes all seven bits of a still code.
+
+The real-number model in `model/` is one SystemVerilog module a block, each
+written as its equation, around the real RTL, and runs in Icarus. Its
+parameters come from the block benches at the corner (`bench/model.py`): the
+line's delay at the window's ends in every band, the pump's charge per ps of
+skew on its own loop capacitor, the lock window, the vctrl monitor's trips,
+the preset, the bias start-up, the divider, the clock detector and the output
+path. The logic's self-checking bench (`bench/logic_tb.sv`) closes its loops
+around the model with the parameter set of every corner, committed in
+`model/params/` and made by the same script (`make model-params`).
 
 ## Results
 
-All figures are from the transistor schematic, with mismatch seed 1001 on
-every instance where a seed is named. Wire loads are the estimated 0.15 fF on
+Figures are from the transistor schematic unless a row names the model or
+the logic's benches, with mismatch seed 1001 on every instance where a seed
+is named. Wire loads are the estimated 0.15 fF on
 every net (kwire 1), or doubled (kwire 2) where a row says so: nothing analog
 is drawn on this kit, so kwire 2 stands in for layout. Each figure names the
 run that made it. Nothing here is signed off: only a `signoff run` that ends
@@ -46,8 +83,8 @@ in SIGNOFF PASS is, and this one ends in SIGNOFF OPEN.
 ### Rows of the specification
 
 From `signoff run signoff/rutil.toml` in `.ci/run` on a clean clone of
-commit 808bf4a (the `loop`, `dline` and `duty` benches; the figures as
-printed are in `runs/ci-*.txt`). Margin is the distance to the limit at the
+commit cd45861 (the `loop`, `dline`, `duty`, `model` and `logic` benches; the
+figures as printed are in `runs/ci-*.txt`). Margin is the distance to the limit at the
 worst corner.
 
 | Row | Limit | tt | ss | ff | Margin |
@@ -62,13 +99,21 @@ worst corner.
 | Lowest lock frequency, kwire 2 (`range_low_2w`) | ≤ 1.6 GHz | 0.82 GHz | 0.85 GHz | 0.98 GHz | 0.62 GHz (ff) |
 | Highest lock frequency, kwire 2 (`range_high_2w`) | ≥ 3.2 GHz | 4.84 GHz | 3.61 GHz | 6.48 GHz | 0.41 GHz (ss) |
 | Least band overlap, kwire 2 (`band_overlap_2w`) | ≥ 10 % | 76.1 % | 29.1 % | 108.7 % | 19.1 points (ss) |
-| Worst duty error over codes 0 to 6, seed 1001, 1.6 / 3.2 GHz (`duty_error`) | ≤ 2 % of T | 1.10 / 0.68 % | 0.82 / 0.98 % | 1.24 / 0.88 % | 0.76 points (ff, 1.6 GHz); over the other named seeds it misses, see below |
-| The same, kwire 2 (`duty_error_2w`) | ≤ 2 % of T | 1.05 / 0.54 % | 0.85 / 0.79 % | 1.29 / 0.82 % | 0.71 points (ff, 1.6 GHz) |
-| Stretch: duty error (`duty_error_stretch`) | ≤ 1 % of T | 1.10 % | 0.98 % | 1.24 % | missed at tt and ff (stretch, not binding) |
-| `model_agreement`, `fallback_duty`, `hold_jitter`, `cold_start`, `logic_*`, `flow_*` | | not built | | | in `signoff/pending` |
+| Worst duty error over codes 0 to 6, seed 1001, 1.6 / 3.2 GHz (`duty_error`) | ≤ 2 % of T | 1.05 / 0.76 % | 0.77 / 1.09 % | 1.22 / 0.83 % | 0.78 points (ff, 1.6 GHz); over the other named seeds it misses, see below |
+| The same, kwire 2 (`duty_error_2w`) | ≤ 2 % of T | 1.02 / 0.60 % | 0.79 / 0.90 % | 1.26 / 0.77 % | 0.74 points (ff, 1.6 GHz) |
+| Stretch: duty error (`duty_error_stretch`) | ≤ 1 % of T | 1.05 % | 1.09 % | 1.22 % | missed at every corner (stretch, not binding) |
+| Model against transistors on the 30 ps step, largest cycle difference (`model_agreement`) | ≤ 20 % of the step | 10.7 % | 6.96 % | 8.81 % | 9.3 points (tt) |
+| Cold start with band search at 1.6 GHz, model (`cold_start`) | ≤ 2 µs | 0.434 µs | 0.434 µs | 0.431 µs | 1.57 µs (tt, ss) |
+| Failed checks of the logic bench around the model, every corner's parameters (`logic_bench`) | 0 | 0 of 10,505 (one listed miss, see below) | | | met |
+| Unknown outputs after reset and with the clock stopped, Icarus (`logic_reset`) | 0 | 0 | | | met |
+| `fallback_duty`, `hold_jitter`, `flow_*` | | not built | | | in `signoff/pending` |
 
-The loop runs at 3.2 GHz from preset codes, 30 ps short of lock, with the
-PFD enabled after the bias has settled. The range rows come from held runs
+The loop runs the top `rutil` at 3.2 GHz, with the RTL joined through
+d_cosim. The host releases reset, writes the band and manual mode with hold,
+and clears hold at 41.5 input cycles; the logic then releases the PFD itself,
+with vctrl 30 ps short of lock. The model runs the same step with its line
+taken from the loop's own held runs and its pump from the pump on its loop
+capacitor at the start and lock voltages, both with seed 1001. The range rows come from held runs
 of each band at the two edges of the pump's working window (vctrl 0.27 and
 0.42 V); the duty rows from the loop closed around the line at the seed's
 own lock point, codes 6 down to 0 in one transient a frequency. The rows
@@ -79,7 +124,12 @@ that are not met yet, and every row whose bench is not built, stand in
 
 | Figure | Result | Aim | Run |
 |---|---|---|---|
-| Loop gain α at 3.2 GHz, seed 1001 | 0.31 (tt), 0.17 (ss), 0.34 (ff) | 0.1 to 0.5 (review finding R15) | loop bench, CI run above |
+| Loop gain α at 3.2 GHz, seed 1001 | 0.32 (tt), 0.18 (ss), 0.35 (ff) | 0.1 to 0.5 (review finding R15) | loop bench, CI run above |
+| The logic's own locked in the transistor loop, input cycles after it released the PFD | 76.0 at tt, ss and ff (75 in the model) | within the 80-cycle run | loop bench, CI run above |
+| Logic bench on the model, tt / ss / ff parameter sets | 0 failures of 3502 / 3505 / 3498 checks; one listed miss at ss: a restart at 6.4 GHz, outside the range, locks at D = 4T | no failure | CI run above, `runs/ci-logic-tt.txt` |
+| Cold start in the model at 1.6 GHz | band 2 after bands 0 and 1 fail, 151 logic cycles of search and 15 of confirmation (tt) | ≤ 2 µs | CI run above, `runs/ci-model-*.txt` |
+| Preset time constant on the loop capacitor, tt / ss / ff | 4.3 / 6.7 / 2.5 ns (the preset lasts 16 logic cycles) | within the preset | `bench/preset.sp` through `make model` |
+| Duty-path sweep with the load request: the code change moved through the period in tenths, tt and ss | no period without its pulse, no pulse outside the two codes' widths, at 1.6 and 3.2 GHz; the select settles 7.3 ps before the hold edge leaving code 0 at ss, 3.2 GHz (20.2 ps at tt) | no lost pulse; 15 ps | `make duty-path` (`runs/duty-path-*.txt`) |
 | Closed loop at 1.6 GHz, ff, seed 1001 | locked in 4 cycles, static error −0.11 ps, band 3, α 0.77 | α 0.1 to 0.5 | `runs/loop-1p6-ff.txt` |
 | Output duty at the 50 % setting, in the loop | 49.9 % (tt), 49.6 % (ss), 50.1 % (ff) | (duty rows) | loop bench, CI run above |
 | Loop at 1 ps steps against 1.56 ps, tt | static error 0.486 ps against 0.498 ps, 7 cycles both | (review finding R18) | `runs/loop-1ps-tt.txt`, both before the floor mirror's change |
@@ -89,23 +139,25 @@ that are not met yet, and every row whose bench is not built, stand in
 | Pump balance over seeds 3001 to 3064, tt / ss | 1.89 / 1.98 ps sigma, 3.97 / 4.69 ps worst, no dead pump | no dead pump | `make pump-64` (`runs/pump64-*.txt`) |
 | Duty over the named seeds 1001 to 1016, worst code, 1.6 / 3.2 GHz | tt 4.32 / 4.43 %, ss 3.43 / 4.18 % (11 and 8, and 6 and 7, of 16 seeds over 2 %) | ≤ 2 % of T (missed) | `make duty-seeds` (`runs/duty-seeds-*.txt`) |
 | Line delay spread over seeds 1001 to 1016 at the lock point, tt | cell 1.80 ps sigma (3.2 GHz), 3.98 ps (1.6 GHz); tap 5 2.48 ps and 5.21 ps | 0.9 ps a cell (missed) | `make line-seeds`, before the bias units |
-| Duty path at forced lock, no seed, tt / ss: bad periods at 1.6 and 3.2 GHz | 0 and 2 / 0 and 2 (at 3.2 GHz a code change 20 ps before track loses a pulse, review case S3) | none | `make duty-path` (`runs/duty-path-*.txt`) |
 | Set against rst skew at the combiner, worst code, no seed, 1.6 / 3.2 GHz | 2.68 / 1.70 ps (tt), 2.30 / 1.58 ps (ss) | 0.5 ps (review finding R3, missed) | `make duty-path` |
 | Select settled before the hold edge, least over the code changes | 51.8 ps (tt), 34.2 ps (ss), at 3.2 GHz | ≥ 15 ps | `make duty-path` |
 | Line range at the crossings | ss at rfac and cfac 0.8: 1.37 to 4.57 GHz; ff at 125 °C and 0.665 V: 1.82 to 6.02 GHz (misses 1.6 GHz); ff at −40 °C with rfac and cfac 1.2: 0.86 to 6.39 GHz; ss at −40 °C: 0.57 to 4.25 GHz, with bands 1 to 3 losing their pulses at 0.27 V and read at 0.30 V | 1.6 to 3.2 GHz | `make dline-crossings` (`runs/dline-*_*.txt`) |
 | Planted slip: 3 fF on the cell's middle node | f_high 2.10 GHz (tt), 1.42 GHz (ss), 3.20 GHz (ff): `spec:range_high` fails | caught | CI run above (faults), `runs/fault-cell-load-decade-ss.txt` |
+| Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls, so the model's cold start takes 3.2 µs (tt): `spec:cold_start` fails | caught | CI run above (faults) |
+| Planted slip: harm left out of the good sample | 58 failed checks of the logic bench (harmonic locks kept after a step): `spec:logic_bench` fails | caught | CI run above (faults) |
 | Lock window half-widths, early and late | 11.3 ps, 9.2 ps | about 10 ps | `make monitors` (`runs/monitors-tt.txt`, first loop's record) |
 | vctrl monitor trips, low and high, tt / ss / ff | 271 and 448 / 283 and 422 / 270 and 469 mV | the 0.27 to 0.42 V window (not matched yet) | `runs/pump-vmon-*.txt` |
 | Clock detector time-out, input stopped low and high | 3.34 ns, 3.45 ns | 2 to 5 ns | `make monitors` (first loop's record) |
-| CPU a run (one ngspice thread), CI run above | loop 992 to 1158 s a corner (300 to 478 s of it finding the start voltage); dline 411 to 451 s a wire load; duty 257 to 294 s at 3.2 GHz and 405 to 538 s at 1.6 GHz | loop 900 s, dline 300 s, duty 300 s (over) | CI run above |
+| CPU a run (one ngspice thread), CI run above | loop 1431 to 1574 s a corner (250 to 440 s of it finding the start voltage, 310 to 340 s the model's block benches); model 750 to 770 s; dline 405 to 445 s a wire load; duty 230 to 260 s at 3.2 GHz and 355 to 470 s at 1.6 GHz; logic bench 3 minutes of Icarus | loop 900 s, model 600 s, dline 300 s, duty 300 s (over) | CI run above |
 
 ![Lock transient](doc/img/lock_transient.png)
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
-The lock transient comes from `scripts/plot_lock.py` (`make lock-plot`) and
-the tuning picture from `scripts/plot_tuning.py` (`make tuning-plot`), both
-from the runs named above at tt.
+The lock transient, transistors and model on the same 30 ps step, comes from
+`scripts/plot_lock.py` (`make lock-plot`, here on the CI run above at tt) and
+the tuning picture from `scripts/plot_tuning.py` (`make tuning-plot`, from the
+dline run at tt).
 
 Figures not met yet, and every row, block and fault of the specification not
 built yet, are listed in `signoff/pending` with their reasons. The design
@@ -125,9 +177,8 @@ Run the closed loop at the typical corner and print its figures:
     make loop
 
 `make loop` runs the loop bench through `signoff sim`, which exits non-zero
-while any row of that bench misses or is not printed yet (the loop bench
-prints no `model_err_pct` until the model is built), so make then ends in
-an error after the figures have been printed.
+while any row of that bench misses, so make then ends in an error after the
+figures have been printed.
 
 Run the tests (the unit tests of the project's own measurement code, then
 `signoff run` on the whole configuration, then the pending list); CI runs
@@ -135,10 +186,10 @@ the same command through `.ci/run`:
 
     make test
 
-A whole `signoff run` took 32 minutes of wall time on 8 cores with nothing
-else running (180 minutes of CPU, faults included; the run before the
-combiner's last change), and its benches' ngspice runs 10,200 s of CPU in the
-CI run above.
+A whole `.ci/run` took 56 minutes of wall time on 8 cores (the run on commit
+0e1ddeb, with nothing else running: 36 minutes for the rows and 14 for the
+three faults), over the 30 minutes that CI aims at, and its benches' ngspice
+runs 13,300 s of CPU.
 
 The block benches are make targets at one corner (`CORNER=tt` by default)
 that record what they print in `runs/` (`make help` lists them):
