@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rutil import line, measure, sim  # noqa: E402
 import dline  # noqa: E402
+import logic  # noqa: E402
 import monitors  # noqa: E402
 import pump  # noqa: E402
 
@@ -230,22 +231,6 @@ def write_parameters(path, params, origin):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_parameters(path):
-    """The +name=value lines of a parameter file, as vvp arguments; a line of another form fails."""
-    arguments = []
-    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
-        text = text.strip()
-        if not text or text.startswith("#"):
-            continue
-        name, equals, value = text.partition("=")
-        if not (name.startswith("+") and equals and value and name[1:].replace("_", "").isalnum()):
-            raise measure.MeasureError(f"{path}:{number}: not a +name=value line: {text!r}")
-        arguments.append(text)
-    if not arguments:
-        raise measure.MeasureError(f"{path}: no parameter")
-    return arguments
-
-
 def model_sources():
     sources = sorted((sim.ROOT / "rtl").glob("*.sv")) + sorted((sim.ROOT / "model").glob("*.sv"))
     if not any(path.name == "rutil_model_top.sv" for path in sources) or not any(path.parent.name == "rtl" for path in sources):
@@ -274,7 +259,11 @@ def parse_figures(text):
 
 def run_model(compiled, parameter_file, arguments, folder, timeout=600):
     """(exit status, figures) of one model run; its whole output is kept in the folder as model.log."""
-    command = ["vvp", "-n", str(compiled)] + read_parameters(parameter_file) + arguments
+    try:
+        parameters = logic.read_parameters(parameter_file)
+    except logic.BenchError as error:
+        raise measure.MeasureError(str(error)) from error
+    command = ["vvp", "-n", str(compiled)] + parameters + arguments
     done = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
     (Path(folder) / "model.log").write_text(done.stdout + done.stderr)
     return done.returncode, parse_figures(done.stdout), (done.stdout + done.stderr).strip()[-1500:]

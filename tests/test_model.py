@@ -1,0 +1,105 @@
+"""The model bench's own reading of its pump runs, held points and step files."""
+
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from bench import model
+
+PS = 1e-12
+
+
+def step(dv, skew, up=9 * PS, down=7 * PS, vctrl=0.3):
+    return dv, skew, up, down, vctrl
+
+
+class PumpGain(unittest.TestCase):
+    def test_known_answer(self):
+        # 4 mV of vctrl a cycle across 40 ps of skew is 0.1 mV/ps; zero charge 5 ps after the early run's skew
+        gain, balance, reset, volts = model.pump_gain(step(-0.0015, -20 * PS), step(0.0025, 20 * PS, down=8 * PS, vctrl=0.32))
+        self.assertAlmostEqual(gain, 0.1, places=9)
+        self.assertAlmostEqual(balance, -5.0, places=6)
+        self.assertAlmostEqual(reset, 8.5, places=6)
+        self.assertAlmostEqual(volts, 0.31, places=9)
+
+    def test_swapped_runs_fail(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "later"):
+            model.pump_gain(step(0.0025, 20 * PS), step(-0.0015, -20 * PS))
+
+    def test_wrong_sign_fails(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "does not raise"):
+            model.pump_gain(step(0.0025, -20 * PS), step(-0.0015, 20 * PS))
+
+
+class HeldTable(unittest.TestCase):
+    def test_delays_from_errors_in_order(self):
+        table = model.held_table(312.5e-12, {0.42: -132.9, 0.27: 60.7, 0.3076: -30.2})
+        self.assertEqual([volts for volts, _ in table], [0.27, 0.3076, 0.42])
+        self.assertAlmostEqual(table[0][1], 373.2, places=6)
+        self.assertAlmostEqual(table[2][1], 179.6, places=6)
+
+    def test_lost_pulses_left_out(self):
+        self.assertEqual(len(model.held_table(312.5e-12, {0.42: -132.9, 0.27: np.inf, 0.3: -20.0})), 2)
+
+    def test_delay_that_rises_with_vctrl_fails(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "does not fall"):
+            model.held_table(312.5e-12, {0.42: 10.0, 0.27: -10.0})
+
+    def test_one_point_fails(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "fewer than two"):
+            model.held_table(312.5e-12, {0.42: -132.9})
+
+
+class ModelError(unittest.TestCase):
+    def test_known_answer_both_orders(self):
+        transistors = [-30.0] + [-10.0] * 11
+        modelled = [-30.0] + [-16.0] * 11
+        self.assertAlmostEqual(model.model_error_pct(modelled, transistors, -30.0), 20.0)
+        self.assertAlmostEqual(model.model_error_pct(transistors, modelled, 30.0), 20.0)
+
+    def test_compares_the_cycles_both_have(self):
+        self.assertAlmostEqual(model.model_error_pct([0.0] * 12, [0.0] * 11 + [3.0] + [90.0] * 5, 30.0), 10.0)
+
+    def test_short_or_missing_input_fails(self):
+        with self.assertRaises(model.measure.MeasureError):
+            model.model_error_pct([0.0] * 5, [0.0] * 20, 30.0)
+        with self.assertRaises(model.measure.MeasureError):
+            model.model_error_pct([0.0] * 11 + [np.nan], [0.0] * 12, 30.0)
+
+
+class StepFile(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "step.txt"
+            path.write_text(text)
+            return model.read_step(path)
+
+    def test_known_file(self):
+        cycles, errors, vctrl = self.read("0 -30.0 0.33\n1 -25.5 0.32\n2 -20.0 0.31\n")
+        self.assertEqual(list(cycles), [0, 1, 2])
+        self.assertEqual(list(errors), [-30.0, -25.5, -20.0])
+        self.assertAlmostEqual(vctrl[2], 0.31)
+
+    def test_garbled_files_fail(self):
+        with self.assertRaises(model.measure.MeasureError):
+            self.read("0 -30.0 0.33\n2 -25.5 0.32\n")
+        with self.assertRaises(model.measure.MeasureError):
+            self.read("0 -30.0\n1 -25.5\n")
+        with self.assertRaises(ValueError):
+            self.read("0 -30.0 0.33\n1 x 0.32\n")
+
+
+class Parameters(unittest.TestCase):
+    def test_written_set_reads_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.txt"
+            model.write_parameters(path, {"corner": "tt", "line_b0_n": 2, "cp_gain0": 0.123456789}, "written by a test")
+            self.assertEqual(path.read_text().splitlines()[0], "# written by a test")
+            from bench import logic
+            self.assertEqual(logic.read_parameters(path), ["+corner=tt", "+line_b0_n=2", "+cp_gain0=0.123457"])
+
+
+if __name__ == "__main__":
+    unittest.main()
