@@ -1,16 +1,14 @@
 """The logic rutil_ctrl in an ngspice deck through d_cosim: its Verilator build, and its outputs read back from the
 dac_bridge nodes that a bench probes."""
 
-import os
 import re
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, sim
 from .sim import ROOT, SimulationError
 
 WRAPPER = ROOT / "bench/cosim/rutil_ctrl_cosim.sv"
@@ -57,18 +55,10 @@ def build(folder, timeout_minutes=10):
     log_path = target / "build.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=target, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + timeout_minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise CosimError(f"the logic's build ran over {timeout_minutes} minutes; see {log_path}")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+        done = sim.wait(process, timeout_minutes)
+    if done is None:
+        raise CosimError(f"the logic's build ran over {timeout_minutes} minutes; see {log_path}")
+    cpu = done[1]
 
     text = log_path.read_text(errors="replace")
     errors = [line.strip() for line in text.split("\n") if re.match(r"\s*%(Error|Warning)", line)]

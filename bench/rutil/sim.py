@@ -122,25 +122,32 @@ def spice_environment(folder):
     return environment
 
 
+def wait(process, timeout_minutes):
+    """(exit status, CPU seconds) of a started process, or None once it has run over timeout_minutes and been
+    killed. The CPU comes from the process's own rusage, so processes in parallel threads each get their own."""
+    deadline = time.monotonic() + timeout_minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            return None
+        time.sleep(0.2)
+
+
 def _ngspice(deck, folder, timeout_minutes, name):
-    """(exit status, output, CPU seconds) of one batch run. The CPU comes from the run's own rusage, so runs in
-    parallel threads each get their own."""
+    """(exit status, output, CPU seconds) of one batch run."""
     with tempfile.TemporaryFile(mode="w+", errors="replace") as output:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=spice_environment(folder),
                                    stdout=output, stderr=subprocess.STDOUT, text=True)
-        deadline = time.monotonic() + timeout_minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes")
-            time.sleep(0.2)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        done = wait(process, timeout_minutes)
+        if done is None:
+            raise SimulationError(f"{name}: ngspice ran over {timeout_minutes} minutes")
         output.seek(0)
-        return process.returncode, output.read(), usage.ru_utime + usage.ru_stime
+        return done[0], output.read(), done[1]
 
 
 @dataclass
