@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic
+	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records fallback fallback-toggle fallback-entry
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -19,13 +19,19 @@ help:
 	@echo "make duty-path-stages  set and hold stages alone over seeds 9001 to 9016"
 	@echo "make dline       delay-line range at CORNER (KWIRE=2 for doubled wire loads), with a 1 ps step check"
 	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 and 7001 to 7016 at tt"
-	@echo "make dline-crossings  line range at the four corner crossings"
+	@echo "make dline-crossings  line range at the four corner crossings (KWIRE=2 for doubled wire loads)"
 	@echo "make tuning-plot tuning curves from the last dline run"
 	@echo "make monitors    window, harmonic, vctrl monitor, divider and clock detector"
 	@echo "make lock-plot   lock transient picture, transistors and model, from the last loop run at tt"
 	@echo "make model       block benches and the model's cold start at CORNER"
 	@echo "make model-params  regenerate the model's parameter sets model/params/{tt,ss,ff}.txt"
 	@echo "make logic       the logic's reset test and its bench around the model, every corner's parameter set"
+	@echo "make fallback    fallback bench at CORNER, seed 1001 at 1.6 and 3.2 GHz"
+	@echo "make fallback-toggle  fallback select toggled across the period with the set edge unlocked, ss and ff"
+	@echo "make fallback-entry  fallback entry and exit at 80 % duty and 1.6 GHz on transistors, logic in d_cosim"
+	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
+	@echo "make margins     the margin table in README.md and doc/margins.rst, from the records in runs/"
+	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=...)"
 
 test: unit signoff
 
@@ -44,7 +50,7 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Block benches outside signoff; each records what it printed, failures too.
-pump duty-path monitors model:
+pump duty-path monitors model fallback fallback-entry:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
@@ -92,9 +98,9 @@ line-seeds:
 dline-crossings:
 	@mkdir -p runs build
 	@for crossing in ss_cold ff_hot_low ss_passives_low ff_passives_high; do \
-	  record=runs/dline-$$crossing.txt; \
-	  $(PYTHON) bench/dline.py --crossing $$crossing 2>build/dline-$$crossing.log >$$record.new; \
-	  status=$$?; { echo "# python3 bench/dline.py --crossing $$crossing (make dline-crossings), exit status $$status"; cat $$record.new; } >$$record; \
+	  record=runs/dline-$$crossing$(if $(filter 2,$(KWIRE)),-2w,).txt; \
+	  $(PYTHON) bench/dline.py --crossing $$crossing --kwire $(KWIRE) 2>build/dline-$$crossing-$(KWIRE).log >$$record.new; \
+	  status=$$?; { echo "# python3 bench/dline.py --crossing $$crossing --kwire $(KWIRE) (make dline-crossings KWIRE=$(KWIRE)), exit status $$status"; cat $$record.new; } >$$record; \
 	  rm -f $$record.new; \
 	done
 
@@ -123,3 +129,29 @@ logic:
 	@mkdir -p runs build
 	@set -o pipefail; $(PYTHON) bench/logic.py 2>build/logic.log | tee runs/logic.txt.new; \
 	status=$$?; { echo "# make logic (python3 bench/logic.py), exit status $$status"; cat runs/logic.txt.new; } > runs/logic.txt; rm -f runs/logic.txt.new; exit $$status
+
+# The closed loop with every wire load doubled, recorded as runs/loop-CORNER-2w.txt
+loop-2w:
+	@mkdir -p runs build
+	@set -o pipefail; RUTIL_KWIRE=2 RUTIL_CORNER=$(CORNER) SIGNOFF_DIR=build/loop-2w-$(CORNER) $(PYTHON) bench/loop.py \
+	  2>build/loop-2w-$(CORNER).log | tee runs/loop-$(CORNER)-2w.txt.new; \
+	status=$$?; { echo "# RUTIL_KWIRE=2 make loop-2w CORNER=$(CORNER) (python3 bench/loop.py, transistor schematic and model, seed 1001), exit status $$status"; \
+	  cat runs/loop-$(CORNER)-2w.txt.new; } > runs/loop-$(CORNER)-2w.txt; rm -f runs/loop-$(CORNER)-2w.txt.new; exit $$status
+
+margins:
+	$(PYTHON) scripts/margin_table.py
+
+ci-records:
+	$(PYTHON) scripts/ci_records.py $(SPEC) $(COMMIT)
+
+# Fallback select toggled both ways at every 10 ps of the period, ss and ff in parallel, recorded as
+# runs/fallback-toggle-CORNER.txt
+fallback-toggle:
+	@mkdir -p runs build
+	@for corner in ss ff; do \
+	  ( record=runs/fallback-toggle-$$corner.txt; \
+	    RUTIL_CORNER=$$corner SIGNOFF_DIR=build/fallback-toggle-$$corner $(PYTHON) bench/fallback_toggle.py 2>build/fallback-toggle-$$corner.log >$$record.new; \
+	    status=$$?; { echo "# RUTIL_CORNER=$$corner python3 bench/fallback_toggle.py (make fallback-toggle), exit status $$status"; cat $$record.new; } >$$record; \
+	    rm -f $$record.new; exit $$status ) & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat runs/fallback-toggle-ss.txt runs/fallback-toggle-ff.txt; exit $$status

@@ -96,9 +96,10 @@ def edge_of(offsets, flags, rising):
 
 
 def window(corner):
-    """ph10 swept across the window in 0.5 ps steps at 3.2 GHz, with ph3 placed as in fundamental lock (D = T)."""
+    """ph10 swept across the window in 0.5 ps steps at 3.2 GHz, with ph3 placed as in fundamental lock (D = T).
+    The sweep reaches 40 ps a side because with doubled wire loads at ss the early side opens past 25 ps."""
     period = 1 / 3.2e9
-    sweep = np.arange(-50, 51) * 0.5e-12
+    sweep = np.arange(-80, 81) * 0.5e-12
     offsets, levels, _ = window_run(corner, f"mon_window_{corner.name}", period, sweep, [0.3] * sweep.size)
     figures = {}
     for spot in (-20, -5, 0, 5, 20):

@@ -496,3 +496,53 @@ ph3 at ph0's rising edge, that is the reference 0.3 D earlier, which is low at
 T and 4T alike. Inside the input range D never reaches 4T (band 3's slow end
 is below 1.25 ns at every corner), so the case is kept as a listed miss of the
 logic bench.
+
+Doubled wire loads, fallback and jitter
+=======================================
+
+Failures met while rerunning the line and the duty path with every wire load
+doubled, and while building the fallback and jitter benches. Figures come
+from the transistor schematic with seed 1001.
+
+Fallback output fell late
+-------------------------
+In fallback the output is the input inverted by the input buffer's reff
+branch and passed through the output buffer's select and chain. The first
+fallback bench read 52.7 % at 3.2 GHz at tt and ss and 52.5 % at ff, inside
+53 % by only 0.3 points, because clk_out fell 7.5 to 8.4 ps later after an
+input rise than it rose after an input fall. Traced stage by stage at tt,
+2 ps came from the receiver's falling edge and 3.1 ps from reff's falling
+edge, whose single one-fin pull-down faced a two-fin pull-up; a pMOS fin of
+this kit drives nearly as much as an nMOS fin. reff now falls through two
+one-fin units, and the bench reads 50.2 % (tt), 49.6 % (ss) and 50.4 % (ff) at
+3.2 GHz (``make fallback``). The ref and refh branches are untouched.
+
+Fallback entry run stopped on its step
+--------------------------------------
+The transistor run of fallback entry and exit at 1.6 GHz stopped with a
+timestep too small at the first input edge when its largest step was
+6.25 ps, and at ff also at 3.125 ps, 3 ns into the run. The stiff 50 Ω input
+node driving the receiver's gate needs short steps, as the line benches found
+above about 3 ps. The run uses 200 steps a cycle at tt and ss and 400 at ff.
+
+Toggle bench stopped on the step grid
+-------------------------------------
+The first mode-toggle runs at ss and ff both stopped with a timestep too
+small at the same instant, where a corner of the input source fell exactly on
+the step grid just after a corner of the set source. The set source is moved
+0.1 ps and the fb corners 0.15 ps off the grid, as the duty bench's clock
+already was.
+
+Lock window opened early with doubled wires
+-------------------------------------------
+The closed loop at ss with doubled wire loads locked, but the model's block
+benches stopped it: the window bench's sweep of ph10 against ph0 over ±25 ps
+found no edge of early. The early side of the lock window is set by the slow
+rise of the sampler's data inverter (one pMOS fin) against the clock
+inverter, and the doubled wire on that node slows it further. With doubled
+wires the half-widths read 18.8 / 26.3 / 13.3 ps early and 6.8 / 7.8 / 6.2 ps
+late at tt / ss / ff, against 11.3 / 15.3 / 8.3 ps and 9.2 / 12.2 / 7.7 ps with
+the estimated wires. The sweep now reaches ±40 ps. The window is not mended
+yet: a band is then accepted with ph10 up to 26 ps early at ss, which the
+loop's own pump still corrects, but the window's centre moves by 9 ps with
+the wire load (``window_2w`` in ``signoff/pending``).

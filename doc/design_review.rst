@@ -74,7 +74,14 @@ the transistor schematic; each names its corner, seed and run.
        The ff crossing at 125 °C and 0.665 V reaches only 1.82 GHz at band 3's
        slow end, and ss at −40 °C loses its pulses at 0.27 V in bands 1 to 3
        (0.57 to 4.25 GHz with those slow ends read at 0.30 V;
-       ``line_crossings``).
+       ``line_crossings``). The crossings with doubled wire loads
+       (``make dline-crossings KWIRE=2``): ss at rfac and cfac 0.8 1.20 to
+       4.02 GHz, ff at −40 °C with rfac and cfac 1.2 0.79 to 5.81 GHz, ss at
+       −40 °C 0.51 to 3.77 GHz (slow ends of bands 1 to 3 again read at
+       0.30 V), ff at 125 °C and 0.665 V 1.61 to 5.41 GHz, still short of
+       1.6 GHz by 13 MHz. The planted 3 fF cell load at ss with doubled wires
+       gives f_high 1.35 GHz, so it fails ``range_high_2w`` as well
+       (``runs/fault-cell-load-decade-ss-2w.txt``).
    * - R5
      - A single starved unit has about 2.6 ps of delay sigma at 3.2 GHz against
        0.9 ps needed.
@@ -126,7 +133,21 @@ the transistor schematic; each names its corner, seed and run.
      - A fallback switch during track cuts a pulse into a runt.
      - major
      - ``rutil_outbuf`` latches its select only while both sources are low.
-     - The swept mode toggle at ss and ff is not built yet (``review_R9``).
+     - Combiner and output buffer with their drivers, 3.2 GHz, code 6, the set
+       edge running 3 % slow so that its phase walks across the period, fb
+       toggled both ways at every 10 ps of the period, 64 toggles a corner
+       (``make fallback-toggle``, ``runs/fallback-toggle-*.txt``). The select
+       follows every toggle, within 888 ps (ss) and 634 ps (ff). The aim is
+       missed (``review_R9``): 2 periods with a double rise at ss and 2 at ff,
+       each a runt of the unlocked combiner followed in the same period by
+       fallback's first rise, and 33 (ss) and 24 (ff) pulses more than 5 ps
+       shorter than the sources' own, 13 and 5 of them away from any toggle.
+       Entry shortens the last low phase to 96 ps, against the input's 156 ps
+       and code 6's 62.5 ps. Exit with the set edge just after the hold edge
+       leaves a low phase of 25 to 36 ps, but the sequencer releases fb only
+       at lock, where code 6 puts set 62.5 ps after the hold edge. A select
+       retimed to both sources would never switch at code 6 in lock, because
+       trk is then never low at reff's fall.
    * - R10
      - After a jump from 1.6 to 3.2 GHz the line locks at 2T and stays.
      - major
@@ -281,9 +302,19 @@ the transistor schematic; each names its corner, seed and run.
      - Logic bench on the model: code 6 at 1.6 GHz with the line scaled so
        that band 3 fails; fb rises first, pdn four cycles later, the output is
        never high for more than a period and carries the input with no runt;
-       on exit pdn falls before fb, and fb falls at lock (``make logic``). The
-       transistor entry at 80 % duty is not built yet
-       (``review_S1_fallback_order``).
+       on exit pdn falls before fb, and fb falls at lock (``make logic``).
+       On transistors with the logic in d_cosim at 1.6 GHz and code 6, the line
+       held off lock in band 3 (vctrl at the window's fast end, 377 ps at tt
+       against 625 ps), a CTRL write of fallback takes the sequencer into the
+       same entry state as a failed band 3 (the automatic path needs two failed
+       searches, over 500 input cycles): clk_out follows the inverted input
+       0.31 ns after fb rises and 9.7 ns before pdn, and after the write of
+       auto mode pdn falls, the bias restarts and the preset begins with fb
+       still high. Over 77 periods there is no stuck period, runt or double
+       rise at tt and ss (``make fallback-entry``, ``runs/fallback-entry-*.txt``).
+       At tt the last set edge before pdn left trk high through the power-down,
+       the S1 case, with clk_out unaffected because the output had switched
+       four logic cycles earlier.
    * - S2
      - SELSYNC powering up with no tap selected never loads a select, since
        with no set edge track never starts.

@@ -18,6 +18,7 @@ N8 refd x vdd vdd pmos_lvt l=20n nfin=2
 * fallback: inverted input
 N9 fx x vss vss nmos_lvt l=20n nfin=1
 N10 fx x vdd vdd pmos_lvt l=20n nfin=2
-N11 reff fx vss vss nmos_lvt l=20n nfin=1
+N11 reff fx vss vss nmos_lvt l=20n nfin=1     $ two units down: with one, clk_out fell 8 ps late in fallback (52.7 %)
+N13 reff fx vss vss nmos_lvt l=20n nfin=1
 N12 reff fx vdd vdd pmos_lvt l=20n nfin=2
 .ends

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Copy what each bench printed in a CI run into runs/ci-BENCH-CASE.txt, with a header naming the run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+SOURCES = {
+    "loop": "transistor schematic and model, seed 1001",
+    "dline": "transistor schematic, nominal",
+    "duty": "transistor schematic, seed 1001",
+    "fallback": "transistor schematic, seed 1001",
+    "jitter": "estimate from device noise (.noise) and simulated sensitivities, transistor schematic, seed 1001",
+    "model": "model, parameters from the transistor block benches, nominal",
+    "logic": "the logic's benches, Icarus",
+}
+
+
+def tag(case):
+    return case.replace("_fin_", "-").replace(".", "p").replace("_kwire_2", "-2w")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="signoff's spec folder of the run, e.g. CLONE/build/signoff/rutil/spec")
+    parser.add_argument("commit", help="the commit that the CI run checked out")
+    parser.add_argument("--out", type=Path, default=Path("runs"))
+    options = parser.parse_args()
+
+    logs = sorted(options.spec.glob("*/*/command.log"))
+    if not logs:
+        sys.exit(f"ci_records: no command.log under {options.spec}")
+    for log in logs:
+        bench, case = log.parts[-3:-1]
+        if bench not in SOURCES:
+            sys.exit(f"ci_records: no source named for bench {bench}")
+        text = log.read_text()
+        record = options.out / f"ci-{bench}-{tag(case)}.txt"
+        record.write_text(f"# {bench} bench at {tag(case)}, as printed in signoff run signoff/rutil.toml in .ci/run "
+                          f"on a clean clone of commit {options.commit} ({SOURCES[bench]})\n"
+                          + text + ("" if text.endswith("\n") else "\n"))
+        print(record)
+
+
+if __name__ == "__main__":
+    main()
