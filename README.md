@@ -173,7 +173,11 @@ that are not met yet, and every row whose bench is not built, stand in
 | Line delay spread over seeds 1001 to 1016 at the lock point, tt | cell 1.80 ps sigma (3.2 GHz), 3.98 ps (1.6 GHz); tap 5 2.48 ps and 5.21 ps | 0.9 ps a cell (missed) | `make line-seeds`, before the bias units |
 | Set against rst skew at the combiner, worst code, no seed, 1.6 / 3.2 GHz | 2.68 / 1.70 ps (tt), 2.30 / 1.58 ps (ss) | 0.5 ps (review finding R3, missed) | `make duty-path` |
 | Select settled before the hold edge, least over the code changes | 51.8 ps (tt), 34.2 ps (ss), at 3.2 GHz | ≥ 15 ps | `make duty-path` |
-| Line range at the crossings | ss at rfac and cfac 0.8: 1.37 to 4.57 GHz; ff at 125 °C and 0.665 V: 1.82 to 6.02 GHz (misses 1.6 GHz); ff at −40 °C with rfac and cfac 1.2: 0.86 to 6.39 GHz; ss at −40 °C: 0.57 to 4.25 GHz, with bands 1 to 3 losing their pulses at 0.27 V and read at 0.30 V | 1.6 to 3.2 GHz | `make dline-crossings` (`runs/dline-*_*.txt`) |
+| Line range at the crossings, estimated and doubled wire loads | ss at rfac and cfac 0.8: 1.37 to 4.57 GHz (1.20 to 4.02 GHz with doubled wires); ff at 125 °C and 0.665 V: 1.82 to 6.02 GHz (1.61 to 5.41 GHz), missing 1.6 GHz; ff at −40 °C with rfac and cfac 1.2: 0.86 to 6.39 GHz (0.79 to 5.81 GHz); ss at −40 °C: 0.57 to 4.25 GHz (0.51 to 3.77 GHz), with bands 1 to 3 losing their pulses at 0.27 V and read at 0.30 V | 1.6 to 3.2 GHz | `make dline-crossings`, `KWIRE=2` (`runs/dline-*_*.txt`) |
+| Closed loop at ss with doubled wire loads, seed 1001 | locked in 14 cycles, static error −1.85 ps, α 0.13, model against transistors 12.7 %, 0.348 mW | (loop rows) | `make loop-2w CORNER=ss` (`runs/loop-ss-2w.txt`) |
+| Lock window half-widths with doubled wire loads, early and late, tt / ss / ff | 18.8 and 6.8 / 26.3 and 7.8 / 13.3 and 6.2 ps (11.3 and 9.2 / 15.3 and 12.2 / 8.3 and 7.7 ps with the estimated wires) | about 10 ps | window bench of the model's block benches, run alone |
+| Fallback entry and exit on transistors with the logic, 1.6 GHz, code 6, line off lock in band 3 | clk_out follows the inverted input 0.31 ns after fb rises and 9.7 ns before pdn; over 77 periods no stuck period, runt or double rise at tt, ss and ff; fallback duty 50.0 / 49.7 / 50.1 % | no stuck level or runt (review finding S1) | `make fallback-entry` (`runs/fallback-entry-*.txt`) |
+| Mode toggled over a period at 3.2 GHz, code 6, set edge unlocked, ss / ff | every toggle followed; 2 / 2 periods with a double rise and 33 / 24 short pulses, 13 / 5 of them away from any toggle | none (review finding R9, missed) | `make fallback-toggle` (`runs/fallback-toggle-*.txt`) |
 | Planted slip: 3 fF on the cell's middle node | f_high 2.10 GHz (tt), 1.42 GHz (ss), 3.20 GHz (ff): `spec:range_high` fails | caught | CI run above (faults), `runs/fault-cell-load-decade-ss.txt` |
 | Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls, so the model's cold start takes 3.2 µs (tt): `spec:cold_start` fails | caught | CI run above (faults) |
 | Planted slip: harm left out of the good sample | 58 failed checks of the logic bench (harmonic locks kept after a step): `spec:logic_bench` fails | caught | CI run above (faults) |
