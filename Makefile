@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records fallback fallback-toggle fallback-entry
+	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -29,6 +29,8 @@ help:
 	@echo "make fallback    fallback bench at CORNER, seed 1001 at 1.6 and 3.2 GHz"
 	@echo "make fallback-toggle  fallback select toggled across the period with the set edge unlocked, ss and ff"
 	@echo "make fallback-entry  fallback entry and exit at 80 % duty and 1.6 GHz on transistors, logic in d_cosim"
+	@echo "make jitter      hold-edge jitter from kick sensitivities and .noise, at CORNER (ss for the row), both frequencies"
+	@echo "make noise-plot  phase noise by source at 1.6 GHz from the last make jitter"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
 	@echo "make margins     the margin table in README.md and doc/margins.rst, from the records in runs/"
 	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=...)"
@@ -50,7 +52,7 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Block benches outside signoff; each records what it printed, failures too.
-pump duty-path monitors model fallback fallback-entry:
+pump duty-path monitors model fallback fallback-entry jitter:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
@@ -155,3 +157,7 @@ fallback-toggle:
 	    rm -f $$record.new; exit $$status ) & \
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat runs/fallback-toggle-ss.txt runs/fallback-toggle-ff.txt; exit $$status
+
+noise-plot:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_noise.py build/run/jitter_1p6/phase_noise.csv doc/img/phase_noise_ss.png

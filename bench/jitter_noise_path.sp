@@ -1,0 +1,49 @@
+* Rutil hold-path device noise: the blocks of the hold edge held at DC, one node probed for its noise current
+.include ../build/bench/corner.inc
+.include ../build/bench/cells.inc
+
+* run
+* The jitter bench holds every other gate net at the level it has in the transient when the probed node crosses
+* half supply, and moves the probe to each kicked node in turn. The defaults put the replica cell's first stage
+* in its falling edge by hand.
+.param vin=0.6 vcn=0.39 vcp=0.29 band0=0 band1=0 vset=0 vprobe=0.3325
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* held inputs
+vhold_clk_in clk_in 0 {vin}
+vhold_vcn vcn 0 {vcn}
+vhold_vcp vcp 0 {vcp}
+vhold_b0 b0 0 {band0*vdd}
+vhold_b1 b1 0 {band1*vdd}
+vhold_set set 0 {vset}
+vhold_fb fb 0 0
+
+* hold path: input buffer, line with the hold replica, dummy mux, combiner and output buffer into the sampler
+xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf
+xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline
+xdummymux hold rst vdd vss rutil_dummymux
+xcomb set rst trk vdd vss rutil_comb
+xoutbuf trk reff fb clk_out vdd vss rutil_outbuf
+cload clk_out 0 20f
+
+* probe
+* A 1 MH choke holds the node at vprobe for the operating point and leaves it free above a few hertz. It is
+* noiseless, so the test source sees only the noise of the devices on the node.
+vfeed feed 0 {vprobe}
+lfeed feed xline.xch.mid 1meg
+itest 0 xline.xch.mid dc 0 ac 1
+.noise v(xline.xch.mid) itest dec 10 10k 2g
+
+* The kit's FinFET model fails gmin stepping on a stack whose middle node carries no current, and source
+* stepping then finds the point, so gmin stepping is skipped.
+.option gminsteps=0
+
+.control
+run
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -231,8 +231,11 @@ The block benches are make targets at one corner (`CORNER=tt` by default)
 that record what they print in `runs/` (`make help` lists them):
 `make pump`, `make pump-64`, `make dline` (`KWIRE=2` for doubled wire
 loads), `make line-seeds`, `make dline-crossings`, `make duty`,
-`make duty-seeds`, `make duty-path`, `make duty-path-stages` and
-`make monitors`. `make lock-plot` and `make tuning-plot` install matplotlib
+`make duty-seeds`, `make duty-path`, `make duty-path-stages`,
+`make monitors`, `make fallback`, `make fallback-toggle`, `make fallback-entry`,
+`make jitter` and `make loop-2w`. `make margins` rewrites the margin table
+above and in the datasheet from the records in `runs/`, and `make ci-records`
+copies what each bench printed in a CI run into `runs/ci-*.txt`. `make lock-plot` and `make tuning-plot` install matplotlib
 from PyPI for the pictures. `make bench-env` writes the corner and cell
 files that let a bench deck under `bench/` run by hand:
 `cd build/bench && ngspice ../../bench/loop.sp`.
