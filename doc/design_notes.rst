@@ -546,3 +546,34 @@ the estimated wires. The sweep now reaches ±40 ps. The window is not mended
 yet: a band is then accepted with ph10 up to 26 ps early at ss, which the
 loop's own pump still corrects, but the window's centre moves by 9 ps with
 the wire load (``window_2w`` in ``signoff/pending``).
+
+Kick sources moved the edge with no charge
+------------------------------------------
+The first jitter runs drew each charge kick as a PWL current pulse. A PWL
+source sets a breakpoint at each of its corners, and the short time steps
+that restart after a breakpoint moved the hold edge by up to 150 fs at
+1.6 GHz with no charge in the pulse, as large as the shift of a real kick.
+The kicks are now smooth pulses from behavioural sources, which set no
+breakpoint.
+
+Jitter bench over its CPU budget
+--------------------------------
+The jitter bench kicks 22 nets 20 to 50 times each across their own edges,
+about 650 cycles a frequency in two transients of the whole analog top at
+200 steps a cycle. In CI at ss it took 4229 s of CPU at 3.2 GHz against the
+600 s budgeted, so a whole CI run grows by about a quarter. Fewer kicks on
+the nets whose share is below 1 % would cut it, at the cost of the per-net
+table (``bench_cpu``).
+
+Bias kicks out of their small-signal range
+------------------------------------------
+In the CI run on f18b5bf the jitter bench stopped at both frequencies on its
+own checks. The bias core's nets run in weak inversion, and a kick of
+0.02 fC on nb or 0.012 fC on ibdl answered twice the charge with 1.6 to 1.8
+times the shift, and 0.03 fC on pb with 3.0 times at 1.6 GHz; the combiner's
+lt read 2.2, and at 3.2 GHz the kicks on hold reached the end of their window
+with 43 % of the peak sensitivity left. The figures it printed (0.645 ps at
+1.6 GHz, 0.437 ps at 3.2 GHz) therefore do not stand. Smaller bias kicks,
+kept within about 15 mV, and a longer window on hold are the next step; the
+leading source, the hold replica's first stage at 1.6 GHz, does not depend on
+them.

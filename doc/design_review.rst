@@ -346,9 +346,20 @@ the transistor schematic; each names its corner, seed and run.
      - The jitter budget leaves out bias, control-bias, pump and vctrl noise,
        which reaches the hold edge through the starved hold replica.
      - major
-     - Rule for the jitter bench: carry these sources through the hold
-       replica's sensitivity. Not built yet.
-     - ``rutil:spec:hold_jitter``, ``review_S4_jitter_sources``.
+     - The jitter bench kicks the bias (nb, pb), ibdl, vcn, vcp and vctrl as
+       well as the 17 nets of the hold path, takes each net's noise from
+       ``.noise`` at its bias point, and carries the nets that move the line and
+       the replica alike through the loop's first-order high-pass (corner
+       α·fin/2π, α from the loop bench) and vctrl through the pump's share of
+       the cycle.
+     - Jitter bench at ss, seed 1001, in ``signoff run`` (``runs/ci-jitter-*.txt``):
+       at 3.2 GHz the hold edge reads 0.437 ps rms, with the bias, control-bias
+       and vctrl nets together 3.1 % of the variance; the hold replica's first
+       stage leads (38.6 %). At 1.6 GHz it reads 0.645 ps, over the 0.5 ps
+       row, with the replica's first stage at 0.465 ps (52 %), its output 12 %
+       and vcn 5 %. Both runs also stop on the bench's own kick checks (the
+       bias's nb and pb nets and ibdl answer twice the charge with 1.6 to 3.0
+       times the shift), so neither figure stands yet (``rutil:spec:hold_jitter``).
    * - S5
      - A second loss of lock, however late, forces fallback although a band
        would lock.

@@ -30,6 +30,10 @@ def read_record(path):
     if not header.startswith("#"):
         raise TableError(f"{path.name}: no header line naming the run")
     figures = {name: float(value) for name, value in VALUE.findall(text)}
+    # a bench that stopped on an error of its own prints "BENCH: reason" and exits non-zero
+    bench = path.name.removeprefix("ci-").split("-")[0]
+    if any(line.startswith(f"{bench}: ") for line in text.splitlines()[1:]):
+        figures["failed"] = 1.0
     commit = COMMIT.search(header)
     run = f"CI on {commit.group(1)}" if header.startswith("# ") and "signoff run" in header and commit else "hand run"
     return figures, (run, f"`runs/{path.name}`")
@@ -77,6 +81,8 @@ def figure_text(row, found):
     if key not in figures:
         raise TableError(f"{run}: no figure {key} for row {row['name']}")
     value = figures[key]
+    if figures.get("failed"):
+        return f"{number(value)} (bench failed)", "", run
     if is_flag(row):
         return ("yes" if value >= 1 else "no"), ("met" if value >= 1 else "missed"), run
     return number(value), number(margin(row, value)), run

@@ -50,6 +50,13 @@ class MarginTest(unittest.TestCase):
         self.assertNotIn(("jitter_stretch", "tt"), rows)
         self.assertIn("abc123", rows[("range_high", "tt")][7])
 
+    def test_failed_bench_gives_no_margin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "ci-dline-tt.txt", HEADER + "f_high_ghz = 5.42\ndline: a kick was not linear\n")
+            lines = margin_table.entries(LIMITS, Path(folder), [])
+        row = [line for line in lines if line[:2] == ("range_high", "tt")][0]
+        self.assertEqual(row[3:5], ("5.42 (bench failed)", ""))
+
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "ci-dline-tt.txt", HEADER + "f_low_ghz = 0.9\n")
