@@ -240,10 +240,12 @@ the same command through `.ci/run`:
 
     make test
 
-A whole `.ci/run` took 56 minutes of wall time on 8 cores (the run on commit
-0e1ddeb, with nothing else running: 36 minutes for the rows and 14 for the
-three faults), over the 30 minutes that CI aims at, and its benches' ngspice
-runs 13,300 s of CPU.
+A whole `.ci/run` took 99 minutes of wall time on 8 cores (the run on commit
+f18b5bf, which shared the machine with hand runs for its first hour: 83
+minutes for the rows and 16 for the three faults), over the 30 minutes that
+CI aims at. The jitter bench alone runs 9,350 s of ngspice CPU; the run on
+commit 0e1ddeb, before the fallback and jitter benches, took 56 minutes with
+nothing else running.
 
 The block benches are make targets at one corner (`CORNER=tt` by default)
 that record what they print in `runs/` (`make help` lists them):
