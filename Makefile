@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -33,7 +33,8 @@ help:
 	@echo "make noise-plot  phase noise by source at 1.6 GHz from the last make jitter"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
 	@echo "make margins     the margin table in README.md and doc/margins.rst, from the records in runs/"
-	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=...)"
+	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=..., FAULTS=CLONE/build/signoff/rutil/faults)"
+	@echo "make cpu-table   the CPU table in README.md from runs/ci-*.txt and runs/ci-time.txt"
 
 test: unit signoff
 
@@ -144,7 +145,10 @@ margins:
 	$(PYTHON) scripts/margin_table.py
 
 ci-records:
-	$(PYTHON) scripts/ci_records.py $(SPEC) $(COMMIT)
+	$(PYTHON) scripts/ci_records.py $(SPEC) $(COMMIT) $(if $(FAULTS),--faults $(FAULTS),)
+
+cpu-table:
+	$(PYTHON) scripts/cpu_table.py
 
 # Fallback select toggled both ways at every 10 ps of the period, ss and ff in parallel, recorded as
 # runs/fallback-toggle-CORNER.txt

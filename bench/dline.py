@@ -19,8 +19,15 @@ CHECK_STEP = 1e-12
 MEASURED_EDGES = 3
 TAPS = [f"ph{k}" for k in range(11)]
 PROBES = TAPS + ["ref", "refh", "hold", "clk_in", "reff"]
-# The deck starts the gate lines near their working values, so the line settles sooner than from zero.
-SETTLE_TIME = 3.5e-9
+CLOCK_DELAY = 100.2e-12
+
+# Input edges launched before the measured ones, and cycles from the last measured launch to the end of the run
+# (input buffer and line delay). After a uic start the cells' supply nodes take about two line delays to settle.
+# A slow end has a line of up to 1.7 periods, so it waits longer and reaches further.
+FAST_SETTLE_CYCLES, FAST_REACH = 2, 1.25
+SLOW_SETTLE_CYCLES, SLOW_REACH = 3, 2.0
+# A run whose measured edges spread wider than this is repeated with twice the settling.
+SETTLED_SPREAD = 0.1e-12
 
 # Input period of each band's fast-end run, near its delay at tt. A slow end runs at twice its fast end's delay,
 # which puts the input period near the delay there too, as in lock.
@@ -35,24 +42,28 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def held_run(corner, band, vctrl, period, step, name, seed=None):
-    """Tap edge rows (one input edge a row, ph0 to ph10) and waves of the held line after the bias has settled."""
-    stop = SETTLE_TIME + (MEASURED_EDGES + 3) * period
-    parameters = {"b0": band & 1, "b1": band >> 1, "vhold": vctrl, "period": period, "step": step, "stop": stop}
+def held_run(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES, reach=SLOW_REACH):
+    """(tap edge rows, waves, result, start) of the held line: one row (ph0 to ph10) for each input edge launched
+    from start on, after settle_cycles edges that let the bias and the cells settle."""
+    start = CLOCK_DELAY + settle_cycles * period
+    stop = start + (MEASURED_EDGES - 1 + reach) * period
+    parameters = {"b0": band & 1, "b1": band >> 1, "vhold": vctrl, "period": period, "delay": CLOCK_DELAY,
+                  "step": step, "stop": stop}
     result = sim.run_deck(name, DECK, corner, parameters, seed=seed)
     waves = measure.read_wrdata(result.folder / "dline.dat", PROBES)
-    rows = line.tap_edges(waves["time"], [waves[tap] for tap in TAPS], corner.vdd / 2, period, SETTLE_TIME)
-    return rows, waves, result
+    rows = line.tap_edges(waves["time"], [waves[tap] for tap in TAPS], corner.vdd / 2, period, start)
+    return rows, waves, result, start
 
 
-def fast_end(corner, band, step, name, seed=None):
+def fast_end(corner, band, step, name, seed=None, kept=None):
     """(delay, devices) of the band's fast end. A line far slower than its band's FAST_PERIOD loses the pulses of
     that input, so the run is repeated at twice the period, up to FAST_RETRIES times: the delay is still read
     with the input period near it, as in lock."""
     period = FAST_PERIOD[band]
     for attempt in range(FAST_RETRIES + 1):
         try:
-            return held_delay(corner, band, line.WINDOW[1], period, step(period), name, seed)
+            return held_delay(corner, band, line.WINDOW[1], period, step(period), name, seed,
+                              FAST_SETTLE_CYCLES, FAST_REACH, kept)
         except measure.MeasureError as error:
             if attempt == FAST_RETRIES:
                 raise
@@ -76,19 +87,44 @@ def slow_end(corner, band, period, step, name, seed=None):
             name = f"{name}_up"
 
 
-def held_delay(corner, band, vctrl, period, step, name, seed=None):
-    """Line delay (s) with vctrl held, from the last edges after the bias has settled."""
-    rows, _, result = held_run(corner, band, vctrl, period, step, name, seed)
+def held_delay(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES,
+               reach=SLOW_REACH, kept=None):
+    """(line delay in s, devices) with vctrl held, from the last MEASURED_EDGES edges. A run that ends before
+    they are through the line is repeated with a reach for the delay of the edges that did get through, and one
+    whose edges still drift with twice the settling. kept, where given, gets {band: (waves, start of the measured
+    edges, period)} of the run used."""
+    rows, waves, result, start = held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach)
+    cpu = result.cpu_seconds
+    if len(rows) < MEASURED_EDGES:
+        log(f"{name}: {len(rows)} edges through the line, run again for longer")
+        reach = max(reach + 0.5, (rows[-1, -1] - rows[-1, 0]) / period + 0.75)
+        rows, waves, result, start = held_run(corner, band, vctrl, period, step, f"{name}_longer", seed,
+                                              settle_cycles, reach)
+        cpu += result.cpu_seconds
+    if drift(rows) > SETTLED_SPREAD:
+        log(f"{name}: the last edges spread over {drift(rows) * 1e12:.3f} ps, run again with longer settling")
+        rows, waves, result, start = held_run(corner, band, vctrl, period, step, f"{name}_settled", seed,
+                                              2 * settle_cycles, reach)
+        cpu += result.cpu_seconds
     delay = line.settled_delay(rows, MEASURED_EDGES)
-    log(f"{name}: band {band}, vctrl {vctrl} V, period {period * 1e12:.1f} ps: {delay * 1e12:.2f} ps "
-        f"({result.cpu_seconds:.0f} s)")
+    if kept is not None:
+        kept[band] = (waves, start, period)
+    log(f"{name}: band {band}, vctrl {vctrl} V, period {period * 1e12:.1f} ps: {delay * 1e12:.2f} ps ({cpu:.0f} s)")
     return delay, result.devices
 
 
-def band_ends(corner, pool, seed=None, tag="dline"):
-    """Each band's held fast end {band: (delay, devices)} and slow end {band: (delay, devices, vctrl)}."""
+def drift(rows, count=MEASURED_EDGES):
+    """Spread (s) of the line delays of the last count rows."""
+    delays = rows[-count:, -1] - rows[-count:, 0]
+    return float(np.ptp(delays)) if delays.size else 0.0
+
+
+def band_ends(corner, pool, seed=None, tag="dline", kept=None):
+    """Each band's held fast end {band: (delay, devices)} and slow end {band: (delay, devices, vctrl)}; kept, where
+    given, gets the fast ends' runs as held_delay keeps them."""
     step = lambda period: line.step_for(period, STEPS)
-    fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"{tag}_b{band}_fast", seed), BANDS)))
+    fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"{tag}_b{band}_fast", seed, kept),
+                                    BANDS)))
     slow_period = {band: SLOW_RATIO * fast[band][0] for band in BANDS}
     jobs = [pool.submit(slow_end, corner, band, slow_period[band], step(slow_period[band]), f"{tag}_b{band}_slow", seed)
             for band in BANDS]
@@ -122,7 +158,7 @@ SEED_LOCK_TOLERANCE_PS = 2.0
 def seed_delays(corner, band, vctrl, period, seed, name):
     """Cell delays ph(k-1) to ph(k), tap 5 (ph0 to ph5), the line delay and the hold replica's skew against cell 0
     (ref to ph0 less refh to hold) of one run, in ps, from the last edge through the line."""
-    rows, waves, _ = held_run(corner, band, vctrl, period, line.step_for(period, SEED_STEPS), name, seed)
+    rows, waves, _, _ = held_run(corner, band, vctrl, period, line.step_for(period, SEED_STEPS), name, seed)
     row = rows[-1]
     half = corner.vdd / 2
     ref = measure.crossings(waves["time"], waves["ref"], half)
@@ -173,7 +209,8 @@ def seeds(corner, first, count):
     for tag, frequency in SEED_FREQUENCIES.items():
         period = 1 / frequency
         band, _ = line.band_for(corner, period, tag=f"_seeds{tag}")
-        vctrl, error = line.lock_voltage(corner, band, period, tag=f"_seeds{tag}")
+        # band 2 at 1.6 GHz and tt takes six secant steps to come within 0.5 ps
+        vctrl, error = line.lock_voltage(corner, band, period, tag=f"_seeds{tag}", steps=6)
         near = seed_delays(corner, band, vctrl + 0.01, period, None, f"dline_slope_{tag}")[2]
         slope = (near - (period * 1e12 + error)) / 0.01
         log(f"{tag}: band {band}, lock voltage {vctrl:.4f} V ({error:+.2f} ps), {slope:.0f} ps/V")
@@ -229,7 +266,7 @@ def main():
     fast_v = line.WINDOW[1]
     with ThreadPoolExecutor(WORKERS) as pool:
         check = options.check_1ps and pool.submit(held_delay, corner, 0, fast_v, FAST_PERIOD[0], CHECK_STEP,
-                                                  "dline_b0_fast_1ps")
+                                                  "dline_b0_fast_1ps", None, FAST_SETTLE_CYCLES, FAST_REACH)
         fast, slow = band_ends(corner, pool)
 
     ends = {band: (fast[band][0], slow[band][0]) for band in BANDS}

@@ -22,10 +22,12 @@ WORKERS = 2
 # schedule, in input cycles
 # Codes run from 6 down to 0, so that code 0, the most sensitive to the loop's phase error (0.8 of it), comes
 # last, when the loop has settled furthest. The run starts at the seed's held lock point, so the loop has only
-# the held-to-closed difference of a few ps to settle.
+# the held-to-closed difference of a few ps to settle. Each code is measured in the second period after its
+# change (settled_interval). The next change falls inside that period, which is safe because the select is loaded
+# only at the start of track, after the period's own set edge.
 ORDER = (6, 5, 4, 3, 2, 1, 0)
 SETTLE_CYCLES = 6
-SLOT_CYCLES = 3
+SLOT_CYCLES = 2
 CHANGE_PHASE = 0.37
 ENABLE_CYCLE = 1.37
 
@@ -115,6 +117,15 @@ def skew(set_edges, rst_edges, ideal, start, end):
     return float(np.mean(chosen - rst_edges[place] - ideal))
 
 
+def track_starts(set_edges, rst_edges):
+    """The first set edge after each rst edge, the one that starts track. A select loaded at the start of track can
+    make the tap mux pass a second set edge, which has no effect on the output."""
+    set_edges, rst_edges = np.sort(np.asarray(set_edges, float)), np.sort(np.asarray(rst_edges, float))
+    following = measure.next_after(set_edges, rst_edges)
+    later = np.append(rst_edges[1:], np.inf)
+    return np.unique(following[np.isfinite(following) & (following < later)])
+
+
 def duty_errors(rises, falls, period, windows):
     """{code: (mean duty, worst |duty - nominal|)} as shares of the period, one entry a (code, start, end) window."""
     found = {}
@@ -186,6 +197,11 @@ START_STEP_V = 0.03
 LOCK_TOLERANCE_PS = 0.5
 SECANT_STEPS = 6
 
+# Starting points for the search, which never decide its result: each band's held delay at the window's slow end
+# (dline bench, tt, no seed) and the rise of ln f per volt of vctrl near the slow end (7.5 to 8.7 at tt).
+TYPICAL_SLOW_END_PS = (440, 593, 939, 1091)
+START_GAIN = 8.0
+
 
 class BiasTable:
     """Settled bias voltages against vctrl for one seed, from a slow ramp of vctrl on the bias blocks alone."""
@@ -235,24 +251,59 @@ def held_error(corner, band, period, vctrl, seed, table, name, steps=line.FINE_S
 
 
 def next_voltage(tried, errors, period, bracket=line.WINDOW):
-    """The secant step toward zero held error from the last two (vctrl, error in ps) points, taken on the line's
-    frequency; a step that leaves the open bracket (slow side, fast side) gives the bracket's middle instead."""
-    rates = [1 / (period + 1e-12 * error) for error in errors[-2:]]
+    """The secant step toward zero held error from the last two (vctrl, error in ps) points, taken on the log of the
+    line's frequency; a step that leaves the open bracket (slow side, fast side) gives the bracket's middle instead.
+    The starvers run near weak inversion at the window's slow end, where ln f is nearly linear in vctrl, so the
+    first step, from the slow end, lands closer than one on f itself."""
+    rates = [-np.log1p(1e-12 * error / period) for error in errors[-2:]]
     if tried[-1] == tried[-2]:
         raise measure.MeasureError("two held runs at the same vctrl")
     slope = (rates[1] - rates[0]) / (tried[-1] - tried[-2])
     if not slope > 0:
         raise measure.MeasureError(f"the held line does not speed up with vctrl: {list(zip(tried, errors))}")
-    step = tried[-1] + (1 / period - rates[1]) / slope
+    step = tried[-1] - rates[1] / slope
     return float(step) if bracket[0] < step < bracket[1] else (bracket[0] + bracket[1]) / 2
 
 
+def start_band(period):
+    """The band that the search tries first: the first whose typical slow end reaches T."""
+    return next((band for band, delay in enumerate(TYPICAL_SLOW_END_PS) if delay >= period * 1e12), 3)
+
+
+def find_band(slow_error, start):
+    """The first band from band 0 whose held error at the window's slow end, slow_error(band) in ps, is not negative.
+    The band delays rise with the band, so the search runs only from start to the boundary and the band below it.
+    Returns (band, {band: error})."""
+    ends = {}
+    band = start
+    while True:
+        ends[band] = slow_error(band)
+        if ends[band] >= 0:
+            if band == 0 or band - 1 in ends:
+                return band, ends
+            band -= 1
+        elif band + 1 in ends:
+            return band + 1, ends
+        elif band == 3:
+            found = ", ".join(f"band {key} {error:+.1f} ps" for key, error in sorted(ends.items()))
+            raise measure.MeasureError(f"no band reaches T at the window's slow end ({found})")
+        else:
+            band += 1
+
+
+def first_guess(slow_error, period, window=line.WINDOW):
+    """vctrl of the first run inside the band, from the held error (ps) at the window's slow end, with ln f taken to
+    rise START_GAIN per volt; the window's middle where that lands outside it."""
+    volts = window[0] + np.log(1 + 1e-12 * slow_error / period) / START_GAIN
+    return float(volts) if window[0] < volts < window[1] else (window[0] + window[1]) / 2
+
+
 def lock_point(corner, period, seed, table, tag, steps=line.COARSE_STEPS):
-    """The band that the search takes, from band 0, and the seed's own held lock voltage. Each band's slow end goes
-    first, and a line that loses pulses there counts as slower than T. The chosen band's fast end and its slow end
-    (or a point 30 mV slower, where the slow end lost pulses) start secant steps, which run on the line's
-    frequency, nearly linear in vctrl where its delay is not, and fall back to halving the bracket. Returns (band, vctrl, held error in ps,
-    [(vctrl, error)], CPU)."""
+    """The band that the search takes, from band 0, and the seed's own held lock voltage. Each band's slow end is
+    run, from the band start_band gives, and a line that loses pulses there counts as slower than T. The chosen
+    band's slow end and a first guess (or its fast end and a point 30 mV slower, where the slow end lost pulses)
+    start secant steps on the log of the line's frequency, which fall back to halving the bracket. Returns (band,
+    vctrl, held error in ps, [(vctrl, error)], CPU)."""
     cpu = 0.0
     label = seed_label(seed)
 
@@ -263,41 +314,48 @@ def lock_point(corner, period, seed, table, tag, steps=line.COARSE_STEPS):
         cpu += spent
         return error
 
-    ends = {}
-    for band in range(4):
+    def slow_end(band):
         try:
-            slow = held(band, line.WINDOW[0], "slow")
+            return held(band, line.WINDOW[0], "slow")
         except measure.MeasureError:
-            slow = np.inf
-        ends[band] = slow
-        if slow >= 0:
-            break
-    else:
-        found = ", ".join(f"band {band} {error:+.1f} ps" for band, error in ends.items())
-        raise measure.MeasureError(f"{label}: no band reaches T at the window's slow end ({found})")
+            return np.inf
 
-    tried, errors = [line.WINDOW[1]], [held(band, line.WINDOW[1], "fast")]
-    if errors[0] > 0:
-        raise measure.MeasureError(f"{label}: band {band} is {errors[0]:.1f} ps slow at the window's fast end")
-    if np.isfinite(slow):
-        tried.append(line.WINDOW[0])
-        errors.append(slow)
-    else:
-        tried.append(line.WINDOW[1] - START_STEP_V)
-        errors.append(held(band, tried[-1], "start"))
+    try:
+        band, ends = find_band(slow_end, start_band(period))
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{label}: {error}") from None
+
     bracket = [line.WINDOW[0], line.WINDOW[1]]
-    for step in range(SECANT_STEPS):
-        if abs(errors[-1]) <= LOCK_TOLERANCE_PS:
-            break
-        bracket[errors[-1] < 0] = tried[-1]
-        volts = next_voltage([volts for volts, error in zip(tried, errors) if np.isfinite(error)][-2:],
-                             [error for error in errors if np.isfinite(error)][-2:], period, bracket)
+    tried, errors = [], []
+
+    def run(volts, suffix):
         try:
-            error = held(band, volts, step)
+            error = held(band, volts, suffix)
         except measure.MeasureError:
             error = np.inf
         tried.append(volts)
         errors.append(error)
+        bracket[int(error < 0)] = volts
+
+    if np.isfinite(ends[band]):
+        tried.append(line.WINDOW[0])
+        errors.append(ends[band])
+        first = first_guess(ends[band], period)
+    else:
+        run(line.WINDOW[1], "fast")
+        if errors[0] > 0:
+            raise measure.MeasureError(f"{label}: band {band} is {errors[0]:.1f} ps slow at the window's fast end")
+        first = line.WINDOW[1] - START_STEP_V
+    for step in range(SECANT_STEPS + 1):
+        if abs(errors[-1]) <= LOCK_TOLERANCE_PS:
+            break
+        finite = [(volts, error) for volts, error in zip(tried, errors) if np.isfinite(error)][-2:]
+        if step == 0:
+            run(first, "guess")
+        elif len(finite) < 2:
+            run((bracket[0] + bracket[1]) / 2, step)
+        else:
+            run(next_voltage(*zip(*finite), period, bracket), step)
     if abs(errors[-1]) > LOCK_TOLERANCE_PS:
         raise measure.MeasureError(f"{label}: the held error is {errors[-1]:.2f} ps after {SECANT_STEPS} secant steps")
     return band, tried[-1], errors[-1], list(zip(tried, errors)), cpu
@@ -371,7 +429,9 @@ def code_windows(boundaries, period):
 
 
 def stepping_cycles():
-    return SETTLE_CYCLES + (len(ORDER) - 1) * SLOT_CYCLES + 1.6
+    """Cycles of the run: the last code's period ends up to 3.4 cycles after the last change, and the taps of a ph0
+    edge at its end take one more line delay."""
+    return SETTLE_CYCLES + (len(ORDER) - 2) * SLOT_CYCLES + 4.6
 
 
 def stepping_figures(tag, period, edges):
@@ -404,7 +464,8 @@ def stepping_figures(tag, period, edges):
     cells = {code: np.diff([0.0] + [delays[code][k] for k in taps]) for code in delays}
     figures[f"cell_delay_change_max_{tag}_ps"] = 1e12 * float(np.max(np.abs(cells[ORDER[-1]] - cells[ORDER[0]])))
 
-    skews = [skew(edges["set"], edges["rst"], tap(code) * period / 10, start, end) for code, start, end in windows]
+    starts = track_starts(edges["set"], edges["rst"])
+    skews = [skew(starts, edges["rst"], tap(code) * period / 10, start, end) for code, start, end in windows]
     worst = int(np.argmax(np.abs(skews)))
     figures[f"skew_max_{tag}_ps"] = 1e12 * abs(skews[worst])
     figures[f"skew_max_code_{tag}"] = windows[worst][0]

@@ -6,8 +6,8 @@
 * vlock starts the loop and the pump's dump node; the bench adds an .ic of the bias nets from its own table.
 * The select steps down one code every slot cycles after settle cycles.
 .param period=312.5p band0=0 band1=0 vlock=0.3
-.param settle=6 slot=3 phase=0.37 enable=1.37
-.param tstep=1.5625p tstop=8.5n
+.param settle=6 slot=2 phase=0.37 enable=1.37
+.param tstep=1.5625p tstop=6.5n
 
 * supplies; codes run from their own supply so that vdd carries the block alone
 vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -36,29 +36,45 @@ PUMP_WIDTH = {"tt": 8.5e-12, "ss": 12.1e-12, "ff": 6.2e-12}
 # steps that restart after it moved the hold edge by up to 150 fs at 1.6 GHz with no charge in the pulse.
 PULSE_WIDTH = 0.7
 
-# run plan, in cycles
+# input pulse of the deck (vclk)
+CLOCK_DELAY = 100.2e-12
+CLOCK_EDGE = 37.5e-12
+
+# run plan
 SETTLE_CYCLES = 3
-REFERENCE_EVERY = 10
 TAIL_CYCLES = 2
-CHECK_GAP = 3
 PLATEAU_LAGS = 3
-LEAST_KICKS = 20
+FULL_KICKS = 20
 MOST_KICKS = 50
+FEW_KICKS = 8
+# A restart begins this far ahead of its earliest pulse (3 sigma), since ngspice's first ten steps take 3 ps, and
+# runs this far past the hold edge.
+START_MARGIN = 5e-12
+END_MARGIN = 5e-12
+STARTUP_POINTS = 12
+# The bias core's run starts this many periods ahead of the reference run's last hold edge.
+CORE_RESTART = 0.75
+# vcn and vcp move the replica cell's starved stages, and they keep a kick's charge for up to about 200 ps.
+GATE_LEAD = 200e-12
 
 # checks
 LINEARITY_TOLERANCE = 0.1
 WINDOW_END_SHARE = 0.15
 LARGEST_SHIFT = 1.5e-12
+TAIL_SHARE = 0.05
+MINOR_SHARE_PCT = 1.0
 STEP_CHECK_NODES = ("replica_mid", "rst", "clk_out", "vcn")
 
 
 @dataclass
 class Node:
-    """A kicked net of the transient deck. fast: a net of the hold path, kicked across its own edge; common: a bias
-    net that moves the line and the replica alike, kicked across the whole cycle; pump: vctrl. rising: the
-    direction of the net's edge on the way to the hold edge. until: the net whose edge ends the kick window, the
-    next one by default. lead: extra window ahead of the edge for a net that a weak driver restores slowly.
-    charge: kick charge in C."""
+    """A kicked net of the transient deck. fast: a net of the hold path, kicked across its own edge; gate: vcn or
+    vcp, kicked across the replica cell's edges; cycle: a net kicked across the whole cycle from restarts that run
+    on through the next hold edge; core: a net of the bias core, kicked across the whole cycle in one run with the
+    edges after each kick; pump: vctrl. rising: the direction of the net's edge on the way to the hold edge. edge:
+    the net whose edge places the window, the net itself by default. until: the net whose edge ends the window,
+    the next one by default. lead: extra window ahead of the edge for a net that keeps its charge a while. charge:
+    kick charge in C."""
     label: str
     net: str
     kind: str
@@ -66,35 +82,59 @@ class Node:
     rising: bool = True
     until: str = ""
     lead: float = 0.0
+    edge: str = ""
+
+    @property
+    def windowed(self):
+        return self.kind in ("fast", "gate", "cycle")
+
+    @property
+    def edges(self):
+        """Hold edges measured in each restart."""
+        return 2 if self.kind == "cycle" else 1
 
 
-# Kick charges give a quarter to one picosecond at the most sensitive moment at ss.
+# Kick charges give a quarter to one picosecond at the most sensitive moment at ss. The bias core's nets sit in weak
+# inversion, where 0.3 fC on nb gave 1.6 to 1.8 times the shift for twice the charge, so their kicks are smaller,
+# and so is the one on the combiner's latch node lt (2.2 times at 0.066 fC). nb stays that far from linear down to
+# 0.006 fC at 3.2 GHz, where its shift is a few femtoseconds, half of it on the next hold edge: it is kicked with
+# 2.5 aC from restarts, which resolve that, and not in the core's run. hold keeps 40 % of its sensitivity past
+# rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does.
 NODES = [
     Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.027e-15, rising=False),
     Node("refh", "xrutil.refh", "fast", 0.02e-15),
     Node("replica_mid", "xrutil.xline.xch.mid", "fast", 0.009e-15, rising=False, lead=10e-12),
     Node("replica_out", "xrutil.xline.ch", "fast", 0.025e-15),
     Node("tapbuf_mid", "xrutil.xline.xth.mid", "fast", 0.015e-15, rising=False),
-    Node("hold", "xrutil.hold", "fast", 0.045e-15),
+    Node("hold", "xrutil.hold", "fast", 0.045e-15, until="comb_rpn"),
     Node("rst", "xrutil.rst", "fast", 0.026e-15, until="comb_rpn"),
     Node("comb_rpn", "xrutil.xcomb.rpn", "fast", 0.029e-15, rising=False, until="comb_ltb"),
     Node("comb_rpp", "xrutil.xcomb.rpp", "fast", 0.05e-15),
     Node("comb_ltb", "xrutil.xcomb.ltb", "fast", 0.05e-15, until="trk"),
-    Node("comb_lt", "xrutil.xcomb.lt", "fast", 0.066e-15, rising=False),
+    Node("comb_lt", "xrutil.xcomb.lt", "fast", 0.03e-15, rising=False),
     Node("trk", "xrutil.trk", "fast", 0.1e-15, rising=False),
     Node("outbuf_x", "xrutil.xoutbuf.x", "fast", 0.06e-15, rising=False),
     Node("outbuf_y1", "xrutil.xoutbuf.y1", "fast", 0.06e-15),
     Node("outbuf_y2", "xrutil.xoutbuf.y2", "fast", 0.07e-15, rising=False),
     Node("outbuf_y3", "xrutil.xoutbuf.y3", "fast", 0.12e-15),
     Node("clk_out", "clk_out", "fast", 0.15e-15, rising=False, lead=50e-12),
-    Node("bias_nb", "xrutil.xbias.nb", "common", 0.3e-15),
-    Node("bias_pb", "xrutil.xbias.pb", "common", 0.12e-15),
-    Node("ibdl", "xrutil.ibdl", "common", 0.2e-15),
-    Node("vcn", "xrutil.vcn", "common", 0.1e-15),
-    Node("vcp", "xrutil.vcp", "common", 0.12e-15),
-    Node("vctrl", "xrutil.vctrl", "pump", 1e-15),
+    Node("vcn", "xrutil.vcn", "gate", 0.1e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
+    Node("vcp", "xrutil.vcp", "gate", 0.12e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
+    Node("bias_nb", "xrutil.xbias.nb", "cycle", 0.0025e-15),
+    Node("bias_pb", "xrutil.xbias.pb", "core", 0.02e-15),
+    Node("ibdl", "xrutil.ibdl", "core", 0.05e-15),
+    Node("vctrl", "xrutil.vctrl", "pump", 0.5e-15),
 ]
 BY_LABEL = {node.label: node for node in NODES}
+
+# Nets under 0.8 % of the variance in the CI records (commit f18b5bf) get FEW_KICKS kicks instead of FULL_KICKS, and
+# their shares are printed from those; the bench fails if one of them comes out at 1 % or more. vctrl keeps its
+# plateau plan either way.
+MINOR = {
+    "1p6": {"comb_rpp", "comb_ltb", "comb_lt", "trk", "outbuf_y1", "outbuf_y2", "outbuf_y3", "bias_nb", "ibdl",
+            "vctrl"},
+    "3p2": {"comb_rpp", "comb_lt", "bias_nb", "bias_pb", "ibdl", "vctrl"},
+}
 
 
 def log(text):
@@ -103,6 +143,10 @@ def log(text):
 
 def tag_of(frequency_ghz):
     return f"{frequency_ghz:g}".replace(".", "p")
+
+
+def kick_count(node, tag):
+    return FEW_KICKS if node.label in MINOR.get(tag, ()) else FULL_KICKS
 
 
 # ---------------------------------------------------------------- ngspice raw files
@@ -162,7 +206,7 @@ def edge_before(time, value, vdd, rising, before):
     return Edge(crossing, abs(high[np.argmin(np.abs(high - crossing))] - low[np.argmin(np.abs(low - crossing))]))
 
 
-def kick_window(edge, until, step, lead=0.0, margin=4e-12, least=LEAST_KICKS, most=MOST_KICKS):
+def kick_window(edge, until, step, lead=0.0, margin=4e-12, least=FULL_KICKS, most=MOST_KICKS):
     """(times before the hold edge of the kick centres, spacing) across a net's edge: from 1.5 transitions and
     10 ps ahead of its crossing (more by lead) to margin past the crossing of the net that ends it, on the step
     grid, one step apart, or as many steps as keep the count at most. A window narrower than least kicks is widened
@@ -178,20 +222,85 @@ def kick_window(edge, until, step, lead=0.0, margin=4e-12, least=LEAST_KICKS, mo
     return -(first + spacing * np.arange(count)) * step, spacing * step
 
 
-def cycle_kicks(period, step, least=LEAST_KICKS):
-    """(times before the hold edge, spacing) of least kicks or more, spread evenly over exactly one period on the
-    step grid."""
-    steps = int(round(period / step))
-    spacing = max(divisor for divisor in range(1, max(steps // least, 1) + 1) if steps % divisor == 0)
-    return (np.arange(steps // spacing) + 0.5) * spacing * step, spacing * step
+def cycle_kicks(period, count=FULL_KICKS):
+    """(times before the hold edge, spacing) of count kicks spread evenly over exactly one period."""
+    spacing = period / count
+    return (np.arange(count) + 0.5) * spacing, spacing
+
+
+# ---------------------------------------------------------------- restarts from the reference run
+
+def input_source(moment, stop, period, vdd):
+    """The deck's input pulse as a PWL from the given moment of a run that started at zero, over stop seconds: the
+    same corners, so the same breakpoints, from any point of its cycle, an edge included."""
+    def value(time):
+        phase = (time - CLOCK_DELAY) % period
+        if phase < CLOCK_EDGE:
+            return vdd * phase / CLOCK_EDGE
+        if phase < period / 2:
+            return vdd
+        if phase < period / 2 + CLOCK_EDGE:
+            return vdd * (1 - (phase - period / 2) / CLOCK_EDGE)
+        return 0.0
+
+    first = np.floor((moment - CLOCK_DELAY) / period)
+    corners = [CLOCK_DELAY + cycle * period + offset for cycle in np.arange(first, first + stop / period + 2)
+               for offset in (0, CLOCK_EDGE, period / 2, period / 2 + CLOCK_EDGE)]
+    corners = [corner - moment for corner in corners if moment < corner < moment + stop]
+    points = [(0.0, value(moment))] + [(corner, value(corner + moment)) for corner in corners]
+    return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def restart_point(time, moment):
+    """Index of the last sample at or before the moment."""
+    index = int(np.searchsorted(time, moment, side="right")) - 1
+    if index < 0:
+        raise measure.MeasureError(f"the reference run starts after {moment * 1e9:.4f} ns")
+    return index
+
+
+def window_groups(before, spacing, step, after=0.0):
+    """The kicks split into restarts of consecutive leads, each begun just ahead of its earliest kick and run on
+    after the hold edge for the given time: the split with the fewest time points, counting ngspice's first steps
+    and a zero-charge run in each."""
+    order = np.sort(np.asarray(before, float))[::-1]
+    best = None
+    for count in range(1, order.size + 1):
+        parts = np.array_split(order, count)
+        points = sum((part.size + 1) * ((part[0] + restart_lead(spacing) + after) / step + STARTUP_POINTS)
+                     for part in parts)
+        if best is None or points < best[0] - 1e-9:
+            best = (points, parts)
+    return best[1]
+
+
+def restart_lead(spacing):
+    return 3 * PULSE_WIDTH * spacing + START_MARGIN
+
+
+def window_source(node, spacing):
+    """One pulse of the node's charge times v(kick_q), centred at v(kick_t) in ns; the runs set both by alter."""
+    sigma = PULSE_WIDTH * spacing
+    height = node.charge / (sigma * np.sqrt(np.pi))
+    return ("vkick_q kick_q 0 0\nvkick_t kick_t 0 0\n"
+            f"bkick 0 {node.net} i={height:.6g}*v(kick_q)*exp(-((time-1e-9*v(kick_t))/{sigma:.6g})^2)\n")
+
+
+def window_control(step, stop, kicks):
+    """A transient a kick [(charge multiple, centre in s)], each writing clk_out to kickN.dat."""
+    lines = [".control"]
+    for index, (multiple, centre) in enumerate(kicks):
+        lines += [f"alter vkick_q = {multiple:g}", f"alter vkick_t = {centre * 1e9:.9f}",
+                  f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata kick{index}.dat v(clk_out)", "destroy all"]
+    return "\n".join(lines + [".endc"]) + "\n"
 
 
 # ---------------------------------------------------------------- kick plan
 
 @dataclass
 class Slot:
-    """One cycle of a kick run: a kick (node, time before the hold edge, charge, kick spacing), a reference
-    cycle with no kick in reach, or a cycle that carries a kick's later response."""
+    """One cycle of the bias core's run: a kick (node, time before the hold edge, charge, kick spacing), a
+    reference cycle with no kick in reach, or a cycle that carries a kick's later response."""
     kind: str
     node: str = ""
     before: float = 0.0
@@ -200,56 +309,41 @@ class Slot:
     group: str = ""
 
 
-def fast_slots(node, before, spacing, check_at):
-    """A reference cycle, the node's kicks with a reference cycle after every REFERENCE_EVERY of them, and the
-    twice-charge kick at check_at."""
-    slots = [Slot("reference")]
-    for index, moment in enumerate(before):
-        if index and index % REFERENCE_EVERY == 0:
-            slots.append(Slot("reference"))
-        slots.append(Slot("kick", node.label, moment, node.charge, spacing, "sweep"))
-    return slots + [Slot("kick", node.label, check_at, 2 * node.charge, spacing, "double")]
-
-
-def common_slots(node, before, spacing, check_at):
-    """A reference cycle, kicks in consecutive cycles across the whole period, then cycles for the last kick's
-    later response. The twice-charge kick and a single kick at the same moment follow, each with free cycles after
-    it, because the bias core rings on for a cycle or two."""
-    slots = [Slot("reference")]
-    slots += [Slot("kick", node.label, moment, node.charge, spacing, "sweep") for moment in before]
-    slots += [Slot("tail", node.label, group="sweep") for _ in range(TAIL_CYCLES)]
-    gap = [Slot("tail", node.label) for _ in range(CHECK_GAP)]
-    return (slots + [Slot("kick", node.label, check_at, 2 * node.charge, spacing, "double")] + gap +
-            [Slot("kick", node.label, check_at, node.charge, spacing, "single")] + gap)
+def core_slots(node, before, spacing):
+    """Kicks in consecutive cycles across the whole period, then cycles for the last kick's later response, since
+    the bias core rings on for a cycle or two."""
+    slots = [Slot("kick", node.label, moment, node.charge, spacing, "sweep") for moment in before]
+    return slots + [Slot("tail", node.label, group="sweep") for _ in range(TAIL_CYCLES)]
 
 
 def pump_slots(node, before, spacing):
     """A kick on vctrl and the edges after it, then one of twice the charge. Its shift stays, so this comes last."""
-    slots = [Slot("reference"), Slot("kick", node.label, before, node.charge, spacing, "single")]
+    slots = [Slot("kick", node.label, before, node.charge, spacing, "single")]
     slots += [Slot("tail", node.label, group="single") for _ in range(PLATEAU_LAGS)]
     slots += [Slot("kick", node.label, before, 2 * node.charge, spacing, "double")]
     return slots + [Slot("tail", node.label, group="double") for _ in range(PLATEAU_LAGS)]
 
 
-def split(plans):
-    """Two runs of about equal length from the nodes' slot lists, keeping each node whole. A run ends on a
-    reference cycle, or on the pump's plan, whose shift stays."""
-    pump = [plan for plan in plans if plan[0] == "pump"]
-    rest = sorted((plan for plan in plans if plan[0] != "pump"), key=lambda plan: -len(plan[1]))
-    runs = [[], []]
-    for plan in rest:
-        runs[min((0, 1), key=lambda index: sum(len(slots) for _, slots in runs[index]))].append(plan)
-    ordered = [[slot for _, slots in run for slot in slots] + [Slot("reference")] for run in runs if run] or [[]]
-    shortest = min(ordered, key=len)
-    shortest += [slot for _, slots in pump for slot in slots]
-    return [run for run in ordered if run]
+def core_plan(nodes, period, tag):
+    """The bias core's run: a reference cycle, each core node's sweep with a reference cycle after it, and the pump's
+    plan last."""
+    slots = [Slot("reference")]
+    for node in nodes:
+        if node.kind == "core":
+            before, spacing = cycle_kicks(period, kick_count(node, tag))
+            slots += core_slots(node, before, spacing) + [Slot("reference")]
+    for node in nodes:
+        if node.kind == "pump":
+            before, spacing = cycle_kicks(period)
+            slots += pump_slots(node, before[-1], spacing)
+    return slots
 
 
 def kick_sources(slots, first_edge, period):
     """Behavioural current sources, one a node, with a Gaussian pulse of the slot's charge in each kicked cycle,
     its sigma PULSE_WIDTH of the kick spacing, so that the pulses of a sweep add up to a flat current."""
     terms = {}
-    for cycle, slot in enumerate(slots, start=SETTLE_CYCLES):
+    for cycle, slot in enumerate(slots):
         if slot.kind != "kick":
             continue
         centre = first_edge + cycle * period - slot.before
@@ -279,7 +373,7 @@ def hold_edges(time, clk_out, vdd, first_edge, period, cycles):
 def shifts(edges, slots, first_edge, period):
     """Each slot's hold-edge shift against the reference cycles, which are interpolated linearly over the run to
     take out a slow drift of the held loop."""
-    phase = edges - first_edge - (np.arange(len(slots)) + SETTLE_CYCLES) * period
+    phase = edges - first_edge - np.arange(len(slots)) * period
     reference = np.array([index for index, slot in enumerate(slots) if slot.kind == "reference"])
     if reference.size < 2:
         raise measure.MeasureError("fewer than two reference cycles in a kick run")
@@ -289,19 +383,50 @@ def shifts(edges, slots, first_edge, period):
 @dataclass
 class Response:
     """What the kicks on one node gave: the sensitivities (s/C, kicks by edges), the time each kick stands for (s),
-    the lasting shift (s/C), the twice-charge kick's shift against a single kick's, the largest shift (s), and
-    the larger of the window's end sensitivities as a share of the largest."""
+    the lasting shift (s/C), the twice-charge kick's shift against a single kick's, the largest shift (s), the
+    larger of the window's end sensitivities as a share of the largest, and the share of a kick's shift that the
+    next hold edge keeps."""
     response: np.ndarray
     weight: np.ndarray
     plateau: float
     linearity: float
     peak: float
     ends: float = 0.0
+    tail: float = 0.0
 
 
-def pump_response(node, own, period):
+def window_response(node, before, spacing, shift):
+    """A windowed node's sensitivities from its kicks' shifts (s, kicks by edges or one edge), in the order of
+    before; linearity comes later. A node kicked across the whole cycle has no window ends."""
+    values = np.asarray(shift, float) / node.charge
+    values = values[:, None] if values.ndim == 1 else values
+    if values.shape[0] < 2 or values.shape[0] != np.size(before):
+        raise measure.MeasureError(f"{node.label}: {values.shape[0]} shifts for {np.size(before)} kicks")
+    largest = float(np.max(np.abs(values[:, 0])))
+    if largest == 0:
+        raise measure.MeasureError(f"{node.label}: no kick moved the hold edge")
+    ends = 0.0 if node.kind == "cycle" else float(max(abs(values[0, 0]), abs(values[-1, 0])) / largest)
+    return Response(values, np.full(values.shape[0], spacing), 0.0, np.nan, largest * node.charge, ends)
+
+
+def core_response(node, slots, shift):
+    """A core node's sensitivities from its sweep: every kick's edge, and the later edges of the last kick, since
+    every earlier kick's later edge falls in the next kick's cycle."""
+    own = [(slot, value) for slot, value in zip(slots, shift) if slot.node == node.label and slot.group == "sweep"]
+    values = np.array([value for slot, value in own if slot.kind == "kick"]) / node.charge
+    tail = [value / node.charge for slot, value in own if slot.kind == "tail"]
+    weight = np.array([slot.width for slot, _ in own if slot.kind == "kick"])
+    if values.size < 2 or len(tail) != TAIL_CYCLES:
+        raise measure.MeasureError(f"{node.label}: {values.size} kicks and {len(tail)} later edges in its sweep")
+    response = np.zeros((values.size, 1 + len(tail)))
+    response[:, 0], response[-1, 1:] = values, tail
+    return Response(response, weight, 0.0, np.nan, float(np.max(np.abs(values)) * node.charge))
+
+
+def pump_response(node, slots, shift, period):
     """vctrl keeps a kick's charge, so its edges settle to a lasting shift: the mean of the edges after the first.
     A second kick of twice the charge must add twice that."""
+    own = [(slot, value) for slot, value in zip(slots, shift) if slot.node == node.label]
     single = np.array([value for slot, value in own if slot.group == "single"])
     double = np.array([value for slot, value in own if slot.group == "double"])
     if single.size < 2 or double.size < 2:
@@ -314,44 +439,12 @@ def pump_response(node, own, period):
                     float(np.max(np.abs(single))))
 
 
-def node_response(node, slots, shift, period):
-    """The node's sensitivities from its slots and the shifts measured in them."""
-    own = [(slot, value) for slot, value in zip(slots, shift) if slot.node == node.label]
-    if node.kind == "pump":
-        return pump_response(node, own, period)
-    sweep = [(slot, value) for slot, value in own if slot.group == "sweep" and slot.kind == "kick"]
-    double = [(slot, value) for slot, value in own if slot.group == "double"]
-    if len(sweep) < LEAST_KICKS or len(double) != 1:
-        raise measure.MeasureError(f"{node.label}: {len(sweep)} kicks and {len(double)} twice-charge kicks")
-    values = np.array([value for _, value in sweep]) / node.charge
-    weight = np.array([slot.width for slot, _ in sweep])
-    if node.kind == "common":
-        # the last kick's later edges; every earlier kick's later edge falls in the next kick's cycle
-        tail = [value / node.charge for slot, value in own if slot.group == "sweep" and slot.kind == "tail"]
-        response = np.zeros((values.size, 1 + len(tail)))
-        response[:, 0], response[-1, 1:] = values, tail
-        single = [value for slot, value in own if slot.group == "single" and slot.kind == "kick"]
-        ends = 0.0
-    else:
-        response = values[:, None]
-        single = [value * node.charge for (slot, _), value in zip(sweep, values) if slot.before == double[0][0].before]
-        ends = float(max(abs(values[0]), abs(values[-1])) / np.max(np.abs(values)))
-    if len(single) != 1 or single[0] == 0:
-        raise measure.MeasureError(f"{node.label}: no single kick to set the twice-charge kick against")
-    return Response(response, weight, 0.0, double[0][1] / single[0], float(np.max(np.abs(values)) * node.charge), ends)
+def peak_kick(response):
+    """Index of the kick with the largest shift on its own edge."""
+    return int(np.argmax(np.abs(response.response[:, 0])))
 
 
 # ---------------------------------------------------------------- runs
-
-def deck_text(period, band, vlock, table, step, cycles, first_edge=0.0, extra=""):
-    """The bench deck at the lock point, started from the bias table, with extra lines (kicks) before .tran."""
-    stop = first_edge + (cycles + 0.5) * period
-    parameters = {"period": period, "band0": band & 1, "band1": band >> 1, "vlock": vlock, "tstep": step,
-                  "tstop": stop}
-    text = sim.deck_text(DECK, parameters)
-    place = re.search(r"(?im)^\.tran\b", text)
-    return text[:place.start()] + table.initial(vlock, "xrutil.") + extra + text[place.start():]
-
 
 @dataclass
 class Reference:
@@ -364,13 +457,57 @@ class Reference:
     cpu: float
 
 
-def reference_run(corner, period, band, vlock, table, step, name):
+@dataclass
+class Setup:
+    """One frequency's lock point and reference run."""
+    corner: sim.Corner
+    tag: str
+    period: float
+    band: int
+    vlock: float
+    table: duty.BiasTable
+    step: float
+    reference: Reference = None
+
+
+def deck_text(setup, cycles, step=None):
+    """The bench deck at the lock point, started from the bias table."""
+    step = step or setup.step
+    parameters = {"period": setup.period, "band0": setup.band & 1, "band1": setup.band >> 1, "vlock": setup.vlock,
+                  "tstep": step, "tstop": (cycles + 0.5) * setup.period}
+    text = sim.deck_text(DECK, parameters)
+    place = re.search(r"(?im)^\.tran\b", text)
+    return text[:place.start()] + setup.table.initial(setup.vlock, "xrutil.") + text[place.start():]
+
+
+def restart_text(setup, index, stop, extra, control, step=None):
+    """The bench deck restarted at sample index of the reference run, with extra lines (kicks) and a control block
+    in place of its own. Every node of the circuit is held at its level there for the operating point and let go
+    at the start, and the input goes on as a PWL from the same point. The kit's internal device nodes (named with #)
+    take no .ic, so the operating point sets them, which uic could not. A restart ahead of the input's edge gave the
+    reference run's hold edge within 0.2 fs; later ones land up to 35 fs off on other time steps, so every restart
+    carries a zero-charge run of its own."""
+    step = step or setup.step
+    waves = setup.reference.waves
+    moment = waves["time"][index]
+    parameters = {"period": setup.period, "band0": setup.band & 1, "band1": setup.band >> 1, "vlock": setup.vlock,
+                  "tstep": step, "tstop": stop}
+    text = re.sub(r"(?im)^\.ic\b.*\n", "", sim.deck_text(DECK, parameters))
+    source = input_source(moment, stop, setup.period, setup.corner.vdd)
+    text, count = re.subn(r"(?im)^(vclk\s+clk_src\s+0\s+)pulse\(.*\)\s*$", rf"\g<1>{source}", text)
+    if count != 1:
+        raise measure.MeasureError(f"{DECK}: no pulse source vclk to restart")
+    held = "".join(f".ic v({name})={waves[name][index]:.9g}\n" for name in waves if name != "time" and "#" not in name)
+    # KLU orders the matrix in milliseconds, where the default solver takes 0.4 s for every transient
+    return text[:re.search(r"(?im)^\.tran\b", text).start()] + held + extra + ".options klu\n" + control
+
+
+def reference_run(setup, name):
     cycles = SETTLE_CYCLES + 2
-    text = deck_text(period, band, vlock, table, step, cycles)
-    text = re.sub(r"(?im)^run\s*$", "run\nwrite jitter_ref.raw", text, count=1)
-    result = sim.run(name, text, corner, SEED, timeout_minutes=30)
+    text = re.sub(r"(?im)^run\s*$", "run\nwrite jitter_ref.raw", deck_text(setup, cycles), count=1)
+    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=30)
     waves = read_raw(result.folder / "jitter_ref.raw")
-    vdd = corner.vdd
+    vdd = setup.corner.vdd
     falls = measure.crossings(waves["time"], waves["clk_out"], vdd / 2, rising=False)
     if falls.size < 2:
         raise measure.MeasureError(f"{name}: fewer than two hold edges")
@@ -381,52 +518,159 @@ def reference_run(corner, period, band, vlock, table, step, name):
             if node.net not in waves:
                 raise measure.MeasureError(f"{name}: no node {node.net} in the reference run")
             edges[node.label] = edge_before(waves["time"], waves[node.net], vdd, node.rising, last + 1e-15)
-    return Reference(waves, float(last % period), float(last), edges, result.cpu_seconds)
+    return Reference(waves, float(last % setup.period), float(last), edges, result.cpu_seconds)
 
 
-def kick_plan(reference, period, step):
-    """Every node's slots, [(kind, slots)], from the reference run's edges."""
-    plans = []
-    fast = [node for node in NODES if node.kind == "fast"]
-    for index, node in enumerate(fast):
-        edge = reference.edges[node.label]
-        until = node.until or (fast[index + 1].label if index + 1 < len(fast) else node.label)
+@dataclass
+class Group:
+    """Kicks of one windowed node from one restart: the reference sample it starts at, the time of the hold edge
+    there, the stop time, the kick spacing and the hold edges measured a run."""
+    node: Node
+    index: int
+    hold: float
+    stop: float
+    spacing: float
+    edges: int = 1
+
+
+def make_group(setup, node, lead, spacing, edges=1):
+    """A restart far enough ahead of a kick lead (s before the last hold edge) for its pulse."""
+    reference = setup.reference
+    index = restart_point(reference.waves["time"], reference.last_edge - lead - restart_lead(spacing))
+    hold = reference.last_edge - reference.waves["time"][index]
+    return Group(node, index, hold, hold + (edges - 1) * setup.period + END_MARGIN, spacing, edges)
+
+
+def group_run(setup, group, kicks, name, step=None):
+    """Hold-edge times (runs by edges, from the restart) of one restart's runs [(charge multiple, lead)], and the
+    CPU."""
+    step = step or setup.step
+    text = restart_text(setup, group.index, group.stop, window_source(group.node, group.spacing),
+                        window_control(step, group.stop, [(multiple, group.hold - lead) for multiple, lead in kicks]),
+                        step)
+    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60)
+    found = []
+    for index in range(len(kicks)):
+        waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
+        found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
+                                range(group.edges)))
+    return np.array(found), result.cpu_seconds
+
+
+@dataclass
+class Window:
+    """A windowed node's kicks: leads before the hold edge (s), their spacing, its restarts with the leads of their
+    kicks, and each restart's zero-charge hold edge once run."""
+    node: Node
+    before: np.ndarray
+    spacing: float
+    groups: list
+    zeros: list = None
+
+
+def window_plan(setup, node, step=None):
+    step = step or setup.step
+    reference = setup.reference
+    count = kick_count(node, setup.tag)
+    if node.kind == "cycle":
+        before, spacing = cycle_kicks(setup.period, count)
+    else:
+        fast = [other for other in NODES if other.kind == "fast"]
+        edge = reference.edges[node.edge or node.label]
+        if node.until:
+            until = node.until
+        else:
+            place = fast.index(node)
+            until = fast[place + 1].label if place + 1 < len(fast) else node.label
         relative = Edge(edge.crossing - reference.last_edge, edge.transition)
-        before, spacing = kick_window(relative, reference.edges[until].crossing - reference.last_edge, step, node.lead)
-        target = -(relative.crossing - 0.3 * relative.transition)
-        plans.append(("fast", fast_slots(node, before, spacing, before[np.argmin(np.abs(before - target))])))
-    before, spacing = cycle_kicks(period, step)
-    for node in NODES:
-        if node.kind == "common":
-            plans.append(("common", common_slots(node, before, spacing, before[len(before) // 2])))
-        elif node.kind == "pump":
-            plans.append(("pump", pump_slots(node, before[-1], spacing)))
-    return plans
+        # a fast net's kicks go one step apart up to MOST_KICKS, since 20 kicks 10 ps apart on the replica cell's
+        # slow stage gave 7 % less of its squared sensitivity than 33 kicks 5 ps apart
+        most = MOST_KICKS if node.kind == "fast" and count == FULL_KICKS else count
+        before, spacing = kick_window(relative, reference.edges[until].crossing - reference.last_edge, step,
+                                      node.lead, least=count, most=most)
+    after = (node.edges - 1) * setup.period
+    groups = [(make_group(setup, node, part[0], spacing, node.edges), part)
+              for part in window_groups(before, spacing, step, after)]
+    return Window(node, before, spacing, groups)
 
 
-def kick_run(corner, period, band, vlock, table, step, slots, first_edge, name):
-    """Each slot's hold-edge shift, the reference cycles' spread and the run's CPU."""
-    text = deck_text(period, band, vlock, table, step, SETTLE_CYCLES + len(slots), first_edge,
-                     kick_sources(slots, first_edge, period))
-    result = sim.run(name, text, corner, SEED, timeout_minutes=180)
-    waves = measure.read_wrdata(result.folder / "jitter.dat", ["clk_out", "hold", "rst", "trk", "vctrl"])
-    cycles = np.arange(len(slots)) + SETTLE_CYCLES
-    edges = hold_edges(waves["time"], waves["clk_out"], corner.vdd, first_edge, period, cycles)
-    found, spread = shifts(edges, slots, first_edge, period)
+def sweep_calls(setup, window, name, step=None):
+    """One call a restart: a zero-charge run, then a run a kick."""
+    return [(group_run, setup, group, [(0, 0.0)] + [(1, lead) for lead in leads], f"{name}_{index}", step)
+            for index, (group, leads) in enumerate(window.groups)]
+
+
+def sweep_shifts(window, results):
+    """Every kick's hold-edge shifts (s, kicks in the order of window.before by edges) from the restarts' results;
+    keeps each restart's zero-charge edge in the window."""
+    shift = {}
+    window.zeros = []
+    for (group, leads), (edges, _) in zip(window.groups, results):
+        window.zeros.append(edges[0, 0])
+        shift.update(zip(leads, edges[1:] - edges[0]))
+    return np.array([shift[lead] for lead in window.before])
+
+
+def window_check_call(setup, window, response, name):
+    """The twice-charge kick at the most sensitive moment. It comes from the restart that holds the single kick
+    there, so that both land on the same time steps. A gate node's check runs through the next hold edge from a
+    restart of its own, with zero-charge and single runs, to show that the kick is gone by then."""
+    lead = window.before[peak_kick(response)]
+    if window.node.kind == "gate":
+        group = make_group(setup, window.node, lead, window.spacing, edges=2)
+        return group_run, setup, group, [(0, 0.0), (1, lead), (2, lead)], name
+    place = next(index for index, (_, leads) in enumerate(window.groups) if np.any(leads == lead))
+    return group_run, setup, window.groups[place][0], [(2, lead)], name
+
+
+def window_checked(window, response, edges):
+    """The check run's edges into the response's linearity (and a gate node's tail)."""
+    peak = peak_kick(response)
+    single = response.response[peak, 0] * window.node.charge
+    if window.node.kind == "gate":
+        single, double = edges[1] - edges[0], edges[2] - edges[0]
+        response.linearity = double[0] / single[0] if single[0] else np.nan
+        response.tail = abs(double[1] / double[0]) if double[0] else np.inf
+        return
+    place = next(index for index, (_, leads) in enumerate(window.groups) if np.any(leads == window.before[peak]))
+    response.linearity = (edges[0, 0] - window.zeros[place]) / single if single else np.nan
+
+
+def core_run(setup, slots, name):
+    """Each slot's hold-edge shift in the bias core's run, restarted from the reference run, the reference cycles'
+    spread and the CPU."""
+    reference, period = setup.reference, setup.period
+    index = restart_point(reference.waves["time"], reference.last_edge - CORE_RESTART * period)
+    first = reference.last_edge - reference.waves["time"][index]
+    stop = first + (len(slots) - 0.5) * period
+    control = f".control\ntran {setup.step:.6g} {stop:.6g} 0 {setup.step:.6g}\nwrdata jitter.dat v(clk_out)\n.endc\n"
+    result = sim.run(name, restart_text(setup, index, stop, kick_sources(slots, first, period), control), setup.corner,
+                     SEED, timeout_minutes=180)
+    waves = measure.read_wrdata(result.folder / "jitter.dat", ["clk_out"])
+    edges = hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, first, period, range(len(slots)))
+    found, spread = shifts(edges, slots, first, period)
     return found, spread, result.cpu_seconds
 
 
-def kicks(corner, period, band, vlock, table, step, runs, first_edge, name):
-    """The runs side by side; {label: Response}, the largest reference spread and the CPU."""
+def core_check_call(setup, node, response, name):
+    """A zero-charge run, a single and a twice-charge kick at the sweep's most sensitive moment from one restart,
+    on the kicked cycle's edge only: the later edges of a sweep kick share their cycles with the next kicks."""
+    before, spacing = cycle_kicks(setup.period, kick_count(node, setup.tag))
+    lead = before[peak_kick(response)]
+    return group_run, setup, make_group(setup, node, lead, spacing), [(0, 0.0), (1, lead), (2, lead)], name
+
+
+def core_checked(response, edges):
+    single, double = edges[1, 0] - edges[0, 0], edges[2, 0] - edges[0, 0]
+    response.linearity = double / single if single else np.nan
+    response.peak = max(response.peak, abs(single))
+
+
+def parallel(calls):
+    """Results of (function, *arguments) calls, WORKERS at a time, in order."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(kick_run, corner, period, band, vlock, table, step, slots, first_edge, f"{name}_{index}")
-                for index, slots in enumerate(runs)]
-        done = [job.result() for job in jobs]
-    responses = {}
-    for slots, (found, _, _) in zip(runs, done):
-        for label in dict.fromkeys(slot.node for slot in slots if slot.node):
-            responses[label] = node_response(BY_LABEL[label], slots, found, period)
-    return responses, max(spread for _, spread, _ in done), sum(cpu for _, _, cpu in done)
+        jobs = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [job.result() for job in jobs]
 
 
 # ---------------------------------------------------------------- device noise
@@ -449,8 +693,8 @@ class Circuit:
 
     def __init__(self, flat):
         self.nets, self.gates, self.channels = set(), set(), {}
-        for line in flat.lower().split("\n"):
-            words = line.split()
+        for text in flat.lower().split("\n"):
+            words = text.split()
             if len(words) > 5 and words[0].startswith("n."):
                 ends = (words[1], words[3])
                 self.gates.add(words[2])
@@ -495,11 +739,8 @@ def probe_text(deck, parameters, probe, held):
     old = re.escape(default[1])
     text = re.sub(rf"(?im)^(lfeed\s+feed\s+|itest\s+0\s+){old}(?=\s)", rf"\g<1>{probe}", text)
     text = re.sub(rf"(?im)^(\.noise\s+v\(){old}\)", rf"\g<1>{probe})", text)
-    lines = []
-    for line in text.split("\n"):
-        if not re.match(r"(?i)^vhold_", line):
-            lines.append(line)
-    place = next(index for index, line in enumerate(lines) if re.match(r"(?i)^vfeed\b", line))
+    lines = [text_line for text_line in text.split("\n") if not re.match(r"(?i)^vhold_", text_line)]
+    place = next(index for index, text_line in enumerate(lines) if re.match(r"(?i)^vfeed\b", text_line))
     sources = [f"vheld_{index} {net} 0 {volts:.6g}" for index, (net, volts) in enumerate(sorted(held.items()))]
     return "\n".join(lines[:place] + sources + lines[place:])
 
@@ -516,8 +757,18 @@ def level(waves, net, moment=None, span=None):
 
 
 def noise_run(corner, deck, parameters, probe, held, name):
-    """(frequency, A^2/Hz, CPU) of the noise current into the probed net."""
-    result = sim.run(name, probe_text(deck, parameters, probe, held), corner, SEED, timeout_minutes=20)
+    """(frequency, A^2/Hz, CPU) of the noise current into the probed net. The decks find their operating point by
+    source stepping, which failed on the nb probe at the 1.6 GHz lock point; such a probe runs again with the
+    pseudo-transient alone (which in turn failed on vcp at 3.2 GHz, where source stepping worked)."""
+    text = probe_text(deck, parameters, probe, held)
+    try:
+        result = sim.run(name, text, corner, SEED, timeout_minutes=20)
+    except sim.SimulationError as error:
+        log(f"{name}: {error}; again with the pseudo-transient alone")
+        text, count = re.subn(r"(?im)^(\.option\s+gminsteps=0)\s*$", r"\1 srcsteps=0 noopiter", text)
+        if count != 1:
+            raise
+        result = sim.run(f"{name}_optran", text, corner, SEED, timeout_minutes=20)
     frequency, density = noise.read_density(result.folder / "noise.dat", name)
     return frequency, density, result.cpu_seconds
 
@@ -564,20 +815,28 @@ def sources(corner, period, responses, densities):
 
 def integrals(response):
     """(integral of Gamma, integral of Gamma squared) over every kick and edge."""
-    return float(response.weight @ response.response.sum(axis=1)), float(response.weight @ (response.response ** 2).sum(axis=1))
+    return (float(response.weight @ response.response.sum(axis=1)),
+            float(response.weight @ (response.response ** 2).sum(axis=1)))
 
 
-def check_kicks(responses):
-    """Reasons against the kicks: a non-linear kick, a shift beyond the small-signal range, or a window that cuts
-    the sensitivity off."""
+def check_kicks(responses, shares=None, minor=()):
+    """Reasons against the kicks: a non-linear kick (or a check that did not run), a shift beyond the small-signal
+    range, a window that cuts the sensitivity off, a gate node whose kick lasts into the next cycle, and a net
+    kicked only a few times that carries a share of the variance that needs the full sweep."""
     reasons = []
     for label, found in responses.items():
-        if abs(found.linearity / 2 - 1) > LINEARITY_TOLERANCE:
+        if not abs(found.linearity / 2 - 1) <= LINEARITY_TOLERANCE:
             reasons.append(f"{label}: twice the charge gave {found.linearity:.3f} times the shift")
         if found.peak > LARGEST_SHIFT:
             reasons.append(f"{label}: a kick moved the edge by {found.peak * 1e12:.2f} ps")
         if found.ends > WINDOW_END_SHARE:
             reasons.append(f"{label}: the window's end kicks keep {100 * found.ends:.0f} % of the peak sensitivity")
+        if found.tail > TAIL_SHARE:
+            reasons.append(f"{label}: the next hold edge keeps {100 * found.tail:.0f} % of a kick's shift")
+    for label in minor:
+        if shares[label] >= MINOR_SHARE_PCT:
+            reasons.append(f"{label}: {shares[label]:.2f} % of the variance from {FEW_KICKS} kicks, which needs "
+                           f"{FULL_KICKS}")
     return reasons
 
 
@@ -598,19 +857,46 @@ def frequency_run(corner, frequency_ghz, step_check):
     band, vlock, held, _, spent = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
     cpu += spent
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held)")
+    setup = Setup(corner, tag, period, band, vlock, table, step)
 
     # edges and device noise
-    reference = reference_run(corner, period, band, vlock, table, step, f"jitter_reference_{tag}")
-    densities, spent = device_noise(corner, reference, period, tag)
-    cpu += reference.cpu + spent
+    setup.reference = reference_run(setup, f"jitter_reference_{tag}")
+    densities, spent = device_noise(corner, setup.reference, period, tag)
+    cpu += setup.reference.cpu + spent
 
-    # sensitivities
-    plans = kick_plan(reference, period, step)
-    runs = split(plans)
-    log(f"{tag}: {sum(len(run) for run in runs)} kick cycles in {len(runs)} runs")
-    responses, spread, spent = kicks(corner, period, band, vlock, table, step, runs, reference.first_edge,
-                                     f"jitter_kicks_{tag}")
-    cpu += spent
+    # sensitivities: windowed nodes from restarts, the bias core and the pump in one run
+    windows = [window_plan(setup, node) for node in NODES if node.windowed]
+    slots = core_plan(NODES, period, tag)
+    calls = [(core_run, setup, slots, f"jitter_core_{tag}")]
+    for window in windows:
+        calls += sweep_calls(setup, window, f"jitter_{window.node.label}_{tag}")
+    log(f"{tag}: {sum(len(window.before) for window in windows)} kicks in {len(calls) - 1} restarts, "
+        f"{len(slots)} cycles in the bias core's run")
+    results = parallel(calls)
+    (found, spread, spent), results = results[0], results[1:]
+    cpu += spent + sum(result[1] for result in results)
+    responses = {}
+    for window in windows:
+        count = len(window.groups)
+        responses[window.node.label] = window_response(window.node, window.before, window.spacing,
+                                                       sweep_shifts(window, results[:count]))
+        results = results[count:]
+    core = [node for node in NODES if node.kind == "core"]
+    for node in core:
+        responses[node.label] = core_response(node, slots, found)
+    pump = next(node for node in NODES if node.kind == "pump")
+    responses[pump.label] = pump_response(pump, slots, found, period)
+
+    # checks at each node's most sensitive moment
+    calls = [window_check_call(setup, window, responses[window.node.label], f"jitter_check_{window.node.label}_{tag}")
+             for window in windows]
+    calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
+    results = parallel(calls)
+    cpu += sum(result[1] for result in results)
+    for window, (edges, _) in zip(windows, results):
+        window_checked(window, responses[window.node.label], edges)
+    for node, (edges, _) in zip(core, results[len(windows):]):
+        core_checked(responses[node.label], edges)
 
     # budget
     frequency, spectra, variances = noise.budget(sources(corner, period, responses, densities), frequency_ghz * 1e9,
@@ -625,30 +911,39 @@ def frequency_run(corner, frequency_ghz, step_check):
     for label, (rms, share) in parts.items():
         figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
         figures[f"share_{label}_{tag}_pct"] = share
-    for label, found in responses.items():
-        figures[f"kick_{label}_fc"] = 1e15 * BY_LABEL[label].charge
-        figures[f"peak_shift_{label}_{tag}_ps"] = 1e12 * found.peak
-        figures[f"linearity_{label}_{tag}"] = found.linearity
+    for node in NODES:
+        found = responses[node.label]
+        figures[f"kick_{node.label}_fc"] = 1e15 * node.charge
+        if node.kind != "pump":
+            figures[f"kicks_{node.label}_{tag}"] = found.response.shape[0]
+        figures[f"peak_shift_{node.label}_{tag}_ps"] = 1e12 * found.peak
+        figures[f"linearity_{node.label}_{tag}"] = found.linearity
+        if node.kind in ("fast", "gate"):
+            figures[f"window_end_{node.label}_{tag}_pct"] = 100 * found.ends
+        if node.kind == "gate":
+            figures[f"next_edge_{node.label}_{tag}_pct"] = 100 * found.tail
     figures[f"reference_spread_{tag}_fs"] = 1e15 * spread
     figures[f"step_{tag}_ps"] = 1e12 * step
 
     # the same kicks at half the step
     if step_check:
-        fine, _, spent = kicks(corner, period, band, vlock, table, step / 2, runs_for(plans, STEP_CHECK_NODES),
-                               reference.first_edge, f"jitter_half_step_{tag}")
-        cpu += spent
-        for label in STEP_CHECK_NODES:
-            (coarse_sum, coarse_square), (fine_sum, fine_square) = integrals(responses[label]), integrals(fine[label])
-            figures[f"half_step_{label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
-            figures[f"half_step_{label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
+        for window in windows:
+            if window.node.label not in STEP_CHECK_NODES:
+                continue
+            results = parallel(sweep_calls(setup, window, f"jitter_half_step_{window.node.label}_{tag}", step / 2))
+            cpu += sum(result[1] for result in results)
+            fine = window_response(window.node, window.before, window.spacing, sweep_shifts(window, results))
+            coarse_sum, coarse_square = integrals(responses[window.node.label])
+            fine_sum, fine_square = integrals(fine)
+            figures[f"half_step_{window.node.label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
+            figures[f"half_step_{window.node.label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
     figures[f"cpu_s_{tag}"] = cpu
-    return figures, 1e12 * total, check_kicks(responses)
-
-
-def runs_for(plans, labels):
-    """The plans of the named nodes, in two runs."""
-    chosen = [(kind, slots) for kind, slots in plans if any(slot.node in labels for slot in slots)]
-    return split(chosen)
+    minor = sorted(MINOR.get(tag, ()), key=[node.label for node in NODES].index)
+    note = (f"{tag}: {', '.join(label for label in minor if BY_LABEL[label].kind != 'pump')} had {FEW_KICKS} kicks "
+            f"each as nets under 0.8 % of the variance in the CI records, and their shares above come from those "
+            f"kicks" if minor else "")
+    shares = {label: share for label, (_, share) in parts.items()}
+    return figures, 1e12 * total, check_kicks(responses, shares, minor), note
 
 
 def frequencies():
@@ -667,8 +962,10 @@ def main():
     for frequency_ghz in frequencies():
         tag = tag_of(frequency_ghz)
         check = options.step_check and frequency_ghz == max(frequencies())
-        figures, totals[tag], found = frequency_run(corner, frequency_ghz, check)
+        figures, totals[tag], found, note = frequency_run(corner, frequency_ghz, check)
         print_figures(figures)
+        if note:
+            print(note, flush=True)
         reasons += [f"{tag}: {reason}" for reason in found]
         cpu += figures[f"cpu_s_{tag}"]
     tag, worst = noise.worst(totals)
@@ -676,7 +973,8 @@ def main():
     if len(totals) > 1:
         print(f"hold_rms_worst_frequency = {tag}")
     print(f"cpu_s = {cpu:.4g}")
-    print("hold_rms_ps is an estimate from device noise and simulated sensitivities, not from a noiseless transient")
+    print("hold_rms_ps and every share are estimates from device noise and simulated sensitivities, not from a "
+          "noiseless transient")
     if reasons:
         raise measure.MeasureError("; ".join(reasons))
 

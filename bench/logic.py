@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -204,6 +205,10 @@ def main():
         print(f"listed_misses = {totals['listed_misses']}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
+
+    # Icarus CPU of the compiles and runs, for the CPU table; no ngspice runs here
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
     return 1 if errors else 0
 
 

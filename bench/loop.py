@@ -2,11 +2,11 @@
 """Closed loop on transistors at one corner under the logic rutil_ctrl (d_cosim): 80 input cycles from the PFD's
 release (3.2 GHz unless --fin), 50 % setting, from 30 ps short of lock.
 
-The band and the start voltage come from held runs of the line. The logic is taken to that start through its
-register port, as a host would do it: rst_n is released, BAND is written with the band, and CTRL is written to
-manual mode with hold, so the PFD stays off, no preset is made and vctrl keeps its .ic. At the settle time CTRL is
-written to manual mode without hold, and the logic releases the PFD and runs its lock detection itself. The logic
-has no input, register or mode that exists only for benches.
+The band and the start voltage come from held runs of the line, each started from a table of the seed's settled
+bias. The logic is taken to that start through its register port, as a host would do it: rst_n is released, BAND
+is written with the band, and CTRL is written to manual mode with hold, so the PFD stays off, no preset is made and
+vctrl keeps its .ic. At the settle time CTRL is written to manual mode without hold, and the logic releases the PFD
+and runs its lock detection itself. The logic has no input, register or mode that exists only for benches.
 """
 
 import argparse
@@ -18,18 +18,28 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rutil import cosim, line, measure, sim  # noqa: E402
+import duty  # noqa: E402
 import model  # noqa: E402
 
 CODE = 3
 CYCLES = 80
 START_ERROR_PS = -30.0
 START_TOLERANCE_PS = 2.0
+# The model's line table gets a held point this near the lock, so that the model's gain from the start to the lock
+# is measured there and not taken across the steep slow end of the window.
+LOCK_POINT_TOLERANCE_PS = 3.0
 LOCK_BAND_PS = 3.0
 # half-width of the window sampler's lock window, about 10 ps
 LOCK_WINDOW_PS = 10.0
 SEED = 1001
 POWER_CYCLES = 20
-STEPS_PER_CYCLE = 200
+# 156 steps a cycle (2 ps at 3.2 GHz) take about a quarter less CPU than 200. The static error at ff, where the
+# pump's pulses are 6 ps wide, follows the step: 0.194, 0.097 and -0.013 ps at 1.56, 2 and 2.5 ps, so the step
+# stays at 2 ps, where the figure moves by one such step change.
+STEPS_PER_CYCLE = 156
+# held runs: two cycles to settle from the bias table, then three whole edges through the line
+HELD_SETTLE_CYCLES = 2
+HELD_CYCLES = 6
 PROBES = ["ph0", "ph10", "vctrl", "clk_out", "idd", "clk_div4", "rst_n", "en", "preset", "b1", "b0", "locked",
           "rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1", "rdata0"]
 FLAGS = ["early", "late", "harm", "vlo", "vhi"]
@@ -58,44 +68,54 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def choose_band(corner, period):
-    """The first band, from band 0, whose held line reaches the start error at the window's fast end and T at its
-    slow end, as the search takes it; only the bands tried are run. A line that loses its pulses at the slow end
-    is slower than T there."""
-    for band in range(4):
-        fast = line.error_at(corner, band, period, line.WINDOW[1], SEED, f"loop_b{band}_fast", line.COARSE_STEPS)
+class HeldLine:
+    """Held runs of the line at one corner and seed, at the loop's step, the bias started from the seed's table."""
+
+    def __init__(self, corner, period, seed):
+        self.corner, self.period, self.seed = corner, period, seed
+        self.table = duty.bias_table(corner, seed, "loop_bias")[0]
+        self.runs = 0
+
+    def error(self, band, vctrl):
+        """Held line delay less the period, ps."""
+        self.runs += 1
+        return line.held_run(self.corner, band, self.period, vctrl, self.seed, f"loop_held{self.runs}", STEPS_PER_CYCLE,
+                             HELD_SETTLE_CYCLES * self.period, HELD_CYCLES * self.period, self.table.initial(vctrl))[0]
+
+    def error_or_slow(self, band, vctrl):
+        """The held error, or inf for a line that loses its pulses, which is slower than T."""
         try:
-            slow = line.error_at(corner, band, period, line.WINDOW[0], SEED, f"loop_b{band}_slow", line.COARSE_STEPS)
+            return self.error(band, vctrl)
         except measure.MeasureError as error:
-            log(f"band {band}: at {line.WINDOW[0]} V {error}")
-            slow = np.inf
+            log(f"band {band}: at {vctrl:.4f} V {error}")
+            return np.inf
+
+
+def choose_band(held):
+    """The first band, from band 0, whose held line reaches the start error at the window's fast end and T at its
+    slow end, as the search takes it; only the bands tried are run."""
+    for band in range(4):
+        fast = held.error(band, line.WINDOW[1])
+        slow = held.error_or_slow(band, line.WINDOW[0])
         log(f"band {band}: held error {fast:+.1f} ps at {line.WINDOW[1]} V, {slow:+.1f} ps at {line.WINDOW[0]} V")
         if fast <= START_ERROR_PS and slow >= 0:
             return band, {line.WINDOW[1]: fast, line.WINDOW[0]: slow}
     raise measure.MeasureError("no band reaches both the start point and T inside the window")
 
 
-def start_voltage(corner, band, period, ends, steps=4):
-    """(vctrl at which the held line is START_ERROR_PS from T, every held point {vctrl: error in ps}): first
-    interpolated between the band's two held ends (or a second point near the fast end, if the slow end lost its
-    pulses), then secant steps on held runs."""
-    if np.isfinite(ends[line.WINDOW[0]]):
-        tried, errors = list(ends), list(ends.values())
-    else:
-        tried = [line.WINDOW[1], line.WINDOW[1] - 0.03]
-        errors = [ends[line.WINDOW[1]], line.error_at(corner, band, period, tried[1], SEED, "loop_start")]
-    for step in range(steps):
-        slope = (errors[-1] - errors[-2]) / (tried[-1] - tried[-2])
-        if not slope < 0:
-            raise measure.MeasureError(f"the held error does not fall with vctrl: {errors}")
-        tried.append(float(np.clip(tried[-1] + (START_ERROR_PS - errors[-1]) / slope, line.WINDOW[0], line.WINDOW[1])))
-        errors.append(line.error_at(corner, band, period, tried[-1], SEED, f"loop_start{step}"))
-        if abs(errors[-1] - START_ERROR_PS) <= START_TOLERANCE_PS:
-            break
-    log("start: " + ", ".join(f"{volts:.4f} V gives {error:+.1f} ps" for volts, error in zip(tried, errors)))
-    if abs(errors[-1] - START_ERROR_PS) > START_TOLERANCE_PS:
-        raise measure.MeasureError(f"the start search ended {errors[-1] - START_ERROR_PS:+.1f} ps from its target")
-    return tried[-1], dict(zip(tried, errors))
+def start_voltage(held, band, ends):
+    """(vctrl at which the held line is within START_TOLERANCE_PS of START_ERROR_PS from T, every held point
+    {vctrl: error in ps}), by a bracketing search from the band's two ends, then a held point near the lock."""
+    points = dict(ends)
+    try:
+        vctrl = line.search_voltage(lambda volts: held.error_or_slow(band, volts), points, START_ERROR_PS,
+                                    held.period, START_TOLERANCE_PS)
+    finally:
+        log("start: " + ", ".join(f"{volts:.4f} V gives {error:+.1f} ps" for volts, error in points.items()))
+    near = line.search_voltage(lambda volts: held.error_or_slow(band, volts), points, 0.0, held.period,
+                               LOCK_POINT_TOLERANCE_PS)
+    log(f"near lock: {near:.4f} V gives {points[near]:+.1f} ps")
+    return vctrl, points
 
 
 def deck_parameters(period, band, vctrl, step, cycles):
@@ -114,7 +134,20 @@ def deck_parameters(period, band, vctrl, step, cycles):
             "b1": band >> 1, "vstart": vctrl}, schedule
 
 
-def logic_figures(corner, period, band, waves, schedule):
+def release_edge(time_axis, en, ph0, threshold, after, step):
+    """(en's first rise after the moment given, the ph0 edge that releases the PFD): the last ph0 edge before en if
+    it came less than a time step ahead, else the first one after en.
+
+    en reaches the PFD's retimer within a few ps of a ph0 edge at every corner, and the bridges from the logic place
+    it up to a time step late. At ss with 2.5 ps steps en crossed 0.5 ps after a ph0 edge, and the retimer still let
+    the PFD go on that edge."""
+    enabled, following = cosim.release_edge(time_axis, en, ph0, threshold, after)
+    edges = measure.crossings(time_axis, ph0, threshold)
+    ahead = edges[(edges <= enabled) & (edges > enabled - step)]
+    return enabled, float(ahead[-1]) if ahead.size else following
+
+
+def logic_figures(corner, period, band, waves, schedule, step):
     """Checks that the logic took the host's writes and reached the start as planned, and its own lock flag.
     Returns the figures and the time at which en rose."""
     half = corner.vdd / 2
@@ -134,7 +167,7 @@ def logic_figures(corner, period, band, waves, schedule):
     runs = cosim.state_runs(moments, states)
     log("logic: " + ", ".join(f"{name} from {moment * 1e9:.2f} ns" for moment, name in runs))
 
-    enabled, released = cosim.release_edge(time_axis, waves["en"], waves["ph0"], half, after=schedule["settle"])
+    enabled, released = release_edge(time_axis, waves["en"], waves["ph0"], half, schedule["settle"], step)
     path = [name for moment, name in runs if moment < enabled]
     if path != ["WAIT_RDY", "HOLD", "RELEASE"]:
         raise measure.MeasureError(f"the logic went {' '.join(path)} before it released the PFD, not WAIT_RDY HOLD RELEASE")
@@ -199,24 +232,33 @@ def figures(corner, period, waves, released, stop, cycles):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--fin", type=float, default=3.2, help="input frequency, GHz")
-    parser.add_argument("--step", type=float, help="largest time step, ps (default: a 200th of the period)")
+    parser.add_argument("--step", type=float, help=f"largest time step, ps (default: a {STEPS_PER_CYCLE}th of the "
+                        f"period, {line.MAX_STEP * 1e12:g} ps at most)")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="input cycles after the PFD's release")
+    parser.add_argument("--seed", type=int, default=SEED, help="mismatch seed")
+    parser.add_argument("--start-only", action="store_true", help="find the band and the start voltage, then stop")
     options = parser.parse_args()
     corner = sim.current_corner()
     period = 1e-9 / options.fin
-    step = options.step * 1e-12 if options.step else period / STEPS_PER_CYCLE
+    step = options.step * 1e-12 if options.step else line.step_for(period, STEPS_PER_CYCLE)
     started = time.time()
 
-    band, ends = choose_band(corner, period)
-    vctrl, held = start_voltage(corner, band, period, ends)
+    held_line = HeldLine(corner, period, options.seed)
+    band, ends = choose_band(held_line)
+    vctrl, held = start_voltage(held_line, band, ends)
     tuning_cpu = sim.spent["cpu_seconds"]
+    if options.start_only:
+        for name, value in {"band": band, "start_vctrl_v": vctrl, "start_held_err_ps": held[vctrl],
+                            "held_runs": held_line.runs, "cpu_s": tuning_cpu}.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     _, build_cpu = cosim.build(sim.work_folder("loop"))
     parameters, schedule = deck_parameters(period, band, vctrl, step, options.cycles)
-    result = sim.run_deck("loop", "bench/loop.sp", corner, parameters, seed=SEED, timeout_minutes=80)
+    result = sim.run_deck("loop", "bench/loop.sp", corner, parameters, seed=options.seed, timeout_minutes=80)
     cosim.check_log(result.log, "loop")
     waves = measure.read_wrdata(result.folder / "loop.dat", PROBES + FLAGS)
-    logic, released = logic_figures(corner, period, band, waves, schedule)
+    logic, released = logic_figures(corner, period, band, waves, schedule, step)
     values, transient = figures(corner, period, waves, released, schedule["stop"], options.cycles)
     np.savetxt(result.folder / "lock.csv", transient, fmt="%.6g", delimiter=",", header="cycle,error_ps,vctrl_v")
     values |= logic
@@ -225,14 +267,14 @@ def main():
     # the model on the same step, with parameters from this corner's block benches and the loop's own held runs
     errors = transient[:, 1]
     values["model_err_pct"], model_figures, model_errors = model.loop_comparison(
-        corner, period, band, held, vctrl, errors, START_ERROR_PS, options.cycles, SEED, result.folder)
+        corner, period, band, held, vctrl, errors, START_ERROR_PS, options.cycles, options.seed, result.folder)
     np.savetxt(result.folder / "model_step.csv", np.column_stack([np.arange(model_errors.size), model_errors]),
                fmt="%.6g", delimiter=",", header="cycle,error_ps")
     if "logic_locked_cycle" in model_figures:
         values["model_logic_locked_cycle"] = model_figures["logic_locked_cycle"]
     values |= {"band": band, "start_vctrl_v": vctrl, "devices": result.devices, "step_ps": step * 1e12,
                "cpu_tuning_s": tuning_cpu, "cpu_logic_build_s": build_cpu, "cpu_loop_s": result.cpu_seconds,
-               "cpu_model_s": sim.spent["cpu_seconds"] - loop_cpu}
+               "cpu_model_s": sim.spent["cpu_seconds"] - loop_cpu, "cpu_s": sim.spent["cpu_seconds"] + build_cpu}
     log(f"tuning, build and loop took {time.time() - started:.0f} s of wall time")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

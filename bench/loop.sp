@@ -4,7 +4,7 @@
 
 * The host releases rst_n, writes BAND, then CTRL manual with hold, and at settle CTRL manual without hold.
 * Each write holds the bus for one logic cycle, and between writes the host reads STATUS.
-.param period=312.5p first_edge=100p release=178p access=2.3n settle=9.8n stop=40n step=1.5625p
+.param period=312.5p first_edge=100p release=178p access=2.3n settle=9.8n stop=40n step=2p
 .param b0=0 b1=0 vstart=0.34
 .param cycle={4*period} edge=20p
 

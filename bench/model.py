@@ -24,13 +24,17 @@ COLD_LIMIT_US = 10
 CHARGE_DECK = "bench/charge.sp"
 CHARGE_PERIOD = pump.PERIOD
 CHARGE_SKEW = 20e-12
-CHARGE_SETTLE_CYCLES = 10
+# The pump's servo creeps for tens of cycles after a uic start, and at ss its balance point still moves by 0.01 ps
+# between 10 and 16 cycles of settling. Six cycles move it by at most 0.007 ps against ten.
+CHARGE_SETTLE_CYCLES = 6
 CHARGE_CYCLES = 2
 CHARGE_STEPS = 200
 PUMP_VOLTS = (line.WINDOW[0], sum(line.WINDOW) / 2, line.WINDOW[1])
 
-# a healthy bias is up within a nanosecond; only a slow one is run again, for 3 us
-BIAS_RUNS = ((20e-9, 10e-12), (3e-6, 100e-12))
+# a healthy bias is up within a nanosecond of the release at 1 ns; only a slow one is run again, for 3 us
+BIAS_RUNS = ((5e-9, 10e-12), (3e-6, 100e-12))
+# the vctrl monitor's trips move by less than 0.3 uV from this step to a quarter of it
+VMON_STEP = "2p"
 TIMING_PROBES = ["ph0", "hold", "clk_in", "reff"]
 OUTPATH_PROBES = ["ph5", "hold", "reff", "clk_out"]
 
@@ -89,9 +93,9 @@ def pump_point(corner, vstart, seed, tag):
 
 # ---------------------------------------------------------------- line, bias, output path, monitors
 
-def line_tables(corner, pool, seed, tag="model"):
+def line_tables(corner, pool, seed, tag="model", kept=None):
     """{band: [(vctrl, delay in ps), ...]} ascending in vctrl, from each band's held ends."""
-    fast, slow = dline.band_ends(corner, pool, seed, tag)
+    fast, slow = dline.band_ends(corner, pool, seed, tag, kept)
     return {band: [(slow[band][2], slow[band][0] * 1e12), (line.WINDOW[1], fast[band][0] * 1e12)]
             for band in dline.BANDS}
 
@@ -101,18 +105,23 @@ def first_after(edges, moments):
     return np.asarray(found, float)
 
 
-def input_timing(corner, seed):
-    """(clk_in to ph0, clk_in to the hold tap, clk_in falling to reff rising) in ps, from band 0's held fast end."""
+def input_timing(corner, seed, held=None):
+    """(clk_in to ph0, clk_in to the hold tap, clk_in falling to reff rising) in ps, from band 0's held fast end:
+    held, its (waves, start of the measured edges, period) where the bench has run it already, else a run of its
+    own."""
     period = dline.FAST_PERIOD[0]
-    rows, waves, _ = dline.held_run(corner, 0, line.WINDOW[1], period, line.step_for(period, dline.STEPS),
-                                    "model_timing", seed)
+    if held is None or held[2] != period:
+        _, waves, _, start = dline.held_run(corner, 0, line.WINDOW[1], period, line.step_for(period, dline.STEPS),
+                                            "model_timing", seed, dline.FAST_SETTLE_CYCLES, dline.FAST_REACH)
+    else:
+        waves, start, _ = held
     time, half = waves["time"], corner.vdd / 2
     rises = measure.crossings(time, waves["clk_in"], half)
     falls = measure.crossings(time, waves["clk_in"], half, rising=False)
-    launch = rises[rises > dline.SETTLE_TIME][:2]
+    launch = rises[rises > start][:2]
     to_ph0 = first_after(measure.crossings(time, waves["ph0"], half), launch) - launch
     to_hold = first_after(measure.crossings(time, waves["hold"], half), launch) - launch
-    dropped = falls[falls > dline.SETTLE_TIME][:2]
+    dropped = falls[falls > start][:2]
     to_reff = first_after(measure.crossings(time, waves["reff"], half), dropped) - dropped
     return tuple(float(np.mean(value)) * 1e12 for value in (to_ph0, to_hold, to_reff))
 
@@ -177,23 +186,30 @@ def divider_delay(corner):
     return monitors.div4_run(corner, 1.6e9)["div4_1p6_delay_ps"]
 
 
+def block_jobs(pool, corner, seed, pump_volts, tag):
+    """Every block bench but the line and the input timing, submitted to pool."""
+    return {
+        "pump": [pool.submit(pump_point, corner, volts, seed, f"{tag}_pump{index}") for index, volts in enumerate(pump_volts)],
+        "out": pool.submit(output_path, corner, seed),
+        "bias": pool.submit(bias_startup, corner, seed),
+        "preset": pool.submit(preset_pull, corner, seed),
+        "window": pool.submit(monitors.window_edges, corner),
+        "vmon": pool.submit(monitors.vmon, corner, False, VMON_STEP),
+        "clkdet": pool.submit(monitors.clkdet, corner, 1),
+        "div4": pool.submit(divider_delay, corner),
+    }
+
+
 def block_parameters(corner, seed=None):
-    """Every parameter of the model at this corner, from the block benches, as {name: value}."""
+    """Every parameter of the model at this corner, from the block benches, as {name: value}. The input timing
+    comes from band 0's fast end of the line tables."""
+    kept = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {
-            "pump": [pool.submit(pump_point, corner, volts, seed, f"model_pump{index}") for index, volts in enumerate(PUMP_VOLTS)],
-            "timing": pool.submit(input_timing, corner, seed),
-            "out": pool.submit(output_path, corner, seed),
-            "bias": pool.submit(bias_startup, corner, seed),
-            "preset": pool.submit(preset_pull, corner, seed),
-            "window": pool.submit(monitors.window, corner),
-            "vmon": pool.submit(monitors.vmon, corner),
-            "clkdet": pool.submit(monitors.clkdet, corner),
-            "div4": pool.submit(divider_delay, corner),
-        }
-        tables = line_tables(corner, pool, seed)
+        jobs = block_jobs(pool, corner, seed, PUMP_VOLTS, "model")
+        tables = line_tables(corner, pool, seed, kept=kept)
         found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
                  for key, value in jobs.items()}
+    found["timing"] = input_timing(corner, seed, kept.get(0))
     return assemble(corner.name, tables, found)
 
 
@@ -303,17 +319,7 @@ def loop_parameters(corner, period, band, held, start, seed):
     volts, delays = zip(*table)
     lock = float(np.interp(period * 1e12, delays[::-1], volts[::-1]))
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {
-            "pump": [pool.submit(pump_point, corner, point, seed, f"loop_pump{index}") for index, point in enumerate((lock, start))],
-            "timing": pool.submit(input_timing, corner, seed),
-            "out": pool.submit(output_path, corner, seed),
-            "bias": pool.submit(bias_startup, corner, seed),
-            "preset": pool.submit(preset_pull, corner, seed),
-            "window": pool.submit(monitors.window, corner),
-            "vmon": pool.submit(monitors.vmon, corner),
-            "clkdet": pool.submit(monitors.clkdet, corner),
-            "div4": pool.submit(divider_delay, corner),
-        }
+        jobs = block_jobs(pool, corner, seed, (lock, start), "loop") | {"timing": pool.submit(input_timing, corner, seed)}
         found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
                  for key, value in jobs.items()}
     return assemble(corner.name, {other: table if other == band else [] for other in dline.BANDS}, found)
@@ -380,6 +386,7 @@ def main():
     for name in ("t_rdy_ps", "cp_gain1", "cp_offset_ps", "cp_tpre_ps", "cp_vpre", "vmon_lo", "vmon_hi"):
         print(f"param_{name} = {params[name]:.6g}")
     print(f"cpu_blocks_s = {blocks_cpu:.6g}")
+    print(f"cpu_s = {sim.spent['cpu_seconds']:.6g}")
 
 
 if __name__ == "__main__":

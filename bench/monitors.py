@@ -40,11 +40,11 @@ def waves(result, names):
     return measure.read_wrdata(result.folder / "waves.txt", names)
 
 
-def transient(stop, names):
+def transient(stop, names, step=STEP):
     """ngspice can write one time twice at a rejected step, which read_wrdata refuses, so the run is put on the
     step grid with linearize before it is written."""
     vectors = " ".join(name if "(" in name else f"v({name})" for name in names)
-    return f".tran {STEP} {stop:.6g} uic\n.control\nrun\nlinearize\nwrdata waves.txt {vectors}\n.endc\n"
+    return f".tran {step} {stop:.6g} uic\n.control\nrun\nlinearize\nwrdata waves.txt {vectors}\n.endc\n"
 
 
 def level_at(wave, time, moments, vdd):
@@ -113,6 +113,34 @@ def window(corner):
     return figures
 
 
+def window_edges(corner):
+    """window_tau_early_ps and window_tau_late_ps of window(), from a sweep in 4 ps steps that brackets each edge and
+    a second one in window()'s 0.5 ps steps across the two brackets."""
+    period = 1 / 3.2e9
+    sweep = np.arange(-80, 81) * 0.5e-12
+    coarse = sweep[::8]
+    _, levels, _ = window_run(corner, f"mon_window_coarse_{corner.name}", period, coarse, [0.3] * coarse.size)
+    brackets = {"early": bracket(coarse, levels["early"], rising=False),
+                "late": bracket(coarse, levels["late"], rising=True)}
+    margin = 0.75e-12
+    near = {flag: (sweep > low - margin) & (sweep < high + margin) for flag, (low, high) in brackets.items()}
+    fine = sweep[near["early"] | near["late"]]
+    offsets, levels, _ = window_run(corner, f"mon_window_fine_{corner.name}", period, fine, [0.3] * fine.size)
+    edges = {}
+    for flag, (low, high) in brackets.items():
+        inside = (fine > low - margin) & (fine < high + margin)
+        edges[flag] = edge_of(offsets[inside], levels[flag][inside], rising=flag == "late")
+    return {"window_tau_early_ps": -edges["early"] * 1e12, "window_tau_late_ps": edges["late"] * 1e12}
+
+
+def bracket(sweep, flags, rising):
+    """(last swept offset before a flag's one change, first after it), for an ascending sweep."""
+    changes = np.nonzero(np.diff(flags) == (1 if rising else -1))[0]
+    if changes.size != 1 or np.count_nonzero(np.diff(flags)) != 1:
+        raise measure.MeasureError(f"{np.count_nonzero(np.diff(flags))} changes of a window flag across the sweep")
+    return sweep[changes[0]], sweep[changes[0] + 1]
+
+
 def harm(corner):
     """ph10 on ph0, and ph3 moved so that its fall comes 0 to 0.1 T after ph0, to find the latest fall that harm still
     reads as low (at D = 2T the fall comes 0.1 T after ph0). Then ph3 placed as at D = 2T and D = 3T."""
@@ -136,24 +164,32 @@ def trip(time, vctrl, flag, vdd, rising):
     return float(np.interp(moments[0], time, vctrl))
 
 
-def vmon(corner):
-    """vctrl ramped slowly across both thresholds, up and back down. An ideal source drives it, as it sees only gates."""
+def vmon(corner, down=True, step=STEP):
+    """vctrl ramped slowly across both thresholds, up and back down (up only without down, which leaves out the
+    down trips and the peak supply current). An ideal source drives it, as it sees only gates."""
     low, high, ramp = 0.2, 0.52, 80e-9
     settle = 2e-9
+    stop = settle + (2 if down else 1) * ramp
+    fall = f" {stop:.6g} {low}" if down else ""
     body = decks.supplies()
-    body += f"vctrl vctrl 0 pwl(0 {low} {settle:.6g} {low} {settle + ramp:.6g} {high} {settle + 2 * ramp:.6g} {low})\n"
+    body += f"vctrl vctrl 0 pwl(0 {low} {settle:.6g} {low} {settle + ramp:.6g} {high}{fall})\n"
     body += "vmeter vdd vdd_mon 0\nxmon vctrl vlo vhi vdd_mon vss rutil_vmon\n" + loads(["vlo", "vhi"])
     names = ["vctrl", "vlo", "vhi", "i(vmeter)"]
-    body += transient(settle + 2 * ramp, names)
-    data = waves(sim.run(f"mon_vmon_{corner.name}", body, corner), names)
+    body += transient(stop, names, step)
+    data = waves(sim.run(f"mon_vmon_{corner.name}" + ("" if down else "_up"), body, corner), names)
     time, vdd = data["time"], corner.vdd
     up = (time >= settle) & (time <= settle + ramp)
-    down = time > settle + ramp
-    return {"vmon_lo_up_mv": 1e3 * trip(time[up], data["vctrl"][up], data["vlo"][up], vdd, rising=False),
-            "vmon_lo_down_mv": 1e3 * trip(time[down], data["vctrl"][down], data["vlo"][down], vdd, rising=True),
-            "vmon_hi_up_mv": 1e3 * trip(time[up], data["vctrl"][up], data["vhi"][up], vdd, rising=True),
-            "vmon_hi_down_mv": 1e3 * trip(time[down], data["vctrl"][down], data["vhi"][down], vdd, rising=False),
-            "vmon_supply_mid_ua": 1e6 * float(np.interp(0.36, data["vctrl"][up], data["i(vmeter)"][up])),
+    figures = {"vmon_lo_up_mv": 1e3 * trip(time[up], data["vctrl"][up], data["vlo"][up], vdd, rising=False),
+               "vmon_hi_up_mv": 1e3 * trip(time[up], data["vctrl"][up], data["vhi"][up], vdd, rising=True),
+               "vmon_supply_mid_ua": 1e6 * float(np.interp(0.36, data["vctrl"][up], data["i(vmeter)"][up]))}
+    if not down:
+        return figures
+    back = time > settle + ramp
+    return {"vmon_lo_up_mv": figures["vmon_lo_up_mv"],
+            "vmon_lo_down_mv": 1e3 * trip(time[back], data["vctrl"][back], data["vlo"][back], vdd, rising=True),
+            "vmon_hi_up_mv": figures["vmon_hi_up_mv"],
+            "vmon_hi_down_mv": 1e3 * trip(time[back], data["vctrl"][back], data["vhi"][back], vdd, rising=False),
+            "vmon_supply_mid_ua": figures["vmon_supply_mid_ua"],
             "vmon_supply_peak_ua": 1e6 * float(np.max(data["i(vmeter)"][time >= settle]))}
 
 
@@ -214,12 +250,16 @@ def div4(corner):
 
 # clock detector
 
-def clkdet(corner):
-    """The input runs at 1.6 GHz, stops low, runs at 3.2 GHz, stops high and runs again at 3.2 GHz."""
+def clkdet(corner, pauses=2):
+    """The input runs at 1.6 GHz, stops low, runs at 3.2 GHz, stops high and runs again at 3.2 GHz. With one pause
+    the run ends a nanosecond into the second run, after the low pause alone."""
     slow, fast, run, pause = 1 / 1.6e9, 1 / 3.2e9, 3e-9, 8e-9
     toggles, moment = [], 100e-12
-    for period, stop_high in ((slow, False), (fast, True), (fast, False)):
-        count = int(run / period)
+    segments = [(slow, False, run), (fast, True, run), (fast, False, run)]
+    if pauses == 1:
+        segments = [(slow, False, run), (fast, False, 1e-9)]
+    for period, stop_high, length in segments:
+        count = int(length / period)
         toggles += [moment + k * period / 2 for k in range(2 * count + (1 if stop_high else 0))]
         moment = toggles[-1] + pause
     body = decks.supplies() + toggles_source("clk", "clk_in", toggles)
@@ -227,7 +267,7 @@ def clkdet(corner):
     body += "xdet refd clk_ok vdd vss rutil_clkdet\n" + loads(["clk_ok"])
     names = ["refd", "clk_ok"]
     body += transient(toggles[-1] + 1e-9, names)
-    data = waves(sim.run(f"mon_clkdet_{corner.name}", body, corner), names)
+    data = waves(sim.run(f"mon_clkdet_{corner.name}" + ("" if pauses == 2 else "_low"), body, corner), names)
     time, half = data["time"], corner.vdd / 2
     awake = time > 0.3e-9
     time, data = time[awake], {key: value[awake] for key, value in data.items()}
@@ -235,15 +275,15 @@ def clkdet(corner):
     gaps = np.nonzero(np.diff(edges) > pause / 2)[0]
     ok_fall = measure.crossings(time, data["clk_ok"], half, False)
     ok_rise = measure.crossings(time, data["clk_ok"], half, True)
-    if gaps.size != 2 or ok_fall.size != 2 or ok_rise.size != 2:
+    if gaps.size != pauses or ok_fall.size != pauses or ok_rise.size != pauses:
         raise measure.MeasureError(f"clk_ok fell {ok_fall.size} and rose {ok_rise.size} times over {gaps.size} pauses")
     figures = {}
-    for (label, period), gap, fall, rise in zip((("low", fast), ("high", fast)), gaps, ok_fall, ok_rise):
+    for label, gap, fall, rise in zip(("low", "high"), gaps, ok_fall, ok_rise):
         last, resumed = edges[gap], edges[gap + 1]
         if not last < fall < resumed < rise:
             raise measure.MeasureError(f"clk_ok does not fall inside the {label} pause and rise after it")
         figures[f"clkdet_timeout_{label}_ns"] = 1e9 * (fall - last)
-        figures[f"clkdet_recovery_{label}_cycles"] = (rise - resumed) / period
+        figures[f"clkdet_recovery_{label}_cycles"] = (rise - resumed) / fast
     return figures
 
 

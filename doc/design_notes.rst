@@ -577,3 +577,109 @@ with 43 % of the peak sensitivity left. The figures it printed (0.645 ps at
 kept within about 15 mV, and a longer window on hold are the next step; the
 leading source, the hold replica's first stage at 1.6 GHz, does not depend on
 them.
+
+CI inside its CPU budget
+========================
+
+Failures met while cutting every bench to its CPU budget (design review,
+R23). Figures come from the transistor schematic with seed 1001.
+
+Duty skew read a second set edge
+--------------------------------
+With the duty code changed every two cycles instead of three, the duty bench
+read 33 ps of skew at code 5 (tt, 1.6 GHz) instead of 7.4 ps. The next code's
+select is loaded at the start of track inside the measured period, and the
+tap mux then passes a second set edge, which the skew averaged in although
+the output did not change. The skew now takes only the first set edge after
+each rst edge.
+
+Duty run cut too short
+----------------------
+Cutting the duty run's tail to 1.6 cycles after the last code's slot failed at
+ss and 1.6 GHz: the ph0 edge at the end of code 0's period had no taps left in
+the run. The run again ends 4.6 cycles after the last change's cycle.
+
+Held runs cannot start from another run's state
+-----------------------------------------------
+A held line started from another run's node voltages (``uic`` with ``.ic`` on
+all 256 nodes of the netlist) still read its first edge 10 ps off, because
+the model's internal nodes take no ``.ic`` and start at zero, and an
+operating-point start took 14 s of dynamic gmin stepping. The benches
+therefore keep their own settling, started near the working point where a
+cheap bias run gives it.
+
+Held line settles on its cells' supply nodes
+--------------------------------------------
+The range bench waited a fixed 3.5 ns before it read a held line, and the
+model bench ran the same eight held runs. Long held runs at tt, ss, ff and
+with doubled wires showed that after a ``uic`` start the line settles in
+about two line delays, with the slow tail on each cell's starved supply
+nodes, and that starting the bias nets from a bias table changed nothing,
+because every other node starting from zero kicks vcn and vcp anyway. The
+held runs now wait 2 input cycles at a band's fast end and 3 at its slow
+end, and a run whose three measured edges spread by more than 0.1 ps is run
+again with twice the settling. The band ends moved by at most 0.028 ps, and
+the range bench takes 170 to 220 s instead of 520 to 570 s.
+
+Bias start-up run needs trap
+----------------------------
+The model bench's 3 µs bias run stopped with a timestep too small on pdn at ss
+and ff with a 1 ns largest step, and with gear the bias carrying the planted
+start-up fault started at ss, which would hide the fault. It keeps trap with
+100 ps steps; the first, healthy run now lasts 5 ns instead of 20 ns, with the
+same start-up time.
+
+Loop start missed its target on a part
+--------------------------------------
+The loop's start search took four secant steps from the window's ends and,
+on a seed outside the named set, ended 2.1 ps from its target, so the bench
+stopped before its loop. The start is now bracketed with held runs started
+from the seed's bias table and the bracket narrowed until a run lands within
+2 ps. Eight seeds outside the named set landed in two to five runs at tt
+(``runs/loop-start-seeds-tt.txt``).
+
+Release edge counted a cycle late
+---------------------------------
+The logic's en reaches the PFD within about 2 ps of a ph0 edge at every
+corner, and the logic's bridges place it up to one time step late. With
+2.5 ps steps at ss en crossed 0.5 ps after a ph0 edge that still released the
+PFD, so the loop bench counted from the next edge and lock_cycles, alpha and
+model_err_pct moved by a cycle. A ph0 edge less than one step ahead of en now
+counts as the release.
+
+Static error at ff follows the loop's step
+------------------------------------------
+At ff, where the pump's pulses are only about 6 ps wide, the loop's static
+error read 0.194, 0.097 and −0.013 ps at 1.56, 2 and 2.5 ps steps, and
+model_err_pct rose from 8.8 % to 11.2 % at 2.5 ps. The loop runs at 2 ps
+(156 steps a cycle), where the figures move by one such step change.
+
+Jitter kicks restarted from the reference run
+---------------------------------------------
+The jitter bench spent 4,200 to 5,100 s a frequency kicking the whole analog
+top for about 650 full cycles. It now restarts the top from samples of its own
+reference run, every node held by ``.ic`` and the input continued as a PWL with
+the same corners, and runs each kick only to the hold edge against a
+zero-charge run from the same restart. On four nets at ss and 1.6 GHz this
+matched the continuous run within its own kick-to-kick noise (11 to 41 fs), at
+about a third of the CPU. It still takes about 1,550 s a frequency against the
+600 s budgeted: a time point of the whole top costs 21 to 29 ms, the lock
+search 70 to 140 s, and vcn and vcp load every line cell, so no smaller deck
+keeps their loads.
+
+Bias core's nb answers non-linearly
+-----------------------------------
+The bias core's nb stayed non-linear down to 6 aC at 3.2 GHz, because its
+linear effect on the hold edge nearly cancels, and about half its shift lands
+on the next hold edge. It is kicked with 2.5 aC from restarts that resolve
+femtosecond shifts and run through the next hold edge. The pb, ibdl, lt and
+vctrl kicks were made smaller (0.02, 0.05, 0.03 and 0.5 fC), and every kick
+check now passes at both frequencies.
+
+Noise probe needs the pseudo-transient
+--------------------------------------
+At the 1.6 GHz lock point, source stepping failed on the nb noise probe while
+ngspice's pseudo-transient then found the point. Since the project's run
+wrapper counts any stepping failure as fatal, the jitter bench reruns such a
+probe with the pseudo-transient alone, which gives the same density within
+5e-6 of it.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by readers who had only the
 specification and the plan, and a second reading of the plan found five more
 cases (S1 to S5). The first closed loop was then reviewed again on mismatch
-seeds outside the named set (R13 to R19). The table keeps each finding with
+seeds outside the named set (R13 to R19), and the design with its corners,
+logic, model, doubled wire loads, fallback and jitter benches was read again
+as a whole (R20 to R24). The table keeps each finding with
 the case that fails, its severity, what was done about it and the test or
 run that covers it. A finding whose test is not built yet, or whose aim is
 missed, says so, and its key stands in ``signoff/pending``. Figures are from
@@ -372,3 +374,50 @@ the transistor schematic; each names its corner, seed and run.
        one search has failed and then brings it into another band, and each
        relocks without fallback, at every corner's parameters (``make
        logic``).
+   * - R20
+     - The vctrl monitor is built from single devices, so its trips spread 26
+       to 33 mV sigma; named seed 1008 at ss and 3.2 GHz locks band 0 at
+       303.8 mV under its own 321.8 mV low trip, cannot take band 1 under its
+       410 mV high trip, and falls back.
+     - blocker
+     - Not mended yet. Trips within 8 mV sigma (an ideal-resistor divider's
+       taps against repeated comparator units), with every lock point three
+       sigma inside them.
+     - Not built: the monitor bench over the named seeds at every corner, the
+       logic bench's seed case and the loop at ss with seed 1008
+       (``review_R20_vmon_spread``).
+   * - R21
+     - Tap k's duty error has variance σ²·(2 + k(10 − k)/10), so the line's
+       own cells, not cell 0 and its replica, lead the duty spread; the cell
+       sigma is 7.6 % of the cell's delay at 1.6 GHz and 5.8 % at 3.2 GHz (tt),
+       about 2.4 % is needed.
+     - blocker
+     - Not mended yet. Starvers at a higher overdrive, a larger drop on the
+       degeneration resistors and repeated units.
+     - Not built: the line's cell sigma over the named seeds at tt and ss at
+       both frequencies and the duty bench's mean plus three sigma over them
+       (``review_R21_line_matching``; the duty figures over the seeds stand in
+       ``review_R16_line_spread``).
+   * - R22
+     - The hold replica and the last cell drive two tap buffers, while cell 0
+       drives a tap buffer and the next cell's input, so the hold path is
+       lighter by about 2 fins of gate (−0.83 ps at tt, 1.6 GHz).
+     - minor
+     - Not mended yet. ch and c10 loaded by a real cell input.
+     - Not built: the duty-path bench's nominal skew at every corner before and
+       after (``review_R22_hold_load``).
+   * - R23
+     - A whole ``.ci/run`` used 35,700 s of CPU (103 minutes on 8 cores), about
+       five hours on a machine with two cores, against CI's 120 minutes.
+     - major
+     - Every bench cut to its budget without moving a figure by more than its
+       resolution: CPU_FIX_TEXT
+     - CPU_TEST_TEXT
+   * - R24
+     - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
+       select retimer never took its first code, so the output had no pulse
+       until the code changed.
+     - major
+     - Not mended yet. A first load that holds on any part at every corner.
+     - Not built: a power-up bench of the select retimer over the named seeds
+       and 64 others at every corner (``review_R24_select_first_load``).

@@ -1,7 +1,10 @@
 """The range bench's band ends when the line loses its pulses: the held runs are replaced by a stand-in line."""
 
 import unittest
+from pathlib import Path
 from unittest import mock
+
+import numpy as np
 
 from bench import dline
 
@@ -47,8 +50,9 @@ class FastEnd(unittest.TestCase):
         """fast_end on a line that loses the pulses of any input period under shortest_period."""
         periods = []
 
-        def held(corner, band, vctrl, period, step, name, seed=None):
+        def held(corner, band, vctrl, period, step, name, seed=None, *settling):
             periods.append(period)
+            self.assertEqual(settling[:2], (dline.FAST_SETTLE_CYCLES, dline.FAST_REACH))
             self.assertEqual(vctrl, line.WINDOW[1])
             if period < shortest_period:
                 raise measure.MeasureError("a cell took 40.0 ps, half a period or more")
@@ -70,6 +74,76 @@ class FastEnd(unittest.TestCase):
     def test_gives_up_after_the_retries(self):
         with self.assertRaises(measure.MeasureError):
             self.run_with(100 * dline.FAST_PERIOD[1])
+
+
+def rows_of(delays_ps):
+    """Tap rows whose ph0 to ph10 delays are the given values (ps), one input edge a nanosecond apart."""
+    return np.array([[index * 1e-9, index * 1e-9 + delay * PS] for index, delay in enumerate(delays_ps)])
+
+
+class HeldRun(unittest.TestCase):
+    def test_start_and_stop_follow_the_period(self):
+        given = {}
+
+        def run_deck(name, deck, corner, parameters, seed=None):
+            given.update(parameters)
+            return mock.Mock(folder=Path("unused"))
+
+        corner = mock.Mock(vdd=0.7)
+        with mock.patch.object(dline.sim, "run_deck", run_deck), \
+                mock.patch.object(dline.measure, "read_wrdata", return_value={"time": None, **{t: None for t in dline.TAPS}}), \
+                mock.patch.object(dline.line, "tap_edges", return_value=rows_of([100.0] * 3)) as edges:
+            _, _, _, start = dline.held_run(corner, 2, 0.3, 500 * PS, 2.5 * PS, "b2", settle_cycles=3, reach=2.0)
+        self.assertAlmostEqual(start / PS, dline.CLOCK_DELAY / PS + 1500)
+        self.assertAlmostEqual(given["stop"] / PS, start / PS + (dline.MEASURED_EDGES + 1) * 500)
+        self.assertEqual((given["b0"], given["b1"], given["delay"]), (0, 1, dline.CLOCK_DELAY))
+        self.assertEqual(edges.call_args.args[-1], start)
+
+
+class HeldDelay(unittest.TestCase):
+    def run_with(self, *outcomes):
+        """held_delay on held runs that return the given delay rows in turn; the calls' (name, settle, reach)."""
+        calls, given = [], list(outcomes)
+
+        def held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach):
+            calls.append((name, settle_cycles, reach))
+            return rows_of(given.pop(0)), {"run": name}, mock.Mock(cpu_seconds=1.0, devices=946), 7 * PS
+
+        kept = {}
+        with mock.patch.object(dline, "held_run", held_run), mock.patch.object(dline, "log"):
+            delay, devices = dline.held_delay(None, 1, 0.27, 400 * PS, 2.5 * PS, "b1", None, 3, 2.0, kept)
+        return delay, calls, kept
+
+    def test_settled_rows_take_one_run(self):
+        delay, calls, kept = self.run_with([300.0, 200.02, 200.0, 200.04])
+        self.assertAlmostEqual(delay / PS, 200.02)
+        self.assertEqual(calls, [("b1", 3, 2.0)])
+        self.assertEqual(kept, {1: ({"run": "b1"}, 7 * PS, 400 * PS)})
+
+    def test_short_run_is_repeated_longer(self):
+        # 1000 ps at a 400 ps input needs 2.5 periods and the input buffer
+        delay, calls, _ = self.run_with([1000.0, 1000.0], [990.0, 1001.0, 1001.0, 1001.0])
+        self.assertAlmostEqual(delay / PS, 1001.0)
+        self.assertEqual(calls[0], ("b1", 3, 2.0))
+        self.assertEqual(calls[1][:2], ("b1_longer", 3))
+        self.assertAlmostEqual(calls[1][2], 3.25)
+
+    def test_short_run_reaches_further_in_any_case(self):
+        _, calls, _ = self.run_with([200.0], [200.0, 200.0, 200.0])
+        self.assertAlmostEqual(calls[1][2], 2.5)
+
+    def test_drifting_rows_are_repeated_with_longer_settling(self):
+        delay, calls, kept = self.run_with([199.7, 199.9, 200.0], [200.1, 200.1, 200.1])
+        self.assertAlmostEqual(delay / PS, 200.1)
+        self.assertEqual(calls, [("b1", 3, 2.0), ("b1_settled", 6, 2.0)])
+        self.assertEqual(kept[1][0], {"run": "b1_settled"})
+
+    def test_unsettled_rows_still_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_with([190.0, 195.0, 200.0], [190.0, 195.0, 200.0])
+
+    def test_drift_known_answer(self):
+        self.assertAlmostEqual(dline.drift(rows_of([500.0, 100.0, 100.03, 100.01])) / PS, 0.03)
 
 
 if __name__ == "__main__":

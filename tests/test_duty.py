@@ -2,6 +2,7 @@
 
 import itertools
 import unittest
+from unittest import mock
 
 import numpy as np
 from numpy.testing import assert_allclose
@@ -110,6 +111,18 @@ class TapDelays(unittest.TestCase):
             duty.tap_delays(ps(0), [ps(205)], PERIOD, 100 * PS, 800 * PS, [5])
 
 
+class TrackStarts(unittest.TestCase):
+    def test_first_set_edge_after_each_rst(self):
+        # a select loaded at 260 ps makes the mux pass a second set edge at 290 ps, during track
+        assert_ps(duty.track_starts(ps(650, 250, 290), ps(0, 400)), [250, 650])
+
+    def test_rst_without_a_set_edge(self):
+        assert_ps(duty.track_starts(ps(650), ps(0, 400)), [650])
+        assert_ps(duty.track_starts(ps(50), ps(100, 400)), [])
+        self.assertEqual(duty.track_starts([], ps(0, 400)).size, 0)
+        self.assertEqual(duty.track_starts(ps(250), []).size, 0)
+
+
 class Skew(unittest.TestCase):
     def test_sign(self):
         assert_allclose(duty.skew(ps(250, 650), ps(0, 400), 240 * PS, 0, 800 * PS) / PS, 10, atol=1e-6)
@@ -132,6 +145,25 @@ class SelectMargin(unittest.TestCase):
             duty.select_margin(ps(100), [], ps(150), 50 * PS)
         with self.assertRaises(Error):
             duty.select_margin(ps(100), ps(90), ps(80), 50 * PS)
+
+
+class Schedule(unittest.TestCase):
+    def test_each_code_gets_its_own_period(self):
+        for phase in (0.05, 0.36, 0.38, 0.95):
+            boundaries = np.arange(1, 21) + phase
+            windows = duty.code_windows(boundaries, 1.0)
+            with self.subTest(phase=phase):
+                self.assertEqual([code for code, _, _ in windows], list(duty.ORDER))
+                starts = [start for _, start, _ in windows]
+                self.assertTrue(np.all(np.diff(starts) >= 1))
+                # the last window's ph0 edge still runs through the line, and its fall is in the run
+                self.assertGreaterEqual(duty.stepping_cycles() - windows[-1][2], 1.1)
+
+    def test_every_change_lands_two_periods_before_its_window(self):
+        boundaries = np.arange(1, 21) + 0.3
+        windows = duty.code_windows(boundaries, 1.0)
+        for change, (_, start, _) in zip(duty.change_times(1.0), windows[1:]):
+            self.assertAlmostEqual(start - np.floor(change - 0.3) - 0.3, 2)
 
 
 class EveryChange(unittest.TestCase):
@@ -195,13 +227,14 @@ class BiasTableLookup(unittest.TestCase):
 
 
 class SecantStep(unittest.TestCase):
-    def test_linear_frequency_in_one_step(self):
-        # 2.8 GHz at 0.42 V and 10 GHz a volt: the 400 ps period (2.5 GHz) lies at 0.39 V
+    def test_exponential_frequency_in_one_step(self):
+        # 2.8 GHz at 0.42 V, rising by e every 0.125 V: the 400 ps period (2.5 GHz) lies at 0.42 + 0.125 ln(2.5 / 2.8)
         period = 400 * PS
-        points = [0.42, 0.40]
-        errors = [(1 / (2.8e9 + 10e9 * (volts - 0.42)) - period) / PS for volts in points]
-        self.assertAlmostEqual(duty.next_voltage(points, errors, period), 0.39, places=9)
-        self.assertAlmostEqual(duty.next_voltage(points[::-1], errors[::-1], period), 0.39, places=9)
+        points = [0.42, 0.30]
+        errors = [(1 / (2.8e9 * np.exp(8 * (volts - 0.42))) - period) / PS for volts in points]
+        root = 0.42 + np.log(2.5 / 2.8) / 8
+        self.assertAlmostEqual(duty.next_voltage(points, errors, period), root, places=9)
+        self.assertAlmostEqual(duty.next_voltage(points[::-1], errors[::-1], period), root, places=9)
 
     def test_outside_the_bracket_halves_it(self):
         self.assertAlmostEqual(duty.next_voltage([0.42, 0.41], [-100.0, -99.0], 400 * PS, (0.27, 0.41)), 0.34)
@@ -213,3 +246,95 @@ class SecantStep(unittest.TestCase):
             duty.next_voltage([0.42, 0.39], [-20.0, -30.0], 400 * PS)
         with self.assertRaises(Error):
             duty.next_voltage([0.40, 0.40], [-20.0, -10.0], 400 * PS)
+
+
+class StartBand(unittest.TestCase):
+    def test_first_typical_slow_end_at_or_above_the_period(self):
+        self.assertEqual(duty.start_band(312.5 * PS), 0)
+        self.assertEqual(duty.start_band(625 * PS), 2)
+        self.assertEqual(duty.start_band(593 * PS), 1)
+        self.assertEqual(duty.start_band(1500 * PS), 3)
+
+
+class FindBand(unittest.TestCase):
+    def search(self, ends, start):
+        runs = []
+
+        def slow_error(band):
+            runs.append(band)
+            return ends[band]
+        band, found = duty.find_band(slow_error, start)
+        self.assertEqual(found, {key: ends[key] for key in runs})
+        return band, runs
+
+    def test_boundary_from_either_side(self):
+        ends = [-250.0, -130.0, 150.0, 300.0]
+        self.assertEqual(self.search(ends, 2), (2, [2, 1]))
+        self.assertEqual(self.search(ends, 1), (2, [1, 2]))
+        self.assertEqual(self.search(ends, 0), (2, [0, 1, 2]))
+        self.assertEqual(self.search(ends, 3), (2, [3, 2, 1]))
+
+    def test_lowest_band_and_lost_pulses(self):
+        self.assertEqual(self.search([60.0, 200.0, 400.0, 500.0], 2), (0, [2, 1, 0]))
+        self.assertEqual(self.search([-20.0, np.inf, np.inf, np.inf], 2), (1, [2, 1, 0]))
+        self.assertEqual(self.search([-20.0, 0.0, 10.0, 20.0], 0), (1, [0, 1]))
+
+    def test_no_band_reaches_the_period(self):
+        with self.assertRaises(Error):
+            self.search([-400.0, -300.0, -200.0, -1.0], 2)
+
+
+class FirstGuess(unittest.TestCase):
+    def test_known_gain(self):
+        # a line 1.2 T slow at 0.27 V reaches T where ln f has risen by ln 1.2
+        self.assertAlmostEqual(duty.first_guess(0.2 * PERIOD / PS, PERIOD), 0.27 + np.log(1.2) / duty.START_GAIN)
+        self.assertAlmostEqual(duty.first_guess(0.5 * PERIOD / PS, PERIOD, (0.2, 0.4)),
+                               0.2 + np.log(1.5) / duty.START_GAIN)
+
+    def test_outside_the_window_gives_its_middle(self):
+        self.assertAlmostEqual(duty.first_guess(3 * PERIOD / PS, PERIOD), 0.345)
+        self.assertAlmostEqual(duty.first_guess(-0.5 * PERIOD / PS, PERIOD), 0.345)
+        self.assertAlmostEqual(duty.first_guess(0.0, PERIOD, (0.2, 0.4)), 0.3)
+
+
+class LockPoint(unittest.TestCase):
+    """The search on a made-up line whose delay falls by e every 1/9 V of vctrl, 375, 500, 775 and 950 ps at the
+    window's slow end in bands 0 to 3, with every held run costing 1 s."""
+    period = 625 * PS
+    slow_ends = [375, 500, 775, 950]
+
+    def held(self, corner, band, period, vctrl, seed, table, name, steps):
+        self.names.append(name)
+        if band in self.lost and vctrl == 0.27:
+            raise Error("lost pulses")
+        return self.slow_ends[band] * np.exp(-9 * (vctrl - 0.27)) - period / PS, 1.0
+
+    def search(self, slow_ends=None, lost=()):
+        self.names, self.lost = [], lost
+        self.slow_ends = slow_ends or self.slow_ends
+        with mock.patch.object(duty, "held_error", self.held):
+            return duty.lock_point(None, self.period, 1001, None, "t")
+
+    def test_band_and_lock(self):
+        band, vlock, error, tried, cpu = self.search()
+        self.assertEqual(band, 2)
+        self.assertAlmostEqual(vlock, 0.27 + np.log(775 / 625) / 9, places=4)
+        self.assertLessEqual(abs(error), duty.LOCK_TOLERANCE_PS)
+        self.assertEqual(self.names, ["held_t_seed1001_b2_slow", "held_t_seed1001_b1_slow", "held_t_seed1001_b2_guess",
+                                      "held_t_seed1001_b2_1"])
+        self.assertEqual((len(tried), cpu), (3, 4.0))
+
+    def test_band_above_the_start(self):
+        band, vlock, error, _, _ = self.search([375, 500, 600, 950])
+        self.assertEqual(band, 3)
+        self.assertAlmostEqual(vlock, 0.27 + np.log(950 / 625) / 9, places=4)
+
+    def test_slow_end_lost_pulses(self):
+        band, vlock, error, tried, _ = self.search(lost=(2,))
+        self.assertEqual(band, 2)
+        self.assertEqual(tried[0][0], 0.42)
+        self.assertLessEqual(abs(error), duty.LOCK_TOLERANCE_PS)
+
+    def test_no_band_reaches_the_period(self):
+        with self.assertRaises(Error):
+            self.search([375, 450, 520, 600])

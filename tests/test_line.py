@@ -111,5 +111,76 @@ class BandFigures(unittest.TestCase):
             self.figures(ends)
 
 
+class SearchVoltage(unittest.TestCase):
+    TARGET = -30.0
+    T_PS = PERIOD / PS
+
+    def from_rate(self, rate):
+        """Held error (ps) of a line whose frequency is rate(vctrl) in GHz."""
+        return lambda volts: 1e3 / rate(volts) - self.T_PS
+
+    def search(self, error, points=None, tolerance=2.0, runs=12):
+        tried = []
+
+        def held(volts):
+            tried.append(volts)
+            return error(volts)
+        known = points if points is not None else {volts: error(volts) for volts in (0.42, 0.27)}
+        volts = line.search_voltage(held, known, self.TARGET, PERIOD, tolerance, runs)
+        return volts, tried, known
+
+    def test_straight_rate_lands_at_once(self):
+        # 2.5 GHz at 0.27 V rising 20 GHz/V: 300 ps less 30 ps is 3.7037 GHz, at 0.330185 V
+        volts, tried, _ = self.search(self.from_rate(lambda v: 2.5 + 20 * (v - 0.27)), tolerance=1e-6)
+        self.assertEqual(len(tried), 1)
+        self.assertAlmostEqual(volts, 0.27 + (1e3 / 270 - 2.5) / 20, places=9)
+
+    def test_quadratic_rate_lands_on_the_second_run(self):
+        error = self.from_rate(lambda v: 2.5 + 30 * (v - 0.27) - 40 * (v - 0.27) ** 2)
+        volts, tried, known = self.search(error, tolerance=1e-6)
+        self.assertEqual(len(tried), 2)
+        self.assertAlmostEqual(error(volts), self.TARGET, places=5)
+        self.assertEqual(set(known), {0.42, 0.27, *tried})
+
+    def test_either_order_of_known_points(self):
+        error = self.from_rate(lambda v: 2.5 + 30 * (v - 0.27) - 40 * (v - 0.27) ** 2)
+        errors = {volts: error(volts) for volts in (0.27, 0.42)}
+        self.assertEqual(self.search(error, dict(errors))[0], self.search(error, dict(reversed(errors.items())))[0])
+
+    def test_lost_pulses_at_the_slow_end_halve_the_bracket(self):
+        line_error = self.from_rate(lambda v: 2.5 + 20 * (v - 0.27))
+
+        def error(volts):
+            return np.inf if volts < 0.28 else line_error(volts)
+        volts, tried, _ = self.search(error)
+        self.assertAlmostEqual(tried[0], 0.345)
+        self.assertLessEqual(abs(error(volts) - self.TARGET), 2.0)
+
+    def test_known_point_within_tolerance_needs_no_run(self):
+        volts, tried, _ = self.search(None, {0.42: -100.0, 0.31: -29.0, 0.27: 50.0})
+        self.assertEqual((volts, tried), (0.31, []))
+
+    def test_unbracketed_target_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "bracket"):
+            self.search(None, {0.42: -100.0, 0.27: -40.0})
+
+    def test_rising_error_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "does not fall"):
+            self.search(None, {0.42: -100.0, 0.35: -120.0, 0.27: 50.0})
+
+    def test_lost_pulses_on_the_fast_side_fail(self):
+        with self.assertRaisesRegex(measure.MeasureError, "does not fall"):
+            self.search(None, {0.42: -100.0, 0.35: np.inf, 0.27: 50.0})
+
+    def test_jump_over_the_target_fails(self):
+        # the error steps from +10 ps to -70 ps at 0.33 V, so no run comes near -30 ps
+        with self.assertRaisesRegex(measure.MeasureError, "jumps across -30.0 ps at 0.3300 V"):
+            self.search(lambda volts: 10.0 if volts < 0.33 else -70.0, runs=30)
+
+    def test_too_few_runs_fail(self):
+        error = self.from_rate(lambda v: 2.5 + 30 * (v - 0.27) - 40 * (v - 0.27) ** 2)
+        with self.assertRaisesRegex(measure.MeasureError, "after 1 runs"):
+            self.search(error, tolerance=1e-6, runs=1)
+
 if __name__ == "__main__":
     unittest.main()

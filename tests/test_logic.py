@@ -136,7 +136,10 @@ class Figures(unittest.TestCase):
                 mock.patch("sys.argv", ["logic.py", "--params"] + [str(path) for path in parameter_files]), \
                 contextlib.redirect_stdout(stdout):
             status = logic.main()
-        return status, stdout.getvalue().splitlines()
+        lines = stdout.getvalue().splitlines()
+        # the children's CPU is printed last, whatever the runs gave
+        self.assertTrue(lines and lines[-1].startswith("cpu_s = "), lines)
+        return status, lines[:-1]
 
     def test_sums_over_the_sets(self):
         status, lines = self.run_main([CASES / "model_params_test.txt"] * 2, [TT_OUTPUT, SS_OUTPUT])

@@ -3,6 +3,7 @@
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -89,6 +90,41 @@ class StepFile(unittest.TestCase):
             self.read("0 -30.0\n1 -25.5\n")
         with self.assertRaises(ValueError):
             self.read("0 -30.0 0.33\n1 x 0.32\n")
+
+
+def square(time, period, first_rise):
+    return 0.7 * (np.mod(time - first_rise, period) < period / 2) * (time >= first_rise)
+
+
+class InputTiming(unittest.TestCase):
+    period = 312.5e-12
+
+    def held(self, start):
+        """Waves of band 0's fast end: ph0 40 ps and the hold tap 90 ps after each clk_in rise, reff rising 30 ps
+        after each clk_in fall; the first rises after start come 5 ps later, to show which edges are read."""
+        time = np.arange(0, 2e-9, 0.25 * PS)
+        rise = 100.2 * PS
+        late = np.where(time > start, 5 * PS, 0.0)
+        waves = {"time": time, "clk_in": square(time, self.period, rise),
+                 "ph0": square(time - late, self.period, rise + 40 * PS),
+                 "hold": square(time - late, self.period, rise + 90 * PS),
+                 "reff": square(time - late, self.period, rise + self.period / 2 + 30 * PS)}
+        return waves, start, self.period
+
+    def test_known_delays_after_the_start(self):
+        corner = mock.Mock(vdd=0.7)
+        with mock.patch.object(model.dline, "held_run") as run:
+            found = model.input_timing(corner, None, self.held(100.2 * PS + 2 * self.period))
+        run.assert_not_called()
+        for value, expected in zip(found, (45.0, 95.0, 35.0)):
+            self.assertAlmostEqual(value, expected, delta=0.01)
+
+    def test_run_of_its_own_at_another_period(self):
+        waves, start, _ = self.held(100.2 * PS + 2 * self.period)
+        with mock.patch.object(model.dline, "held_run", return_value=(None, waves, None, start)) as run:
+            found = model.input_timing(mock.Mock(vdd=0.7), None, (None, 0.0, 2 * self.period))
+        run.assert_called_once()
+        self.assertAlmostEqual(found[0], 45.0, delta=0.01)
 
 
 class Parameters(unittest.TestCase):

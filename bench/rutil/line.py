@@ -135,6 +135,75 @@ def lock_voltage(corner, band, period, target_ps=0.0, seed=None, tag="", window=
     return tried[-1], errors[-1]
 
 
+# a bracket narrower than this that has not landed means that the held error jumps across the target
+SEARCH_CLOSED_V = 1e-4
+
+
+def search_voltage(held, points, target_ps, period, tolerance_ps, runs=12):
+    """vctrl at which the held error comes within tolerance_ps of target_ps. held(vctrl) gives the error in ps (inf
+    for a line that loses its pulses, which is slower than T); points {vctrl: error} holds the errors known so far,
+    which must bracket the target, and every run is added to it. Each run goes inside the bracket, at the root of a
+    quadratic in the line's frequency through the three nearest points, or of the line through the bracket's ends,
+    or at its middle where neither lands inside or the bracket did not halve over the last two runs."""
+    goal = 1 / (period * 1e12 + target_ps)
+    widths = []
+    for run in range(runs + 1):
+        volts = sorted(points)
+        errors = np.array([points[value] for value in volts])
+        finite = np.isfinite(errors)
+        if np.any(np.diff(errors[finite]) > 0) or np.any(~finite[1:] & finite[:-1]):
+            raise measure.MeasureError(f"the held error does not fall as vctrl rises: {format_points(points)}")
+        close = [value for value in volts if abs(points[value] - target_ps) <= tolerance_ps]
+        if close:
+            return min(close, key=lambda value: abs(points[value] - target_ps))
+        slow = [value for value in volts if points[value] > target_ps]
+        fast = [value for value in volts if points[value] < target_ps]
+        if not slow or not fast:
+            raise measure.MeasureError(f"the held errors do not bracket {target_ps:+.1f} ps: {format_points(points)}")
+        low, high = slow[-1], fast[0]
+        if high - low < SEARCH_CLOSED_V:
+            raise measure.MeasureError(f"the held error jumps across {target_ps:+.1f} ps at {low:.4f} V: "
+                                       f"{format_points(points)}")
+        if run == runs:
+            break
+        widths.append(high - low)
+        guess = next_voltage(points, low, high, goal, period)
+        if guess is None or (len(widths) > 2 and widths[-1] > widths[-3] / 2):
+            guess = (low + high) / 2
+        points[guess] = held(guess)
+    raise measure.MeasureError(f"no held error within {tolerance_ps} ps of {target_ps:+.1f} ps after {runs} runs: "
+                               f"{format_points(points)}")
+
+
+def next_voltage(points, low, high, goal, period):
+    """The root of the line's frequency model strictly inside (low, high), or None. The model is the quadratic through
+    the bracket's ends and the next nearest point, else the line through the ends."""
+    rates = {volts: 1 / (period * 1e12 + error) for volts, error in points.items() if np.isfinite(error)}
+    if low not in rates:
+        return None
+    straight = low + (goal - rates[low]) * (high - low) / (rates[high] - rates[low])
+    roots = []
+    others = [volts for volts in rates if volts not in (low, high)]
+    if others:
+        nearest = min(others, key=lambda volts: min(abs(volts - low), abs(volts - high)))
+        first, second, third = sorted([low, high, nearest])
+        slope_low = (rates[second] - rates[first]) / (second - first)
+        slope_high = (rates[third] - rates[second]) / (third - second)
+        a = (slope_high - slope_low) / (third - first)
+        # rate - goal = a (v - first)^2 + b (v - first) + c
+        b, c = slope_low - a * (second - first), rates[first] - goal
+        if a != 0 and b * b >= 4 * a * c:
+            roots = [first + (-b + sign * np.sqrt(b * b - 4 * a * c)) / (2 * a) for sign in (1, -1)]
+    inside = [float(root) for root in roots if low < root < high]
+    if inside:
+        return min(inside, key=lambda root: abs(root - straight))
+    return float(straight) if low < straight < high else None
+
+
+def format_points(points):
+    return ", ".join(f"{volts:.4f} V {error:+.1f} ps" for volts, error in sorted(points.items()))
+
+
 # ---------------------------------------------------------------- line delay and band ends
 
 def tap_edges(time, taps, level, period, start=0.0):

@@ -1,0 +1,359 @@
+"""Known-answer tests of the jitter bench's own measurements: raw files, edges, kick windows, restarts and checks."""
+
+import math
+import re
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+from numpy.testing import assert_allclose
+
+from bench import jitter
+
+Error = jitter.measure.MeasureError
+PS = 1e-12
+FS = 1e-15
+
+
+def raw_file(folder, names, table, flags="real"):
+    header = ("Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: " + flags + "\n"
+              f"No. Variables: {len(names)}\nNo. Points: {table.shape[0]}\nVariables:\n" +
+              "".join(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}\n"
+                      for index, name in enumerate(names)) +
+              "Binary:\n")
+    path = Path(folder) / "test.raw"
+    path.write_bytes(header.encode() + np.asarray(table, "<f8").tobytes())
+    return path
+
+
+def pwl_points(text):
+    numbers = [float(word) for word in re.fullmatch(r"pwl\((.*)\)", text)[1].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+class RawFile(unittest.TestCase):
+    def test_voltages_by_name(self):
+        table = np.array([[0.0, 0.1, 1.0], [1e-12, 0.2, 2.0], [2e-12, 0.3, 3.0]])
+        with tempfile.TemporaryDirectory() as folder:
+            waves = jitter.read_raw(raw_file(folder, ["time", "v(xrutil.vcn)", "i(vdd)"], table))
+        self.assertEqual(sorted(waves), ["time", "xrutil.vcn"])
+        assert_allclose(waves["xrutil.vcn"], [0.1, 0.2, 0.3])
+
+    def test_bad_raw_files_fail(self):
+        table = np.array([[0.0, 0.1], [1e-12, 0.2]])
+        with tempfile.TemporaryDirectory() as folder:
+            path = raw_file(folder, ["time", "v(a)"], table)
+            path.write_bytes(path.read_bytes()[:-4])
+            with self.assertRaises(Error):
+                jitter.read_raw(path)
+            with self.assertRaises(Error):
+                jitter.read_raw(raw_file(folder, ["time", "v(a)"], table, flags="complex"))
+            with self.assertRaises(Error):
+                jitter.read_raw(raw_file(folder, ["time", "v(a)"], table[::-1]))
+            with self.assertRaises(Error):
+                jitter.read_raw(Path(folder) / "none.raw")
+
+
+class Edges(unittest.TestCase):
+    def test_ramp(self):
+        # a falling ramp from 0.7 V at 100 ps to 0 V at 114 ps: half supply at 107 ps, 20 to 80 % in 8.4 ps
+        time = np.array([0, 100, 114, 300]) * PS
+        value = np.array([0.7, 0.7, 0.0, 0.0])
+        edge = jitter.edge_before(time, value, 0.7, rising=False, before=200 * PS)
+        assert_allclose([edge.crossing / PS, edge.transition / PS], [107, 8.4])
+
+    def test_last_edge_in_the_direction_asked(self):
+        time = np.array([0, 10, 20, 110, 120, 300]) * PS
+        value = np.array([0, 0, 0.7, 0.7, 0, 0])
+        assert_allclose(jitter.edge_before(time, value, 0.7, True, 300 * PS).crossing / PS, 15)
+        assert_allclose(jitter.edge_before(time, value, 0.7, False, 300 * PS).crossing / PS, 115)
+
+    def test_no_edge_fails(self):
+        with self.assertRaises(Error):
+            jitter.edge_before(np.array([0, 1e-12]), np.array([0.0, 0.0]), 0.7, True, 1e-12)
+
+    def test_hold_edges_one_a_cycle(self):
+        time = np.arange(0, 1000) * PS
+        clk = np.where(np.arange(0, 1000) % 100 < 50, 0.7, 0.0)
+        found = jitter.hold_edges(time, clk, 0.7, 50 * PS, 100 * PS, [2, 3])
+        assert_allclose(found / PS, [249.5, 349.5])
+        with self.assertRaises(Error):
+            jitter.hold_edges(time, clk, 0.7, 50 * PS, 100 * PS, [12])
+        doubled = clk.copy()
+        doubled[270:275] = 0.7
+        with self.assertRaises(Error):
+            jitter.hold_edges(time, doubled, 0.7, 50 * PS, 100 * PS, [2])
+
+
+class Windows(unittest.TestCase):
+    def test_fast_window(self):
+        # crossing 50 ps before the hold edge with 10 ps edges: from 75 ps before it to 4 ps after the next net's
+        # crossing at 44 ps before it, one 1 ps step apart
+        edge = jitter.Edge(-50 * PS, 10 * PS)
+        before, spacing = jitter.kick_window(edge, -44 * PS, 1 * PS)
+        assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [75, 40, 1, 36])
+
+    def test_narrow_window_widens_and_wide_one_spreads(self):
+        # 63 to 46 ps before the hold edge is 10 steps of 2 ps: widened by 5 steps each side to 20 kicks, 74 to 36 ps
+        before, spacing = jitter.kick_window(jitter.Edge(-50 * PS, 2 * PS), -50 * PS, 2 * PS)
+        assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [74, 36, 2, 20])
+        before, spacing = jitter.kick_window(jitter.Edge(-300 * PS, 100 * PS), 0.0, 1 * PS)
+        self.assertLessEqual(before.size, jitter.MOST_KICKS)
+        assert_allclose(spacing / PS, 10)
+
+    def test_few_kicks_and_a_lead(self):
+        # 30 steps of 2 ps from 104 ps before the hold edge hold 5 kicks 6 steps apart
+        before, spacing = jitter.kick_window(jitter.Edge(-50 * PS, 2 * PS), -50 * PS, 2 * PS, lead=40 * PS,
+                                             least=5, most=5)
+        assert_allclose([before[0] / PS, spacing / PS, before.size], [104, 12, 5])
+
+    def test_whole_cycle(self):
+        before, spacing = jitter.cycle_kicks(312.5 * PS)
+        assert_allclose(spacing / PS, 15.625)
+        assert_allclose(before[[0, -1]] / PS, [7.8125, 304.6875])
+        before, spacing = jitter.cycle_kicks(625 * PS, count=5)
+        assert_allclose(before / PS, [62.5, 187.5, 312.5, 437.5, 562.5])
+        assert_allclose(spacing / PS, 125)
+
+    def test_groups_split_only_where_it_saves_time_points(self):
+        # one restart for 1000 ps and 10 ps leads runs 3 times 1022 ps; two restarts run 2 times 1022 ps and 2 times
+        # 32 ps, and with 12 points for each start that is fewer time points
+        parts = jitter.window_groups(np.array([10, 1000]) * PS, 1 * PS, 1 * PS)
+        self.assertEqual(len(parts), 2)
+        assert_allclose(np.concatenate(parts) / PS, [1000, 10])
+        parts = jitter.window_groups(np.array([9, 10]) * PS, 1 * PS, 1 * PS)
+        self.assertEqual(len(parts), 1)
+        assert_allclose(parts[0] / PS, [10, 9])
+
+    def test_groups_cover_every_kick_in_order(self):
+        before = np.linspace(400, 20, 20) * PS
+        parts = jitter.window_groups(before, 20 * PS, 2.5 * PS)
+        self.assertGreater(len(parts), 1)
+        assert_allclose(np.concatenate(parts), before)
+
+
+class Restarts(unittest.TestCase):
+    PERIOD = 312.5 * PS
+
+    def test_input_from_inside_a_rising_edge(self):
+        # 10 ps into the third rising edge (it starts at 100.2 + 2 T): 10 / 37.5 of the supply, high 27.5 ps later,
+        # falling from 146.25 ps to 183.75 ps
+        moment = jitter.CLOCK_DELAY + 2 * self.PERIOD + 10 * PS
+        time, volts = pwl_points(jitter.input_source(moment, 200 * PS, self.PERIOD, 0.6))
+        assert_allclose(time / PS, [0, 27.5, 146.25, 183.75], atol=1e-6)
+        assert_allclose(volts, [0.16, 0.6, 0.6, 0.0], atol=1e-9)
+
+    def test_input_follows_the_pulse(self):
+        moment = 1.2345e-9
+        time, volts = pwl_points(jitter.input_source(moment, 700 * PS, self.PERIOD, 0.6))
+        for later in np.linspace(0, 700, 71) * PS:
+            phase = (moment + later - jitter.CLOCK_DELAY) % self.PERIOD
+            expected = np.interp(phase, [0, 37.5 * PS, self.PERIOD / 2, self.PERIOD / 2 + 37.5 * PS, self.PERIOD],
+                                 [0, 0.6, 0.6, 0, 0])
+            assert_allclose(np.interp(later, time, volts), expected, atol=1e-6)
+
+    def test_restart_point(self):
+        time = np.array([0, 1, 2, 3]) * PS
+        self.assertEqual(jitter.restart_point(time, 2.5 * PS), 2)
+        self.assertEqual(jitter.restart_point(time, 2 * PS), 2)
+        with self.assertRaises(Error):
+            jitter.restart_point(time, -1 * PS)
+
+    def test_kick_source_and_runs(self):
+        node = jitter.Node("a", "xrutil.a", "fast", 2e-16)
+        # sigma 0.7 * 2 ps and a height of 2e-16 / (1.4e-12 sqrt(pi)) = 80.6 uA
+        self.assertEqual(jitter.window_source(node, 2 * PS).split("\n")[2],
+                         "bkick 0 xrutil.a i=8.05985e-05*v(kick_q)*exp(-((time-1e-9*v(kick_t))/1.4e-12)^2)")
+        control = jitter.window_control(1.5 * PS, 200 * PS, [(0, 0.0), (2, 123.456 * PS)]).split("\n")
+        self.assertEqual(control[6:9],
+                         ["alter vkick_q = 2", "alter vkick_t = 0.123456000", "tran 1.5e-12 2e-10 0 1.5e-12"])
+        self.assertEqual(control[9], "wrdata kick1.dat v(clk_out)")
+
+
+class Kicks(unittest.TestCase):
+    def test_pulses_carry_the_charge(self):
+        slots = [jitter.Slot("reference"), jitter.Slot("kick", "vcn", 100 * PS, 2e-16, 2 * PS, "sweep")]
+        text = jitter.kick_sources(slots, 40 * PS, 500 * PS)
+        # the kick lands in cycle 1: 40 + 500 - 100 = 440 ps; sigma 1.4 ps, height 80.6 uA
+        self.assertEqual(text, "bkick_vcn 0 xrutil.vcn i=8.05985e-05*exp(-((time-4.4e-10)/1.4e-12)^2)\n")
+
+    def test_pulses_of_a_sweep_add_up_flat(self):
+        time = np.linspace(40, 60, 201) * PS
+        current = sum(1 / (0.7 * PS * math.sqrt(math.pi)) * np.exp(-((time - centre * PS) / (0.7 * PS)) ** 2)
+                      for centre in range(30, 71))
+        assert_allclose(current * PS, 1.0, rtol=0.02)
+
+    def test_core_plan(self):
+        slots = jitter.core_plan(jitter.NODES, 625 * PS, "1p6")
+        kicks = {label: sum(slot.kind == "kick" and slot.node == label for slot in slots)
+                 for label in ("bias_nb", "bias_pb", "ibdl", "vctrl")}
+        self.assertEqual(kicks, {"bias_nb": 0, "bias_pb": 20, "ibdl": 8, "vctrl": 2})
+        self.assertEqual([slot.kind for slot in slots].count("reference"), 3)
+        self.assertEqual(slots[0].kind, "reference")
+        self.assertEqual({slot.node for slot in slots[-8:]}, {"vctrl"})
+        self.assertEqual(len(jitter.core_plan(jitter.NODES, 625 * PS, "other")), 1 + 2 * 23 + 8)
+
+    def test_shifts_take_out_a_drift(self):
+        # references drift by 1 fs a cycle; the kicked cycle lies 300 fs late on top of it
+        slots = [jitter.Slot("reference"), jitter.Slot("kick", "a"), jitter.Slot("reference")]
+        edges = 10 * PS + np.arange(3) * 100 * PS + np.array([0, 1, 2]) * FS + np.array([0, 300, 0]) * FS
+        found, spread = jitter.shifts(edges, slots, 10 * PS, 100 * PS)
+        assert_allclose(found / FS, [0, 300, 0], atol=1e-6)
+        assert_allclose(spread / FS, 2, atol=1e-6)
+        with self.assertRaises(Error):
+            jitter.shifts(edges, [jitter.Slot("kick", "a")] * 2 + [jitter.Slot("reference")], 10 * PS, 100 * PS)
+
+    def test_window_response(self):
+        node = jitter.Node("a", "xrutil.a", "fast", 1e-17)
+        before = np.array([30, 20, 10]) * PS
+        found = jitter.window_response(node, before, 10 * PS, np.array([10, -200, 40]) * FS)
+        assert_allclose(found.response[:, 0], [1e3, -2e4, 4e3])
+        assert_allclose(found.weight, [1e-11] * 3)
+        assert_allclose([found.peak / FS, found.ends], [200, 0.2])
+        self.assertTrue(np.isnan(found.linearity))
+        self.assertEqual(jitter.peak_kick(found), 1)
+        with self.assertRaises(Error):
+            jitter.window_response(node, before, 10 * PS, np.array([1, 2]) * FS)
+        with self.assertRaises(Error):
+            jitter.window_response(node, before, 10 * PS, np.zeros(3))
+
+    def test_whole_cycle_response_keeps_the_next_edge(self):
+        node = jitter.Node("c", "xrutil.c", "cycle", 1e-17)
+        before = np.array([30, 20, 10]) * PS
+        found = jitter.window_response(node, before, 10 * PS, np.array([[10, -5], [-20, 8], [40, 0]]) * FS)
+        assert_allclose(found.response, [[1e3, -5e2], [-2e3, 8e2], [4e3, 0]])
+        assert_allclose([found.peak / FS, found.ends], [40, 0])
+        self.assertEqual(node.edges, 2)
+        self.assertEqual(jitter.BY_LABEL["rst"].edges, 1)
+
+    def test_peak_in_both_orders(self):
+        for values, peak in (([1.0, -3.0, 2.0], 1), ([-3.0, 1.0, 2.0], 0), ([2.0, 1.0, -3.0], 2)):
+            found = jitter.Response(np.array(values)[:, None], np.ones(3), 0.0, 2.0, 0.0)
+            self.assertEqual(jitter.peak_kick(found), peak)
+
+    def test_sweep_shifts_from_restarts(self):
+        node = jitter.Node("a", "xrutil.a", "fast", 1e-17)
+        before = np.array([40, 30, 20, 10]) * PS
+        window = jitter.Window(node, before, 10 * PS, [(None, before[:2]), (None, before[2:])])
+        results = [(np.array([[100.0], [100.5], [101.0]]) * PS, 1.0), (np.array([[50.0], [49.0], [50.25]]) * PS, 1.0)]
+        assert_allclose(jitter.sweep_shifts(window, results)[:, 0] / PS, [0.5, 1.0, -1.0, 0.25])
+        assert_allclose(np.array(window.zeros) / PS, [100, 50])
+        results = [(np.array([[100.0, 400.0], [100.5, 399.0], [101.0, 400.0]]) * PS, 1.0),
+                   (np.array([[50.0, 60.0], [49.0, 60.0], [50.25, 60.5]]) * PS, 1.0)]
+        assert_allclose(jitter.sweep_shifts(window, results) / PS, [[0.5, -1], [1, 0], [-1, 0], [0.25, 0.5]])
+
+    def test_fast_check_against_its_single_kick(self):
+        node = jitter.Node("a", "xrutil.a", "fast", 1e-17)
+        before = np.array([40, 30, 20, 10]) * PS
+        window = jitter.Window(node, before, 10 * PS, [(None, before[:2]), (None, before[2:])], [100 * PS, 50 * PS])
+        found = jitter.window_response(node, before, 10 * PS, np.array([5, 20, 300, 30]) * FS)
+        jitter.window_checked(window, found, np.array([[50 * PS + 630 * FS]]))
+        assert_allclose(found.linearity, 2.1)
+        self.assertEqual(jitter.check_kicks({"a": found}), [])
+
+    def test_gate_check_and_its_tail(self):
+        node = jitter.Node("g", "xrutil.g", "gate", 1e-16)
+        before = np.array([40, 30, 20]) * PS
+        window = jitter.Window(node, before, 10 * PS, [(None, before)], [0.0])
+        found = jitter.window_response(node, before, 10 * PS, np.array([-10, -100, -10]) * FS)
+        edges = np.array([[100.0, 400.0], [99.9, 400.0], [99.8, 400.012]]) * PS
+        jitter.window_checked(window, found, edges)
+        assert_allclose([found.linearity, found.tail], [2.0, 0.06], rtol=1e-6)
+        self.assertEqual(len(jitter.check_kicks({"g": found})), 1)
+
+    def test_core_check(self):
+        found = jitter.Response(np.ones((5, 3)), np.ones(5), 0.0, np.nan, 40 * FS)
+        jitter.core_checked(found, np.array([[10.0], [10.1], [10.18]]) * PS)
+        assert_allclose([found.linearity, found.peak / FS], [1.8, 100])
+
+    def test_core_response_keeps_the_last_kicks_tail(self):
+        node = jitter.Node("b", "xrutil.b", "core", 1e-16)
+        before = np.arange(20) * 5 * PS
+        slots = [jitter.Slot("reference")] + jitter.core_slots(node, before, 5 * PS) + [jitter.Slot("reference")]
+        shift = [slot.charge * -3e3 if slot.kind == "kick" else 1e-16 * 50.0 if slot.kind == "tail" else 0.0
+                 for slot in slots]
+        found = jitter.core_response(node, slots, np.array(shift))
+        self.assertEqual(found.response.shape, (20, 1 + jitter.TAIL_CYCLES))
+        assert_allclose(found.response[:, 0], -3e3)
+        assert_allclose(found.response[-1, 1:], 50.0)
+        assert_allclose(found.response[:-1, 1:], 0.0)
+        assert_allclose(found.weight, 5 * PS)
+        with self.assertRaises(Error):
+            jitter.core_response(node, slots[:-4], np.array(shift[:-4]))
+
+    def test_pump_plateau(self):
+        node = jitter.Node("vctrl", "xrutil.vctrl", "pump", 1e-15)
+        slots = jitter.pump_slots(node, 300 * PS, 15 * PS)
+        values = {"single": [-200, -240, -240, -240], "double": [-600, -720, -720, -720]}
+        shift = [values[slot.group].pop(0) * FS for slot in slots]
+        found = jitter.pump_response(node, slots, np.array(shift), 312.5 * PS)
+        assert_allclose(found.plateau, -240.0)
+        assert_allclose(found.linearity, 2.0)
+        assert_allclose(found.weight, [312.5 * PS])
+        with self.assertRaises(Error):
+            jitter.pump_response(node, slots[:2], np.array(shift[:2]), 312.5 * PS)
+
+    def test_integrals_over_kicks_and_edges(self):
+        found = jitter.Response(np.array([[1e4, 2e3], [3e4, 0.0]]), np.array([1e-12, 2e-12]), 0.0, 2.0, 0.0)
+        assert_allclose(jitter.integrals(found), (1.2e-8 + 6e-8, 1.04e-4 + 1.8e-3))
+
+
+class Checks(unittest.TestCase):
+    def test_each_failure(self):
+        good = dict(response=np.ones((20, 1)), weight=np.ones(20), plateau=0.0, linearity=2.0, peak=1e-12)
+        self.assertEqual(jitter.check_kicks({"a": jitter.Response(**good)}), [])
+        for change, words in (({"linearity": 2.21}, "2.210 times"), ({"linearity": np.nan}, "nan times"),
+                              ({"peak": 1.6e-12}, "1.60 ps"), ({"ends": 0.16}, "16 %"), ({"tail": 0.06}, "6 %")):
+            reasons = jitter.check_kicks({"a": jitter.Response(**(good | change))})
+            self.assertEqual(len(reasons), 1, change)
+            self.assertIn(words, reasons[0])
+        self.assertEqual(jitter.check_kicks({"a": jitter.Response(**(good | {"linearity": 1.81}))}), [])
+
+    def test_minor_nets_stay_under_one_percent(self):
+        shares = {"a": 0.99, "b": 1.0}
+        self.assertEqual(jitter.check_kicks({}, shares, ["a"]), [])
+        reasons = jitter.check_kicks({}, shares, ["a", "b"])
+        self.assertEqual(len(reasons), 1)
+        self.assertTrue(reasons[0].startswith("b: 1.00 %"))
+
+    def test_minor_lists_name_real_nets(self):
+        for minor in jitter.MINOR.values():
+            self.assertLessEqual(minor, set(jitter.BY_LABEL))
+        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["comb_rpp"], "1p6"), jitter.FEW_KICKS)
+        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["replica_mid"], "1p6"), jitter.FULL_KICKS)
+        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["comb_rpp"], "2p4"), jitter.FULL_KICKS)
+
+
+class NoiseDecks(unittest.TestCase):
+    FLAT = ("n.xc.n1 mid in sn1 vss nmos_lvt l=20n nfin=2\n"
+            "n.xc.n3 sn1 vcn rn1 vss nmos_lvt l=40n nfin=1\n"
+            "r.xc.rn1 rn1 vss 2k\n"
+            "n.xc.n19 out mid vss vss nmos_lvt l=20n nfin=1\n"
+            "n.xt.n1 tmid out vss vss nmos_lvt l=20n nfin=1\n"
+            "c.wire0 mid 0 0.15f\n")
+
+    def test_stage_stops_at_gates(self):
+        circuit = jitter.Circuit(self.FLAT)
+        self.assertEqual(circuit.stage("mid"), {"mid", "sn1", "rn1"})
+        self.assertEqual(circuit.stage("out"), {"out"})
+        self.assertEqual(circuit.gates, {"in", "vcn", "mid", "out"})
+        with self.assertRaises(Error):
+            circuit.stage("nokit")
+
+    def test_probe_moves_and_holds_replace_the_decks_own(self):
+        text = jitter.probe_text(jitter.BIAS_NOISE, {"vprobe": 0.4}, "xbias.nb", {"vcn": 0.39, "vcp": 0.29})
+        lines = text.split("\n")
+        self.assertIn("itest 0 xbias.nb dc 0 ac 1", lines)
+        self.assertIn("lfeed feed xbias.nb 1meg", lines)
+        self.assertIn(".noise v(xbias.nb) itest dec 10 10k 2g", lines)
+        self.assertFalse([line for line in lines if line.lower().startswith("vhold_")])
+        self.assertLess(lines.index("vheld_1 vcp 0 0.29"), lines.index("vfeed feed 0 {vprobe}"))
+
+    def test_transient_names(self):
+        self.assertEqual(jitter.transient_name("xline.xch.mid"), "xrutil.xline.xch.mid")
+        self.assertEqual(jitter.transient_name("clk_out"), "clk_out")
+
+
+if __name__ == "__main__":
+    unittest.main()
