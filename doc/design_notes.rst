@@ -650,9 +650,11 @@ counts as the release.
 Static error at ff follows the loop's step
 ------------------------------------------
 At ff, where the pump's pulses are only about 6 ps wide, the loop's static
-error read 0.194, 0.097 and −0.013 ps at 1.56, 2 and 2.5 ps steps, and
-model_err_pct rose from 8.8 % to 11.2 % at 2.5 ps. The loop runs at 2 ps
-(156 steps a cycle), where the figures move by one such step change.
+error read 0.194 ps at 1.56 ps steps (CI on f18b5bf), 0.114 ps at 2 ps (CI on
+a32d337) and 0.013 ps at 2.5 ps (``runs/loop-step125-ff.txt``), and
+model_err_pct rose from 8.8 % to 10.9 % at 2.5 ps. The loop runs at 2 ps (156
+steps a cycle), where the static error at ff moves by 0.08 ps of its 2.8 ps
+margin and tt and ss move by 0.02 ps or less.
 
 Jitter kicks restarted from the reference run
 ---------------------------------------------

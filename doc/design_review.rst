@@ -354,14 +354,12 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` (``runs/ci-jitter-*.txt``):
-       at 3.2 GHz the hold edge reads 0.437 ps rms, with the bias, control-bias
-       and vctrl nets together 3.1 % of the variance; the hold replica's first
-       stage leads (38.6 %). At 1.6 GHz it reads 0.645 ps, over the 0.5 ps
-       row, with the replica's first stage at 0.465 ps (52 %), its output 12 %
-       and vcn 5 %. Both runs also stop on the bench's own kick checks (the
-       bias's nb and pb nets and ibdl answer twice the charge with 1.6 to 3.0
-       times the shift), so neither figure stands yet (``rutil:spec:hold_jitter``).
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on a32d337
+       (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
+       and 0.654 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
+       first stage leading at both; every kick check of the bench passes,
+       the bias core's nets now within their linear range. The row stands in
+       ``rutil:spec:hold_jitter``.
    * - S5
      - A second loss of lock, however late, forces fallback although a band
        would lock.
@@ -410,9 +408,22 @@ the transistor schematic; each names its corner, seed and run.
      - A whole ``.ci/run`` used 35,700 s of CPU (103 minutes on 8 cores), about
        five hours on a machine with two cores, against CI's 120 minutes.
      - major
-     - Every bench cut to its budget without moving a figure by more than its
-       resolution: CPU_FIX_TEXT
-     - CPU_TEST_TEXT
+     - Every bench cut without moving a figure by more than its
+       resolution: held lines settle in input cycles instead of a fixed
+       3.5 ns, the model's block benches shortened, the loop's start
+       bracketed from held runs started on the seed's bias table and its
+       transient at 2 ps steps, the duty codes every two cycles with a band
+       and lock search from a first guess, and the jitter kicks restarted
+       from samples of the reference run instead of about 650 whole cycles.
+     - Every bench prints ``cpu_s``; the README's CPU table comes from the
+       CI run on a32d337 (``runs/ci-*.txt``, ``runs/ci-time.txt``): 15,259 s
+       of user time in 46 minutes on 8 cores, rows 11,974 s and faults
+       2,880 s, still over the 14,000 s; loop (960 to 1007 s a corner),
+       jitter (1505 and 1605 s) and duty at 1.6 GHz (up to 303 s) over their
+       budgets (``bench_cpu``). Figures before and after at one corner a
+       bench: ``runs/before-cpu-*.txt`` against ``runs/cpu-*.txt`` and
+       ``runs/ci-*.txt``; the largest move is the loop's static error at ff,
+       0.194 to 0.114 ps (2.8 ps margin).
    * - R24
      - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
        select retimer never took its first code, so the output had no pulse
