@@ -611,6 +611,11 @@ def sweep_shifts(window, results):
     return np.array([shift[lead] for lead in window.before])
 
 
+def group_of(window, lead):
+    """Index of the restart that holds the kick at lead."""
+    return next(index for index, (_, leads) in enumerate(window.groups) if np.any(leads == lead))
+
+
 def window_check_call(setup, window, response, name):
     """The twice-charge kick at the most sensitive moment. It comes from the restart that holds the single kick
     there, so that both land on the same time steps. A gate node's check runs through the next hold edge from a
@@ -619,8 +624,7 @@ def window_check_call(setup, window, response, name):
     if window.node.kind == "gate":
         group = make_group(setup, window.node, lead, window.spacing, edges=2)
         return group_run, setup, group, [(0, 0.0), (1, lead), (2, lead)], name
-    place = next(index for index, (_, leads) in enumerate(window.groups) if np.any(leads == lead))
-    return group_run, setup, window.groups[place][0], [(2, lead)], name
+    return group_run, setup, window.groups[group_of(window, lead)][0], [(2, lead)], name
 
 
 def window_checked(window, response, edges):
@@ -632,8 +636,8 @@ def window_checked(window, response, edges):
         response.linearity = double[0] / single[0] if single[0] else np.nan
         response.tail = abs(double[1] / double[0]) if double[0] else np.inf
         return
-    place = next(index for index, (_, leads) in enumerate(window.groups) if np.any(leads == window.before[peak]))
-    response.linearity = (edges[0, 0] - window.zeros[place]) / single if single else np.nan
+    zero = window.zeros[group_of(window, window.before[peak])]
+    response.linearity = (edges[0, 0] - zero) / single if single else np.nan
 
 
 def core_run(setup, slots, name):
@@ -764,6 +768,8 @@ def noise_run(corner, deck, parameters, probe, held, name):
     try:
         result = sim.run(name, text, corner, SEED, timeout_minutes=20)
     except sim.SimulationError as error:
+        if "stepping failed" not in str(error):
+            raise
         log(f"{name}: {error}; again with the pseudo-transient alone")
         text, count = re.subn(r"(?im)^(\.option\s+gminsteps=0)\s*$", r"\1 srcsteps=0 noopiter", text)
         if count != 1:

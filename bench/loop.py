@@ -134,19 +134,6 @@ def deck_parameters(period, band, vctrl, step, cycles):
             "b1": band >> 1, "vstart": vctrl}, schedule
 
 
-def release_edge(time_axis, en, ph0, threshold, after, step):
-    """(en's first rise after the moment given, the ph0 edge that releases the PFD): the last ph0 edge before en if
-    it came less than a time step ahead, else the first one after en.
-
-    en reaches the PFD's retimer within a few ps of a ph0 edge at every corner, and the bridges from the logic place
-    it up to a time step late. At ss with 2.5 ps steps en crossed 0.5 ps after a ph0 edge, and the retimer still let
-    the PFD go on that edge."""
-    enabled, following = cosim.release_edge(time_axis, en, ph0, threshold, after)
-    edges = measure.crossings(time_axis, ph0, threshold)
-    ahead = edges[(edges <= enabled) & (edges > enabled - step)]
-    return enabled, float(ahead[-1]) if ahead.size else following
-
-
 def logic_figures(corner, period, band, waves, schedule, step):
     """Checks that the logic took the host's writes and reached the start as planned, and its own lock flag.
     Returns the figures and the time at which en rose."""
@@ -167,7 +154,7 @@ def logic_figures(corner, period, band, waves, schedule, step):
     runs = cosim.state_runs(moments, states)
     log("logic: " + ", ".join(f"{name} from {moment * 1e9:.2f} ns" for moment, name in runs))
 
-    enabled, released = release_edge(time_axis, waves["en"], waves["ph0"], half, schedule["settle"], step)
+    enabled, released = cosim.release_edge(time_axis, waves["en"], waves["ph0"], half, schedule["settle"], step)
     path = [name for moment, name in runs if moment < enabled]
     if path != ["WAIT_RDY", "HOLD", "RELEASE"]:
         raise measure.MeasureError(f"the logic went {' '.join(path)} before it released the PFD, not WAIT_RDY HOLD RELEASE")

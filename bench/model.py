@@ -200,6 +200,12 @@ def block_jobs(pool, corner, seed, pump_volts, tag):
     }
 
 
+def finished(jobs):
+    """{name: result} of block_jobs' futures, a list of results where a name has several."""
+    return {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
+            for key, value in jobs.items()}
+
+
 def block_parameters(corner, seed=None):
     """Every parameter of the model at this corner, from the block benches, as {name: value}. The input timing
     comes from band 0's fast end of the line tables."""
@@ -207,8 +213,7 @@ def block_parameters(corner, seed=None):
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = block_jobs(pool, corner, seed, PUMP_VOLTS, "model")
         tables = line_tables(corner, pool, seed, kept=kept)
-        found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
-                 for key, value in jobs.items()}
+        found = finished(jobs)
     found["timing"] = input_timing(corner, seed, kept.get(0))
     return assemble(corner.name, tables, found)
 
@@ -320,8 +325,7 @@ def loop_parameters(corner, period, band, held, start, seed):
     lock = float(np.interp(period * 1e12, delays[::-1], volts[::-1]))
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = block_jobs(pool, corner, seed, (lock, start), "loop") | {"timing": pool.submit(input_timing, corner, seed)}
-        found = {key: ([job.result() for job in value] if isinstance(value, list) else value.result())
-                 for key, value in jobs.items()}
+        found = finished(jobs)
     return assemble(corner.name, {other: table if other == band else [] for other in dline.BANDS}, found)
 
 

@@ -4,6 +4,7 @@ import math
 import re
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 import numpy as np
@@ -357,3 +358,39 @@ class NoiseDecks(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class NoiseRetry(unittest.TestCase):
+    """noise_run reruns a probe with the pseudo-transient alone only where source stepping failed."""
+
+    DECK = "* probe\n.option gminsteps=0\n.noise v(x) itest dec 10 1e4 1e9\n"
+
+    def run_with(self, failures):
+        calls = []
+
+        def fake_run(name, text, corner, seed, timeout_minutes):
+            calls.append((name, text))
+            if failures:
+                raise jitter.sim.SimulationError(failures.pop(0))
+            return jitter.sim.Result("", {}, Path("."), 0, 7.0)
+
+        with unittest.mock.patch.object(jitter, "probe_text", return_value=self.DECK), \
+                unittest.mock.patch.object(jitter.sim, "run", fake_run), \
+                unittest.mock.patch.object(jitter.noise, "read_density", return_value=([1.0], [2.0])), \
+                unittest.mock.patch.object(jitter, "log"):
+            found = jitter.noise_run(None, "deck", {}, "x", {}, "probe")
+        return found, calls
+
+    def test_stepping_failure_runs_again(self):
+        found, calls = self.run_with(["probe: Warning: source stepping failed; see probe.log"])
+        self.assertEqual(found, ([1.0], [2.0], 7.0))
+        self.assertEqual([name for name, _ in calls], ["probe", "probe_optran"])
+        self.assertIn(".option gminsteps=0 srcsteps=0 noopiter", calls[1][1])
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaisesRegex(jitter.sim.SimulationError, "ran over"):
+            self.run_with(["probe: ngspice ran over 20 minutes"])
+
+    def test_second_failure_fails(self):
+        with self.assertRaises(jitter.sim.SimulationError):
+            self.run_with(["probe: source stepping failed", "probe_optran: source stepping failed"])

@@ -7,8 +7,9 @@ import numpy as np
 
 from bench import loop
 
-# the bench's own module, whose MeasureError it raises
+# the bench's own modules, whose MeasureError they raise
 measure = loop.measure
+cosim = loop.cosim
 
 PERIOD = 312.5e-12
 
@@ -121,7 +122,7 @@ class ReleaseEdge(unittest.TestCase):
         return np.clip((self.TIME - crossing + 10e-12) / 20e-12, 0, 1) * self.VDD
 
     def release(self, crossing):
-        return loop.release_edge(self.TIME, self.en(crossing), self.ph0(), self.VDD / 2, self.SETTLE, 2.5e-12)
+        return cosim.release_edge(self.TIME, self.en(crossing), self.ph0(), self.VDD / 2, self.SETTLE, 2.5e-12)
 
     def test_edge_just_ahead_of_en_releases(self):
         # en 2 ps after the edge at 0.1 ns + 4 T = 1.35 ns
@@ -139,7 +140,7 @@ class ReleaseEdge(unittest.TestCase):
 
     def test_en_high_before_the_release_write_fails(self):
         with self.assertRaisesRegex(measure.MeasureError, "before"):
-            loop.release_edge(self.TIME, self.en(0.4e-9), self.ph0(), self.VDD / 2, self.SETTLE, 2.5e-12)
+            cosim.release_edge(self.TIME, self.en(0.4e-9), self.ph0(), self.VDD / 2, self.SETTLE, 2.5e-12)
 
 
 if __name__ == "__main__":

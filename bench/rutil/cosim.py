@@ -109,15 +109,23 @@ def state_runs(moments, codes):
     return runs
 
 
-def release_edge(time_axis, en, ph0, threshold, after):
-    """(en's first rise after the moment given, the PFD's release at the first rising ph0 edge after it).
-    Fails if en is high at that moment or rose before it, or never rises after it."""
+def release_edge(time_axis, en, ph0, threshold, after, step=0.0):
+    """(en's first rise after the moment given, the PFD's release at the first rising ph0 edge after it, or at the
+    last one before it where that came less than step ahead). Fails if en is high at that moment or rose before it,
+    or never rises after it.
+
+    en reaches the PFD's retimer within a few ps of a ph0 edge, and the bridges from the logic place it up to a time
+    step late: at ss with 2.5 ps steps en crossed 0.5 ps after a ph0 edge, and the retimer still let the PFD go on
+    that edge. A run gives its largest time step as step."""
     rises = measure.crossings(time_axis, en, threshold)
     if np.any(rises <= after) or np.interp(after, time_axis, en) > threshold:
         raise measure.MeasureError(f"en rose before {after:.4g} s")
     if rises.size == 0:
         raise measure.MeasureError(f"en never rose after {after:.4g} s")
     edges = measure.crossings(time_axis, ph0, threshold)
+    ahead = edges[(edges <= rises[0]) & (edges > rises[0] - step)]
+    if ahead.size:
+        return float(rises[0]), float(ahead[-1])
     edges = edges[edges > rises[0]]
     if edges.size == 0:
         raise measure.MeasureError("no ph0 edge after en rose")
