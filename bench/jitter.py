@@ -65,6 +65,20 @@ TAIL_SHARE = 0.05
 MINOR_SHARE_PCT = 1.0
 STEP_CHECK_NODES = ("replica_mid", "rst", "clk_out", "vcn")
 
+# A kick on the hold path reaches the hold edge through these cells alone: the line and the select retimer take
+# part through the tap mux's set and the load on trk. Its restarts simulate them and every device on a net that
+# they drive, and hold each other net of those devices at its reference waveform. That leaves 908 of the top's
+# 1503 transistors and about two thirds of the CPU; on six nets at ss and 1.6 GHz every kick's shift stayed within
+# 0.3 % (1.3 fs) of the whole top's.
+HOLD_PATH = ("xrutil.xinbuf.", "xrutil.xline.", "xrutil.xtapmux.", "xrutil.xselsync.", "xrutil.xdummymux.",
+             "xrutil.xcomb.", "xrutil.xoutbuf.")
+# vcn, vcp, the bias core and vctrl add the bias, the control bias and the pump with its capacitor, and the divider
+# and clock detector, whose four-cycle states a net held with the reference run's last period would miss (4 fs off
+# in the bias core's run). The PFD, the window sampler, the vctrl monitor and the code buffers stay held.
+BIAS_PATH = HOLD_PATH + ("xrutil.xbias.", "xrutil.xvcbias.", "xrutil.xcp.", "xrutil.xdiv4.", "xrutil.xclkdet.")
+# a held net that moves less than this over the run is held at a constant level
+QUIET_VOLTS = 20e-6
+
 
 @dataclass
 class Node:
@@ -92,6 +106,11 @@ class Node:
     def edges(self):
         """Hold edges measured in each restart."""
         return 2 if self.kind == "cycle" else 1
+
+    @property
+    def cells(self):
+        """Instances that the node's runs simulate."""
+        return HOLD_PATH if self.kind == "fast" else BIAS_PATH
 
 
 # Kick charges give a quarter to one picosecond at the most sensitive moment at ss. The bias core's nets sit in weak
@@ -249,6 +268,115 @@ def input_source(moment, stop, period, vdd):
     corners = [corner - moment for corner in corners if moment < corner < moment + stop]
     points = [(0.0, value(moment))] + [(corner, value(corner + moment)) for corner in corners]
     return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def flat_elements(flat):
+    """(line index, name, terminal nets, channel nets) of every element of a flat deck outside its control block:
+    transistors (drain, gate, source, bulk; channel drain to source) and two-terminal elements (both ends)."""
+    found, control = [], False
+    for index, text in enumerate(flat.split("\n")):
+        words = text.lower().split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        if control or words[0].startswith("."):
+            continue
+        if words[0].startswith("n.") and len(words) > 5:
+            found.append((index, words[0], words[1:5], (words[1], words[3])))
+        elif words[0][0] in "rclvib" and len(words) > 3:
+            found.append((index, words[0], words[1:3], tuple(words[1:3])))
+        else:
+            raise measure.MeasureError(f"can't read the flat deck's element line: {text[:80]}")
+    return found
+
+
+def held_waveform(time, value, moment, stop, period):
+    """(times from the restart, volts) of a reference net from the moment over stop seconds, continued past the
+    reference run's end with its last period."""
+    inside = time >= moment
+    times, volts = list(time[inside] - moment), list(value[inside])
+    last = time > time[-1] - period * (1 - 1e-9)
+    shift = 0.0
+    while times[-1] < stop:
+        shift += period
+        times += list(time[last] - moment + shift)
+        volts += list(value[last])
+    times, first = np.unique(np.array(times), return_index=True)
+    return times, np.array(volts)[first]
+
+
+def held_sources(nets, waves, moment, stop, period):
+    """A source a net, holding it at the reference run's waveform from the moment over stop seconds: a constant
+    for a quiet net, else a behavioural PWL, which sets no breakpoints."""
+    sources = []
+    for number, net in enumerate(nets):
+        if net not in waves:
+            raise measure.MeasureError(f"no node {net} in the reference run to hold")
+        times, volts = held_waveform(waves["time"], waves[net], moment, stop, period)
+        if np.ptp(volts) < QUIET_VOLTS:
+            sources.append(f"vheld{number} {net} 0 {volts[0]:.9g}")
+            continue
+        pairs = [f"{at:.9g},{level:.6g}" for at, level in zip(times, volts)]
+        rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+        sources.append(f"bheld{number} {net} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")")
+    return sources
+
+
+def without_idle_sources(lines):
+    """The lines less every voltage or current source whose net no other line names, and its .ic: KLU stops on
+    them ('out of memory'), as on the codes of removed buffers."""
+    def named(net, own):
+        pattern = re.compile(rf"(?i)(?<![\w.#]){re.escape(net)}(?![\w.#])")
+        return any(pattern.search(text) for number, text in enumerate(lines)
+                   if number != own and not re.match(r"(?i)^\.ic\b", text))
+
+    idle = set()
+    for number, text in enumerate(lines):
+        words = text.lower().split()
+        if not re.match(r"(?i)^[vi]\w*\s", text) or len(words) < 3:
+            continue
+        nets = [net for net in words[1:3] if net not in netlist.SUPPLIES]
+        if nets and not all(named(net, number) for net in nets):
+            idle.add(number)
+            idle |= {other for other, line_text in enumerate(lines)
+                     if re.match(rf"(?i)^\.ic\s+v\(({'|'.join(map(re.escape, nets))})\)", line_text)}
+    return [text for number, text in enumerate(lines) if number not in idle]
+
+
+def hold_path_deck(flat, cells, waves, index, stop, period):
+    """The flat restart deck cut down to the devices of the given instances, every device on a net that they
+    drive, and the deck's own top-level lines. Every other net of the kept devices follows the reference run from
+    sample index on. A capacitor of those instances counts as driving both its ends, so a net that it couples to is
+    solved with its own driver."""
+    elements = flat_elements(flat)
+    core = {element[0] for element in elements if element[1][2:].startswith(cells)}
+    if not core:
+        raise measure.MeasureError(f"no device of {', '.join(cells)} in the flat deck")
+    driven = {net for element in elements if element[0] in core for net in element[3]} - netlist.SUPPLIES
+    top = {net for element in elements if "." not in element[1] for net in element[2]}
+
+    def loads(element):
+        terminals = element[2][:3] if element[1].startswith("n.") else element[2]
+        return bool(driven & set(terminals))
+
+    kept = [element for element in elements if "." not in element[1] or element[0] in core or loads(element)]
+    nets = {net for element in kept for net in element[2]} - netlist.SUPPLIES
+    held = sorted(nets - driven - top)
+    solved = nets - set(held)
+    cut = {element[0] for element in elements} - {element[0] for element in kept}
+
+    lines = []
+    for number, text in enumerate(flat.split("\n")):
+        initial = re.match(r"(?i)^\.ic\s+v\(([^)]+)\)", text)
+        if number not in cut and not (initial and initial[1].lower() not in solved):
+            lines.append(text)
+    lines = without_idle_sources(lines)
+    place = next(number for number, text in enumerate(lines) if re.match(r"(?i)^\s*\.control\b", text))
+    sources = held_sources(held, waves, waves["time"][index], stop, period)
+    return "\n".join(lines[:place] + sources + lines[place:])
 
 
 def restart_point(time, moment):
@@ -548,7 +676,10 @@ def group_run(setup, group, kicks, name, step=None):
     text = restart_text(setup, group.index, group.stop, window_source(group.node, group.spacing),
                         window_control(step, group.stop, [(multiple, group.hold - lead) for multiple, lead in kicks]),
                         step)
-    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60)
+    def edit(flat):
+        return hold_path_deck(flat, group.node.cells, setup.reference.waves, group.index, group.stop, setup.period)
+
+    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=edit)
     found = []
     for index in range(len(kicks)):
         waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
@@ -648,8 +779,12 @@ def core_run(setup, slots, name):
     first = reference.last_edge - reference.waves["time"][index]
     stop = first + (len(slots) - 0.5) * period
     control = f".control\ntran {setup.step:.6g} {stop:.6g} 0 {setup.step:.6g}\nwrdata jitter.dat v(clk_out)\n.endc\n"
+
+    def edit(flat):
+        return hold_path_deck(flat, BIAS_PATH, reference.waves, index, stop, period)
+
     result = sim.run(name, restart_text(setup, index, stop, kick_sources(slots, first, period), control), setup.corner,
-                     SEED, timeout_minutes=180)
+                     SEED, timeout_minutes=180, edit=edit)
     waves = measure.read_wrdata(result.folder / "jitter.dat", ["clk_out"])
     edges = hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, first, period, range(len(slots)))
     found, spread = shifts(edges, slots, first, period)
@@ -862,6 +997,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     table, cpu = duty.bias_table(corner, SEED, f"jitter_bias_{tag}")
     band, vlock, held, _, spent = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
     cpu += spent
+    parts = {"lock": cpu}
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held)")
     setup = Setup(corner, tag, period, band, vlock, table, step)
 
@@ -869,6 +1005,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")
     densities, spent = device_noise(corner, setup.reference, period, tag)
     cpu += setup.reference.cpu + spent
+    parts["reference_noise"] = setup.reference.cpu + spent
 
     # sensitivities: windowed nodes from restarts, the bias core and the pump in one run
     windows = [window_plan(setup, node) for node in NODES if node.windowed]
@@ -881,9 +1018,11 @@ def frequency_run(corner, frequency_ghz, step_check):
     results = parallel(calls)
     (found, spread, spent), results = results[0], results[1:]
     cpu += spent + sum(result[1] for result in results)
+    parts |= {"core_run": spent, "hold_path": 0.0, "bias_nets": 0.0}
     responses = {}
     for window in windows:
         count = len(window.groups)
+        parts["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
         responses[window.node.label] = window_response(window.node, window.before, window.spacing,
                                                        sweep_shifts(window, results[:count]))
         results = results[count:]
@@ -899,6 +1038,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
     results = parallel(calls)
     cpu += sum(result[1] for result in results)
+    parts["checks"] = sum(result[1] for result in results)
     for window, (edges, _) in zip(windows, results):
         window_checked(window, responses[window.node.label], edges)
     for node, (edges, _) in zip(core, results[len(windows):]):
@@ -944,6 +1084,7 @@ def frequency_run(corner, frequency_ghz, step_check):
             figures[f"half_step_{window.node.label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
             figures[f"half_step_{window.node.label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
     figures[f"cpu_s_{tag}"] = cpu
+    figures |= {f"cpu_{part}_{tag}_s": value for part, value in parts.items()}
     minor = sorted(MINOR.get(tag, ()), key=[node.label for node in NODES].index)
     note = (f"{tag}: {', '.join(label for label in minor if BY_LABEL[label].kind != 'pump')} had {FEW_KICKS} kicks "
             f"each as nets under 0.8 % of the variance in the CI records, and their shares above come from those "

@@ -43,6 +43,8 @@ HELD_CYCLES = 6
 PROBES = ["ph0", "ph10", "vctrl", "clk_out", "idd", "clk_div4", "rst_n", "en", "preset", "b1", "b0", "locked",
           "rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1", "rdata0"]
 FLAGS = ["early", "late", "harm", "vlo", "vhi"]
+# the held line's nodes besides ph0 from which the model takes its input timing
+TIMING_NODES = ("clk_in", "hold", "reff")
 
 # Host timing, in input periods from the first input edge (the deck's first_edge). clk_div4 first rose 1.16
 # periods after it at tt; the check of the bus against the measured clock allows an error of 1.5 periods.
@@ -75,12 +77,21 @@ class HeldLine:
         self.corner, self.period, self.seed = corner, period, seed
         self.table = duty.bias_table(corner, seed, "loop_bias")[0]
         self.runs = 0
+        self.fast_end = None
 
     def error(self, band, vctrl):
-        """Held line delay less the period, ps."""
+        """Held line delay less the period, ps. Band 0's fast end also writes the input timing's nodes and is kept
+        for the model as (waves, start of the measured edges, period)."""
         self.runs += 1
-        return line.held_run(self.corner, band, self.period, vctrl, self.seed, f"loop_held{self.runs}", STEPS_PER_CYCLE,
-                             HELD_SETTLE_CYCLES * self.period, HELD_CYCLES * self.period, self.table.initial(vctrl))[0]
+        fast_end = band == 0 and vctrl == line.WINDOW[1]
+        settle = HELD_SETTLE_CYCLES * self.period
+        error, result = line.held_run(self.corner, band, self.period, vctrl, self.seed, f"loop_held{self.runs}",
+                                      STEPS_PER_CYCLE, settle, HELD_CYCLES * self.period, self.table.initial(vctrl),
+                                      TIMING_NODES if fast_end else ())
+        if fast_end:
+            probes = [f"ph{tap}" for tap in range(11)] + list(TIMING_NODES)
+            self.fast_end = (measure.read_wrdata(result.folder / "line.dat", probes), settle, self.period)
+        return error
 
     def error_or_slow(self, band, vctrl):
         """The held error, or inf for a line that loses its pulses, which is slower than T."""
@@ -254,7 +265,8 @@ def main():
     # the model on the same step, with parameters from this corner's block benches and the loop's own held runs
     errors = transient[:, 1]
     values["model_err_pct"], model_figures, model_errors = model.loop_comparison(
-        corner, period, band, held, vctrl, errors, START_ERROR_PS, options.cycles, options.seed, result.folder)
+        corner, period, band, held, vctrl, errors, START_ERROR_PS, options.cycles, options.seed, result.folder,
+        held_line.fast_end)
     np.savetxt(result.folder / "model_step.csv", np.column_stack([np.arange(model_errors.size), model_errors]),
                fmt="%.6g", delimiter=",", header="cycle,error_ps")
     if "logic_locked_cycle" in model_figures:

@@ -143,9 +143,9 @@ def output_path(corner, seed):
     return tuple(float(np.mean(value)) * 1e12 for value in (set_delay, rst_delay, fb_delay))
 
 
-def bias_startup(corner, seed):
-    """pdn falling to rdy rising, in ps. A bias that is not up when the run ends has taken longer than the run, so
-    the run's length after the release is returned then, a lower bound, and said in the log."""
+def bias_release(corner, seed):
+    """(pdn falling to rdy rising in ps, True), or for a bias that is not up when the last run ends (the run's length
+    after the release in ps, a lower bound, False)."""
     for stop, step in BIAS_RUNS:
         result = sim.run_deck(f"model_bias_{stop * 1e9:.0f}ns", "bench/bias.sp", corner, {"stop": stop, "step": step}, seed=seed)
         waves = measure.read_wrdata(result.folder / "bias.dat", ["pdn", "rdy"])
@@ -156,12 +156,17 @@ def bias_startup(corner, seed):
         ready = measure.crossings(time, waves["rdy"], half)
         ready = ready[ready > released[0]]
         if ready.size:
-            break
-    if ready.size == 0:
-        log(f"model: rdy has not risen {(time[-1] - released[0]) * 1e9:.0f} ns after pdn fell; t_rdy_ps is that time, "
-            "a lower bound")
-        return (time[-1] - released[0]) * 1e12
-    return (ready[0] - released[0]) * 1e12
+            return (ready[0] - released[0]) * 1e12, True
+    return (time[-1] - released[0]) * 1e12, False
+
+
+def bias_startup(corner, seed):
+    """pdn falling to rdy rising, in ps. A bias that is not up when the run ends has taken longer than the run, so
+    the run's length after the release is returned then, a lower bound, and said in the log."""
+    delay, started = bias_release(corner, seed)
+    if not started:
+        log(f"model: rdy has not risen {delay / 1e3:.0f} ns after pdn fell; t_rdy_ps is that time, a lower bound")
+    return delay
 
 
 def preset_pull(corner, seed):
@@ -186,18 +191,20 @@ def divider_delay(corner):
     return monitors.div4_run(corner, 1.6e9)["div4_1p6_delay_ps"]
 
 
-def block_jobs(pool, corner, seed, pump_volts, tag):
-    """Every block bench but the line and the input timing, submitted to pool."""
-    return {
+def block_jobs(pool, corner, seed, pump_volts, tag, bias=True):
+    """Every block bench but the line and the input timing, submitted to pool, the bias start-up only if asked."""
+    jobs = {
         "pump": [pool.submit(pump_point, corner, volts, seed, f"{tag}_pump{index}") for index, volts in enumerate(pump_volts)],
         "out": pool.submit(output_path, corner, seed),
-        "bias": pool.submit(bias_startup, corner, seed),
         "preset": pool.submit(preset_pull, corner, seed),
         "window": pool.submit(monitors.window_edges, corner),
         "vmon": pool.submit(monitors.vmon, corner, False, VMON_STEP),
         "clkdet": pool.submit(monitors.clkdet, corner, 1),
         "div4": pool.submit(divider_delay, corner),
     }
+    if bias:
+        jobs["bias"] = pool.submit(bias_startup, corner, seed)
+    return jobs
 
 
 def finished(jobs):
@@ -206,14 +213,16 @@ def finished(jobs):
             for key, value in jobs.items()}
 
 
-def block_parameters(corner, seed=None):
+def block_parameters(corner, seed=None, bias_ps=None):
     """Every parameter of the model at this corner, from the block benches, as {name: value}. The input timing
-    comes from band 0's fast end of the line tables."""
+    comes from band 0's fast end of the line tables. A bias start-up time already measured is taken as given."""
     kept = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = block_jobs(pool, corner, seed, PUMP_VOLTS, "model")
+        jobs = block_jobs(pool, corner, seed, PUMP_VOLTS, "model", bias=bias_ps is None)
         tables = line_tables(corner, pool, seed, kept=kept)
         found = finished(jobs)
+    if bias_ps is not None:
+        found["bias"] = bias_ps
     found["timing"] = input_timing(corner, seed, kept.get(0))
     return assemble(corner.name, tables, found)
 
@@ -316,15 +325,17 @@ def held_table(period, held):
     return table
 
 
-def loop_parameters(corner, period, band, held, start, seed):
+def loop_parameters(corner, period, band, held, start, seed, fast_end=None):
     """The model's parameters for the closed loop's step: the loop's band from the loop's own held runs, the pump on
-    its loop capacitor at the start and at the lock voltage, every other block from its bench. The other bands are
-    not measured here, and the model stops if one is selected."""
+    its loop capacitor at the start and at the lock voltage, the input timing from the loop's held run of band 0's
+    fast end where it ran one at the period input_timing reads, every other block from its bench. The other bands
+    are not measured here, and the model stops if one is selected."""
     table = held_table(period, held)
     volts, delays = zip(*table)
     lock = float(np.interp(period * 1e12, delays[::-1], volts[::-1]))
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = block_jobs(pool, corner, seed, (lock, start), "loop") | {"timing": pool.submit(input_timing, corner, seed)}
+        jobs = block_jobs(pool, corner, seed, (lock, start), "loop") | {"timing": pool.submit(input_timing, corner,
+                                                                                              seed, fast_end)}
         found = finished(jobs)
     return assemble(corner.name, {other: table if other == band else [] for other in dline.BANDS}, found)
 
@@ -347,10 +358,10 @@ def read_step(path):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
-def loop_comparison(corner, period, band, held, start, errors, step_ps, cycles, seed, folder):
+def loop_comparison(corner, period, band, held, start, errors, step_ps, cycles, seed, folder, fast_end=None):
     """(model_err_pct, figures of the model's run, the model's errors) for the transistor loop's phase errors, the
-    loop started at vctrl start."""
-    params = loop_parameters(corner, period, band, held, start, seed)
+    loop started at vctrl start. fast_end: band 0's held fast end for the input timing, as loop_parameters takes it."""
+    params = loop_parameters(corner, period, band, held, start, seed, fast_end)
     parameter_file = Path(folder) / "loop_params.txt"
     write_parameters(parameter_file, params, f"Generated by bench/loop.py at corner {corner.name}, seed {seed}")
     output = (Path(folder) / "model_step.txt").resolve()
@@ -370,7 +381,18 @@ def main():
     corner = sim.current_corner()
     folder = sim.work_folder("model")
 
-    params = block_parameters(corner)
+    # A bias that never starts leaves no part to model. The last bias run is longer than the row's limit, so its
+    # length stands as the cold start's lower bound and the block benches are not run.
+    rdy_ps, started = bias_release(corner, None)
+    if not started:
+        log(f"model: rdy has not risen {rdy_ps / 1e3:.0f} ns after pdn fell, so the cold start takes longer than that; "
+            "the block benches and the model's cold start are not run")
+        for name, value in {"cold_start_locked": 0, "cold_start_us": rdy_ps / 1e6, "param_t_rdy_ps": rdy_ps,
+                            "cpu_s": sim.spent["cpu_seconds"]}.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    params = block_parameters(corner, bias_ps=rdy_ps)
     parameter_file = folder / "params.txt"
     origin = (f"Generated by bench/model.py from the block benches at corner {corner.name} (transistor schematic, "
               f"nominal, kwire {corner.param('kwire'):g}); do not edit.")

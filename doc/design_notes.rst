@@ -685,3 +685,56 @@ ngspice's pseudo-transient then found the point. Since the project's run
 wrapper counts any stepping failure as fatal, the jitter bench reruns such a
 probe with the pseudo-transient alone, which gives the same density within
 5e-6 of it.
+
+Jitter restarts held too much of the top
+----------------------------------------
+To cut the jitter bench's CPU, the restarts were first cut down to the hold
+path's own cells, with every other net of their devices held at its reference
+waveform. On the replica's first stage at ss and 1.6 GHz each kick then
+shifted the hold edge 5 to 9 % more than on the whole top. Taking the cells
+back one at a time showed two causes: the select retimer is clocked by trk,
+so its switching must move with a kicked hold edge, and the line and its tap
+mux drive set into the combiner. Holding the inputs of the control bias
+instead gave single kicks up to 59 fs off. The hold path's restarts now keep
+the line, tap mux and select retimer (908 of 1503 transistors), and on six
+nets every kick's shift stays within 0.3 % of the whole top's.
+
+Held nets continued with one period
+-----------------------------------
+The bias core's run lasts 43 cycles, longer than the reference run, so a held
+net goes on with the reference run's last period. With the divider held, the
+hold edges read a 4 fs pattern that repeated every four cycles, since the
+divider's state repeats only every four. The divider and the clock detector
+are now simulated in those runs.
+
+KLU stops on an idle source
+---------------------------
+In a cut-down deck the code sources of removed buffers still drove nets that
+nothing else used, and ngspice's KLU stopped every run with "out of memory".
+Such sources and their ``.ic`` are now dropped with the devices.
+
+A dead bias ran every block bench
+---------------------------------
+Under the planted start-up fault the model bench ran its 3 µs bias run and
+then every block bench and the model's cold start, 444 to 632 s a corner,
+although a bias that never starts leaves nothing to model. The bench now
+measures the start-up first and, when rdy has not risen by the end of the
+3 µs run, prints that length as the cold start's lower bound with
+cold_start_locked = 0 and stops, in 95 s at tt. A healthy part gives the same
+figures as before (``runs/cpu-model-tt.txt``).
+
+Loop bench near its budget
+--------------------------
+The loop bench printed 960 to 1007 s a corner in CI against 900 s. Its
+transient, tuning and logic build alone take about 820 s, and the model's
+part about 190 s, whose block benches cost (tt, one at a time) 81 s for the
+pump, 30 s for the window, 21 s for the input timing, 20 s for the output
+path, 18 s for the divider, 12 s for the preset, 11 s for the vctrl monitor,
+6 s for the clock detector and 2 s for the bias. The input timing now comes
+from the loop's own held run at band 0's fast end, which is the operating
+point that the timing job ran again; the timing moves by at most 0.10 ps and
+no figure of the loop moves (``runs/cpu-loop-tt.txt``). The model reads
+every parameter at start-up, so the output path and the preset are still
+measured although its step never uses them. An earlier release of the
+loop's PFD would save about 22 s, but the logic's HOLD state then lasts one
+cycle and the bench's check of the register path fails, so it was not kept.

@@ -172,6 +172,101 @@ class Restarts(unittest.TestCase):
         self.assertEqual(control[9], "wrdata kick1.dat v(clk_out)")
 
 
+FLAT = """* test deck
+vdd vdd 0 0.7
+vss vss 0 0
+vcode code 0 0.7
+vclk clk_src 0 pwl(0 0.7)
+rclk clk_src clk_in 50
+n.xrutil.xa.n1 mid clk_in vss vss nmos_lvt l=20n nfin=2
+n.xrutil.xa.n2 out mid vss vss nmos_lvt l=20n nfin=2
+n.xrutil.xa.n3 mid bias vss vss nmos_lvt l=20n nfin=1
+n.xrutil.xb.n1 far out vss vss nmos_lvt l=20n nfin=1
+n.xrutil.xb.n2 farther far vss vss nmos_lvt l=20n nfin=1
+n.xbuf.n1 bias code vss vss nmos_lvt l=20n nfin=1
+c.xrutil.xa.c1 out vss 1f
+c.xrutil.xb.c1 farther vss 1f
+cload out 0 20f
+.ic v(mid)=0.3
+.ic v(far)=0.2
+.ic v(farther)=0.1
+.ic v(code)=0.7
+.ic v(bias)=0.4
+.options klu
+.control
+tran 1p 10p
+wrdata k.dat v(out)
+.endc
+"""
+
+
+class HoldPath(unittest.TestCase):
+    PERIOD = 10 * PS
+
+    def waves(self):
+        time = np.arange(0, 31) * PS
+        return {"time": time, "far": 0.2 + 0.01 * np.sin(2 * np.pi * time / self.PERIOD),
+                "bias": np.full(time.size, 0.4), "farther": np.full(time.size, 0.1)}
+
+    def test_elements(self):
+        found = jitter.flat_elements(FLAT)
+        self.assertEqual([name for _, name, _, _ in found][:6], ["vdd", "vss", "vcode", "vclk", "rclk", "n.xrutil.xa.n1"])
+        transistor = next(element for element in found if element[1] == "n.xrutil.xa.n3")
+        self.assertEqual(transistor[2:], (["mid", "bias", "vss", "vss"], ("mid", "vss")))
+        with self.assertRaises(Error):
+            jitter.flat_elements(FLAT.replace("cload out 0 20f", "xload out 0 cell"))
+
+    def test_waveform_from_the_moment_and_on_by_periods(self):
+        waves = self.waves()
+        # from 25 ps over 30 ps: 25 to 30 ps as run, then 21 to 30 ps again twice, one period later each
+        times, volts = jitter.held_waveform(waves["time"], waves["far"], 25 * PS, 30 * PS, self.PERIOD)
+        assert_allclose(times[:6] / PS, [0, 1, 2, 3, 4, 5], atol=1e-9)
+        assert_allclose(times[6:8] / PS, [6, 7], atol=1e-9)
+        self.assertGreaterEqual(times[-1], 30 * PS)
+        self.assertTrue(np.all(np.diff(times) > 0))
+        for later in times:
+            expected = 0.2 + 0.01 * np.sin(2 * np.pi * (25 * PS + later) / self.PERIOD)
+            assert_allclose(np.interp(later, times, volts), expected, atol=1e-9)
+
+    def test_kept_cells_their_loads_and_held_nets(self):
+        deck = jitter.hold_path_deck(FLAT, ("xrutil.xa.",), self.waves(), 5, 20 * PS, self.PERIOD)
+        lines = deck.split("\n")
+        # xb's first device loads out, its second does not; the buffer that drives bias goes
+        self.assertIn("n.xrutil.xb.n1 far out vss vss nmos_lvt l=20n nfin=1", lines)
+        self.assertFalse(any(text.startswith(("n.xrutil.xb.n2", "n.xbuf.n1", "c.xrutil.xb.c1")) for text in lines))
+        self.assertIn("c.xrutil.xa.c1 out vss 1f", lines)
+        # far moves, so it follows the reference; bias is quiet and held at its level
+        held = [text for text in lines if text.startswith(("bheld", "vheld"))]
+        self.assertEqual([text.split()[1] for text in held], ["bias", "far"])
+        self.assertTrue(held[0].startswith("vheld0 bias 0 0.4"))
+        self.assertTrue(held[1].startswith("bheld1 far 0 v=pwl(time, 0,"))
+        # held and removed nets lose their .ic, and so does the code source that nothing names any more
+        self.assertEqual([text for text in lines if text.startswith(".ic")], [".ic v(mid)=0.3"])
+        self.assertFalse(any(text.startswith("vcode") for text in lines))
+        self.assertLess(lines.index(held[-1].split("\n")[0]), lines.index(".control"))
+
+    def test_coupling_capacitor_solves_its_far_net(self):
+        flat = FLAT.replace("c.xrutil.xa.c1 out vss 1f", "c.xrutil.xa.c1 out far 1f")
+        lines = jitter.hold_path_deck(flat, ("xrutil.xa.",), self.waves(), 5, 20 * PS, self.PERIOD).split("\n")
+        self.assertIn(".ic v(far)=0.2", lines)
+        self.assertTrue(any(text.startswith("n.xrutil.xb.n2") for text in lines))
+        self.assertTrue(any(text.startswith("vheld1 farther 0 0.1") for text in lines))
+
+    def test_held_net_missing_from_the_reference_fails(self):
+        waves = self.waves()
+        del waves["far"]
+        with self.assertRaises(Error):
+            jitter.hold_path_deck(FLAT, ("xrutil.xa.",), waves, 5, 20 * PS, self.PERIOD)
+        with self.assertRaises(Error):
+            jitter.hold_path_deck(FLAT, ("xrutil.xnone.",), self.waves(), 5, 20 * PS, self.PERIOD)
+
+    def test_bias_nets_keep_the_bias_cells(self):
+        self.assertEqual(jitter.BY_LABEL["replica_mid"].cells, jitter.HOLD_PATH)
+        for label in ("vcn", "bias_nb", "bias_pb", "vctrl"):
+            self.assertEqual(jitter.BY_LABEL[label].cells, jitter.BIAS_PATH)
+        self.assertTrue(set(jitter.HOLD_PATH) < set(jitter.BIAS_PATH))
+
+
 class Kicks(unittest.TestCase):
     def test_pulses_carry_the_charge(self):
         slots = [jitter.Slot("reference"), jitter.Slot("kick", "vcn", 100 * PS, 2e-16, 2 * PS, "sweep")]

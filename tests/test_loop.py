@@ -1,6 +1,7 @@
 """The loop bench's choice of band and start voltage from held errors."""
 
 import unittest
+from pathlib import Path
 from unittest import mock
 
 import numpy as np
@@ -105,6 +106,35 @@ class StartVoltage(Quiet):
         held = FakeHeld(lambda band, vctrl: 10.0 if vctrl < 0.33 else -70.0)
         with self.assertRaises(measure.MeasureError):
             loop.start_voltage(held, 0, {0.42: -70.0, 0.27: 10.0})
+
+
+class HeldLineFastEnd(Quiet):
+    def test_band_0_fast_end_kept_with_the_timing_nodes(self):
+        calls = []
+
+        def run(corner, band, period, vctrl, seed, name, steps, settle, stop, initial, extra):
+            calls.append((band, vctrl, extra))
+            return -100.0 + band, mock.Mock(folder=Path(name))
+
+        def read(path, probes):
+            return {"run": str(path.parent), "probes": probes}
+
+        table = mock.Mock()
+        with mock.patch.object(loop.duty, "bias_table", return_value=(table, 1.0)), \
+                mock.patch.object(loop.line, "held_run", side_effect=run), \
+                mock.patch.object(loop.measure, "read_wrdata", side_effect=read):
+            held = loop.HeldLine(mock.Mock(), PERIOD, 1001)
+            self.assertIsNone(held.fast_end)
+            self.assertEqual(held.error(1, 0.42), -99.0)
+            self.assertEqual(held.error(0, 0.27), -100.0)
+            self.assertIsNone(held.fast_end)
+            held.error(0, 0.42)
+            held.error(0, 0.31)
+        self.assertEqual([extra for _, _, extra in calls], [(), (), loop.TIMING_NODES, ()])
+        waves, settle, period = held.fast_end
+        self.assertEqual(waves["run"], "loop_held3")
+        self.assertEqual(waves["probes"][-4:], ["ph10", "clk_in", "hold", "reff"])
+        self.assertEqual((settle, period), (2 * PERIOD, PERIOD))
 
 
 class ReleaseEdge(unittest.TestCase):

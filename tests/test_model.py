@@ -1,5 +1,7 @@
-"""The model bench's own reading of its pump runs, held points and step files."""
+"""The model bench's own reading of its pump runs, held points, bias start-up and step files."""
 
+import contextlib
+import io
 import tempfile
 import unittest
 from pathlib import Path
@@ -125,6 +127,72 @@ class InputTiming(unittest.TestCase):
             found = model.input_timing(mock.Mock(vdd=0.7), None, (None, 0.0, 2 * self.period))
         run.assert_called_once()
         self.assertAlmostEqual(found[0], 45.0, delta=0.01)
+
+
+class BiasStart(unittest.TestCase):
+    def release(self, rises, falls=True):
+        """bias_release over its runs, rdy rising at the given times (None: not within the run) and pdn falling at
+        1.005 ns, which is halfway between samples on the first run's 10 ps grid and 45 ps early on the second's."""
+        waves = []
+        for (stop, step), rise in zip(model.BIAS_RUNS, rises):
+            time = np.arange(0, stop + step / 2, step)
+            pdn = np.where(time < 1.005e-9, 0.7, 0.0) if falls else np.full(time.size, 0.7)
+            rdy = np.zeros(time.size) if rise is None else np.where(time < rise, 0.0, 0.7)
+            waves.append({"time": time, "pdn": pdn, "rdy": rdy})
+        with mock.patch.object(model.sim, "run_deck", return_value=mock.Mock(folder=Path("."))) as run, \
+                mock.patch.object(model.measure, "read_wrdata", side_effect=waves):
+            found = model.bias_release(mock.Mock(vdd=0.7), None)
+        return found, run.call_count
+
+    def test_rise_in_the_first_run(self):
+        (delay, started), runs = self.release((1.205e-9,))
+        self.assertAlmostEqual(delay, 200.0, places=6)
+        self.assertTrue(started)
+        self.assertEqual(runs, 1)
+
+    def test_rise_in_the_long_run(self):
+        (delay, started), runs = self.release((None, 2.00005e-6))
+        self.assertAlmostEqual(delay, 1.999e6, places=3)
+        self.assertTrue(started)
+        self.assertEqual(runs, 2)
+
+    def test_no_rise_gives_the_run_as_a_lower_bound(self):
+        (delay, started), runs = self.release((None, None))
+        self.assertAlmostEqual(delay, (3e-6 - 1.05e-9) * 1e12, places=3)
+        self.assertFalse(started)
+        self.assertEqual(runs, 2)
+
+    def test_pdn_that_never_falls_fails(self):
+        with self.assertRaises(model.measure.MeasureError):
+            self.release((1.205e-9,), falls=False)
+
+    def bench(self, release):
+        corner = mock.Mock(vdd=0.7)
+        corner.name = "tt"
+        output = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(model.sim, "current_corner", return_value=corner), \
+                mock.patch.object(model.sim, "work_folder", return_value=Path(folder)), \
+                mock.patch.object(model, "bias_release", return_value=release), \
+                mock.patch.object(model, "block_parameters", side_effect=RuntimeError("block benches")) as blocks, \
+                mock.patch("sys.argv", ["model.py"]), contextlib.redirect_stdout(output), \
+                contextlib.redirect_stderr(io.StringIO()):
+            try:
+                model.main()
+            except RuntimeError:
+                pass
+        return output.getvalue().splitlines(), blocks
+
+    def test_dead_bias_stops_before_the_block_benches(self):
+        lines, blocks = self.bench((2.99898e6, False))
+        blocks.assert_not_called()
+        self.assertEqual(lines[:3], ["cold_start_locked = 0", "cold_start_us = 2.99898", "param_t_rdy_ps = 2.99898e+06"])
+
+    def test_live_bias_goes_on_with_its_time(self):
+        lines, blocks = self.bench((97.8, True))
+        blocks.assert_called_once()
+        self.assertEqual(blocks.call_args.kwargs, {"bias_ps": 97.8})
+        self.assertEqual(lines, [])
 
 
 class Parameters(unittest.TestCase):

@@ -1,7 +1,10 @@
-"""Waiting on a simulator or build process: its exit status, its CPU, and its time-out."""
+"""Waiting on a simulator or build process: its exit status, its CPU, and its time-out; a run's flat deck."""
 
 import subprocess
+import tempfile
 import unittest
+from pathlib import Path
+from unittest import mock
 
 from bench.rutil import sim
 
@@ -20,6 +23,31 @@ class Wait(unittest.TestCase):
         process = subprocess.Popen(["sleep", "30"])
         self.assertIsNone(sim.wait(process, 0.01))
         self.assertIsNotNone(process.poll())
+
+
+class Run(unittest.TestCase):
+    def run_with(self, edit):
+        corner = mock.Mock()
+        corner.name = "tt"
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(sim, "work_folder", return_value=Path(folder)), \
+                mock.patch.object(sim, "header", return_value="* header\n"), \
+                mock.patch.object(sim, "leaf_library", return_value=None), \
+                mock.patch.object(sim.netlist, "flatten", return_value=("r1 a 0 1k\n", 1)), \
+                mock.patch.object(sim, "_ngspice", return_value=(0, "x = 1.5\n", 0.25)):
+            result = sim.run("name", "body", corner, edit=edit)
+            return result, (Path(folder) / "name.sp").read_text()
+
+    def test_deck_as_flattened(self):
+        result, deck = self.run_with(None)
+        self.assertEqual(deck, "* name at tt\n* header\nr1 a 0 1k\n.end\n")
+        self.assertEqual(result.values, {"x": 1.5})
+
+    def test_edit_takes_the_flat_deck(self):
+        edit = mock.Mock(return_value="r2 b 0 2k\n")
+        _, deck = self.run_with(edit)
+        edit.assert_called_once_with("r1 a 0 1k\n")
+        self.assertEqual(deck, "* name at tt\n* header\nr2 b 0 2k\n.end\n")
 
 
 if __name__ == "__main__":

@@ -159,12 +159,15 @@ class Result:
     cpu_seconds: float
 
 
-def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=()):
-    """Flatten body (instances of the project's cells plus bench lines) and run it in batch mode.
-    Raises SimulationError on any error in the log, a non-zero exit or a failed measure not listed as allowed."""
+def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=(), edit=None):
+    """Flatten body (instances of the project's cells plus bench lines) and run it in batch mode; edit, if given,
+    takes the flat netlist and returns the one to run. Raises SimulationError on any error in the log, a non-zero
+    exit or a failed measure not listed as allowed."""
     folder = work_folder(name)
     sigma = corner.param("sigvt") if seed is not None else 0.0
     flat, devices = netlist.flatten(body, [leaf_library(folder), *upper_levels()], KIT_CELLS, seed, sigma)
+    if edit:
+        flat = edit(flat)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{header(corner)}{flat}.end\n")
     log_path = folder / f"{name}.log"

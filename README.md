@@ -187,7 +187,7 @@ that are not met yet, and every row whose bench is not built, stand in
 | Fallback entry and exit on transistors with the logic, 1.6 GHz, code 6, line off lock in band 3 | clk_out follows the inverted input 0.31 ns after fb rises and 9.7 ns before pdn; over 77 periods no stuck period, runt or double rise at tt, ss and ff; fallback duty 50.0 / 49.7 / 50.1 % | no stuck level or runt (review finding S1) | `make fallback-entry` (`runs/fallback-entry-*.txt`) |
 | Mode toggled over a period at 3.2 GHz, code 6, set edge unlocked, ss / ff | every toggle followed; 2 / 2 periods with a double rise and 33 / 24 short pulses, 13 / 5 of them away from any toggle | none (review finding R9, missed) | `make fallback-toggle` (`runs/fallback-toggle-*.txt`) |
 | Planted slip: 3 fF on the cell's middle node | f_high 2.10 GHz (tt), 1.42 GHz (ss), 3.20 GHz (ff): `spec:range_high` fails | caught | CI run above (faults), `runs/ci-fault-cell_load_decade-dline-*.txt` |
-| Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls, so the model's cold start takes 3.2 µs (tt): `spec:cold_start` fails | caught | CI run above (faults), `runs/ci-fault-bias_startup_polarity-model-*.txt` |
+| Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls, so the model bench prints that as the cold start's lower bound (3.0 µs) and runs no block bench: `spec:cold_start` fails | caught | CI run above (faults), `runs/ci-fault-bias_startup_polarity-model-*.txt` |
 | Planted slip: harm left out of the good sample | 58 failed checks of the logic bench (harmonic locks kept after a step): `spec:logic_bench` fails | caught | CI run above (faults), `runs/ci-fault-harm_ignored-logic-tt.txt` |
 | Lock window half-widths, early and late | 11.3 ps, 9.2 ps | about 10 ps | `make monitors` (`runs/monitors-tt.txt`, first loop's record) |
 | vctrl monitor trips, low and high, tt / ss / ff | 271 and 448 / 283 and 422 / 270 and 469 mV | the 0.27 to 0.42 V window (not matched yet) | `runs/pump-vmon-*.txt` |
@@ -203,7 +203,10 @@ that run (every node held by `.ic`, the input continued with the same
 edges) and kicks each net of the hold path (input buffer, hold replica, tap
 buffer, dummy mux, combiner, output buffer), vcn and vcp with 20 to 50 small
 charges across its window, each against a run without charge from the same
-restart. The bias core (nb, pb, ibdl) and vctrl are kicked across the cycle
+restart. A hold-path net's restarts simulate the hold path with the line, the
+tap mux and the select retimer, the other nets' runs add the bias, the control
+bias, the pump, the divider and the clock detector, and every other net of
+their devices follows the reference run. The bias core (nb, pb, ibdl) and vctrl are kicked across the cycle
 in one run, and nets under 1 % of the variance take 8 kicks, which the bench
 prints. Each net's noise current comes from `.noise` with its stage held at
 its switching point. The budget adds the white part through the integral of
@@ -335,6 +338,7 @@ and reads the leaf cells from `spice/`.
 | The circuit: a plain deck with its `.param` lines, sources, instances and `.tran` | `bench/NAME.sp` |
 | Parameters set, the hand-run includes dropped (`sim.deck_text`), extra lines added | `bench/NAME.py` through `sim.run_deck` |
 | Flattened: every instance written out down to the transistors, each transistor with its own `delvtrand` drawn from the seed and its path below the top (so a device has the same offset in every bench), and a wire load of 0.15 fF × kwire on every net that our own transistors touch | `bench/rutil/netlist.py` (`flatten`) |
+| The jitter bench's kick runs only: cut down to the cells a kick reaches, every other net of their devices held at the reference run's waveform | `bench/jitter.py` (`hold_path_deck`), through `sim.run`'s `edit` |
 | Written with the header into the run's folder as `NAME.sp`, and run by `ngspice -b` with one thread; its CPU is added to the bench's `cpu_s` | `bench/rutil/sim.py` (`run`) |
 | The log checked for errors, aborted runs and failed measures; waveforms read from `wrdata` files | `bench/rutil/sim.py`, `bench/rutil/measure.py` |
 | Figures computed and printed as `name = value`, which signoff judges | `bench/NAME.py` |
