@@ -982,8 +982,11 @@ def check_kicks(responses, shares=None, minor=()):
 
 
 def print_figures(figures):
+    """Each figure as 'name = value': a number, or a net's label for the leading source."""
     for key, value in figures.items():
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating, str)):
+            raise measure.MeasureError(f"figure {key} is not a number: {value!r}")
+        print(f"{key} = {value:.4g}" if isinstance(value, (float, np.floating)) else f"{key} = {value}", flush=True)
 
 
 def frequency_run(corner, frequency_ghz, step_check):
@@ -997,7 +1000,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     table, cpu = duty.bias_table(corner, SEED, f"jitter_bias_{tag}")
     band, vlock, held, _, spent = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
     cpu += spent
-    parts = {"lock": cpu}
+    stages = {"lock": cpu}
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held)")
     setup = Setup(corner, tag, period, band, vlock, table, step)
 
@@ -1005,7 +1008,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")
     densities, spent = device_noise(corner, setup.reference, period, tag)
     cpu += setup.reference.cpu + spent
-    parts["reference_noise"] = setup.reference.cpu + spent
+    stages["reference_noise"] = setup.reference.cpu + spent
 
     # sensitivities: windowed nodes from restarts, the bias core and the pump in one run
     windows = [window_plan(setup, node) for node in NODES if node.windowed]
@@ -1018,11 +1021,11 @@ def frequency_run(corner, frequency_ghz, step_check):
     results = parallel(calls)
     (found, spread, spent), results = results[0], results[1:]
     cpu += spent + sum(result[1] for result in results)
-    parts |= {"core_run": spent, "hold_path": 0.0, "bias_nets": 0.0}
+    stages |= {"core_run": spent, "hold_path": 0.0, "bias_nets": 0.0}
     responses = {}
     for window in windows:
         count = len(window.groups)
-        parts["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
+        stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
         responses[window.node.label] = window_response(window.node, window.before, window.spacing,
                                                        sweep_shifts(window, results[:count]))
         results = results[count:]
@@ -1038,7 +1041,7 @@ def frequency_run(corner, frequency_ghz, step_check):
     calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
     results = parallel(calls)
     cpu += sum(result[1] for result in results)
-    parts["checks"] = sum(result[1] for result in results)
+    stages["checks"] = sum(result[1] for result in results)
     for window, (edges, _) in zip(windows, results):
         window_checked(window, responses[window.node.label], edges)
     for node, (edges, _) in zip(core, results[len(windows):]):
@@ -1084,7 +1087,7 @@ def frequency_run(corner, frequency_ghz, step_check):
             figures[f"half_step_{window.node.label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
             figures[f"half_step_{window.node.label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
     figures[f"cpu_s_{tag}"] = cpu
-    figures |= {f"cpu_{part}_{tag}_s": value for part, value in parts.items()}
+    figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
     minor = sorted(MINOR.get(tag, ()), key=[node.label for node in NODES].index)
     note = (f"{tag}: {', '.join(label for label in minor if BY_LABEL[label].kind != 'pump')} had {FEW_KICKS} kicks "
             f"each as nets under 0.8 % of the variance in the CI records, and their shares above come from those "

@@ -421,6 +421,21 @@ class Checks(unittest.TestCase):
         self.assertEqual(jitter.kick_count(jitter.BY_LABEL["comb_rpp"], "2p4"), jitter.FULL_KICKS)
 
 
+class Figures(unittest.TestCase):
+    def test_numbers_and_labels_printed(self):
+        with unittest.mock.patch("builtins.print") as printed:
+            jitter.print_figures({"hold_rms_1p6_ps": 0.65349, "band_1p6": 2, "leading_source_1p6": "replica_mid",
+                                  "cpu_lock_1p6_s": np.float64(212.04)})
+        self.assertEqual([call.args[0] for call in printed.call_args_list],
+                         ["hold_rms_1p6_ps = 0.6535", "band_1p6 = 2", "leading_source_1p6 = replica_mid",
+                          "cpu_lock_1p6_s = 212"])
+
+    def test_anything_else_fails(self):
+        for value in ((1e-13, 3.5), None, [1.0], True):
+            with self.assertRaises(Error):
+                jitter.print_figures({"cpu_hold_1p6_s": value})
+
+
 class NoiseDecks(unittest.TestCase):
     FLAT = ("n.xc.n1 mid in sn1 vss nmos_lvt l=20n nfin=2\n"
             "n.xc.n3 sn1 vcn rn1 vss nmos_lvt l=40n nfin=1\n"
