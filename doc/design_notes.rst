@@ -738,3 +738,16 @@ every parameter at start-up, so the output path and the preset are still
 measured although its step never uses them. An earlier release of the
 loop's PFD would save about 22 s, but the logic's HOLD state then lasts one
 cycle and the bench's check of the register path fails, so it was not kept.
+
+CPU seconds move with the machine
+---------------------------------
+The CI run on 8baaca9, with the jitter and fault cuts above, used 16,398 s of
+user time against 15,259 s on a32d337, and a second run on cff030f 17,010 s.
+In both, the benches whose code had not changed printed 21 to 37 % more than
+on a32d337 (the duty bench 2,963, 3,586 and 3,920 s), and the line bench alone
+on the idle machine printed 216 s against 190 s the session before
+(``runs/cpu-dline-tt-idle.txt``). Eight copies of a whole-top transient at
+once also take 16 % more CPU each than one alone
+(``runs/cpu-concurrency.txt``), which a CI run on eight busy cores pays. A
+CPU budget is therefore read against the same run's unchanged benches, and
+the 14,000 s of a whole run needs a margin of about a third on this machine.

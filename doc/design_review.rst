@@ -354,7 +354,7 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on a32d337
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on cff030f
        (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
        and 0.654 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
        first stage leading at both; every kick check of the bench passes,
@@ -416,14 +416,21 @@ the transistor schematic; each names its corner, seed and run.
        and lock search from a first guess, and the jitter kicks restarted
        from samples of the reference run instead of about 650 whole cycles.
      - Every bench prints ``cpu_s``; the README's CPU table comes from the
-       CI run on a32d337 (``runs/ci-*.txt``, ``runs/ci-time.txt``): 15,259 s
-       of user time in 46 minutes on 8 cores, rows 11,974 s and faults
-       2,880 s, still over the 14,000 s; loop (960 to 1007 s a corner),
-       jitter (1505 and 1605 s) and duty at 1.6 GHz (up to 303 s) over their
-       budgets (``bench_cpu``). Figures before and after at one corner a
-       bench: ``runs/before-cpu-*.txt`` against ``runs/cpu-*.txt`` and
-       ``runs/ci-*.txt``; the largest move is the loop's static error at ff,
-       0.194 to 0.114 ps (2.8 ps margin).
+       CI run on cff030f (``runs/ci-*.txt``, ``runs/ci-time.txt``): 17,010 s
+       of user time in 50 minutes on 8 cores, rows 14,383 s and faults
+       2,127 s, over the 14,000 s (``bench_cpu``). The jitter kick runs are
+       now cut down to the cells a kick reaches and the model bench stops on
+       a bias that never starts, so the jitter bench fell from 3,110 to
+       2,855 s and the faults from 2,880 to 2,127 s against the run on
+       a32d337, while the benches whose code did not change printed 21 to
+       37 % more than there; scaled by those, the run would have used about
+       13,000 s on the machine as it was then (an estimate). Over their
+       budgets in this run: loop, jitter, duty at 1.6 GHz and the line at ss
+       with doubled wires. Figures before and after at one corner a bench:
+       ``runs/before-cpu-*.txt`` and ``runs/ci-*.txt`` of earlier commits
+       against ``runs/cpu-*.txt``; the largest move is the loop's static
+       error at ff, 0.194 to 0.114 ps (2.8 ps margin). The last cuts moved
+       the hold jitter by 0.05 % and no other row figure.
    * - R24
      - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
        select retimer never took its first code, so the output had no pulse
