@@ -997,17 +997,15 @@ def frequency_run(corner, frequency_ghz, step_check):
     step = line.step_for(period, STEPS_PER_CYCLE)
 
     # lock point
-    table, cpu = duty.bias_table(corner, SEED, f"jitter_bias_{tag}")
-    band, vlock, held, _, spent = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
-    cpu += spent
-    stages = {"lock": cpu}
+    table, spent = duty.bias_table(corner, SEED, f"jitter_bias_{tag}")
+    band, vlock, held, _, searched = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
+    stages = {"lock": spent + searched}
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held)")
     setup = Setup(corner, tag, period, band, vlock, table, step)
 
     # edges and device noise
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")
     densities, spent = device_noise(corner, setup.reference, period, tag)
-    cpu += setup.reference.cpu + spent
     stages["reference_noise"] = setup.reference.cpu + spent
 
     # sensitivities: windowed nodes from restarts, the bias core and the pump in one run
@@ -1020,7 +1018,6 @@ def frequency_run(corner, frequency_ghz, step_check):
         f"{len(slots)} cycles in the bias core's run")
     results = parallel(calls)
     (found, spread, spent), results = results[0], results[1:]
-    cpu += spent + sum(result[1] for result in results)
     stages |= {"core_run": spent, "hold_path": 0.0, "bias_nets": 0.0}
     responses = {}
     for window in windows:
@@ -1040,7 +1037,6 @@ def frequency_run(corner, frequency_ghz, step_check):
              for window in windows]
     calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
     results = parallel(calls)
-    cpu += sum(result[1] for result in results)
     stages["checks"] = sum(result[1] for result in results)
     for window, (edges, _) in zip(windows, results):
         window_checked(window, responses[window.node.label], edges)
@@ -1076,17 +1072,18 @@ def frequency_run(corner, frequency_ghz, step_check):
 
     # the same kicks at half the step
     if step_check:
+        stages["half_step"] = 0.0
         for window in windows:
             if window.node.label not in STEP_CHECK_NODES:
                 continue
             results = parallel(sweep_calls(setup, window, f"jitter_half_step_{window.node.label}_{tag}", step / 2))
-            cpu += sum(result[1] for result in results)
+            stages["half_step"] += sum(result[1] for result in results)
             fine = window_response(window.node, window.before, window.spacing, sweep_shifts(window, results))
             coarse_sum, coarse_square = integrals(responses[window.node.label])
             fine_sum, fine_square = integrals(fine)
             figures[f"half_step_{window.node.label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
             figures[f"half_step_{window.node.label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
-    figures[f"cpu_s_{tag}"] = cpu
+    figures[f"cpu_s_{tag}"] = sum(stages.values())
     figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
     minor = sorted(MINOR.get(tag, ()), key=[node.label for node in NODES].index)
     note = (f"{tag}: {', '.join(label for label in minor if BY_LABEL[label].kind != 'pump')} had {FEW_KICKS} kicks "
