@@ -751,3 +751,28 @@ once also take 16 % more CPU each than one alone
 (``runs/cpu-concurrency.txt``), which a CI run on eight busy cores pays. A
 CPU budget is therefore read against the same run's unchanged benches, and
 the 14,000 s of a whole run needs a margin of about a third on this machine.
+
+The same runs in two benches
+----------------------------
+The model bench held the line at the same eight band ends as the line bench,
+run for run (283 s of its 532 s at tt in the CI run on cff030f), and the jitter
+bench searched its lock point with the same bias table and held runs as the
+duty bench at ss (176 s at 1.6 GHz and 87 s at 3.2 GHz). Those runs are now
+shared: ``sim.run`` keys a shared run by its flat deck without comments, the
+start-up file and the files they read, and the first bench to reach a key
+runs it under the key's lock while any other waits and copies its output. At
+tt the model bench alongside the line bench printed every figure as before
+with its eight line runs taken from the line bench's (``cpu_s`` 335 s,
+``cached_cpu_s`` 312 s; ``runs/cpu-model-tt-shared.txt``), and the jitter
+bench's lock stage at ss and 1.6 GHz after the duty bench took its bias table
+and five held runs from the duty bench's, with the same band and lock
+voltage (``runs/cpu-jitter-lock-ss-1p6-shared.txt``). Each bench prints the
+CPU of the runs it took as ``cached_cpu_s``, and the CPU table counts them
+toward its budget.
+
+Two cheaper ways to run the held line did not pay. A 5 ps step instead of
+2.5 ps took 34 s of CPU against 37 s for the same 3.75 ns (846 time points
+against 1588: ngspice's own step control on the edges sets the work), and at
+10 ps the run stopped on a time step too small at clk_in. KLU took 40 s
+(``runs/cpu-held-step-klu-tt.txt``). The device evaluations set the cost, so
+only fewer runs, shorter runs or fewer devices cut it.

@@ -85,7 +85,7 @@ class HeldRun(unittest.TestCase):
     def test_start_and_stop_follow_the_period(self):
         given = {}
 
-        def run_deck(name, deck, corner, parameters, seed=None):
+        def run_deck(name, deck, corner, parameters, seed=None, shared=False):
             given.update(parameters)
             return mock.Mock(folder=Path("unused"))
 

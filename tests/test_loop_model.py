@@ -63,7 +63,7 @@ class HeldRunExtraNodes(unittest.TestCase):
         taps = np.loadtxt(CASES / "line_taps.dat")
         decks = []
 
-        def run(name, body, corner, seed):
+        def run(name, body, corner, seed, shared=False):
             decks.append(body)
             np.savetxt(Path(folder) / "line.dat", np.hstack([taps, taps[:, :2]]))
             return mock.Mock(folder=Path(folder))
