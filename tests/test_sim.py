@@ -107,6 +107,19 @@ class SharedRun(unittest.TestCase):
         sim.shared_run(self.deck("b"), 1, "b", self.cache)
         self.assertEqual(self.calls, ["a", "b"])
 
+    def test_a_parameter_that_nothing_reads_is_left_out(self):
+        sim.shared_run(self.deck("dline", "r1 a 0 {rx}\n.param rx=1k"), 1, "dline", self.cache)
+        sim.shared_run(self.deck("model", ".param fin=1.6\nr1 a 0 {rx}\n.param rx=1k"), 1, "model", self.cache)
+        self.assertEqual(self.calls, ["dline"])
+        sim.shared_run(self.deck("other", "r1 a 0 {rx}\n.param rx=2k"), 1, "other", self.cache)
+        self.assertEqual(self.calls, ["dline", "other"])
+
+    def test_a_parameter_read_by_an_included_file_counts(self):
+        self.model.write_text("* models\n.model nx nmos level={fin}\n")
+        sim.shared_run(self.deck("a", ".param fin=1.6"), 1, "a", self.cache)
+        sim.shared_run(self.deck("b", ".param fin=3.2"), 1, "b", self.cache)
+        self.assertEqual(self.calls, ["a", "b"])
+
     def test_another_deck_runs(self):
         sim.shared_run(self.deck("a"), 1, "a", self.cache)
         sim.shared_run(self.deck("b", "r1 a 0 2k"), 1, "b", self.cache)

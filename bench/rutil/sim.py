@@ -200,9 +200,10 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
 
 # Some decks are run by more than one bench at a corner: the model bench holds the line at the same band ends as the
 # line bench, and the jitter bench searches the lock point as the duty bench does at ss. Such runs are kept in a
-# cache that every bench of one build shares, keyed by the whole deck (its comment lines, which name the run and,
-# in signoff's header, the bench, left out), ngspice's start-up file, and the size and time of every file that they
-# read (the kit's models, the device library, ngspice itself). A deck that reads any other file (a relative include, a d_cosim library) has no key.
+# cache that every bench of one build shares, keyed by the whole deck, ngspice's start-up file, and the size and
+# time of every file that they read (the kit's models, the device library, ngspice itself). Left out of the key are
+# the comment lines, which name the run and, in signoff's header, the bench's point, and a .param that nothing in the
+# deck or the files it includes reads: signoff's header sets every parameter of a bench's point (fin, for one). A deck that reads any other file (a relative include, a d_cosim library) has no key.
 # The first bench to reach a key runs it while holding the key's lock, and any other waits and takes the files it
 # wrote, so each such deck is simulated once a build whatever order the benches run in.
 CACHE_FOLDER = ROOT / "build/simcache"
@@ -210,6 +211,25 @@ READS = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)")
 ELSEWHERE = re.compile(r"(?i)\bd_cosim\b|\bfile\s*=|\binfile\b")
 OSDI = re.compile(r"(?im)^\s*osdi\s+['\"]?([^'\"\s]+)")
 COMMENT = re.compile(r"(?m)^\s*\*.*\n?")
+LONE_PARAM = re.compile(r"(?im)^\s*\.param\s+([a-z_]\w*)\s*=\s*\S+\s*(?:\n|$)")
+_included = {}
+
+
+def _included_text(path):
+    """The text of a file that a deck includes, read again only where its size or time has changed."""
+    stamp = _stamp(path)
+    if stamp not in _included:
+        _included[stamp] = Path(path).read_text(errors="replace")
+    return _included[stamp]
+
+
+def _read_parameters(body, included):
+    """body without each one-name .param line whose name nothing else in it or in the included texts uses."""
+    def keep(match):
+        used = re.compile(rf"(?i)\b{re.escape(match[1])}\b")
+        rest = body[:match.start()] + body[match.end():]
+        return match[0] if used.search(rest) or any(used.search(text) for text in included) else ""
+    return LONE_PARAM.sub(keep, body)
 
 
 def _stamp(path):
@@ -229,6 +249,7 @@ def cache_key(text, init):
         raise SimulationError("the deck reads files that the cache cannot key (a relative include or d_cosim)")
     stamps = [_stamp(path) for path in READS.findall(body) + OSDI.findall(init)]
     stamps.append(_stamp(shutil.which("ngspice") or "ngspice"))
+    body = _read_parameters(body, [_included_text(path) for path in READS.findall(body)])
     digest = hashlib.sha256()
     for part in (body, init, *stamps):
         digest.update(part.encode())
