@@ -776,3 +776,28 @@ against 1588: ngspice's own step control on the edges sets the work), and at
 10 ps the run stopped on a time step too small at clk_in. KLU took 40 s
 (``runs/cpu-held-step-klu-tt.txt``). The device evaluations set the cost, so
 only fewer runs, shorter runs or fewer devices cut it.
+
+A planted slip that slows the line slows its bench
+--------------------------------------------------
+The line bench under the planted 3 fF cell load took 462, 607 and 258 s at
+tt, ss and ff in the CI run on cff030f against 282, 298 and 250 s without
+it: a line three times slower loses the pulses of each band's fast-end input,
+is run again at twice the period and for longer, and its slow ends run at
+periods twice as long. The slip planted in CI is now band 2's load gate with
+its polarity swapped, a slip in the same cell that the same bench catches
+through the other end of the range: band 3 keeps only band 1's load, and f_low
+rises to 1.69, 1.76 and 1.91 GHz at tt, ss and ff, above 1.6 GHz at every
+corner. Its runs took 408, 489 and 341 s with the three corners at once, on
+the machine that gave 396, 427 and 349 s to the bench without a slip in the
+CI run on 9ea8501 (``runs/fault-band-select-swapped-*.txt``).
+
+The shared runs missed in CI
+----------------------------
+In the CI run on 9ea8501 the model bench took none of the line bench's runs:
+signoff's header sets every parameter of a bench's point, and the model
+bench's carries ``.param fin=1.6``, which no device reads but which made its
+decks differ from the line bench's. A ``.param`` that nothing in the deck or
+the files it includes reads is now left out of the key; the jitter bench's
+lock search, whose point carries the same parameters as the duty bench's,
+took its runs from the duty bench in that CI run (254 s at 1.6 GHz, 128 s at
+3.2 GHz).

@@ -288,10 +288,12 @@ the transistor schematic; each names its corner, seed and run.
        loads (0.2 fF, 1.4 fF) on transmission gates.
      - f_high at ss with doubled wire loads 3.61 GHz (3.36 asked with the
        plan's 5 % margin); f_low there 0.85 GHz (dline bench, ``signoff run``).
-       The planted slip of a 3 fF load in the cell
-       (``tests/faults/cell_load_decade.patch``) takes f_high to 2.10 GHz at tt
-       and 1.42 GHz at ss, so ``spec:range_high`` fails
-       (``runs/fault-cell-load-decade-ss.txt``).
+       A planted slip of a 3 fF load in the cell took f_high to 2.10 GHz at tt
+       and 1.42 GHz at ss, so ``spec:range_high`` failed
+       (``runs/fault-cell-load-decade-ss.txt``); CI now plants band 2's load
+       gate with its polarity swapped (``tests/faults/band_select_swapped.patch``),
+       which takes f_low to 1.69, 1.76 and 1.91 GHz at tt, ss and ff, so
+       ``spec:range_low`` fails (``runs/fault-band-select-swapped-*.txt``).
    * - S1
      - Entering fallback at 80 % duty can leave clk_out high: if the line and
        hold replica are powered down before OUTBUF has switched, no hold edge

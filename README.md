@@ -186,7 +186,7 @@ that are not met yet, and every row whose bench is not built, stand in
 | Lock window half-widths with doubled wire loads, early and late, tt / ss / ff | 18.8 and 6.8 / 26.3 and 7.8 / 13.3 and 6.2 ps (11.3 and 9.2 / 15.3 and 12.2 / 8.3 and 7.7 ps with the estimated wires) | about 10 ps | window bench of the model's block benches, run alone |
 | Fallback entry and exit on transistors with the logic, 1.6 GHz, code 6, line off lock in band 3 | clk_out follows the inverted input 0.31 ns after fb rises and 9.7 ns before pdn; over 77 periods no stuck period, runt or double rise at tt, ss and ff; fallback duty 50.0 / 49.7 / 50.1 % | no stuck level or runt (review finding S1) | `make fallback-entry` (`runs/fallback-entry-*.txt`) |
 | Mode toggled over a period at 3.2 GHz, code 6, set edge unlocked, ss / ff | every toggle followed; 2 / 2 periods with a double rise and 33 / 24 short pulses, 13 / 5 of them away from any toggle | none (review finding R9, missed) | `make fallback-toggle` (`runs/fallback-toggle-*.txt`) |
-| Planted slip: 3 fF on the cell's middle node | f_high 2.10 GHz (tt), 1.42 GHz (ss), 3.20 GHz (ff): `spec:range_high` fails | caught | CI run above (faults), `runs/ci-fault-cell_load_decade-dline-*.txt` |
+| Planted slip: the gate of band 2's load in the cell with its polarity swapped | f_low 1.69 GHz (tt), 1.76 GHz (ss), 1.91 GHz (ff): `spec:range_low` fails | caught | CI run above (faults), `runs/ci-fault-band_select_swapped-dline-*.txt`; the three corners alone, `runs/fault-band-select-swapped-*.txt` |
 | Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls at tt and ff, so the model bench prints that as the cold start's lower bound (3.0 µs) and runs no block bench: `spec:cold_start` fails (at ss the bias still starts, in 743 ps) | caught | CI run above (faults), `runs/ci-fault-bias_startup_polarity-model-*.txt` |
 | Planted slip: harm left out of the good sample | 58 failed checks of the logic bench (harmonic locks kept after a step): `spec:logic_bench` fails | caught | CI run above (faults), `runs/ci-fault-harm_ignored-logic-tt.txt` |
 | Lock window half-widths, early and late | 11.3 ps, 9.2 ps | about 10 ps | `make monitors` (`runs/monitors-tt.txt`, first loop's record) |
