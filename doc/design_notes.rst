@@ -751,6 +751,12 @@ once also take 16 % more CPU each than one alone
 (``runs/cpu-concurrency.txt``), which a CI run on eight busy cores pays. A
 CPU budget is therefore read against the same run's unchanged benches, and
 the 14,000 s of a whole run needs a margin of about a third on this machine.
+On the day of the runs on 9ea8501 and 13d553b the line bench alone at tt
+took 287 and 305 s (``runs/cpu-dline-tt-idle-9ea8501.txt``,
+``runs/cpu-dline-tt-idle-13d553b.txt``), and the unchanged benches printed
+30 to 43 % more in CI than on cff030f, the logic bench's Icarus runs 2.1
+times as much: the run on 13d553b used 21,073 s, about 15,400 s on the
+machine of cff030f by that scale.
 
 The same runs in two benches
 ----------------------------

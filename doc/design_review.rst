@@ -356,7 +356,7 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on cff030f
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on 13d553b
        (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
        and 0.654 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
        first stage leading at both; every kick check of the bench passes,
@@ -417,18 +417,29 @@ the transistor schematic; each names its corner, seed and run.
        transient at 2 ps steps, the duty codes every two cycles with a band
        and lock search from a first guess, and the jitter kicks restarted
        from samples of the reference run instead of about 650 whole cycles.
+       Runs that two benches make with the same deck are simulated once a
+       build, and the planted line slip no longer slows its bench.
      - Every bench prints ``cpu_s``; the README's CPU table comes from the
-       CI run on cff030f (``runs/ci-*.txt``, ``runs/ci-time.txt``): 17,010 s
-       of user time in 50 minutes on 8 cores, rows 14,383 s and faults
-       2,127 s, over the 14,000 s (``bench_cpu``). The jitter kick runs are
-       now cut down to the cells a kick reaches and the model bench stops on
+       CI run on 13d553b (``runs/ci-*.txt``, ``runs/ci-time.txt``): 21,073 s
+       of user time in 59 minutes on 8 cores, rows 17,797 s and faults
+       2,560 s, with 1,714 s of runs taken from the shared cache, over the
+       14,000 s (``bench_cpu``), on a day when the line bench alone took
+       305 s against 216 s after 8baaca9. A run of 9ea8501 that day, before
+       the model bench took the line bench's runs, used 24,109 s; scaled by
+       the unchanged benches the run on 13d553b would have used about
+       15,400 s on the machine of the run on cff030f (17,010 s; an
+       estimate). Every row figure of the run on 13d553b equals that of the
+       run on cff030f (its records ``runs/ci-*.txt`` as committed with
+       ccd1448; its CPU in ``runs/time-ci-cff030f.txt``). On cff030f the
+       jitter kick runs were now cut down to the cells a kick reaches and the model bench stops on
        a bias that never starts, so the jitter bench fell from 3,110 to
        2,855 s and the faults from 2,880 to 2,127 s against the run on
        a32d337, while the benches whose code did not change printed 21 to
        37 % more than there; scaled by those, the run would have used about
        13,000 s on the machine as it was then (an estimate). Over their
-       budgets in this run: loop, jitter, duty at 1.6 GHz and the line at ss
-       with doubled wires. Figures before and after at one corner a bench:
+       budgets in that run: loop, jitter, duty at 1.6 GHz and the line at ss
+       with doubled wires; on 13d553b every bench with a budget but the
+       fallback bench. Figures before and after at one corner a bench:
        ``runs/before-cpu-*.txt`` and ``runs/ci-*.txt`` of earlier commits
        against ``runs/cpu-*.txt``; the largest move is the loop's static
        error at ff, 0.194 to 0.114 ps (2.8 ps margin). The last cuts moved
