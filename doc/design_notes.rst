@@ -781,7 +781,11 @@ Two cheaper ways to run the held line did not pay. A 5 ps step instead of
 against 1588: ngspice's own step control on the edges sets the work), and at
 10 ps the run stopped on a time step too small at clk_in. KLU took 40 s
 (``runs/cpu-held-step-klu-tt.txt``). The device evaluations set the cost, so
-only fewer runs, shorter runs or fewer devices cut it.
+only fewer runs, shorter runs or fewer devices cut it. Settling the line
+bench's slow ends for two input cycles instead of three moved no figure by
+more than 0.015 ps at ss with doubled wires and took 430 s against 459 s,
+both beside a CI run (``runs/cpu-dline-ss-2w-settle2.txt``); it is not in the
+bench yet, since no CI run has checked it.
 
 A planted slip that slows the line slows its bench
 --------------------------------------------------
