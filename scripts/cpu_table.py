@@ -81,7 +81,7 @@ def over_budget(bench, cpu):
 
 def shown(bench, fault, cpu, cached):
     """A cell: the CPU that the bench spent, the CPU of the runs it took from the cache beside it, and whether the two
-    together are over the bench's budget (the cache does not count toward a bench's budget)."""
+    together are over the bench's budget (a run taken from the cache counts toward the budget as if simulated)."""
     text = f"{cpu:.0f}" + (f" + {cached:.0f} cached" if cached >= 0.5 else "")
     return text + (" (over)" if not fault and over_budget(bench, cpu + cached) else "")
 

@@ -203,7 +203,8 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
 # cache that every bench of one build shares, keyed by the whole deck, ngspice's start-up file, and the size and
 # time of every file that they read (the kit's models, the device library, ngspice itself). Left out of the key are
 # the comment lines, which name the run and, in signoff's header, the bench's point, and a .param that nothing in the
-# deck or the files it includes reads: signoff's header sets every parameter of a bench's point (fin, for one). A deck that reads any other file (a relative include, a d_cosim library) has no key.
+# deck or the files it includes reads: signoff's header sets every parameter of a bench's point (fin, for one). A
+# deck that reads any other file (a relative include, a d_cosim library) has no key.
 # The first bench to reach a key runs it while holding the key's lock, and any other waits and takes the files it
 # wrote, so each such deck is simulated once a build whatever order the benches run in.
 CACHE_FOLDER = ROOT / "build/simcache"
@@ -245,11 +246,12 @@ def _stamp(path):
 def cache_key(text, init):
     """The cache key of a deck text run with start-up file text init."""
     body = COMMENT.sub("", text)
-    if ELSEWHERE.search(body) or any(not Path(path).is_absolute() for path in READS.findall(body)):
+    reads = READS.findall(body)
+    if ELSEWHERE.search(body) or any(not Path(path).is_absolute() for path in reads):
         raise SimulationError("the deck reads files that the cache cannot key (a relative include or d_cosim)")
-    stamps = [_stamp(path) for path in READS.findall(body) + OSDI.findall(init)]
+    stamps = [_stamp(path) for path in reads + OSDI.findall(init)]
     stamps.append(_stamp(shutil.which("ngspice") or "ngspice"))
-    body = _read_parameters(body, [_included_text(path) for path in READS.findall(body)])
+    body = _read_parameters(body, [_included_text(path) for path in reads])
     digest = hashlib.sha256()
     for part in (body, init, *stamps):
         digest.update(part.encode())
@@ -259,8 +261,7 @@ def cache_key(text, init):
 
 def _outputs(folder, before):
     """Names of the files of folder written since the listing before."""
-    return [path.name for path in sorted(Path(folder).iterdir())
-            if path.is_file() and before.get(path.name) != (path.stat().st_size, path.stat().st_mtime_ns)]
+    return [name for name, stamp in sorted(_listing(folder).items()) if before.get(name) != stamp]
 
 
 def _listing(folder):
