@@ -44,13 +44,12 @@ def log(text):
 
 def held_run(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES, reach=SLOW_REACH):
     """(tap edge rows, waves, result, start) of the held line: one row (ph0 to ph10) for each input edge launched
-    from start on, after settle_cycles edges that let the bias and the cells settle. The model bench makes the same
-    runs for its line tables, so they are shared (sim.run)."""
+    from start on, after settle_cycles edges that let the bias and the cells settle."""
     start = CLOCK_DELAY + settle_cycles * period
     stop = start + (MEASURED_EDGES - 1 + reach) * period
     parameters = {"b0": band & 1, "b1": band >> 1, "vhold": vctrl, "period": period, "delay": CLOCK_DELAY,
                   "step": step, "stop": stop}
-    result = sim.run_deck(name, DECK, corner, parameters, seed=seed, shared=True)
+    result = sim.run_deck(name, DECK, corner, parameters, seed=seed)
     waves = measure.read_wrdata(result.folder / "dline.dat", PROBES)
     rows = line.tap_edges(waves["time"], [waves[tap] for tap in TAPS], corner.vdd / 2, period, start)
     return rows, waves, result, start
@@ -287,7 +286,6 @@ def main():
     figures["kwire"] = corner.param("kwire")
     figures["devices"] = fast[0][1]
     figures["cpu_s"] = sim.spent["cpu_seconds"]
-    figures |= sim.cache_figures()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -234,7 +234,7 @@ def bias_table(corner, seed, name):
             f"vforce vctrl 0 pwl(0 {high} {TABLE_SETTLE:.6g} {high} {stop:.6g} {low})\n"
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
             f"wrdata bias.dat v(vctrl) {' '.join(f'v({net})' for net in BIAS_NETS)}\n.endc\n")
-    result = sim.run(name, body, corner, seed, shared=True)
+    result = sim.run(name, body, corner, seed)
     waves = measure.read_wrdata(result.folder / "bias.dat", ["vctrl", *BIAS_NETS])
     ramp = waves["time"] > TABLE_SETTLE
     if not np.any(ramp) or waves["vctrl"][ramp].min() > low + 0.01:
@@ -244,9 +244,9 @@ def bias_table(corner, seed, name):
 
 def held_error(corner, band, period, vctrl, seed, table, name, steps=line.FINE_STEPS):
     """Held line delay less the period (ps) and the run's CPU, with vctrl forced and the bias started from the
-    table. The jitter bench searches the lock point at ss as this bench does, so the runs are shared."""
+    table."""
     error, result = line.held_run(corner, band, period, vctrl, seed, name, steps, HELD_SETTLE_CYCLES * period,
-                                  HELD_CYCLES * period, table.initial(vctrl), shared=True)
+                                  HELD_CYCLES * period, table.initial(vctrl))
     return error, result.cpu_seconds
 
 
@@ -611,7 +611,6 @@ def main():
         if len(fins) == 1:
             print(f"err_max_pct = {figures[f'err_max_pct_{tag}']:.4g}")
             print(f"cpu_s = {figures[f'cpu_s_{tag}']:.4g}")
-            print_figures(sim.cache_figures())
 
     if options.changes:
         changes = [(frequency_ghz, seed) for frequency_ghz in fins for seed in (None, SEED)]

@@ -1120,7 +1120,6 @@ def main():
     if len(totals) > 1:
         print(f"hold_rms_worst_frequency = {tag}")
     print(f"cpu_s = {cpu:.4g}")
-    print_figures(sim.cache_figures())
     print("hold_rms_ps and every share are estimates from device noise and simulated sensitivities, not from a "
           "noiseless transient")
     if reasons:

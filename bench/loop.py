@@ -274,7 +274,6 @@ def main():
     values |= {"band": band, "start_vctrl_v": vctrl, "devices": result.devices, "step_ps": step * 1e12,
                "cpu_tuning_s": tuning_cpu, "cpu_logic_build_s": build_cpu, "cpu_loop_s": result.cpu_seconds,
                "cpu_model_s": sim.spent["cpu_seconds"] - loop_cpu, "cpu_s": sim.spent["cpu_seconds"] + build_cpu}
-    values |= sim.cache_figures()
     log(f"tuning, build and loop took {time.time() - started:.0f} s of wall time")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

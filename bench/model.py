@@ -413,8 +413,6 @@ def main():
         print(f"param_{name} = {params[name]:.6g}")
     print(f"cpu_blocks_s = {blocks_cpu:.6g}")
     print(f"cpu_s = {sim.spent['cpu_seconds']:.6g}")
-    for name, value in sim.cache_figures().items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -23,9 +23,7 @@ class TableError(ValueError):
 
 
 def read_cpu(path):
-    """(cpu_s, cached_cpu_s, commit) of one record; a record without its header, commit or cpu_s fails. cached_cpu_s,
-    the CPU of runs that the bench took from the cache of runs shared between benches, is 0 where the bench prints
-    none (a bench with no shared runs, or a record made before the cache)."""
+    """(cpu_s, commit) of one record; a record without its header, commit or cpu_s fails."""
     text = path.read_text()
     header = text.splitlines()[0] if text else ""
     commit = COMMIT.search(header)
@@ -34,7 +32,7 @@ def read_cpu(path):
     figures = dict(VALUE.findall(text))
     if "cpu_s" not in figures:
         raise TableError(f"{path.name}: no cpu_s printed")
-    return float(figures["cpu_s"]), float(figures.get("cached_cpu_s", 0.0)), commit.group(1)
+    return float(figures["cpu_s"]), commit.group(1)
 
 
 def split_name(name):
@@ -57,16 +55,16 @@ def split_name(name):
 
 
 def collect(paths):
-    """{(fault, bench, case): {corner: (cpu_s, cached_cpu_s)}} and the one commit that every record names."""
+    """{(fault, bench, case): {corner: cpu_s}} and the one commit that every record names."""
     table, commits = {}, set()
     for path in paths:
         fault, bench, corner, case = split_name(path.name)
-        cpu, cached, commit = read_cpu(path)
+        cpu, commit = read_cpu(path)
         commits.add(commit)
         cell = table.setdefault((fault, bench, case), {})
         if corner in cell:
             raise TableError(f"{path.name}: a second record of {bench} {case} at {corner}")
-        cell[corner] = (cpu, cached)
+        cell[corner] = cpu
     if not table:
         raise TableError("no CI records")
     if len(commits) != 1:
@@ -79,28 +77,24 @@ def over_budget(bench, cpu):
     return budget is not None and cpu > budget
 
 
-def shown(bench, fault, cpu, cached):
-    """A cell: the CPU that the bench spent, the CPU of the runs it took from the cache beside it, and whether the two
-    together are over the bench's budget (a run taken from the cache counts toward the budget as if simulated)."""
-    text = f"{cpu:.0f}" + (f" + {cached:.0f} cached" if cached >= 0.5 else "")
-    return text + (" (over)" if not fault and over_budget(bench, cpu + cached) else "")
+def shown(bench, fault, cpu):
+    """A cell: the CPU that the bench spent, marked where it is over the bench's budget."""
+    return f"{cpu:.0f}" + (" (over)" if not fault and over_budget(bench, cpu) else "")
 
 
 def markdown(table, commit, timing):
     """The table's lines: a row a bench and case with its CPU at each corner, then the sums and the run's times."""
     lines = ["| Bench | Case | tt | ss | ff | Budget a run |", "|---|---|---|---|---|---|"]
-    sums = {"rows": 0.0, "faults": 0.0, "cached": 0.0}
+    sums = {"rows": 0.0, "faults": 0.0}
     for (fault, bench, case), cell in sorted(table.items(), key=lambda item: (bool(item[0][0]), item[0])):
         name = f"{bench} under the fault {fault}" if fault else bench
-        values = [shown(bench, fault, *cell[corner]) if corner in cell else "" for corner in CORNERS]
+        values = [shown(bench, fault, cell[corner]) if corner in cell else "" for corner in CORNERS]
         budget = f"{BUDGET_S[bench]} s" if bench in BUDGET_S and not fault else ""
         lines.append(f"| {name} | {case} | {' | '.join(values)} | {budget} |")
-        sums["faults" if fault else "rows"] += sum(cpu for cpu, _ in cell.values())
-        sums["cached"] += sum(cached for _, cached in cell.values())
+        sums["faults" if fault else "rows"] += sum(cell.values())
     lines += ["", "| Sum | CPU (s) |", "|---|---|",
               f"| Rows | {sums['rows']:.0f} |", f"| Faults | {sums['faults']:.0f} |",
               f"| Rows and faults | {sums['rows'] + sums['faults']:.0f} |",
-              f"| Runs taken from the cache, as they cost where they were simulated | {sums['cached']:.0f} |",
               f"| `.ci/run` user time | {timing['user_s']:.0f} |",
               f"| `.ci/run` wall time | {timing['wall_s']:.0f} |",
               "", f"CI run on commit {commit}, records `runs/ci-*.txt` and the times in `runs/ci-time.txt`."]

@@ -30,25 +30,22 @@ class CpuTableTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             paths = [self.write(folder, "ci-dline-tt.txt", header() + "f_high_ghz = 5.4\ncpu_s = 210.4\n"),
                      self.write(folder, "ci-dline-ss.txt", header() + "cpu_s = 320\n"),
-                     self.write(folder, "ci-model-tt-1p6.txt", header() + "cpu_s = 250\ncached_runs = 8\n"
-                                "cached_cpu_s = 283\n"),
-                     self.write(folder, "ci-model-ss-1p6.txt", header() + "cpu_s = 250\ncached_cpu_s = 360\n"),
+                     self.write(folder, "ci-model-tt-1p6.txt", header() + "cpu_s = 533\n"),
+                     self.write(folder, "ci-model-ss-1p6.txt", header() + "cpu_s = 610\n"),
                      self.write(folder, "ci-fault-cell_load-dline-tt.txt", header() + "cpu_s = 100\n")]
             table, commit = cpu_table.collect(paths)
             lines, sums = cpu_table.markdown(table, commit, {"user_s": 900, "wall_s": 300})
         self.assertEqual(commit, "abc123")
-        self.assertAlmostEqual(sums["rows"], 1030.4)
+        self.assertAlmostEqual(sums["rows"], 1673.4)
         self.assertAlmostEqual(sums["faults"], 100)
-        self.assertAlmostEqual(sums["cached"], 643)
         text = "\n".join(lines)
         # the ss run is over its 300 s, the tt run is not; the fault has no budget of its own
         self.assertIn("| dline |  | 210 | 320 (over) |  | 300 s |", text)
-        # cached runs count toward the budget (600 s): 533 at tt is within it, 610 at ss is over, and the rows' CPU
-        # leaves them out
-        self.assertIn("| model | 1.6 GHz | 250 + 283 cached | 250 + 360 cached (over) |  | 600 s |", text)
+        # the model's budget is 600 s: 533 at tt is within it, 610 at ss is over
+        self.assertIn("| model | 1.6 GHz | 533 | 610 (over) |  | 600 s |", text)
         self.assertIn("| dline under the fault cell_load |  | 100 |  |  |  |", text)
-        self.assertIn("| Rows and faults | 1130 |", text)
-        self.assertIn("| Runs taken from the cache, as they cost where they were simulated | 643 |", text)
+        self.assertIn("| Rows and faults | 1773 |", text)
+        self.assertNotIn("cache", text)
         self.assertIn("| `.ci/run` user time | 900 |", text)
 
     def test_bad_records(self):

@@ -86,15 +86,15 @@ def tuning(corner, band, period, cycles=32, window=WINDOW, seed=None, name=None)
     return Curve(band, np.interp(flight, waves["time"], waves["vctrl"]), errors * 1e12)
 
 
-def held_run(corner, band, period, vctrl, seed, name, steps, settle, stop, initial="", extra=(), shared=False):
+def held_run(corner, band, period, vctrl, seed, name, steps, settle, stop, initial="", extra=()):
     """(settled line delay less the period in ps, the run's result) with vctrl held, from the edges after settle.
     Each edge is followed tap by tap, so a line more than half a period off still reads its own delay instead of
     wrapping onto the next reference edge. initial: .ic lines that start the bias nearer its working point. extra:
-    nodes written to line.dat after the taps. shared: the run is one that other benches make too (sim.run)."""
+    nodes written to line.dat after the taps."""
     source = f"vforce vctrl 0 {vctrl:.6g}\n"
     probes = [f"ph{tap}" for tap in range(11)]
     result = sim.run(name, _deck(corner, band, period, source, stop, probes + list(extra), steps, initial), corner,
-                     seed, shared=shared)
+                     seed)
     waves = measure.read_wrdata(result.folder / "line.dat", probes + list(extra))
     rows = tap_edges(waves["time"], [waves[probe] for probe in probes], corner.vdd / 2, period, settle)
     return float((settled_delay(rows) - period) * 1e12), result

@@ -1,11 +1,7 @@
 """ngspice runs of flattened decks at one corner, inside signoff or from the limits file alone."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 import time
@@ -38,8 +34,6 @@ class SimulationError(RuntimeError):
 
 # CPU seconds of every ngspice run of this process, for the benches' own cost figures
 spent = {"cpu_seconds": 0.0}
-# Runs taken from the shared cache instead of simulated, and the CPU that they took where they were simulated
-cached = {"runs": 0, "cpu_seconds": 0.0}
 
 
 @dataclass
@@ -165,11 +159,10 @@ class Result:
     cpu_seconds: float
 
 
-def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=(), edit=None, shared=False):
+def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=(), edit=None):
     """Flatten body (instances of the project's cells plus bench lines) and run it in batch mode; edit, if given,
-    takes the flat netlist and returns the one to run. shared: the deck is one that other benches run too, so its
-    run is taken from the shared cache where one has made it (see shared_run). Raises SimulationError on any error
-    in the log, a non-zero exit or a failed measure not listed as allowed."""
+    takes the flat netlist and returns the one to run. Raises SimulationError on any error in the log, a non-zero
+    exit or a failed measure not listed as allowed."""
     folder = work_folder(name)
     sigma = corner.param("sigvt") if seed is not None else 0.0
     flat, devices = netlist.flatten(body, [leaf_library(folder), *upper_levels()], KIT_CELLS, seed, sigma)
@@ -178,10 +171,7 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{header(corner)}{flat}.end\n")
     log_path = folder / f"{name}.log"
-    if shared:
-        returncode, output, cpu = shared_run(deck, timeout_minutes, name)
-    else:
-        returncode, output, cpu = _ngspice(deck.name, folder, timeout_minutes, name)
+    returncode, output, cpu = _ngspice(deck.name, folder, timeout_minutes, name)
     spent["cpu_seconds"] += cpu
     log_path.write_text(output)
     if returncode != 0:
@@ -194,131 +184,6 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
         raise SimulationError(f"{name}: measure {sorted(failed)[0]} failed; see {log_path}")
     values = {key.lower(): float(value) for key, value in VALUE.findall(output) if key.lower() not in failed}
     return Result(output, values, folder, devices, cpu)
-
-
-# ---------------------------------------------------------------- runs shared between benches
-
-# Some decks are run by more than one bench at a corner: the model bench holds the line at the same band ends as the
-# line bench, and the jitter bench searches the lock point as the duty bench does at ss. Such runs are kept in a
-# cache that every bench of one build shares, keyed by the whole deck, ngspice's start-up file, and the size and
-# time of every file that they read (the kit's models, the device library, ngspice itself). Left out of the key are
-# the comment lines, which name the run and, in signoff's header, the bench's point, and a .param that nothing in the
-# deck or the files it includes reads: signoff's header sets every parameter of a bench's point (fin, for one). A
-# deck that reads any other file (a relative include, a d_cosim library) has no key.
-# The first bench to reach a key runs it while holding the key's lock, and any other waits and takes the files it
-# wrote, so each such deck is simulated once a build whatever order the benches run in.
-CACHE_FOLDER = ROOT / "build/simcache"
-READS = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)")
-ELSEWHERE = re.compile(r"(?i)\bd_cosim\b|\bfile\s*=|\binfile\b")
-OSDI = re.compile(r"(?im)^\s*osdi\s+['\"]?([^'\"\s]+)")
-COMMENT = re.compile(r"(?m)^\s*\*.*\n?")
-LONE_PARAM = re.compile(r"(?im)^\s*\.param\s+([a-z_]\w*)\s*=\s*\S+\s*(?:\n|$)")
-_included = {}
-
-
-def _included_text(path):
-    """The text of a file that a deck includes, read again only where its size or time has changed."""
-    stamp = _stamp(path)
-    if stamp not in _included:
-        _included[stamp] = Path(path).read_text(errors="replace")
-    return _included[stamp]
-
-
-def _read_parameters(body, included):
-    """body without each one-name .param line whose name nothing else in it or in the included texts uses."""
-    def keep(match):
-        used = re.compile(rf"(?i)\b{re.escape(match[1])}\b")
-        rest = body[:match.start()] + body[match.end():]
-        return match[0] if used.search(rest) or any(used.search(text) for text in included) else ""
-    return LONE_PARAM.sub(keep, body)
-
-
-def _stamp(path):
-    """(path, size, modification time in ns) of a file that a run reads; a missing one gives no key."""
-    path = Path(path)
-    try:
-        info = path.stat()
-    except OSError:
-        raise SimulationError(f"{path}: a file that the run reads is missing, so the run has no cache key") from None
-    return f"{path} {info.st_size} {info.st_mtime_ns}"
-
-
-def cache_key(text, init):
-    """The cache key of a deck text run with start-up file text init."""
-    body = COMMENT.sub("", text)
-    reads = READS.findall(body)
-    if ELSEWHERE.search(body) or any(not Path(path).is_absolute() for path in reads):
-        raise SimulationError("the deck reads files that the cache cannot key (a relative include or d_cosim)")
-    stamps = [_stamp(path) for path in reads + OSDI.findall(init)]
-    stamps.append(_stamp(shutil.which("ngspice") or "ngspice"))
-    body = _read_parameters(body, [_included_text(path) for path in reads])
-    digest = hashlib.sha256()
-    for part in (body, init, *stamps):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def _outputs(folder, before):
-    """Names of the files of folder written since the listing before."""
-    return [name for name, stamp in sorted(_listing(folder).items()) if before.get(name) != stamp]
-
-
-def _listing(folder):
-    """{name: (size, time in ns)} of the files of folder."""
-    return {path.name: (path.stat().st_size, path.stat().st_mtime_ns) for path in Path(folder).iterdir()
-            if path.is_file()}
-
-
-def _read_entry(entry):
-    """(exit status, output, CPU, file names) of a stored run; a damaged entry fails."""
-    try:
-        meta = json.loads((entry / "run.json").read_text())
-        files = [str(name) for name in meta["files"]]
-        found = int(meta["returncode"]), str(meta["output"]), float(meta["cpu_seconds"]), files
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SimulationError(f"{entry}: a damaged cache entry ({error}); delete build/simcache") from None
-    missing = [name for name in files if not (entry / name).is_file()]
-    if missing:
-        raise SimulationError(f"{entry}: the cache entry lacks {missing[0]}; delete build/simcache")
-    return found
-
-
-def shared_run(deck, timeout_minutes, name, cache=None):
-    """(exit status, output, CPU seconds) of the deck, as _ngspice gives them: from the cache with no CPU where the
-    deck's key is there, and its files copied beside the deck; else run, and stored under the key. The CPU that a
-    cached run took where it was simulated is added to cached."""
-    deck, cache = Path(deck), Path(cache or CACHE_FOLDER)
-    folder = deck.parent
-    environment = spice_environment(folder)
-    init = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    key = cache_key(deck.read_text(), init.read_text() if init.is_file() else "")
-    cache.mkdir(parents=True, exist_ok=True)
-    entry = cache / key
-    with open(cache / f"{key}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_dir():
-            returncode, output, cpu, files = _read_entry(entry)
-            for file in files:
-                shutil.copyfile(entry / file, folder / file)
-            cached["runs"] += 1
-            cached["cpu_seconds"] += cpu
-            return returncode, output, 0.0
-        before = _listing(folder)
-        returncode, output, cpu = _ngspice(deck.name, folder, timeout_minutes, name)
-        files = [file for file in _outputs(folder, before) if file not in (deck.name, ".spiceinit")]
-        draft = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=cache))
-        for file in files:
-            shutil.copyfile(folder / file, draft / file)
-        (draft / "run.json").write_text(json.dumps({"returncode": returncode, "output": output, "cpu_seconds": cpu,
-                                                    "files": files, "deck": str(deck)}))
-        os.rename(draft, entry)
-        return returncode, output, cpu
-
-
-def cache_figures():
-    """The benches' figures of runs taken from the cache."""
-    return {"cached_runs": cached["runs"], "cached_cpu_s": cached["cpu_seconds"]}
 
 
 # ---------------------------------------------------------------- bench decks

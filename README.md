@@ -356,16 +356,12 @@ and reads the leaf cells from `spice/`.
 | Flattened: every instance written out down to the transistors, each transistor with its own `delvtrand` drawn from the seed and its path below the top (so a device has the same offset in every bench), and a wire load of 0.15 fF × kwire on every net that our own transistors touch | `bench/rutil/netlist.py` (`flatten`) |
 | The jitter bench's kick runs only: cut down to the cells a kick reaches, every other net of their devices held at the reference run's waveform | `bench/jitter.py` (`hold_path_deck`), through `sim.run`'s `edit` |
 | Written with the header into the run's folder as `NAME.sp`, and run by `ngspice -b` with one thread; its CPU is added to the bench's `cpu_s` | `bench/rutil/sim.py` (`run`) |
-| A run that several benches make with the same deck (the line held at its band ends, the bias table, the held runs of the lock search) is simulated once a build: the first bench to reach it runs it and keeps its output files in `build/simcache`, and any other copies them beside its own deck, adding nothing to its `cpu_s` and the run's CPU to its `cached_cpu_s` | `bench/rutil/sim.py` (`shared_run`) |
 | The log checked for errors, aborted runs and failed measures; waveforms read from `wrdata` files | `bench/rutil/sim.py`, `bench/rutil/measure.py` |
 | Figures computed and printed as `name = value`, which signoff judges | `bench/NAME.py` |
 
-The flattened deck that ngspice ran stays in the run's folder, so the same
-netlist can be rerun by hand, also where the run was taken from the cache.
-The cache's key is the deck without its comment lines, ngspice's start-up
-file and the size and time of every file that they read, so a change to a
-cell or a bench's deck makes new runs; `rm -rf build/simcache` forces every
-run to be simulated again. `make bench-env` writes `build/bench/.spiceinit`,
+Every bench simulates its own runs; no run or result is shared between
+benches. The flattened deck that ngspice ran stays in the run's folder, so
+the same netlist can be rerun by hand. `make bench-env` writes `build/bench/.spiceinit`,
 which loads the kit's OSDI model, and then, after a `signoff run`,
 
     cd build/signoff/rutil/spec/dline/ss/dline_b0_fast
