@@ -180,7 +180,7 @@ that are not met yet, and every row whose bench is not built, stand in
 | Duty over the named seeds 1001 to 1016, worst code, 1.6 / 3.2 GHz | tt 4.32 / 4.43 %, ss 3.43 / 4.18 % (11 and 8, and 6 and 7, of 16 seeds over 2 %) | ≤ 2 % of T (missed) | `make duty-seeds` (`runs/duty-seeds-*.txt`) |
 | Line delay spread over seeds 1001 to 1016 at the lock point, tt | cell 1.80 ps sigma (3.2 GHz), 3.98 ps (1.6 GHz); tap 5 2.48 ps and 5.21 ps | 0.9 ps a cell (missed) | `make line-seeds`, before the bias units |
 | Set against rst skew at the combiner, worst code, no seed, 1.6 / 3.2 GHz | 2.68 / 1.70 ps (tt), 2.30 / 1.58 ps (ss) | 0.5 ps (review finding R3, missed) | `make duty-path` |
-| Select settled before the hold edge, least over the code changes | 51.8 ps (tt), 34.2 ps (ss), at 3.2 GHz | ≥ 15 ps | `make duty-path` |
+| Select settled before the hold edge, least over the code changes | 20.2 ps (tt), 7.3 ps (ss, missed), at 3.2 GHz, leaving code 0 | ≥ 15 ps | `make duty-path` (`runs/duty-path-tt.txt`, `runs/duty-path-ss.txt`, `select_margin_3p2_ps`) |
 | Line range at the crossings, estimated and doubled wire loads | ss at rfac and cfac 0.8: 1.37 to 4.57 GHz (1.20 to 4.02 GHz with doubled wires); ff at 125 °C and 0.665 V: 1.82 to 6.02 GHz (1.61 to 5.41 GHz), missing 1.6 GHz; ff at −40 °C with rfac and cfac 1.2: 0.86 to 6.39 GHz (0.79 to 5.81 GHz); ss at −40 °C: 0.57 to 4.25 GHz (0.51 to 3.77 GHz), with bands 1 to 3 losing their pulses at 0.27 V and read at 0.30 V | 1.6 to 3.2 GHz | `make dline-crossings`, `KWIRE=2` (`runs/dline-*_*.txt`) |
 | Closed loop at ss with doubled wire loads, seed 1001 | locked in 14 cycles, static error −1.85 ps, α 0.13, model against transistors 12.7 %, 0.348 mW | (loop rows) | `make loop-2w CORNER=ss` (`runs/loop-ss-2w.txt`) |
 | Lock window half-widths with doubled wire loads, early and late, tt / ss / ff | 18.8 and 6.8 / 26.3 and 7.8 / 13.3 and 6.2 ps (11.3 and 9.2 / 15.3 and 12.2 / 8.3 and 7.7 ps with the estimated wires) | about 10 ps | window bench of the model's block benches, run alone |
@@ -192,8 +192,9 @@ that are not met yet, and every row whose bench is not built, stand in
 | Lock window half-widths, early and late | 11.3 ps, 9.2 ps | about 10 ps | `make monitors` (`runs/monitors-tt.txt`, first loop's record) |
 | vctrl monitor trips, low and high, tt / ss / ff | 271 and 448 / 283 and 422 / 270 and 469 mV | the 0.27 to 0.42 V window (not matched yet) | `runs/pump-vmon-*.txt` |
 | Clock detector time-out, input stopped low and high | 3.34 ns, 3.45 ns | 2 to 5 ns | `make monitors` (first loop's record) |
-| Loop at 2 ps (156 steps a cycle) and 2.5 ps against 1.56 ps, seed 1001 | static error 0.558 / 1.213 / 0.114 ps at 2 ps and 0.553 / 1.282 / 0.013 ps at 2.5 ps against 0.575 / 1.216 / 0.194 ps (tt / ss / ff); model_err_pct at ff 10.45 % at 2 ps and 10.86 % at 2.5 ps against 8.77 % | the loop runs at 2 ps, where the static error at ff moves by 0.08 ps of its 2.8 ps margin | CI runs on f18b5bf, cff030f and 13d553b, which gave the figures of a32d337 (`runs/before-cpu-loop-*.txt`, `runs/ci-loop-*.txt`), `runs/loop-step125-*.txt` |
-| Loop start over seeds 5001 to 5008 outside the named set, tt, start search alone | every seed lands within 2 ps of its 30 ps target in 2 to 5 search runs; 5002 and 5008 lose their pulses at 0.27 V, 5007 takes band 1 | lands on any part | `runs/loop-start-seeds-tt.txt` |
+| Loop at 2 ps (156 steps a cycle) and 2.5 ps against 1.56 ps, seed 1001 | static error 0.558 / 1.213 / 0.114 ps at 2 ps and 0.553 / 1.282 / 0.013 ps at 2.5 ps against 0.575 / 1.216 / 0.194 ps (tt / ss / ff); model_err_pct at ff 10.45 % at 2 ps and 10.86 % at 2.5 ps against 8.77 % | the step study that set 2 ps; its reference at 1.56 ps had not converged, see the 1 ps run at ff below | CI runs on f18b5bf, cff030f and 13d553b, which gave the figures of a32d337 (`runs/before-cpu-loop-*.txt`, `runs/ci-loop-*.txt`), `runs/loop-step125-*.txt` |
+| Loop at ff at 1 ps steps against CI's 2 ps, seed 1001, outside CI | static error 0.124 ps at 1 ps against 0.114 ps at 2 ps (CI on 13d553b, the same circuits), so the 2 ps step reads 0.010 ps low; locked in 5 cycles both, α 0.35, model against transistors 9.8 % against 10.5 % | step error at most a tenth of the row's margin (0.29 ps), so CI keeps 2 ps at every corner | `runs/loop-1ps-ff.txt`, `runs/ci-loop-ff.txt` |
+| Loop start over seeds 5001 to 5008 outside the named set, tt, start search alone | every seed lands within 2 ps of its 30 ps target in 2 to 4 search runs after the two window ends (5 to 8 held runs in all); 5002 and 5008 lose their pulses at 0.27 V, 5007 takes band 1 | lands on any part | `runs/loop-start-seeds-tt.txt` |
 | CPU of each bench and of a whole CI run | see the CPU table under "On a fresh machine" | 14,000 s a CI run | `runs/ci-*.txt`, `runs/ci-time.txt` |
 
 The hold edge's jitter is an estimate, since ngspice's devices are silent
