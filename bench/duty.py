@@ -250,11 +250,13 @@ def held_error(corner, band, period, vctrl, seed, table, name, steps=line.FINE_S
     return error, result.cpu_seconds
 
 
-def next_voltage(tried, errors, period, bracket=line.WINDOW):
+def next_voltage(tried, errors, period, bracket=line.WINDOW, curvature=0.0):
     """The secant step toward zero held error from the last two (vctrl, error in ps) points, taken on the log of the
     line's frequency; a step that leaves the open bracket (slow side, fast side) gives the bracket's middle instead.
     The starvers run near weak inversion at the window's slow end, where ln f is nearly linear in vctrl, so the
-    first step, from the slow end, lands closer than one on f itself."""
+    first step, from the slow end, lands closer than one on f itself. A curvature (second derivative of ln f, per
+    square volt) bends the step through the last point onto that parabola; where it has no root there, the straight
+    step is taken."""
     rates = [-np.log1p(1e-12 * error / period) for error in errors[-2:]]
     if tried[-1] == tried[-2]:
         raise measure.MeasureError("two held runs at the same vctrl")
@@ -262,6 +264,11 @@ def next_voltage(tried, errors, period, bracket=line.WINDOW):
     if not slope > 0:
         raise measure.MeasureError(f"the held line does not speed up with vctrl: {list(zip(tried, errors))}")
     step = tried[-1] - rates[1] / slope
+    if curvature:
+        last = slope + curvature * (tried[-1] - tried[-2]) / 2
+        discriminant = last ** 2 - 2 * curvature * rates[1]
+        if last > 0 and discriminant >= 0:
+            step = tried[-1] - 2 * rates[1] / (last + np.sqrt(discriminant))
     return float(step) if bracket[0] < step < bracket[1] else (bracket[0] + bracket[1]) / 2
 
 
@@ -298,17 +305,20 @@ def first_guess(slow_error, period, window=line.WINDOW):
     return float(volts) if window[0] < volts < window[1] else (window[0] + window[1]) / 2
 
 
-def lock_point(corner, period, seed, table, tag, steps=line.COARSE_STEPS):
+def lock_point(corner, period, seed, table, tag, steps=line.COARSE_STEPS, curvature=0.0, runs=None):
     """The band that the search takes, from band 0, and the seed's own held lock voltage. Each band's slow end is
     run, from the band start_band gives, and a line that loses pulses there counts as slower than T. The chosen
     band's slow end and a first guess (or its fast end and a point 30 mV slower, where the slow end lost pulses)
-    start secant steps on the log of the line's frequency, which fall back to halving the bracket. Returns (band,
-    vctrl, held error in ps, [(vctrl, error)], CPU)."""
+    start secant steps on the log of the line's frequency, with the given curvature, which fall back to halving the
+    bracket. Returns (band, vctrl, held error in ps, [(vctrl, error)], CPU); runs, if given, gets (band, vctrl) of
+    every held run."""
     cpu = 0.0
     label = seed_label(seed)
 
     def held(band, volts, suffix):
         nonlocal cpu
+        if runs is not None:
+            runs.append((band, volts))
         error, spent = held_error(corner, band, period, volts, seed, table, f"held_{tag}_{label}_b{band}_{suffix}",
                                   steps)
         cpu += spent
@@ -355,7 +365,7 @@ def lock_point(corner, period, seed, table, tag, steps=line.COARSE_STEPS):
         elif len(finite) < 2:
             run((bracket[0] + bracket[1]) / 2, step)
         else:
-            run(next_voltage(*zip(*finite), period, bracket), step)
+            run(next_voltage(*zip(*finite), period, bracket, curvature), step)
     if abs(errors[-1]) > LOCK_TOLERANCE_PS:
         raise measure.MeasureError(f"{label}: the held error is {errors[-1]:.2f} ps after {SECANT_STEPS} secant steps")
     return band, tried[-1], errors[-1], list(zip(tried, errors)), cpu

@@ -32,6 +32,12 @@ ALPHA = {"tt": 0.318, "ss": 0.176, "ff": 0.350}
 # sources reach vctrl only for that share of each cycle.
 PUMP_WIDTH = {"tt": 8.5e-12, "ss": 12.1e-12, "ff": 6.2e-12}
 
+# ln f bends by about -30 per square volt of vctrl between the window's slow end and the lock at ss (seed 1001, -31
+# in band 2 at 1.6 GHz and -30 in band 0 at 3.2 GHz) as the starvers leave weak inversion. With this curvature the
+# secant step after the first guess lands within the lock tolerance, which saves one held run at each frequency. It
+# only steers the search, and the lock is still a held run within the tolerance.
+LOCK_CURVATURE = {"ss": -30.0}
+
 # Kicks are smooth pulses from behavioural sources. A PWL source sets a breakpoint at each corner, and the time
 # steps that restart after it moved the hold edge by up to 150 fs at 1.6 GHz with no charge in the pulse.
 PULSE_WIDTH = 0.7
@@ -63,6 +69,9 @@ WINDOW_END_SHARE = 0.15
 LARGEST_SHIFT = 1.5e-12
 TAIL_SHARE = 0.05
 MINOR_SHARE_PCT = 1.0
+# FEW_KICKS kicks read a net's share up to a quarter low (outbuf_y1 0.42 against 0.55 % at 1.6 GHz), so a net
+# keeps them only under half the limit.
+SCREEN_GUARD_PCT = 0.5
 STEP_CHECK_NODES = ("replica_mid", "rst", "clk_out", "vcn")
 
 # A kick on the hold path reaches the hold edge through these cells alone: the line and the select retimer take
@@ -146,14 +155,14 @@ NODES = [
 ]
 BY_LABEL = {node.label: node for node in NODES}
 
-# Nets under 0.8 % of the variance in the CI records (commit f18b5bf) get FEW_KICKS kicks instead of FULL_KICKS, and
-# their shares are printed from those; the bench fails if one of them comes out at 1 % or more. vctrl keeps its
-# plateau plan either way.
-MINOR = {
-    "1p6": {"comb_rpp", "comb_ltb", "comb_lt", "trk", "outbuf_y1", "outbuf_y2", "outbuf_y3", "bias_nb", "ibdl",
-            "vctrl"},
-    "3p2": {"comb_rpp", "comb_lt", "bias_nb", "bias_pb", "ibdl", "vctrl"},
-}
+# every net but vctrl, whose plateau plan has no kick count
+KICKED = [node.label for node in NODES if node.kind != "pump"]
+# A net kicked across the whole cycle runs every restart on through the next hold edge, so its full sweep is dear
+# (bias_nb at 1.6 GHz, 0.27 % of the variance, cost 120 s more than with FEW_KICKS kicks). Such a net gets
+# FEW_KICKS kicks first, and its full sweep only where its share from those reaches SCREEN_GUARD_PCT. The same
+# screen on every net cost 1816 s against 1444 s for full kicks everywhere, since most nets come out above the
+# guard and their screen is lost.
+SCREENED = [node.label for node in NODES if node.kind == "cycle"]
 
 
 def log(text):
@@ -162,10 +171,6 @@ def log(text):
 
 def tag_of(frequency_ghz):
     return f"{frequency_ghz:g}".replace(".", "p")
-
-
-def kick_count(node, tag):
-    return FEW_KICKS if node.label in MINOR.get(tag, ()) else FULL_KICKS
 
 
 # ---------------------------------------------------------------- ngspice raw files
@@ -452,13 +457,13 @@ def pump_slots(node, before, spacing):
     return slots + [Slot("tail", node.label, group="double") for _ in range(PLATEAU_LAGS)]
 
 
-def core_plan(nodes, period, tag):
+def core_plan(nodes, period, kicks):
     """The bias core's run: a reference cycle, each core node's sweep with a reference cycle after it, and the pump's
-    plan last."""
+    plan last, where nodes include it. kicks: {label: kick count}."""
     slots = [Slot("reference")]
     for node in nodes:
         if node.kind == "core":
-            before, spacing = cycle_kicks(period, kick_count(node, tag))
+            before, spacing = cycle_kicks(period, kicks[node.label])
             slots += core_slots(node, before, spacing) + [Slot("reference")]
     for node in nodes:
         if node.kind == "pump":
@@ -595,6 +600,8 @@ class Setup:
     vlock: float
     table: duty.BiasTable
     step: float
+    kicks: dict
+    workers: int = WORKERS
     reference: Reference = None
 
 
@@ -702,7 +709,7 @@ class Window:
 def window_plan(setup, node, step=None):
     step = step or setup.step
     reference = setup.reference
-    count = kick_count(node, setup.tag)
+    count = setup.kicks[node.label]
     if node.kind == "cycle":
         before, spacing = cycle_kicks(setup.period, count)
     else:
@@ -794,7 +801,7 @@ def core_run(setup, slots, name):
 def core_check_call(setup, node, response, name):
     """A zero-charge run, a single and a twice-charge kick at the sweep's most sensitive moment from one restart,
     on the kicked cycle's edge only: the later edges of a sweep kick share their cycles with the next kicks."""
-    before, spacing = cycle_kicks(setup.period, kick_count(node, setup.tag))
+    before, spacing = cycle_kicks(setup.period, setup.kicks[node.label])
     lead = before[peak_kick(response)]
     return group_run, setup, make_group(setup, node, lead, spacing), [(0, 0.0), (1, lead), (2, lead)], name
 
@@ -805,9 +812,9 @@ def core_checked(response, edges):
     response.peak = max(response.peak, abs(single))
 
 
-def parallel(calls):
-    """Results of (function, *arguments) calls, WORKERS at a time, in order."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+def parallel(calls, workers=WORKERS):
+    """Results of (function, *arguments) calls, workers at a time, in order."""
+    with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(call[0], *call[1:]) for call in calls]
         return [job.result() for job in jobs]
 
@@ -960,10 +967,9 @@ def integrals(response):
             float(response.weight @ (response.response ** 2).sum(axis=1)))
 
 
-def check_kicks(responses, shares=None, minor=()):
+def check_kicks(responses):
     """Reasons against the kicks: a non-linear kick (or a check that did not run), a shift beyond the small-signal
-    range, a window that cuts the sensitivity off, a gate node whose kick lasts into the next cycle, and a net
-    kicked only a few times that carries a share of the variance that needs the full sweep."""
+    range, a window that cuts the sensitivity off, and a gate node whose kick lasts into the next cycle."""
     reasons = []
     for label, found in responses.items():
         if not abs(found.linearity / 2 - 1) <= LINEARITY_TOLERANCE:
@@ -974,11 +980,26 @@ def check_kicks(responses, shares=None, minor=()):
             reasons.append(f"{label}: the window's end kicks keep {100 * found.ends:.0f} % of the peak sensitivity")
         if found.tail > TAIL_SHARE:
             reasons.append(f"{label}: the next hold edge keeps {100 * found.tail:.0f} % of a kick's shift")
-    for label in minor:
-        if shares[label] >= MINOR_SHARE_PCT:
-            reasons.append(f"{label}: {shares[label]:.2f} % of the variance from {FEW_KICKS} kicks, which needs "
-                           f"{FULL_KICKS}")
     return reasons
+
+
+def known_shares(shares, labels):
+    missing = [label for label in labels
+               if not isinstance(shares.get(label), (int, float, np.floating)) or not np.isfinite(shares[label])]
+    if missing:
+        raise measure.MeasureError(f"no share of the variance for {', '.join(missing)}")
+    return {label: shares[label] for label in labels}
+
+
+def full_kick_nets(shares, labels, guard=SCREEN_GUARD_PCT):
+    """The nets, in the order of labels, whose share of the variance (%) in the screen is at or above the guard."""
+    return [label for label, share in known_shares(shares, labels).items() if share >= guard]
+
+
+def light_net_reasons(shares, light, limit=MINOR_SHARE_PCT):
+    """A reason for each net left at FEW_KICKS kicks whose share (%) in the full budget is at or above the limit."""
+    return [f"{label}: {share:.2f} % of the variance from {FEW_KICKS} kicks, which needs {FULL_KICKS}"
+            for label, share in known_shares(shares, light).items() if share >= limit]
 
 
 def print_figures(figures):
@@ -989,8 +1010,47 @@ def print_figures(figures):
         print(f"{key} = {value:.4g}" if isinstance(value, (float, np.floating)) else f"{key} = {value}", flush=True)
 
 
-def frequency_run(corner, frequency_ghz, step_check):
-    """(figures, hold_rms in ps, reasons against the kicks) at one input frequency."""
+def kick_pass(setup, nodes, prefix="jitter"):
+    """(responses, windows, reference spread, {stage: CPU}) of the kicks on the given nodes at setup.kicks: the
+    windowed nodes from restarts, the bias core's nodes and the pump in one run."""
+    tag = setup.tag
+    windows = [window_plan(setup, node) for node in nodes if node.windowed]
+    core = [node for node in nodes if node.kind in ("core", "pump")]
+    slots = core_plan(core, setup.period, setup.kicks) if core else []
+    calls = [(core_run, setup, slots, f"{prefix}_core_{tag}")] if core else []
+    for window in windows:
+        calls += sweep_calls(setup, window, f"{prefix}_{window.node.label}_{tag}")
+    log(f"{tag}: {sum(len(window.before) for window in windows)} kicks in "
+        f"{sum(len(window.groups) for window in windows)} restarts, {len(slots)} cycles in the bias core's run")
+    results = parallel(calls, setup.workers)
+    stages = {"core_run": 0.0, "hold_path": 0.0, "bias_nets": 0.0}
+    responses, spread = {}, 0.0
+    if core:
+        (found, spread, stages["core_run"]), results = results[0], results[1:]
+        for node in core:
+            if node.kind == "core":
+                responses[node.label] = core_response(node, slots, found)
+            else:
+                responses[node.label] = pump_response(node, slots, found, setup.period)
+    for window in windows:
+        count = len(window.groups)
+        stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
+        responses[window.node.label] = window_response(window.node, window.before, window.spacing,
+                                                       sweep_shifts(window, results[:count]))
+        results = results[count:]
+    return responses, {window.node.label: window for window in windows}, spread, stages
+
+
+def budget_shares(corner, period, frequency_ghz, responses, densities):
+    """{label: share of the variance in %} of the noise budget."""
+    _, _, variances = noise.budget(sources(corner, period, responses, densities), frequency_ghz * 1e9,
+                                   ALPHA[corner.name])
+    parts, _ = noise.shares(variances)
+    return {label: share for label, (_, share) in parts.items()}
+
+
+def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=WORKERS):
+    """(figures, hold_rms in ps, reasons against the kicks, lines on the screened nets) at one input frequency."""
     tag, period = tag_of(frequency_ghz), 1e-9 / frequency_ghz
     if corner.name not in ALPHA:
         raise measure.MeasureError(f"no loop gain figure for corner {corner.name}")
@@ -998,48 +1058,43 @@ def frequency_run(corner, frequency_ghz, step_check):
 
     # lock point
     table, spent = duty.bias_table(corner, SEED, f"jitter_bias_{tag}")
-    band, vlock, held, _, searched = duty.lock_point(corner, period, SEED, table, f"jitter{tag}")
+    held_runs = []
+    band, vlock, held, _, searched = duty.lock_point(corner, period, SEED, table, f"jitter{tag}",
+                                                     curvature=LOCK_CURVATURE.get(corner.name, 0.0), runs=held_runs)
     stages = {"lock": spent + searched}
-    log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held)")
-    setup = Setup(corner, tag, period, band, vlock, table, step)
+    log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held) from {len(held_runs)} held runs")
+    kicks = {label: FEW_KICKS if label in SCREENED and not full_kicks else FULL_KICKS for label in KICKED}
+    setup = Setup(corner, tag, period, band, vlock, table, step, kicks, workers)
 
     # edges and device noise
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")
     densities, spent = device_noise(corner, setup.reference, period, tag)
     stages["reference_noise"] = setup.reference.cpu + spent
 
-    # sensitivities: windowed nodes from restarts, the bias core and the pump in one run
-    windows = [window_plan(setup, node) for node in NODES if node.windowed]
-    slots = core_plan(NODES, period, tag)
-    calls = [(core_run, setup, slots, f"jitter_core_{tag}")]
-    for window in windows:
-        calls += sweep_calls(setup, window, f"jitter_{window.node.label}_{tag}")
-    log(f"{tag}: {sum(len(window.before) for window in windows)} kicks in {len(calls) - 1} restarts, "
-        f"{len(slots)} cycles in the bias core's run")
-    results = parallel(calls)
-    (found, spread, spent), results = results[0], results[1:]
-    stages |= {"core_run": spent, "hold_path": 0.0, "bias_nets": 0.0}
-    responses = {}
-    for window in windows:
-        count = len(window.groups)
-        stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
-        responses[window.node.label] = window_response(window.node, window.before, window.spacing,
-                                                       sweep_shifts(window, results[:count]))
-        results = results[count:]
+    # sensitivities, then the full sweep of each screened net whose share reaches the guard
+    responses, windows, spread, spent = kick_pass(setup, NODES)
+    stages |= spent
+    light = [label for label in KICKED if setup.kicks[label] == FEW_KICKS]
+    screened = budget_shares(corner, period, frequency_ghz, responses, densities) if light else {}
+    full = full_kick_nets(screened, light)
+    if full:
+        setup.kicks |= dict.fromkeys(full, FULL_KICKS)
+        again, more, second_spread, spent = kick_pass(setup, [BY_LABEL[label] for label in full], "jitter_full")
+        responses |= again
+        windows |= more
+        spread = max(spread, second_spread)
+        stages = {stage: value + spent.get(stage, 0.0) for stage, value in stages.items()}
+        light = [label for label in light if label not in full]
     core = [node for node in NODES if node.kind == "core"]
-    for node in core:
-        responses[node.label] = core_response(node, slots, found)
-    pump = next(node for node in NODES if node.kind == "pump")
-    responses[pump.label] = pump_response(pump, slots, found, period)
 
     # checks at each node's most sensitive moment
-    calls = [window_check_call(setup, window, responses[window.node.label], f"jitter_check_{window.node.label}_{tag}")
-             for window in windows]
+    calls = [window_check_call(setup, window, responses[label], f"jitter_check_{label}_{tag}")
+             for label, window in windows.items()]
     calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
-    results = parallel(calls)
+    results = parallel(calls, workers)
     stages["checks"] = sum(result[1] for result in results)
-    for window, (edges, _) in zip(windows, results):
-        window_checked(window, responses[window.node.label], edges)
+    for (label, window), (edges, _) in zip(windows.items(), results):
+        window_checked(window, responses[label], edges)
     for node, (edges, _) in zip(core, results[len(windows):]):
         core_checked(responses[node.label], edges)
 
@@ -1051,8 +1106,8 @@ def frequency_run(corner, frequency_ghz, step_check):
     parts, total = noise.shares(variances)
 
     # figures
-    figures = {f"band_{tag}": band, f"vlock_{tag}_mv": 1e3 * vlock, f"hold_rms_{tag}_ps": 1e12 * total,
-               f"leading_source_{tag}": noise.leading(variances)}
+    figures = {f"band_{tag}": band, f"vlock_{tag}_mv": 1e3 * vlock, f"held_runs_{tag}": len(held_runs),
+               f"hold_rms_{tag}_ps": 1e12 * total, f"leading_source_{tag}": noise.leading(variances)}
     for label, (rms, share) in parts.items():
         figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
         figures[f"share_{label}_{tag}_pct"] = share
@@ -1073,24 +1128,39 @@ def frequency_run(corner, frequency_ghz, step_check):
     # the same kicks at half the step
     if step_check:
         stages["half_step"] = 0.0
-        for window in windows:
-            if window.node.label not in STEP_CHECK_NODES:
+        for label, window in windows.items():
+            if label not in STEP_CHECK_NODES:
                 continue
-            results = parallel(sweep_calls(setup, window, f"jitter_half_step_{window.node.label}_{tag}", step / 2))
+            results = parallel(sweep_calls(setup, window, f"jitter_half_step_{label}_{tag}", step / 2), workers)
             stages["half_step"] += sum(result[1] for result in results)
             fine = window_response(window.node, window.before, window.spacing, sweep_shifts(window, results))
-            coarse_sum, coarse_square = integrals(responses[window.node.label])
+            coarse_sum, coarse_square = integrals(responses[label])
             fine_sum, fine_square = integrals(fine)
-            figures[f"half_step_{window.node.label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
-            figures[f"half_step_{window.node.label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
+            figures[f"half_step_{label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
+            figures[f"half_step_{label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
     figures[f"cpu_s_{tag}"] = sum(stages.values())
     figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
-    minor = sorted(MINOR.get(tag, ()), key=[node.label for node in NODES].index)
-    note = (f"{tag}: {', '.join(label for label in minor if BY_LABEL[label].kind != 'pump')} had {FEW_KICKS} kicks "
-            f"each as nets under 0.8 % of the variance in the CI records, and their shares above come from those "
-            f"kicks" if minor else "")
+
     shares = {label: share for label, (_, share) in parts.items()}
-    return figures, 1e12 * total, check_kicks(responses, shares, minor), note
+    reasons = check_kicks(responses) + light_net_reasons(shares, light)
+    return figures, 1e12 * total, reasons, kick_notes(tag, {label: screened[label] for label in light + full}, light)
+
+
+def kick_notes(tag, screened, light):
+    """Lines on the nets that were screened with FEW_KICKS kicks, {label: share in %}, and on those that kept them."""
+    if not screened:
+        return [f"{tag}: every net had {FULL_KICKS} to {MOST_KICKS} kicks, none {FEW_KICKS}"]
+    notes = []
+    if light:
+        notes.append(f"{tag}: " + ", ".join(f"{label} ({screened[label]:.3g} %)" for label in light) +
+                     f" had {FEW_KICKS} kicks, since its share from them in this run lies under the "
+                     f"{SCREEN_GUARD_PCT:g} % guard; every other net had {FULL_KICKS} to {MOST_KICKS}")
+    full = [label for label in screened if label not in light]
+    if full:
+        notes.append(f"{tag}: " + ", ".join(f"{label} ({screened[label]:.3g} %)" for label in full) +
+                     f" came out at or above the {SCREEN_GUARD_PCT:g} % guard from {FEW_KICKS} kicks and had its "
+                     f"full sweep")
+    return notes
 
 
 def frequencies():
@@ -1103,15 +1173,19 @@ def main():
     parser.add_argument("--step-check", action="store_true",
                         help=f"also kick {', '.join(STEP_CHECK_NODES)} at half the step at the highest frequency, "
                         "and print the change")
+    parser.add_argument("--full-kicks", action="store_true",
+                        help=f"kick every net in full, {', '.join(SCREENED)} with no screen of {FEW_KICKS} kicks")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     corner = sim.current_corner()
     totals, reasons, cpu = {}, [], 0.0
     for frequency_ghz in frequencies():
         tag = tag_of(frequency_ghz)
         check = options.step_check and frequency_ghz == max(frequencies())
-        figures, totals[tag], found, note = frequency_run(corner, frequency_ghz, check)
+        figures, totals[tag], found, notes = frequency_run(corner, frequency_ghz, check, options.full_kicks,
+                                                           options.workers)
         print_figures(figures)
-        if note:
+        for note in notes:
             print(note, flush=True)
         reasons += [f"{tag}: {reason}" for reason in found]
         cpu += figures[f"cpu_s_{tag}"]

@@ -236,6 +236,27 @@ class SecantStep(unittest.TestCase):
         self.assertAlmostEqual(duty.next_voltage(points, errors, period), root, places=9)
         self.assertAlmostEqual(duty.next_voltage(points[::-1], errors[::-1], period), root, places=9)
 
+    def test_curvature_bends_the_step(self):
+        # ln f rises 8 per volt at 0.30 V, where the line takes 380 ps, and bends by -30 per square volt; the
+        # 400 ps period lies below 0.30 V, where ln f has fallen by ln(400 / 380)
+        period, rise = 400 * PS, np.log(400 / 380)
+
+        def error(volts):
+            offset = volts - 0.30
+            return (380 * PS * np.exp(-(8 * offset - 15 * offset ** 2)) - period) / PS
+
+        root = 0.30 + (8 - np.sqrt(64 + 60 * rise)) / 30
+        points = [0.27, 0.30]
+        errors = [error(volts) for volts in points]
+        self.assertAlmostEqual(duty.next_voltage(points, errors, period, curvature=-30.0), root, places=9)
+        self.assertAlmostEqual(duty.next_voltage(points[::-1], errors[::-1], period, curvature=-30.0), root, places=9)
+        self.assertGreater(abs(duty.next_voltage(points, errors, period) - root), 1e-4)
+
+    def test_curvature_without_a_root_takes_the_straight_step(self):
+        points, errors = [0.30, 0.31], [20.0, 10.0]
+        self.assertEqual(duty.next_voltage(points, errors, 400 * PS, curvature=-1e5),
+                         duty.next_voltage(points, errors, 400 * PS))
+
     def test_outside_the_bracket_halves_it(self):
         self.assertAlmostEqual(duty.next_voltage([0.42, 0.41], [-100.0, -99.0], 400 * PS, (0.27, 0.41)), 0.34)
         self.assertAlmostEqual(duty.next_voltage([0.30, 0.29], [-2.0, -1.0], 400 * PS, (0.20, 0.40)), 0.28, places=3)
@@ -309,11 +330,11 @@ class LockPoint(unittest.TestCase):
             raise Error("lost pulses")
         return self.slow_ends[band] * np.exp(-9 * (vctrl - 0.27)) - period / PS, 1.0
 
-    def search(self, slow_ends=None, lost=()):
+    def search(self, slow_ends=None, lost=(), **options):
         self.names, self.lost = [], lost
         self.slow_ends = slow_ends or self.slow_ends
         with mock.patch.object(duty, "held_error", self.held):
-            return duty.lock_point(None, self.period, 1001, None, "t")
+            return duty.lock_point(None, self.period, 1001, None, "t", **options)
 
     def test_band_and_lock(self):
         band, vlock, error, tried, cpu = self.search()
@@ -323,6 +344,30 @@ class LockPoint(unittest.TestCase):
         self.assertEqual(self.names, ["held_t_seed1001_b2_slow", "held_t_seed1001_b1_slow", "held_t_seed1001_b2_guess",
                                       "held_t_seed1001_b2_1"])
         self.assertEqual((len(tried), cpu), (3, 4.0))
+
+    def test_every_held_run_listed(self):
+        runs = []
+        self.search(runs=runs)
+        self.assertEqual([band for band, _ in runs], [2, 1, 2, 2])
+        self.assertEqual(runs[:2], [(2, 0.27), (1, 0.27)])
+
+    def test_curvature_saves_a_run(self):
+        # ln f of a line whose delay falls as exp(-7 v + 15 v^2) bends by -30 per square volt
+        def bent(corner, band, period, vctrl, seed, table, name, steps):
+            self.names.append(name)
+            volts = vctrl - 0.27
+            return self.slow_ends[band] * np.exp(-7 * volts + 15 * volts ** 2) - period / PS, 1.0
+
+        found = {}
+        for curvature in (0.0, -30.0):
+            self.names, self.lost = [], ()
+            with mock.patch.object(duty, "held_error", bent):
+                found[curvature] = duty.lock_point(None, self.period, 1001, None, "t", curvature=curvature)
+            found[curvature] += (len(self.names),)
+        self.assertEqual(found[0.0][-1], found[-30.0][-1] + 1)
+        self.assertAlmostEqual(found[-30.0][1], found[0.0][1], places=4)
+        self.assertAlmostEqual(found[-30.0][2], 0.0, places=6)
+        self.assertEqual(self.names[-1], "held_t_seed1001_b2_1")
 
     def test_band_above_the_start(self):
         band, vlock, error, _, _ = self.search([375, 500, 600, 950])

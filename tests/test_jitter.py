@@ -281,14 +281,24 @@ class Kicks(unittest.TestCase):
         assert_allclose(current * PS, 1.0, rtol=0.02)
 
     def test_core_plan(self):
-        slots = jitter.core_plan(jitter.NODES, 625 * PS, "1p6")
-        kicks = {label: sum(slot.kind == "kick" and slot.node == label for slot in slots)
-                 for label in ("bias_nb", "bias_pb", "ibdl", "vctrl")}
-        self.assertEqual(kicks, {"bias_nb": 0, "bias_pb": 20, "ibdl": 8, "vctrl": 2})
+        kicks = dict.fromkeys(jitter.KICKED, jitter.FULL_KICKS) | {"ibdl": jitter.FEW_KICKS}
+        slots = jitter.core_plan(jitter.NODES, 625 * PS, kicks)
+        counts = {label: sum(slot.kind == "kick" and slot.node == label for slot in slots)
+                  for label in ("bias_nb", "bias_pb", "ibdl", "vctrl")}
+        self.assertEqual(counts, {"bias_nb": 0, "bias_pb": 20, "ibdl": 8, "vctrl": 2})
         self.assertEqual([slot.kind for slot in slots].count("reference"), 3)
         self.assertEqual(slots[0].kind, "reference")
         self.assertEqual({slot.node for slot in slots[-8:]}, {"vctrl"})
-        self.assertEqual(len(jitter.core_plan(jitter.NODES, 625 * PS, "other")), 1 + 2 * 23 + 8)
+        kicks["ibdl"] = jitter.FULL_KICKS
+        self.assertEqual(len(jitter.core_plan(jitter.NODES, 625 * PS, kicks)), 1 + 2 * 23 + 8)
+
+    def test_core_plan_without_the_pump(self):
+        slots = jitter.core_plan([jitter.BY_LABEL["ibdl"]], 625 * PS, {"ibdl": jitter.FULL_KICKS})
+        self.assertEqual(len(slots), 1 + 23)
+        self.assertEqual([slot.kind for slot in slots].count("reference"), 2)
+        self.assertNotIn("vctrl", {slot.node for slot in slots})
+        with self.assertRaises(KeyError):
+            jitter.core_plan([jitter.BY_LABEL["ibdl"]], 625 * PS, {})
 
     def test_shifts_take_out_a_drift(self):
         # references drift by 1 fs a cycle; the kicked cycle lies 300 fs late on top of it
@@ -406,19 +416,107 @@ class Checks(unittest.TestCase):
             self.assertIn(words, reasons[0])
         self.assertEqual(jitter.check_kicks({"a": jitter.Response(**(good | {"linearity": 1.81}))}), [])
 
-    def test_minor_nets_stay_under_one_percent(self):
-        shares = {"a": 0.99, "b": 1.0}
-        self.assertEqual(jitter.check_kicks({}, shares, ["a"]), [])
-        reasons = jitter.check_kicks({}, shares, ["a", "b"])
-        self.assertEqual(len(reasons), 1)
-        self.assertTrue(reasons[0].startswith("b: 1.00 %"))
 
-    def test_minor_lists_name_real_nets(self):
-        for minor in jitter.MINOR.values():
-            self.assertLessEqual(minor, set(jitter.BY_LABEL))
-        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["comb_rpp"], "1p6"), jitter.FEW_KICKS)
-        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["replica_mid"], "1p6"), jitter.FULL_KICKS)
-        self.assertEqual(jitter.kick_count(jitter.BY_LABEL["comb_rpp"], "2p4"), jitter.FULL_KICKS)
+class KickSelection(unittest.TestCase):
+    def test_nets_at_or_above_the_guard_get_full_kicks(self):
+        shares = {"a": 0.49, "b": 0.5, "c": 12.0, "d": 0.0}
+        self.assertEqual(jitter.full_kick_nets(shares, ["a", "b", "c", "d"]), ["b", "c"])
+        self.assertEqual(jitter.full_kick_nets(dict(reversed(shares.items())), ["d", "c", "b", "a"]), ["c", "b"])
+        self.assertEqual(jitter.full_kick_nets(shares, ["a", "d"]), [])
+        self.assertEqual(jitter.full_kick_nets(shares, ["a", "b"], guard=0.4), ["a", "b"])
+
+    def test_light_nets_stay_under_one_percent(self):
+        shares = {"a": 0.99, "b": 1.0, "c": 3.0}
+        self.assertEqual(jitter.light_net_reasons(shares, ["a"]), [])
+        reasons = jitter.light_net_reasons(shares, ["b", "a"])
+        self.assertEqual(len(reasons), 1)
+        self.assertTrue(reasons[0].startswith("b: 1.00 % of the variance from 8 kicks"))
+        self.assertEqual([reason[0] for reason in jitter.light_net_reasons(shares, ["c", "b"])], ["c", "b"])
+        self.assertEqual(jitter.light_net_reasons(shares, []), [])
+
+    def test_a_missing_share_fails(self):
+        for shares in ({"a": 0.2}, {"a": 0.2, "b": np.nan}, {"a": 0.2, "b": None}, {"a": 0.2, "b": "0.3"}):
+            with self.assertRaisesRegex(Error, "for b$"):
+                jitter.full_kick_nets(shares, ["a", "b"])
+            with self.assertRaisesRegex(Error, "for b$"):
+                jitter.light_net_reasons(shares, ["b"])
+
+    def test_kicked_and_screened_nets(self):
+        self.assertEqual(len(jitter.KICKED), len(jitter.NODES) - 1)
+        self.assertNotIn("vctrl", jitter.KICKED)
+        self.assertEqual(jitter.SCREENED, ["bias_nb"])
+        self.assertLessEqual(set(jitter.SCREENED), set(jitter.KICKED))
+
+    def test_notes_name_the_screened_nets_and_their_shares(self):
+        notes = jitter.kick_notes("1p6", {"bias_nb": 0.226, "x": 0.7}, ["bias_nb"])
+        self.assertEqual(len(notes), 2)
+        self.assertTrue(notes[0].startswith("1p6: bias_nb (0.226 %) had 8 kicks, since"))
+        self.assertIn("under the 0.5 % guard", notes[0])
+        self.assertTrue(notes[1].startswith("1p6: x (0.7 %) came out at or above the 0.5 % guard"))
+        self.assertEqual(jitter.kick_notes("3p2", {"x": 0.7}, []), [notes[1].replace("1p6", "3p2")])
+        self.assertEqual(jitter.kick_notes("3p2", {}, []), ["3p2: every net had 20 to 50 kicks, none 8"])
+
+
+class ScreenedRun(unittest.TestCase):
+    """frequency_run on made-up runs: each kick moves the hold edge by a smooth function of its lead, the pump
+    settles to a lasting shift, and bias_nb's noise is scaled to land its share on either side of the guard."""
+    PERIOD = 625 * PS
+    LAST = 3300 * PS
+
+    def reference_run(self, setup, name):
+        fast = [node for node in jitter.NODES if node.kind == "fast"]
+        edges = {node.label: jitter.Edge(self.LAST - 300 * PS + index * 15 * PS, 10 * PS)
+                 for index, node in enumerate(fast)}
+        return jitter.Reference({"time": np.linspace(0, 3500 * PS, 3501)}, self.LAST % self.PERIOD, self.LAST,
+                                edges, 3.0)
+
+    def device_noise(self, corner, reference, period, tag):
+        frequency = np.geomspace(1e3, 1e10, 50)
+        return {node.label: (frequency, np.full(50, 1e-24 * (self.scale if node.label == "bias_nb" else 1.0)))
+                for node in jitter.NODES}, 10.0
+
+    @staticmethod
+    def group_run(setup, group, kicks, name, step=None):
+        shift = [multiple * 1e-13 * (0.2 + np.exp(-((lead - 100 * PS) / (100 * PS)) ** 2)) for multiple, lead in kicks]
+        return np.array([[group.hold + value + edge * setup.period for edge in range(group.edges)]
+                         for value in shift]), 1.0
+
+    @staticmethod
+    def core_run(setup, slots, name):
+        found = [slot.charge * 1e3 if slot.kind == "kick" else 0.0 for slot in slots]
+        found = [-1e-13 if slot.group == "single" else -2e-13 if slot.group == "double" else value
+                 for slot, value in zip(slots, found)]
+        return np.array(found), 1 * FS, 100.0
+
+    def run_with(self, scale, full_kicks=False):
+        self.scale = scale
+        corner = jitter.sim.Corner("ss", "ss", 0.665, 125.0)
+        with unittest.mock.patch.object(jitter.duty, "bias_table", return_value=(None, 5.0)), \
+                unittest.mock.patch.object(jitter.duty, "lock_point", return_value=(2, 0.3085, 0.1, [], 50.0)), \
+                unittest.mock.patch.object(jitter, "reference_run", self.reference_run), \
+                unittest.mock.patch.object(jitter, "device_noise", self.device_noise), \
+                unittest.mock.patch.object(jitter, "group_run", self.group_run), \
+                unittest.mock.patch.object(jitter, "core_run", self.core_run), \
+                unittest.mock.patch.object(jitter.noise, "write_phase_noise"), \
+                unittest.mock.patch.object(jitter, "log"):
+            return jitter.frequency_run(corner, 1.6, False, full_kicks)
+
+    def test_a_light_net_keeps_its_few_kicks(self):
+        figures, _, reasons, notes = self.run_with(1e-5)
+        self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.FEW_KICKS)
+        self.assertEqual(figures["kicks_vcn_1p6"], jitter.FULL_KICKS)
+        self.assertLess(figures["share_bias_nb_1p6_pct"], jitter.SCREEN_GUARD_PCT)
+        self.assertEqual(len(notes), 1)
+        self.assertIn("bias_nb", notes[0])
+        self.assertFalse([reason for reason in reasons if "kicks, which needs" in reason])
+
+    def test_a_net_at_the_guard_gets_its_full_sweep(self):
+        figures, _, reasons, notes = self.run_with(1.0)
+        self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.FULL_KICKS)
+        self.assertGreater(figures["share_bias_nb_1p6_pct"], jitter.MINOR_SHARE_PCT)
+        self.assertIn("came out at or above", notes[0])
+        self.assertFalse([reason for reason in reasons if "kicks, which needs" in reason])
+        self.assertEqual(self.run_with(1.0, full_kicks=True)[0]["kicks_bias_nb_1p6"], jitter.FULL_KICKS)
 
 
 class Figures(unittest.TestCase):
