@@ -4,6 +4,7 @@
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,19 @@ SLOW_SETTLE_CYCLES, SLOW_REACH = 3, 2.0
 # A run whose measured edges spread wider than this is repeated with twice the settling.
 SETTLED_SPREAD = 0.1e-12
 
+
+@dataclass(frozen=True)
+class Settling:
+    """Settling cycles and reach of each end's held run, and the edges measured in it."""
+    fast_cycles: int
+    fast_reach: float
+    slow_cycles: int
+    slow_reach: float
+    edges: int = MEASURED_EDGES
+
+
+BENCH_SETTLING = Settling(FAST_SETTLE_CYCLES, FAST_REACH, SLOW_SETTLE_CYCLES, SLOW_REACH)
+
 # Input period of each band's fast-end run, near its delay at tt. A slow end runs at twice its fast end's delay,
 # which puts the input period near the delay there too, as in lock.
 FAST_PERIOD = {0: 312.5e-12, 1: 400e-12, 2: 500e-12, 3: 650e-12}
@@ -42,11 +56,13 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def held_run(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES, reach=SLOW_REACH):
+def held_run(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES, reach=SLOW_REACH,
+             edges=MEASURED_EDGES):
     """(tap edge rows, waves, result, start) of the held line: one row (ph0 to ph10) for each input edge launched
-    from start on, after settle_cycles edges that let the bias and the cells settle."""
+    from start on, after settle_cycles edges that let the bias and the cells settle. The run ends reach periods
+    after the last of the edges to be measured is launched."""
     start = CLOCK_DELAY + settle_cycles * period
-    stop = start + (MEASURED_EDGES - 1 + reach) * period
+    stop = start + (edges - 1 + reach) * period
     parameters = {"b0": band & 1, "b1": band >> 1, "vhold": vctrl, "period": period, "delay": CLOCK_DELAY,
                   "step": step, "stop": stop}
     result = sim.run_deck(name, DECK, corner, parameters, seed=seed)
@@ -55,7 +71,7 @@ def held_run(corner, band, vctrl, period, step, name, seed=None, settle_cycles=S
     return rows, waves, result, start
 
 
-def fast_end(corner, band, step, name, seed=None, kept=None):
+def fast_end(corner, band, step, name, seed=None, kept=None, settling=BENCH_SETTLING):
     """(delay, devices) of the band's fast end. A line far slower than its band's FAST_PERIOD loses the pulses of
     that input, so the run is repeated at twice the period, up to FAST_RETRIES times: the delay is still read
     with the input period near it, as in lock."""
@@ -63,7 +79,7 @@ def fast_end(corner, band, step, name, seed=None, kept=None):
     for attempt in range(FAST_RETRIES + 1):
         try:
             return held_delay(corner, band, line.WINDOW[1], period, step(period), name, seed,
-                              FAST_SETTLE_CYCLES, FAST_REACH, kept)
+                              settling.fast_cycles, settling.fast_reach, kept, settling.edges)
         except measure.MeasureError as error:
             if attempt == FAST_RETRIES:
                 raise
@@ -71,14 +87,15 @@ def fast_end(corner, band, step, name, seed=None, kept=None):
             period, name = 2 * period, f"{name}_slower"
 
 
-def slow_end(corner, band, period, step, name, seed=None):
+def slow_end(corner, band, period, step, name, seed=None, settling=BENCH_SETTLING):
     """(delay, devices, vctrl) of the band's slow end: the window's low edge, or, where the line loses its pulses
     there, the first SLOW_END_STEP above it that carries them. A loop cannot lock where pulses are lost, so the
     band's lockable range ends there."""
     vctrl = line.WINDOW[0]
     while True:
         try:
-            return (*held_delay(corner, band, round(vctrl, 4), period, step, name, seed), vctrl)
+            return (*held_delay(corner, band, round(vctrl, 4), period, step, name, seed, settling.slow_cycles,
+                                settling.slow_reach, None, settling.edges), vctrl)
         except measure.MeasureError as error:
             log(f"{name}: at {vctrl:.3f} V {error}")
             vctrl += SLOW_END_STEP
@@ -88,25 +105,27 @@ def slow_end(corner, band, period, step, name, seed=None):
 
 
 def held_delay(corner, band, vctrl, period, step, name, seed=None, settle_cycles=SLOW_SETTLE_CYCLES,
-               reach=SLOW_REACH, kept=None):
-    """(line delay in s, devices) with vctrl held, from the last MEASURED_EDGES edges. A run that ends before
-    they are through the line is repeated with a reach for the delay of the edges that did get through, and one
-    whose edges still drift with twice the settling. kept, where given, gets {band: (waves, start of the measured
-    edges, period)} of the run used."""
-    rows, waves, result, start = held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach)
+               reach=SLOW_REACH, kept=None, edges=MEASURED_EDGES):
+    """(line delay in s, devices) with vctrl held, from the last edges measured, two at least. A run that ends
+    before they are through the line is repeated with a reach for the delay of the edges that did get through, and
+    one whose edges still drift with twice the settling. kept, where given, gets {band: (waves, start of the
+    measured edges, period)} of the run used."""
+    if edges < 2:
+        raise measure.MeasureError(f"{name}: {edges} measured edge, two at least to see a drift")
+    rows, waves, result, start = held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach, edges)
     cpu = result.cpu_seconds
-    if len(rows) < MEASURED_EDGES:
+    if len(rows) < edges:
         log(f"{name}: {len(rows)} edges through the line, run again for longer")
         reach = max(reach + 0.5, (rows[-1, -1] - rows[-1, 0]) / period + 0.75)
         rows, waves, result, start = held_run(corner, band, vctrl, period, step, f"{name}_longer", seed,
-                                              settle_cycles, reach)
+                                              settle_cycles, reach, edges)
         cpu += result.cpu_seconds
-    if drift(rows) > SETTLED_SPREAD:
-        log(f"{name}: the last edges spread over {drift(rows) * 1e12:.3f} ps, run again with longer settling")
+    if drift(rows, edges) > SETTLED_SPREAD:
+        log(f"{name}: the last edges spread over {drift(rows, edges) * 1e12:.3f} ps, run again with longer settling")
         rows, waves, result, start = held_run(corner, band, vctrl, period, step, f"{name}_settled", seed,
-                                              2 * settle_cycles, reach)
+                                              2 * settle_cycles, reach, edges)
         cpu += result.cpu_seconds
-    delay = line.settled_delay(rows, MEASURED_EDGES)
+    delay = line.settled_delay(rows, edges)
     if kept is not None:
         kept[band] = (waves, start, period)
     log(f"{name}: band {band}, vctrl {vctrl} V, period {period * 1e12:.1f} ps: {delay * 1e12:.2f} ps ({cpu:.0f} s)")
@@ -119,15 +138,15 @@ def drift(rows, count=MEASURED_EDGES):
     return float(np.ptp(delays)) if delays.size else 0.0
 
 
-def band_ends(corner, pool, seed=None, tag="dline", kept=None):
+def band_ends(corner, pool, seed=None, tag="dline", kept=None, settling=BENCH_SETTLING):
     """Each band's held fast end {band: (delay, devices)} and slow end {band: (delay, devices, vctrl)}; kept, where
     given, gets the fast ends' runs as held_delay keeps them."""
     step = lambda period: line.step_for(period, STEPS)
-    fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"{tag}_b{band}_fast", seed, kept),
-                                    BANDS)))
+    fast = dict(zip(BANDS, pool.map(lambda band: fast_end(corner, band, step, f"{tag}_b{band}_fast", seed, kept,
+                                                          settling), BANDS)))
     slow_period = {band: SLOW_RATIO * fast[band][0] for band in BANDS}
-    jobs = [pool.submit(slow_end, corner, band, slow_period[band], step(slow_period[band]), f"{tag}_b{band}_slow", seed)
-            for band in BANDS]
+    jobs = [pool.submit(slow_end, corner, band, slow_period[band], step(slow_period[band]), f"{tag}_b{band}_slow", seed,
+                        settling) for band in BANDS]
     return fast, {band: job.result() for band, job in zip(BANDS, jobs)}
 
 
@@ -203,7 +222,7 @@ def seed_lock(corner, band, period, vctrl, slope, seed, tag):
     raise measure.MeasureError(f"seed {seed}: no lock within {SEED_LOCK_STEPS} held runs, last band {band} at {vctrl:.4f} V")
 
 
-def seeds(corner, first, count):
+def seeds(corner, first, count, workers=WORKERS):
     """The line at each seed's own lock voltage at each frequency, over seeds first to first + count - 1."""
     figures = {}
     for tag, frequency in SEED_FREQUENCIES.items():
@@ -221,7 +240,7 @@ def seeds(corner, first, count):
                 log(f"{tag}: {error}")
                 return None
 
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(workers) as pool:
             every = list(pool.map(one, range(first, first + count)))
         locked = [entry for entry in every if entry is not None]
         figures[f"seeds_unlocked_{tag}"] = len(every) - len(locked)
@@ -254,17 +273,18 @@ def main():
     parser.add_argument("--crossing", choices=sorted(CROSSINGS), help="one of the corner crossings instead")
     parser.add_argument("--seeds", help="FIRST-LAST: cell and tap-5 delay sigma at the lock voltage instead")
     parser.add_argument("--check-1ps", action="store_true", help="also band 0's fast end at 1 ps steps, for the record")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     corner = corner_from(options)
     if options.seeds:
         first, last = (int(part) for part in options.seeds.split("-"))
-        figures = seeds(corner, first, last - first + 1)
+        figures = seeds(corner, first, last - first + 1, options.workers)
         figures["cpu_s"] = sim.spent["cpu_seconds"]
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
     fast_v = line.WINDOW[1]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(options.workers) as pool:
         check = options.check_1ps and pool.submit(held_delay, corner, 0, fast_v, FAST_PERIOD[0], CHECK_STEP,
                                                   "dline_b0_fast_1ps", None, FAST_SETTLE_CYCLES, FAST_REACH)
         fast, slow = band_ends(corner, pool)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Real-number model at one corner: its parameters from the block benches, then its cold start at 1.6 GHz."""
+"""Real-number model at one corner: its parameters from the block benches, then its cold start at 1.6 GHz, or
+with --alpha its loop gain at the band ends and lock points over the named seeds' pump currents."""
 
 import argparse
 import subprocess
@@ -30,6 +31,17 @@ CHARGE_SETTLE_CYCLES = 6
 CHARGE_CYCLES = 2
 CHARGE_STEPS = 200
 PUMP_VOLTS = (line.WINDOW[0], sum(line.WINDOW) / 2, line.WINDOW[1])
+
+# Held runs of the line tables, shorter than the line bench's. A fast end reads within 0.005 ps of its settled
+# delay from the second input edge on. A slow end's line holds more than one edge, and at tt the two edges after
+# the slow first one still read up to 0.3 ps off, so it keeps three cycles of settling. Two edges are measured, so
+# that a line still drifting is seen and run again.
+LINE_SETTLING = dline.Settling(fast_cycles=1, fast_reach=dline.FAST_REACH, slow_cycles=3, slow_reach=dline.SLOW_REACH,
+                               edges=2)
+
+# loop gain at the lock points of these input frequencies, and the review's aim for it
+ALPHA_FREQUENCIES = {"1p6": 1.6e9, "3p2": 3.2e9}
+ALPHA_AIM = (0.1, 0.5)
 
 # a healthy bias is up within a nanosecond of the release at 1 ns; only a slow one is run again, for 3 us
 BIAS_RUNS = ((5e-9, 10e-12), (3e-6, 100e-12))
@@ -95,7 +107,7 @@ def pump_point(corner, vstart, seed, tag):
 
 def line_tables(corner, pool, seed, tag="model", kept=None):
     """{band: [(vctrl, delay in ps), ...]} ascending in vctrl, from each band's held ends."""
-    fast, slow = dline.band_ends(corner, pool, seed, tag, kept)
+    fast, slow = dline.band_ends(corner, pool, seed, tag, kept, LINE_SETTLING)
     return {band: [(slow[band][2], slow[band][0] * 1e12), (line.WINDOW[1], fast[band][0] * 1e12)]
             for band in dline.BANDS}
 
@@ -213,11 +225,11 @@ def finished(jobs):
             for key, value in jobs.items()}
 
 
-def block_parameters(corner, seed=None, bias_ps=None):
+def block_parameters(corner, seed=None, bias_ps=None, workers=WORKERS):
     """Every parameter of the model at this corner, from the block benches, as {name: value}. The input timing
     comes from band 0's fast end of the line tables. A bias start-up time already measured is taken as given."""
     kept = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         jobs = block_jobs(pool, corner, seed, PUMP_VOLTS, "model", bias=bias_ps is None)
         tables = line_tables(corner, pool, seed, kept=kept)
         found = finished(jobs)
@@ -234,15 +246,7 @@ def assemble(corner_name, tables, found):
     set_delay, rst_delay, fb_path = found["out"]
     vpre, tpre = found["preset"]
     params = {"corner": corner_name, "t_rdy_ps": found["bias"], "t_ph0_ps": to_ph0}
-    for band, points in sorted(tables.items()):
-        params[f"line_b{band}_n"] = len(points)
-        for index, (volts, delay) in enumerate(points):
-            params[f"line_b{band}_v{index}"] = volts
-            params[f"line_b{band}_d{index}"] = delay
-    params["cp_n"] = len(pumps)
-    for index, (gain, _, _, volts) in enumerate(pumps):
-        params[f"cp_v{index}"] = volts
-        params[f"cp_gain{index}"] = gain
+    params |= line_parameters(tables) | gain_parameters(pumps)
     middle = pumps[len(pumps) // 2]
     params |= {"cp_offset_ps": middle[1], "pfd_reset_ps": middle[2], "cp_vpre": vpre, "cp_tpre_ps": tpre,
                "win_early_ps": found["window"]["window_tau_early_ps"], "win_late_ps": found["window"]["window_tau_late_ps"],
@@ -250,6 +254,172 @@ def assemble(corner_name, tables, found):
                "div_delay_ps": to_reff + found["div4"], "clkdet_timeout_ps": found["clkdet"]["clkdet_timeout_low_ns"] * 1e3,
                "set_delay_ps": set_delay, "hold_delay_ps": to_hold + rst_delay, "fb_delay_ps": to_reff + fb_path}
     return params
+
+
+def line_parameters(tables):
+    params = {}
+    for band, points in sorted(tables.items()):
+        params[f"line_b{band}_n"] = len(points)
+        for index, (volts, delay) in enumerate(points):
+            params[f"line_b{band}_v{index}"] = volts
+            params[f"line_b{band}_d{index}"] = delay
+    return params
+
+
+def gain_parameters(pumps):
+    """The pump gain table from pump_gain() results sorted by their vctrl."""
+    params = {"cp_n": len(pumps)}
+    for index, (gain, _, _, volts) in enumerate(pumps):
+        params[f"cp_v{index}"] = volts
+        params[f"cp_gain{index}"] = gain
+    return params
+
+
+# ---------------------------------------------------------------- loop gain of the model
+
+def model_table(params, count, abscissa, ordinate):
+    """[(x, y)] of one of the model's tables, read by the names the model reads; a missing name fails."""
+    try:
+        points = int(params[count])
+        return [(float(params[abscissa.format(index)]), float(params[ordinate.format(index)])) for index in range(points)]
+    except KeyError as error:
+        raise measure.MeasureError(f"loop gain: no parameter {error.args[0]}") from None
+
+
+def gain_at(params, volts):
+    """Pump gain in mV/ps at vctrl, as model_pfd_pump interpolates it: linear between the table's points and held
+    at its ends."""
+    table = model_table(params, "cp_n", "cp_v{}", "cp_gain{}")
+    if not table:
+        raise measure.MeasureError("loop gain: the pump gain table is empty")
+    if any(not later[0] > earlier[0] for earlier, later in zip(table, table[1:])):
+        raise measure.MeasureError("loop gain: the pump gain table's vctrl does not rise")
+    if len(table) == 1 or volts <= table[0][0]:
+        return table[0][1]
+    if volts >= table[-1][0]:
+        return table[-1][1]
+    index = next(index for index in range(len(table) - 1) if volts <= table[index + 1][0])
+    (v0, g0), (v1, g1) = table[index], table[index + 1]
+    return g0 + (g1 - g0) * (volts - v0) / (v1 - v0)
+
+
+def line_table(params, band):
+    table = model_table(params, f"line_b{band}_n", f"line_b{band}_v{{}}", f"line_b{band}_d{{}}")
+    if len(table) < 2:
+        raise measure.MeasureError(f"loop gain: band {band} has {len(table)} line points, two at least")
+    for (v0, d0), (v1, d1) in zip(table, table[1:]):
+        if not (v1 > v0 and d1 < d0 and d1 > 0):
+            raise measure.MeasureError(f"loop gain: band {band}'s line delay does not fall as vctrl rises: {table}")
+    return table
+
+
+def line_segment(table, volts):
+    """The segment of the table that model_delay_line reads at vctrl: the first whose upper end is at or above it,
+    the end segments extended beyond the table."""
+    index = 0
+    while index < len(table) - 2 and volts > table[index + 1][0]:
+        index += 1
+    return table[index], table[index + 1]
+
+
+def line_slope(params, band, volts):
+    """(line delay in ps, its slope in ps/mV) at vctrl. The model's line frequency 1/D is linear in vctrl between
+    table points, so dD/dv = -D^2 d(1/D)/dv."""
+    (v0, d0), (v1, d1) = line_segment(line_table(params, band), volts)
+    rate = (1 / d1 - 1 / d0) / (v1 - v0)
+    frequency = 1 / d0 + rate * (volts - v0)
+    if not frequency > 0:
+        raise measure.MeasureError(f"loop gain: band {band} passes no edge at {volts:.4f} V")
+    delay = 1 / frequency
+    return delay, -delay * delay * rate / 1000
+
+
+def loop_gain(params, band, volts):
+    """Share of the phase error that one cycle corrects at vctrl: the pump's mV per ps of error times the line's
+    ps less delay per mV."""
+    return gain_at(params, volts) * -line_slope(params, band, volts)[1]
+
+
+def lock_point(params, period_ps):
+    """(band, vctrl) at which the model locks to the period: the first band from band 0 whose table spans it, at
+    the voltage model_delay_line gives for that delay."""
+    for band in dline.BANDS:
+        table = line_table(params, band)
+        if table[-1][1] <= period_ps <= table[0][1]:
+            index = 0
+            while index < len(table) - 2 and 1 / period_ps > 1 / table[index + 1][1]:
+                index += 1
+            (v0, d0), (v1, d1) = table[index], table[index + 1]
+            return band, v0 + (1 / period_ps - 1 / d0) * (v1 - v0) / (1 / d1 - 1 / d0)
+    raise measure.MeasureError(f"loop gain: no band's table spans {period_ps:.1f} ps")
+
+
+def current_extremes(currents, seeds):
+    """((seed, current) of the lowest, (seed, current) of the highest) pump current over seeds; a seed without a
+    finite current fails."""
+    seeds = list(seeds)
+    missing = [seed for seed in seeds if seed not in currents or not np.isfinite(currents[seed])]
+    if missing or not seeds:
+        raise measure.MeasureError(f"loop gain: no pump current of seed {missing[0] if missing else 'any'}")
+    lowest = min(seeds, key=lambda seed: currents[seed])
+    highest = max(seeds, key=lambda seed: currents[seed])
+    return (lowest, currents[lowest]), (highest, currents[highest])
+
+
+def alpha_figures(params, nominal_current, currents, seeds):
+    """Loop gain at every band end and at the lock point of each ALPHA_FREQUENCIES input, with the model's own pump
+    and with its gain scaled to the lowest and the highest seed current. nominal_current is the current behind the
+    model's pump gain, measured as the seeds' are."""
+    if not nominal_current > 0:
+        raise measure.MeasureError(f"loop gain: nominal pump current {nominal_current:.3g} is not positive")
+    (low_seed, low), (high_seed, high) = current_extremes(currents, seeds)
+    figures = {"pump_current_nominal_ua": nominal_current * 1e6,
+               "pump_current_lowest_ua": low * 1e6, "pump_current_lowest_seed": low_seed,
+               "pump_current_highest_ua": high * 1e6, "pump_current_highest_seed": high_seed}
+    points = {}
+    for band in dline.BANDS:
+        table = line_table(params, band)
+        points[f"b{band}_slow"], points[f"b{band}_fast"] = (band, table[0][0]), (band, table[-1][0])
+    for tag, frequency in ALPHA_FREQUENCIES.items():
+        band, volts = lock_point(params, 1e12 / frequency)
+        figures |= {f"lock_band_{tag}": band, f"lock_vctrl_{tag}_v": volts}
+        points[f"lock_{tag}"] = (band, volts)
+    every = []
+    for name, (band, volts) in points.items():
+        alpha = loop_gain(params, band, volts)
+        scaled = {"": alpha, "_lowest": alpha * low / nominal_current, "_highest": alpha * high / nominal_current}
+        figures |= {f"alpha_{name}{label}": value for label, value in scaled.items()}
+        every += scaled.values()
+    figures |= {"alpha_min": min(every), "alpha_max": max(every),
+                "alpha_outside_aim": sum(not ALPHA_AIM[0] <= value <= ALPHA_AIM[1] for value in every)}
+    return figures
+
+
+def loop_gains(corner, workers=WORKERS):
+    """alpha_figures() at this corner from the mode's own runs: the pump on its loop capacitor and the line tables
+    as the parameter set takes them, and the pump bench's current of the nominal pump and of each named seed."""
+    with ThreadPoolExecutor(workers) as pool:
+        pumps = [pool.submit(pump_point, corner, volts, None, f"alpha_pump{index}") for index, volts in enumerate(PUMP_VOLTS)]
+        nominal = pool.submit(pump.balance, corner, pump.VCTRL, None, f"{corner.name}_alpha_nominal").result()[1]
+        seeds = {seed: pool.submit(pump.seeded, corner, pump.VCTRL, seed, nominal) for seed in pump.NAMED_SEEDS}
+        tables = line_tables(corner, pool, None, tag="alpha")
+        params = line_parameters(tables) | gain_parameters(sorted((job.result() for job in pumps),
+                                                                  key=lambda point: point[3]))
+        currents = {seed: job.result()[1] for seed, job in seeds.items()}
+    figures = alpha_figures(params, nominal, currents, pump.NAMED_SEEDS)
+    for seed in pump.NAMED_SEEDS:
+        figures[f"pump_current_seed{seed}_ua"] = currents[seed] * 1e6
+    figures["cp_gain_at_pump_vctrl_mv_per_ps"] = gain_at(params, pump.VCTRL)
+    # the loop capacitance that the nominal current and the model's gain imply, a check that the two belong together
+    figures["loop_capacitance_ff"] = nominal / (gain_at(params, pump.VCTRL) * 1e9) * 1e15
+    for band in dline.BANDS:
+        (slow_v, slow_ps), (fast_v, fast_ps) = tables[band][0], tables[band][-1]
+        figures |= {f"line_b{band}_fast_ps": fast_ps, f"line_b{band}_slow_ps": slow_ps,
+                    f"line_b{band}_slow_vctrl_v": slow_v}
+    for index in range(params["cp_n"]):
+        figures |= {f"cp_v{index}": params[f"cp_v{index}"], f"cp_gain{index}": params[f"cp_gain{index}"]}
+    figures["cpu_s"] = sim.spent["cpu_seconds"]
+    return figures
 
 
 # ---------------------------------------------------------------- parameter files and model runs
@@ -377,8 +547,14 @@ def loop_comparison(corner, period, band, held, start, errors, step_ps, cycles, 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", help="also keep the parameter set at this path (model/params/CORNER.txt)")
+    parser.add_argument("--alpha", action="store_true", help="the model's loop gain instead, over the named seeds")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     corner = sim.current_corner()
+    if options.alpha:
+        for name, value in loop_gains(corner, options.workers).items():
+            print(f"{name} = {value:.6g}")
+        return
     folder = sim.work_folder("model")
 
     # A bias that never starts leaves no part to model. The last bias run is longer than the row's limit, so its
@@ -392,7 +568,7 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    params = block_parameters(corner, bias_ps=rdy_ps)
+    params = block_parameters(corner, bias_ps=rdy_ps, workers=options.workers)
     parameter_file = folder / "params.txt"
     origin = (f"Generated by bench/model.py from the block benches at corner {corner.name} (transistor schematic, "
               f"nominal, kwire {corner.param('kwire'):g}); do not edit.")

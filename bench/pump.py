@@ -17,6 +17,7 @@ CYCLES = 16
 AVERAGED = 6
 STEPS = 200
 SKEW = 20e-12
+VCTRL = 0.30
 NAMED_SEEDS = range(1001, 1017)
 THREE_SIGMA = 0.06
 
@@ -89,17 +90,27 @@ def pulse_width(time, wave, level, start, active_low=False):
     return float(np.mean(measure.duty(rises[rises > start], falls[falls > start], 1.0)))
 
 
+class DeadPump(measure.MeasureError):
+    """A pump whose current was measured but is too small or of the wrong sign to balance."""
+
+    def __init__(self, text, current):
+        super().__init__(text)
+        self.current = current
+
+
 def balance_point(aligned, skewed, skew, reference_current=None, aligned_skew=0.0):
     """(skew at which the net charge is zero, pump current) from the charge at two skews, aligned_skew and skew.
     Fails when a later fb does not add up charge, or adds less than DEAD_SHARE of reference_current."""
     if not skew > aligned_skew:
         raise measure.MeasureError("balance: the second skew must be later than the first")
     current = (skewed - aligned) / (skew - aligned_skew)
-    if not np.isfinite(current) or current <= 0:
-        raise measure.MeasureError(f"balance: a later fb did not add up charge ({aligned:.3g}, {skewed:.3g} C)")
+    if not np.isfinite(current):
+        raise measure.MeasureError(f"balance: no charge figure ({aligned:.3g}, {skewed:.3g} C)")
+    if current <= 0:
+        raise DeadPump(f"balance: a later fb did not add up charge ({aligned:.3g}, {skewed:.3g} C)", current)
     if reference_current is not None and current < DEAD_SHARE * reference_current:
-        raise measure.MeasureError(f"balance: the pump gives {current * 1e6:.3g} uA, under {DEAD_SHARE:.0%} of "
-                                   f"{reference_current * 1e6:.3g} uA")
+        raise DeadPump(f"balance: the pump gives {current * 1e6:.3g} uA, under {DEAD_SHARE:.0%} of "
+                       f"{reference_current * 1e6:.3g} uA", current)
     return aligned_skew - aligned / current, current
 
 
@@ -125,6 +136,22 @@ def spread(balances):
     return float(np.std(working, ddof=1)), float(np.max(np.abs(working))), int(values.size - working.size)
 
 
+def current_spread(currents, seeds):
+    """(mean, sigma, sigma in % of the mean) of the pump currents {seed: current} over seeds, in the currents'
+    unit. A dead pump counts with the current it gave; a seed without a finite current fails."""
+    seeds = list(seeds)
+    missing = [seed for seed in seeds if seed not in currents or not np.isfinite(currents[seed])]
+    if missing:
+        raise measure.MeasureError(f"current spread: no pump current of seed {missing[0]}")
+    if len(seeds) < 2:
+        raise measure.MeasureError("current spread: fewer than two seeds")
+    values = np.array([currents[seed] for seed in seeds], float)
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    if not mean > 0:
+        raise measure.MeasureError(f"current spread: mean current {mean:.3g} is not positive")
+    return mean, sigma, 100 * sigma / mean
+
+
 def charge(corner, vhold, skew, seed, name, steps=STEPS):
     """Net charge per cycle over the last cycles, the skew of ph10 after ph0 at the PFD, and the widths of upb and dn."""
     result = run(corner, name, vhold, skew, seed, steps)
@@ -147,13 +174,16 @@ def balance(corner, vhold, seed, tag, reference_current=None, steps=STEPS):
 
 
 def seeded(corner, vhold, seed, reference_current):
-    """balance() for one seed; a dead pump is a result of the design and is kept as nan."""
+    """(balance point, pump current, CPU seconds counted while it ran) of one seed; in a worker process of its own the
+    CPU is that of its runs alone. A dead pump is a result of the design: its balance is kept as nan, and its current
+    as measured where the runs gave one, else nan."""
+    spent = sim.spent["cpu_seconds"]
     try:
         offset, current, _ = balance(corner, vhold, seed, f"{corner.name}_{seed}", reference_current)
-        return offset, current
     except measure.MeasureError as error:
         print(f"pump: seed {seed}: {error}", file=sys.stderr)
-        return float("nan"), float("nan")
+        offset, current = float("nan"), error.current if isinstance(error, DeadPump) else float("nan")
+    return offset, current, sim.spent["cpu_seconds"] - spent
 
 
 def margins(corner, vhold):
@@ -179,7 +209,7 @@ def seed_range(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vctrl", type=float, default=0.30, help="held control voltage, near the 3.2 GHz lock point")
+    parser.add_argument("--vctrl", type=float, default=VCTRL, help="held control voltage, near the 3.2 GHz lock point")
     parser.add_argument("--seeds", type=seed_range, default=NAMED_SEEDS, help="first-last, for example 3001-3064")
     parser.add_argument("--seeds-only", action="store_true", help="skip the nominal widths, margins and step check")
     parser.add_argument("--workers", type=int, default=2)
@@ -212,6 +242,11 @@ def main():
     print(f"pump_balance_mean_ps = {np.nanmean(offsets):.4g}")
     print(f"pump_balance_sigma_ps = {sigma:.4g}")
     print(f"pump_balance_worst_ps = {worst:.4g}")
+    mean, sigma, share = current_spread(dict(zip(seeds, currents)), seeds)
+    print(f"pump_current_mean_ua = {mean:.4g}")
+    print(f"pump_current_sigma_ua = {sigma:.4g}")
+    print(f"pump_current_sigma_pct = {share:.4g}")
+    print(f"cpu_s = {sim.spent['cpu_seconds'] + sum(item[2] for item in found):.6g}")
 
 
 if __name__ == "__main__":

@@ -15,18 +15,20 @@ PS = 1e-12
 
 
 class SlowEnd(unittest.TestCase):
-    def run_with(self, passes_from):
+    def run_with(self, passes_from, settling=dline.BENCH_SETTLING):
         """slow_end on a line that loses its pulses below passes_from volts and reads 1 ns there."""
         tried = []
 
-        def held(corner, band, vctrl, period, step, name, seed=None):
+        def held(corner, band, vctrl, period, step, name, seed, settle_cycles, reach, kept, edges):
+            self.assertEqual((settle_cycles, reach, kept, edges),
+                             (settling.slow_cycles, settling.slow_reach, None, settling.edges))
             tried.append(vctrl)
             if vctrl < passes_from - 1e-9:
                 raise measure.MeasureError("no edge went through the whole line")
             return 1000 * PS, 946
 
         with mock.patch.object(dline, "held_delay", held), mock.patch.object(dline, "log"):
-            return dline.slow_end(None, 2, 2e-9, 1e-12, "b2_slow"), tried
+            return dline.slow_end(None, 2, 2e-9, 1e-12, "b2_slow", settling=settling), tried
 
     def test_window_bottom_when_pulses_pass(self):
         (delay, devices, vctrl), tried = self.run_with(line.WINDOW[0])
@@ -44,22 +46,31 @@ class SlowEnd(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.run_with(line.WINDOW[1] + 0.1)
 
+    def test_bench_settling_by_default(self):
+        self.assertEqual(dline.BENCH_SETTLING, dline.Settling(dline.FAST_SETTLE_CYCLES, dline.FAST_REACH,
+                                                              dline.SLOW_SETTLE_CYCLES, dline.SLOW_REACH,
+                                                              dline.MEASURED_EDGES))
+        self.assertEqual(self.run_with(line.WINDOW[0])[0][2], line.WINDOW[0])
+
+    def test_settling_given_reaches_the_run(self):
+        self.run_with(line.WINDOW[0], dline.Settling(1, 1.25, 4, 1.5, 2))
+
 
 class FastEnd(unittest.TestCase):
-    def run_with(self, shortest_period):
+    def run_with(self, shortest_period, settling=dline.BENCH_SETTLING):
         """fast_end on a line that loses the pulses of any input period under shortest_period."""
         periods = []
 
-        def held(corner, band, vctrl, period, step, name, seed=None, *settling):
+        def held(corner, band, vctrl, period, step, name, seed, settle_cycles, reach, kept, edges):
             periods.append(period)
-            self.assertEqual(settling[:2], (dline.FAST_SETTLE_CYCLES, dline.FAST_REACH))
+            self.assertEqual((settle_cycles, reach, edges), (settling.fast_cycles, settling.fast_reach, settling.edges))
             self.assertEqual(vctrl, line.WINDOW[1])
             if period < shortest_period:
                 raise measure.MeasureError("a cell took 40.0 ps, half a period or more")
             return period * 0.9, 946
 
         with mock.patch.object(dline, "held_delay", held), mock.patch.object(dline, "log"):
-            return dline.fast_end(None, 1, lambda period: period / 50, "b1_fast"), periods
+            return dline.fast_end(None, 1, lambda period: period / 50, "b1_fast", settling=settling), periods
 
     def test_band_period_when_pulses_pass(self):
         (delay, _), periods = self.run_with(0)
@@ -74,6 +85,10 @@ class FastEnd(unittest.TestCase):
     def test_gives_up_after_the_retries(self):
         with self.assertRaises(measure.MeasureError):
             self.run_with(100 * dline.FAST_PERIOD[1])
+
+    def test_settling_given_reaches_the_run(self):
+        (_, _), periods = self.run_with(0, dline.Settling(1, 1.0, 3, 2.0, 2))
+        self.assertEqual(periods, [dline.FAST_PERIOD[1]])
 
 
 def rows_of(delays_ps):
@@ -94,24 +109,31 @@ class HeldRun(unittest.TestCase):
                 mock.patch.object(dline.measure, "read_wrdata", return_value={"time": None, **{t: None for t in dline.TAPS}}), \
                 mock.patch.object(dline.line, "tap_edges", return_value=rows_of([100.0] * 3)) as edges:
             _, _, _, start = dline.held_run(corner, 2, 0.3, 500 * PS, 2.5 * PS, "b2", settle_cycles=3, reach=2.0)
-        self.assertAlmostEqual(start / PS, dline.CLOCK_DELAY / PS + 1500)
-        self.assertAlmostEqual(given["stop"] / PS, start / PS + (dline.MEASURED_EDGES + 1) * 500)
-        self.assertEqual((given["b0"], given["b1"], given["delay"]), (0, 1, dline.CLOCK_DELAY))
-        self.assertEqual(edges.call_args.args[-1], start)
+            self.assertAlmostEqual(start / PS, dline.CLOCK_DELAY / PS + 1500)
+            self.assertAlmostEqual(given["stop"] / PS, start / PS + (dline.MEASURED_EDGES + 1) * 500)
+            self.assertEqual((given["b0"], given["b1"], given["delay"]), (0, 1, dline.CLOCK_DELAY))
+            self.assertEqual(edges.call_args.args[-1], start)
+
+            # two measured edges after one settling cycle: 1 + 1.25 periods from the start
+            _, _, _, start = dline.held_run(corner, 2, 0.3, 500 * PS, 2.5 * PS, "b2", settle_cycles=1, reach=1.25,
+                                            edges=2)
+            self.assertAlmostEqual(start / PS, dline.CLOCK_DELAY / PS + 500)
+            self.assertAlmostEqual(given["stop"] / PS, start / PS + 2.25 * 500)
 
 
 class HeldDelay(unittest.TestCase):
-    def run_with(self, *outcomes):
+    def run_with(self, *outcomes, edges=dline.MEASURED_EDGES):
         """held_delay on held runs that return the given delay rows in turn; the calls' (name, settle, reach)."""
         calls, given = [], list(outcomes)
 
-        def held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach):
+        def held_run(corner, band, vctrl, period, step, name, seed, settle_cycles, reach, measured):
+            self.assertEqual(measured, edges)
             calls.append((name, settle_cycles, reach))
             return rows_of(given.pop(0)), {"run": name}, mock.Mock(cpu_seconds=1.0, devices=946), 7 * PS
 
         kept = {}
         with mock.patch.object(dline, "held_run", held_run), mock.patch.object(dline, "log"):
-            delay, devices = dline.held_delay(None, 1, 0.27, 400 * PS, 2.5 * PS, "b1", None, 3, 2.0, kept)
+            delay, devices = dline.held_delay(None, 1, 0.27, 400 * PS, 2.5 * PS, "b1", None, 3, 2.0, kept, edges)
         return delay, calls, kept
 
     def test_settled_rows_take_one_run(self):
@@ -141,6 +163,22 @@ class HeldDelay(unittest.TestCase):
     def test_unsettled_rows_still_fail(self):
         with self.assertRaises(measure.MeasureError):
             self.run_with([190.0, 195.0, 200.0], [190.0, 195.0, 200.0])
+
+    def test_two_edges_read_the_last_two(self):
+        # the first row is an edge before the bias settled; the mean of the last two is read
+        delay, calls, _ = self.run_with([300.0, 200.02, 200.06], edges=2)
+        self.assertAlmostEqual(delay / PS, 200.04)
+        self.assertEqual(calls, [("b1", 3, 2.0)])
+
+    def test_two_edges_that_drift_are_repeated(self):
+        delay, calls, _ = self.run_with([199.7, 200.0], [200.1, 200.1], edges=2)
+        self.assertAlmostEqual(delay / PS, 200.1)
+        self.assertEqual(calls, [("b1", 3, 2.0), ("b1_settled", 6, 2.0)])
+
+    def test_one_edge_fails(self):
+        # a single edge cannot show a drift
+        with self.assertRaisesRegex(measure.MeasureError, "two at least"):
+            self.run_with([200.0], edges=1)
 
     def test_drift_known_answer(self):
         self.assertAlmostEqual(dline.drift(rows_of([500.0, 100.0, 100.03, 100.01])) / PS, 0.03)

@@ -191,8 +191,128 @@ class BiasStart(unittest.TestCase):
     def test_live_bias_goes_on_with_its_time(self):
         lines, blocks = self.bench((97.8, True))
         blocks.assert_called_once()
-        self.assertEqual(blocks.call_args.kwargs, {"bias_ps": 97.8})
+        self.assertEqual(blocks.call_args.kwargs, {"bias_ps": 97.8, "workers": model.WORKERS})
         self.assertEqual(lines, [])
+
+
+def gain_set(**changes):
+    """Band 0 from 400 ps at 0.27 V to 200 ps at 0.42 V, so 1/D rises by 1/60 per ps and V; the other bands each
+    100 ps slower at both ends. The pump gives 0.06 mV/ps at 0.27 V and 0.30 mV/ps at 0.42 V."""
+    params = {"cp_n": 2, "cp_v0": 0.27, "cp_gain0": 0.06, "cp_v1": 0.42, "cp_gain1": 0.30}
+    for band in range(4):
+        params |= {f"line_b{band}_n": 2, f"line_b{band}_v0": 0.27, f"line_b{band}_d0": 400.0 + 100 * band,
+                   f"line_b{band}_v1": 0.42, f"line_b{band}_d1": 200.0 + 100 * band}
+    params |= changes
+    for name in [name for name, value in params.items() if value is None]:
+        del params[name]
+    return params
+
+
+class LoopGain(unittest.TestCase):
+    def test_known_answer_at_the_ends(self):
+        # fast end: D^2 / 60 = 666.7 ps/V, times 0.30 mV/ps; slow end: 2666.7 ps/V times 0.06 mV/ps
+        params = gain_set()
+        self.assertAlmostEqual(model.loop_gain(params, 0, 0.42), 0.2, places=9)
+        self.assertAlmostEqual(model.loop_gain(params, 0, 0.27), 0.16, places=9)
+
+    def test_slope_and_delay(self):
+        delay, slope = model.line_slope(gain_set(), 0, 0.32)
+        self.assertAlmostEqual(delay, 300.0, places=9)
+        self.assertAlmostEqual(slope, -1.5, places=9)
+
+    def test_pump_gain_between_and_beyond_the_points(self):
+        params = gain_set()
+        self.assertAlmostEqual(model.gain_at(params, 0.32), 0.14, places=12)
+        self.assertAlmostEqual(model.gain_at(params, 0.2), 0.06, places=12)
+        self.assertAlmostEqual(model.gain_at(params, 0.5), 0.30, places=12)
+
+    def test_lock_point_in_the_first_band_that_spans_the_period(self):
+        params = gain_set()
+        self.assertEqual(model.lock_point(params, 300.0)[0], 0)
+        band, volts = model.lock_point(params, 300.0)
+        self.assertAlmostEqual(volts, 0.32, places=9)
+        self.assertAlmostEqual(model.loop_gain(params, band, volts), 0.21, places=9)
+        # 450 ps is past band 0's slow end and inside band 1
+        band, volts = model.lock_point(params, 450.0)
+        self.assertEqual(band, 1)
+        self.assertAlmostEqual(model.line_slope(params, band, volts)[0], 450.0, places=9)
+
+    def test_period_outside_every_band_fails(self):
+        with self.assertRaises(model.measure.MeasureError):
+            model.lock_point(gain_set(), 150.0)
+
+    def test_missing_parameter_fails(self):
+        for name in ("cp_gain1", "cp_n", "line_b0_d1", "line_b2_n"):
+            with self.subTest(name=name), self.assertRaisesRegex(model.measure.MeasureError, name):
+                model.alpha_figures(gain_set(**{name: None}), 30e-6, {1001: 20e-6, 1002: 40e-6}, [1001, 1002])
+
+    def test_delay_that_rises_with_vctrl_fails(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "does not fall"):
+            model.loop_gain(gain_set(line_b0_d1=500.0), 0, 0.42)
+
+
+class AlphaFigures(unittest.TestCase):
+    def figures(self, currents):
+        return model.alpha_figures(gain_set(), 30e-6, currents, sorted(currents))
+
+    def test_scaled_to_the_seed_extremes_in_both_orders(self):
+        for currents in ({1001: 15e-6, 1002: 60e-6, 1003: 30e-6}, {1001: 60e-6, 1002: 30e-6, 1003: 15e-6}):
+            with self.subTest(currents=currents):
+                found = self.figures(currents)
+                self.assertEqual(found["pump_current_lowest_seed"], min(currents, key=currents.get))
+                self.assertEqual(found["pump_current_highest_seed"], max(currents, key=currents.get))
+                self.assertAlmostEqual(found["pump_current_lowest_ua"], 15.0, places=9)
+                self.assertAlmostEqual(found["alpha_b0_fast"], 0.2, places=9)
+                self.assertAlmostEqual(found["alpha_b0_fast_lowest"], 0.1, places=9)
+                self.assertAlmostEqual(found["alpha_b0_fast_highest"], 0.4, places=9)
+                self.assertAlmostEqual(found["alpha_b0_slow_highest"], 0.32, places=9)
+
+    def test_every_point_named(self):
+        found = self.figures({1001: 15e-6, 1002: 60e-6})
+        points = [f"b{band}_{end}" for band in range(4) for end in ("fast", "slow")] + ["lock_1p6", "lock_3p2"]
+        for point in points:
+            for label in ("", "_lowest", "_highest"):
+                self.assertIn(f"alpha_{point}{label}", found)
+        # 625 ps is past the slow ends of bands 0 to 2 (400 to 600 ps), 312.5 ps inside band 0
+        self.assertEqual((found["lock_band_1p6"], found["lock_band_3p2"]), (3, 0))
+        self.assertEqual(found["alpha_outside_aim"], sum(not 0.1 <= found[f"alpha_{point}{label}"] <= 0.5
+                                                         for point in points for label in ("", "_lowest", "_highest")))
+
+    def test_missing_seed_current_fails(self):
+        with self.assertRaisesRegex(model.measure.MeasureError, "1002"):
+            model.alpha_figures(gain_set(), 30e-6, {1001: 15e-6, 1002: float("nan")}, [1001, 1002])
+        with self.assertRaisesRegex(model.measure.MeasureError, "1003"):
+            model.alpha_figures(gain_set(), 30e-6, {1001: 15e-6, 1002: 20e-6}, [1001, 1002, 1003])
+
+    def test_nominal_current_must_be_positive(self):
+        with self.assertRaises(model.measure.MeasureError):
+            model.alpha_figures(gain_set(), 0.0, {1001: 15e-6, 1002: 20e-6}, [1001, 1002])
+
+
+class LoopGainMode(unittest.TestCase):
+    def test_runs_of_its_own_make_the_figures(self):
+        # the gain_set() tables and pump, 30 uA nominal, seed k giving k - 1000 uA
+        tables = {band: [(0.27, 400.0 + 100 * band), (0.42, 200.0 + 100 * band)] for band in range(4)}
+        points = {0.27: (0.06, 0.0, 8.0, 0.27), 0.345: (0.18, 0.0, 8.0, 0.345), 0.42: (0.30, 0.0, 8.0, 0.42)}
+        seeded = lambda corner, vhold, seed, reference: (0.0, (seed - 1000) * 1e-6, 1.0)
+        corner = mock.Mock(vdd=0.7)
+        corner.name = "tt"
+        with mock.patch.object(model, "pump_point", side_effect=lambda corner, volts, seed, tag: points[round(volts, 3)]), \
+                mock.patch.object(model.pump, "balance", return_value=(0.0, 30e-6, (8e-12, 8e-12))) as nominal, \
+                mock.patch.object(model.pump, "seeded", side_effect=seeded) as seeds, \
+                mock.patch.object(model, "line_tables", return_value=tables):
+            found = model.loop_gains(corner, workers=2)
+        self.assertIsNone(nominal.call_args.args[2])
+        self.assertEqual(sorted(call.args[2] for call in seeds.call_args_list), list(range(1001, 1017)))
+        self.assertTrue(all(call.args[3] == 30e-6 for call in seeds.call_args_list))
+        self.assertEqual((found["pump_current_lowest_seed"], found["pump_current_highest_seed"]), (1001, 1016))
+        self.assertAlmostEqual(found["alpha_b0_fast"], 0.2, places=9)
+        self.assertAlmostEqual(found["alpha_b0_fast_highest"], 0.2 * 16 / 30, places=9)
+        self.assertAlmostEqual(found["alpha_b0_slow_lowest"], 0.16 / 30, places=9)
+        self.assertAlmostEqual(found["line_b3_slow_ps"], 700.0)
+        # 0.30 V: 0.06 + 0.12 * 0.03 / 0.075 mV/ps, and 30 uA over it
+        self.assertAlmostEqual(found["cp_gain_at_pump_vctrl_mv_per_ps"], 0.108, places=9)
+        self.assertAlmostEqual(found["loop_capacitance_ff"], 30e-6 / 0.108e9 * 1e15, places=6)
 
 
 class Parameters(unittest.TestCase):

@@ -80,6 +80,17 @@ class BalancePoint(unittest.TestCase):
         with self.assertRaises(pump.measure.MeasureError):
             pump.balance_point(0.0, 2 * UA * 20 * PS, 20 * PS, reference_current=20 * UA)
 
+    def test_dead_pump_keeps_its_current(self):
+        with self.assertRaises(pump.DeadPump) as weak:
+            pump.balance_point(0.0, 2 * UA * 20 * PS, 20 * PS, reference_current=20 * UA)
+        self.assertAlmostEqual(weak.exception.current / UA, 2.0, places=9)
+        with self.assertRaises(pump.DeadPump) as backwards:
+            pump.balance_point(-40e-18, -50e-18, 20 * PS)
+        self.assertAlmostEqual(backwards.exception.current / UA, -0.5, places=9)
+        with self.assertRaises(pump.measure.MeasureError) as garbled:
+            pump.balance_point(-40e-18, float("nan"), 20 * PS)
+        self.assertNotIsInstance(garbled.exception, pump.DeadPump)
+
     def test_skews_measured_at_the_pfd(self):
         # the two runs reach the PFD 1 ps and 11 ps apart: 20 uA, and zero charge at 3 ps
         offset, current = pump.balance_point(-40e-18, -40e-18 + 20 * UA * 10 * PS, 11 * PS, aligned_skew=1 * PS)
@@ -135,6 +146,37 @@ class Spread(unittest.TestCase):
         for values in ([], [float("nan"), float("nan")], [1.0]):
             with self.subTest(values=values), self.assertRaises(pump.measure.MeasureError):
                 pump.spread(values)
+
+
+class CurrentSpread(unittest.TestCase):
+    def test_known_answer(self):
+        # 20, 30 and 40 uA: mean 30, sample sigma 10, a third of the mean
+        mean, sigma, share = pump.current_spread({1001: 20.0, 1002: 30.0, 1003: 40.0}, range(1001, 1004))
+        self.assertAlmostEqual(mean, 30.0, places=12)
+        self.assertAlmostEqual(sigma, 10.0, places=12)
+        self.assertAlmostEqual(share, 100 / 3, places=9)
+
+    def test_order_does_not_matter(self):
+        currents = {1001: 53.1, 1002: 23.5, 1003: 41.8}
+        first = pump.current_spread(currents, [1001, 1002, 1003])
+        second = pump.current_spread(dict(reversed(list(currents.items()))), [1003, 1002, 1001])
+        for one, other in zip(first, second):
+            self.assertAlmostEqual(one, other, places=12)
+
+    def test_only_the_named_seeds(self):
+        mean, _, _ = pump.current_spread({1001: 20.0, 1002: 40.0, 3001: 90.0}, [1001, 1002])
+        self.assertAlmostEqual(mean, 30.0, places=12)
+
+    def test_missing_seed_fails(self):
+        for currents in ({1001: 20.0, 1003: 40.0}, {1001: 20.0, 1002: float("nan"), 1003: 40.0}):
+            with self.subTest(currents=currents), self.assertRaisesRegex(pump.measure.MeasureError, "1002"):
+                pump.current_spread(currents, range(1001, 1004))
+
+    def test_too_few_or_no_current_fails(self):
+        with self.assertRaises(pump.measure.MeasureError):
+            pump.current_spread({1001: 20.0}, [1001])
+        with self.assertRaises(pump.measure.MeasureError):
+            pump.current_spread({1001: 0.0, 1002: 0.0}, [1001, 1002])
 
 
 if __name__ == "__main__":
