@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot lock-plot bench-env model model-params logic loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -20,11 +20,14 @@ help:
 	@echo "make dline       delay-line range at CORNER (KWIRE=2 for doubled wire loads), with a 1 ps step check"
 	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 and 7001 to 7016 at tt"
 	@echo "make dline-crossings  line range at the four corner crossings (KWIRE=2 for doubled wire loads)"
-	@echo "make tuning-plot tuning curves from the last dline run"
+	@echo "make tuning-plot tuning curves from runs/tuning-{tt,ss,ff}.txt"
+	@echo "make tuning      the held line over vctrl 0.21 to 0.48 V in every band, seed 1001, at tt, ss and ff"
+	@echo "make window-ends every band at both window ends over seeds 1001 to 1016, at tt and ss"
 	@echo "make monitors    window, harmonic, vctrl monitor, divider and clock detector"
 	@echo "make lock-plot   lock transient picture, transistors and model, from the last loop run at tt"
 	@echo "make model       block benches and the model's cold start at CORNER"
 	@echo "make model-params  regenerate the model's parameter sets model/params/{tt,ss,ff}.txt"
+	@echo "make alpha       the model's loop gain at the band ends and lock points over the named seeds, tt, ss and ff"
 	@echo "make logic       the logic's reset test and its bench around the model, every corner's parameter set"
 	@echo "make fallback    fallback bench at CORNER, seed 1001 at 1.6 and 3.2 GHz"
 	@echo "make fallback-toggle  fallback select toggled across the period with the set edge unlocked, ss and ff"
@@ -60,9 +63,10 @@ pump duty-path monitors model fallback fallback-entry jitter:
 
 # Seeds outside the named set, recorded as runs/pump64-CORNER.txt
 PUMP_SEEDS = 3001-3064
+PUMP_64_CORNERS ?= tt ss
 pump-64:
 	@mkdir -p runs build
-	@for corner in tt ss; do \
+	@for corner in $(PUMP_64_CORNERS); do \
 	  record=runs/pump64-$$corner.txt; \
 	  RUTIL_CORNER=$$corner $(PYTHON) bench/pump.py --seeds $(PUMP_SEEDS) --seeds-only 2>build/pump64-$$corner.log >$$record.new; \
 	  status=$$?; { echo "# RUTIL_CORNER=$$corner python3 bench/pump.py --seeds $(PUMP_SEEDS) --seeds-only (make pump-64), exit status $$status"; cat $$record.new; } >$$record; \
@@ -109,7 +113,27 @@ dline-crossings:
 
 tuning-plot:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) scripts/plot_tuning.py build/run/dline/tuning_points.csv doc/img/tuning_curves.png
+	$(PYTHON) scripts/plot_tuning.py runs/tuning-tt.txt runs/tuning-ss.txt runs/tuning-ff.txt doc/img/tuning_curves.png
+
+# The held line's tuning (runs/tuning-CORNER.txt) and the named seeds at the window's ends
+# (runs/window-ends-CORNER.txt), one corner after another; every corner runs and is recorded, failures too.
+TUNING_WORKERS ?= 3
+TUNING_ARGS_tuning = sweep --check-step
+TUNING_ARGS_window-ends = window-ends --seeds 1001-1016
+TUNING_CORNERS_tuning = tt ss ff
+TUNING_CORNERS_window-ends = tt ss
+TUNING_CODE = bench/tuning.py bench/dline.py bench/dline.sp bench/monitors.py bench/rutil spice
+tuning window-ends:
+	@mkdir -p runs build
+	@status=0; for corner in $(TUNING_CORNERS_$@); do \
+	  changes=$$(git --no-optional-locks status --porcelain -- $(TUNING_CODE) | cut -c4- | tr '\n' ' '); \
+	  tree="working tree on $$(git rev-parse --short HEAD)$${changes:+ with uncommitted $${changes% }}"; \
+	  record=runs/$@-$$corner.txt; command="python3 bench/tuning.py $(TUNING_ARGS_$@) --workers $(TUNING_WORKERS)"; \
+	  RUTIL_CORNER=$$corner SIGNOFF_DIR=build/$@-$$corner $(PYTHON) bench/tuning.py $(TUNING_ARGS_$@) --workers $(TUNING_WORKERS) \
+	    2>build/$@-$$corner.log >$$record.new; \
+	  result=$$?; { echo "# RUTIL_CORNER=$$corner $$command (make $@, $$tree), exit status $$result"; cat $$record.new; } >$$record; \
+	  rm -f $$record.new; tail -n 4 $$record; [ $$result -eq 0 ] || status=$$result; \
+	done; exit $$status
 
 # Corner and cells for running a bench deck by hand: cd build/bench && ngspice ../../bench/NAME.sp
 bench-env:
@@ -127,6 +151,20 @@ model-params:
 	    >build/model-params-$$corner.out 2>build/model-params-$$corner.log & \
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat build/model-params-*.out; exit $$status
+
+# The model's loop gain with the named seeds' pump currents, one corner after another, recorded as
+# runs/alpha-CORNER.txt
+ALPHA_WORKERS ?= 2
+alpha:
+	@mkdir -p runs build
+	@for corner in tt ss ff; do \
+	  record=runs/alpha-$$corner.txt; \
+	  RUTIL_CORNER=$$corner SIGNOFF_DIR=build/alpha-$$corner $(PYTHON) bench/model.py --alpha --workers $(ALPHA_WORKERS) \
+	    2>build/alpha-$$corner.log >$$record.new; \
+	  status=$$?; { echo "# RUTIL_CORNER=$$corner python3 bench/model.py --alpha --workers $(ALPHA_WORKERS) (make alpha), exit status $$status"; \
+	    cat $$record.new; } >$$record; \
+	  rm -f $$record.new; cat $$record; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 logic:
 	@mkdir -p runs build
