@@ -774,7 +774,8 @@ bench's lock stage at ss and 1.6 GHz after the duty bench took its bias table
 and five held runs from the duty bench's, with the same band and lock
 voltage (``runs/cpu-jitter-lock-ss-1p6-shared.txt``). Each bench prints the
 CPU of the runs it took as ``cached_cpu_s``, and the CPU table counts them
-toward its budget.
+toward its budget. That cache was later removed (see "A cache that outlived
+its inputs" below).
 
 Two cheaper ways to run the held line did not pay. A 5 ps step instead of
 2.5 ps took 34 s of CPU against 37 s for the same 3.75 ns (846 time points
@@ -811,3 +812,68 @@ the files it includes reads is now left out of the key; the jitter bench's
 lock search, whose point carries the same parameters as the duty bench's,
 took its runs from the duty bench in that CI run (254 s at 1.6 GHz, 128 s at
 3.2 GHz).
+
+A cache that outlived its inputs
+--------------------------------
+The cache of shared runs keyed a run by the size and time of every file it
+read, but the kit's files all carry one fixed time on this machine, so a
+model file changed to the same length gave the old waveform. It also stored
+a killed run with its exit status and handed that to every later bench at
+the corner, and nothing cleared it between signoff runs. CI was right only
+because it starts from a clean clone. The cache is gone (51b15f3), and every
+bench simulates its own runs. The CPU is won back by running less instead.
+The model bench holds the line for its tables in its own short runs, with one
+settling cycle at a band's fast end and two measured edges, because a fast
+end reads its settled delay from the second input edge on
+(``runs/model-line-edges-tt.txt``). Its line runs took 154 s against 190 s
+at tt with every printed figure unchanged (``runs/cpu-model-tt-short-line.txt``).
+A slow end keeps three settling cycles, since the edges after the slow first
+one still read up to 0.3 ps off at tt. Started with no settling at all, band
+2's line lost its first pulse (``runs/model-line-edges-settle0-tt.txt``), and a
+3 ps step moved band 0's fast end by 0.6 ps (``runs/model-line-step-tt.txt``),
+so neither was taken. The jitter bench's lock search now allows for the bend
+of ln f against vctrl (about −30 per square volt at ss), so its step after the
+first guess lands within the tolerance and it takes one held run fewer at each
+frequency. Settling the line bench's slow ends for two cycles instead of three
+saved 4 s of 198 s at ss with doubled wires and moved f_low and the least
+overlap in their last printed digit (``runs/cpu-dline-ss-2w-settle2-51b15f3.txt``),
+and at tt the drift check would rerun bands 0 and 1, so it is not in the bench.
+
+A step study against a reference that had not converged
+-------------------------------------------------------
+The loop's 2 ps step was chosen against a run at 1.56 ps, and the static
+error at ff seemed to move in a straight line with the step (0.194, 0.097 and
+−0.013 ps at 1.56, 2 and 2.5 ps). Those runs came from different versions
+of the loop bench, whose start voltage and deck changed between them while the
+circuits did not, so the line mixed the step with the start. A run at 1 ps
+with the bench of the last CI run reads 0.124 ps against that run's 0.114 ps
+at 2 ps (``runs/loop-1ps-ff.txt``), so the step error at 2 ps is 0.010 ps, far
+under a tenth of the row's margin, and CI keeps 2 ps.
+
+Light nets judged by an old table
+---------------------------------
+The jitter bench gave 8 kicks to the nets that a table, typed from an older
+CI run, named as under 0.8 % of the variance, and then checked the share of
+those same few kicks against 1 %. Few kicks read a net about a fifth low
+(outbuf_y1 0.418 against 0.549 % at 1.6 GHz), so the check judged the low
+figure. Every net now takes its full kicks. Only bias_nb, whose restarts each
+run through the next hold edge, is screened with 8 kicks first and swept in
+full where its share in the same run reaches 0.5 %. A screen of 8 kicks on
+every net cost 1,816 s at 1.6 GHz against 1,444 s for full kicks everywhere,
+since 17 of 22 nets screened above the guard and their screen was lost
+(``runs/cpu-jitter-ss-1p6-screen-all.txt``, ``runs/jitter-full-kicks-ss-1p6.txt``).
+
+The line stops at the window's bottom on some parts
+---------------------------------------------------
+Swept over vctrl with seed 1001 at each band's shortest input period, the line
+passes every edge inside the pump window at tt, ss and ff. Below it, band 2
+loses its pulses from 0.24 V down at tt and at 0.21 V at ss, and band 3 from
+0.225 V down at tt (``runs/tuning-*.txt``). Over the named seeds at 0.27 V the
+loss is common: 8 of 16 parts at tt and 10 of 16 at ss pass every band at both
+ends (``runs/window-ends-*.txt``), band 2 failing most often. The pulse stops
+partway along the line, anywhere from ph2 to ph10. The starvers sit deep in
+weak inversion there, so a 20 mV offset moves a cell's current several times
+over. The mend is the line's matching of review finding R21, which is not
+built yet. The curves also flatten above about 0.42 V (band 0 at tt from
+179.6 to 170.3 ps between 0.42 and 0.48 V).
+

@@ -6,7 +6,8 @@ specification and the plan, and a second reading of the plan found five more
 cases (S1 to S5). The first closed loop was then reviewed again on mismatch
 seeds outside the named set (R13 to R19), and the design with its corners,
 logic, model, doubled wire loads, fallback and jitter benches was read again
-as a whole (R20 to R24). The table keeps each finding with
+as a whole (R20 to R24), and the benches were read once more after the
+work on CI's CPU (R25 to R30). The table keeps each finding with
 the case that fails, its severity, what was done about it and the test or
 run that covers it. A finding whose test is not built yet, or whose aim is
 missed, says so, and its key stands in ``signoff/pending``. Figures are from
@@ -417,8 +418,9 @@ the transistor schematic; each names its corner, seed and run.
        transient at 2 ps steps, the duty codes every two cycles with a band
        and lock search from a first guess, and the jitter kicks restarted
        from samples of the reference run instead of about 650 whole cycles.
-       Runs that two benches make with the same deck are simulated once a
-       build, and the planted line slip no longer slows its bench.
+       Runs that two benches make with the same deck were then simulated
+       once a build, a cache removed again under R25, and the planted line
+       slip no longer slows its bench.
      - Every bench prints ``cpu_s``; the README's CPU table comes from the
        CI run on 13d553b (``runs/ci-*.txt``, ``runs/ci-time.txt``): 21,073 s
        of user time in 59 minutes on 8 cores, rows 17,797 s and faults
@@ -443,7 +445,11 @@ the transistor schematic; each names its corner, seed and run.
        ``runs/before-cpu-*.txt`` and ``runs/ci-*.txt`` of earlier commits
        against ``runs/cpu-*.txt``; the largest move is the loop's static
        error at ff, 0.194 to 0.114 ps (2.8 ps margin). The last cuts moved
-       the hold jitter by 0.05 % and no other row figure.
+       the hold jitter by 0.05 % and no other row figure. With the cache
+       removed (R25), the CI run on 21d35b7 used 11,957 s of user time in
+       31 minutes, on a day when the same benches printed 1.8 to 2 times
+       less than on 13d553b's; the jitter bench and the loop bench at tt and
+       ff stay over their budgets (``bench_cpu``).
    * - R24
      - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
        select retimer never took its first code, so the output had no pulse
@@ -452,3 +458,79 @@ the transistor schematic; each names its corner, seed and run.
      - Not mended yet. A first load that holds on any part at every corner.
      - Not built: a power-up bench of the select retimer over the named seeds
        and 64 others at every corner (``review_R24_select_first_load``).
+   * - R25
+     - A cache of runs shared between benches (``build/simcache``) returned
+       an old waveform when an included file changed at the same length, since
+       the kit's files all carry one fixed time, and replayed a killed run's
+       exit status to every later bench at that corner.
+     - major
+     - The cache is removed. Every bench simulates its own runs, and the CPU
+       is won back by running less: the model bench holds the line for its
+       tables in shorter runs of its own, and the jitter bench's lock search
+       takes one held run fewer at each frequency.
+     - The CI run on 21d35b7 (``runs/ci-*.txt``) with the CPU table without a
+       cached column. Before and after at one corner: the model bench at tt
+       prints every figure as on 51b15f3 (``runs/before-cpu-model-tt-51b15f3.txt``,
+       ``runs/cpu-model-tt-short-line.txt``, line runs 154 against 190 s), and
+       the jitter bench at ss finds the same band and lock voltage
+       (``runs/cpu-jitter-lock-ss-curvature.txt``).
+   * - R26
+     - The loop's 2 ps step was justified against a 1.56 ps run that had not
+       converged, so the static error's step error was unknown.
+     - minor
+     - The loop at ff at 1 ps steps reads 0.124 ps against 0.114 ps at 2 ps on
+       the same circuits, a step error of 0.010 ps against a tenth of the
+       row's margin (0.29 ps). CI keeps 2 ps at every corner.
+     - ``runs/loop-1ps-ff.txt`` against ``runs/ci-loop-ff.txt``.
+   * - R27
+     - The jitter bench gave 8 kicks instead of 20 to 50 to nets named in a
+       table typed from an older run, and their shares read about a fifth
+       low (outbuf_y1 0.418 against 0.549 % at 1.6 GHz).
+     - minor
+     - Every net takes its full kicks. Only bias_nb, whose restarts each run
+       through the next hold edge, is first kicked 8 times, and it is swept in
+       full where its share in the same run reaches 0.5 %. A net left at 8
+       kicks with a share of 1 % or more fails the bench.
+     - At ss against a run with full kicks on every net: every formerly light
+       net within 0.001 share points, bias_nb 0.225 against 0.267 % (1.6 GHz)
+       and 0.088 against 0.092 % (3.2 GHz), hold_rms 0.6559 against 0.6560 ps
+       and 0.4433 ps both (``runs/cpu-jitter-ss-*-r27.txt``,
+       ``runs/jitter-full-kicks-ss-*.txt``).
+   * - R28
+     - Figures in the README and the pending list that no run showed: seed
+       1001's duty, the select's least margin and the start search's run
+       count.
+     - minor
+     - Copied from their records: the select settles 20.2 ps (tt) and 7.3 ps
+       (ss) before the hold edge, the start search takes 2 to 4 runs after the
+       window's ends, and seed 1001's duty error is taken from the CI records.
+     - ``runs/duty-path-*.txt``, ``runs/loop-start-seeds-tt.txt``,
+       ``runs/ci-duty-*.txt``.
+   * - R29
+     - At the window's bottom (0.27 V) the line loses its edges on some
+       parts, while seed 1001 passes, and the tuning picture showed only two
+       points a band.
+     - major
+     - Not mended yet. The line's matching of R21 must keep every cell
+       passing its edge at both window ends in every band.
+     - Tuning curves over 0.21 to 0.48 V at tt, ss and ff with seed 1001
+       (``make tuning``, ``runs/tuning-*.txt``): every point inside the
+       window passes at each band's shortest period, and band 2 loses its
+       pulses from 0.24 V down at tt. Over the named seeds at each band's
+       shortest period, 8 of 16 parts at tt and 10 of 16 at ss pass every
+       edge at both ends in every band, every failure at 0.27 V
+       (``make window-ends``, ``runs/window-ends-*.txt``,
+       ``review_R29_window_ends``).
+   * - R30
+     - The pump current spreads by about a quarter over parts, and the loop
+       gain α with it.
+     - major
+     - Not mended yet. A pump current set by a ratio of repeated units at a
+       higher overdrive, or a loop gain that the loop measures and trims.
+     - The pump current over the named seeds is 37.3, 41.3 and 39.5 µA with
+       21, 15 and 26 % sigma at tt, ss and ff, and 27 % over seeds 3001 to
+       3064 at tt (``make pump``, ``make pump-64``). The model's α at every
+       band end and both lock points with the lowest and highest of the named
+       seeds' currents misses 0.1 to 0.5 at 11, 3 and 18 of 30 values, up to
+       1.29, 0.62 and 1.74 (``make alpha``, ``runs/alpha-*.txt``,
+       ``review_R30_pump_gain``).
