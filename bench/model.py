@@ -358,9 +358,7 @@ def current_extremes(currents, seeds):
     """((seed, current) of the lowest, (seed, current) of the highest) pump current over seeds; a seed without a
     finite current fails."""
     seeds = list(seeds)
-    missing = [seed for seed in seeds if seed not in currents or not np.isfinite(currents[seed])]
-    if missing or not seeds:
-        raise measure.MeasureError(f"loop gain: no pump current of seed {missing[0] if missing else 'any'}")
+    pump.seed_currents(currents, seeds, "loop gain")
     lowest = min(seeds, key=lambda seed: currents[seed])
     highest = max(seeds, key=lambda seed: currents[seed])
     return (lowest, currents[lowest]), (highest, currents[highest])

@@ -136,16 +136,22 @@ def spread(balances):
     return float(np.std(working, ddof=1)), float(np.max(np.abs(working))), int(values.size - working.size)
 
 
+def seed_currents(currents, seeds, what):
+    """The pump currents {seed: current} of seeds, in their order, as an array; a seed without a finite current, or
+    no seed at all, fails with what in the message."""
+    seeds = list(seeds)
+    missing = [seed for seed in seeds if seed not in currents or not np.isfinite(currents[seed])]
+    if missing or not seeds:
+        raise measure.MeasureError(f"{what}: no pump current of seed {missing[0] if missing else 'any'}")
+    return np.array([currents[seed] for seed in seeds], float)
+
+
 def current_spread(currents, seeds):
     """(mean, sigma, sigma in % of the mean) of the pump currents {seed: current} over seeds, in the currents'
     unit. A dead pump counts with the current it gave; a seed without a finite current fails."""
-    seeds = list(seeds)
-    missing = [seed for seed in seeds if seed not in currents or not np.isfinite(currents[seed])]
-    if missing:
-        raise measure.MeasureError(f"current spread: no pump current of seed {missing[0]}")
-    if len(seeds) < 2:
+    values = seed_currents(currents, seeds, "current spread")
+    if values.size < 2:
         raise measure.MeasureError("current spread: fewer than two seeds")
-    values = np.array([currents[seed] for seed in seeds], float)
     mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
     if not mean > 0:
         raise measure.MeasureError(f"current spread: mean current {mean:.3g} is not positive")
