@@ -877,3 +877,65 @@ over. The mend is the line's matching of review finding R21, which is not
 built yet. The curves also flatten above about 0.42 V (band 0 at tt from
 179.6 to 170.3 ps between 0.42 and 0.48 V).
 
+
+Hold-edge jitter
+================
+
+Failures met while bringing the hold edge's jitter under the row's 0.5 ps at
+ss (design review, S4). Figures are estimates of the jitter bench from
+device noise and simulated sensitivities, transistor schematic, seed 1001.
+
+One starved cell set the hold edge's noise
+------------------------------------------
+With the hold replica as a single cell the bench read 0.656 ps at 1.6 GHz,
+and the replica's first stage alone 0.475 ps of it (52 %): its slow ramp on
+mid integrates the starvers' current noise over the whole cell delay. A
+starved ramp's jitter falls as the square root of its current at a fixed
+delay, so the replica is now made of strapped units of the line's own cell
+(in, mid and out joined, each unit loaded as one cell is, with the strapped
+nets' wire loads scaled to match), fed by as many refh branch units in the
+input buffer, whose receiver grows with its load. Its threshold offsets
+average over the units as well. Four units read 0.507 ps at 1.6 GHz, the
+replica's two stages falling from 0.475 and 0.220 ps to 0.271 and 0.120 ps
+(``runs/jitter-ss-1p6-replica4.txt``). Eight units read 0.436 ps, with 0.183
+and 0.080 ps from the replica; at 3.2 GHz four and eight units read 0.356 and
+0.324 ps (``runs/jitter-ss-*-replica8.txt``, ``runs/jitter-ss-*-replica4.txt``).
+The line bench's band ends at tt moved by under 0.3 % with four units
+(``runs/dline-tt-replica4.txt``).
+
+The bias nets' share grew with the replica
+------------------------------------------
+With four units the kicks on vcn, vcp, pb, ibdl and vctrl moved the hold edge
+20 to 35 % more than with one, at both frequencies, and their share of the
+variance rose from 11 to 30 % at 1.6 GHz. A held line at ss without mismatch,
+run by hand and not kept as a record, showed nearly the same sensitivity of
+the hold path to vctrl, and the same peak response to a kick on vcn, with one
+and four units, so the rise is taken to come from seed 1001's single replica,
+whose own offsets gave it a smaller sensitivity than the averaged units have;
+this is not shown over other seeds.
+Over parts, the bias nets now carry about a third of the hold edge's
+variance, and the vcn and vcp stages lead it after the replica.
+
+Noise runs without an operating point
+-------------------------------------
+The strapped replica's middle node, probed by the noise deck, failed source
+stepping and then the pseudo-transient, which could not start from where the
+stepping left it; the pseudo-transient alone hit a singular matrix, and on
+vcp and inbuf_x it hung for 20 minutes. Newton's first try followed by the
+pseudo-transient finds the point, and a run whose failed stepping ngspice
+recovered by the pseudo-transient is now taken as it is. The bench tries
+those ways in turn and takes a noise run over 4 minutes as no point found.
+
+vcp keeps a kick past its window
+--------------------------------
+vcp drives the pMOS starvers of every cell, the replica's units among them,
+and the longer its load the longer it keeps a kick's charge. With four units
+a kick 365 ps ahead of the hold edge at 3.2 GHz kept 15 % of the peak
+sensitivity, so vcp's window now starts 320 ps ahead. With eight units a kick
+at vcp's most sensitive moment still moves the next hold edge by 7 % of its
+shift at 3.2 GHz (1.3 % at 1.6 GHz), over the bench's 5 %, and bias_nb,
+whose share from 8 kicks reached the 0.5 % guard, answers twice its 2.5 aC
+with 1.34 times the shift on a 3 fs peak. The bench therefore stops at
+3.2 GHz on its own checks, and its 0.324 ps does not stand there
+(``rutil:spec:hold_jitter``). Measuring vcp over two hold edges, as the
+budget already allows for the bias core's nets, is the next step.

@@ -560,45 +560,70 @@ class NoiseDecks(unittest.TestCase):
         self.assertLess(lines.index("vheld_1 vcp 0 0.29"), lines.index("vfeed feed 0 {vprobe}"))
 
     def test_transient_names(self):
-        self.assertEqual(jitter.transient_name("xline.xch.mid"), "xrutil.xline.xch.mid")
+        self.assertEqual(jitter.transient_name("xline.chm"), "xrutil.xline.chm")
         self.assertEqual(jitter.transient_name("clk_out"), "clk_out")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class NoiseRetry(unittest.TestCase):
-    """noise_run reruns a probe with the pseudo-transient alone only where source stepping failed."""
+    """noise_run reruns a probe with other ways to the operating point only where the run found none."""
 
     DECK = "* probe\n.option gminsteps=0\n.noise v(x) itest dec 10 1e4 1e9\n"
 
-    def run_with(self, failures):
+    def run_with(self, failures, deck=DECK):
         calls = []
 
-        def fake_run(name, text, corner, seed, timeout_minutes):
+        def fake_run(name, text, corner, seed, timeout_minutes, recovered_stepping):
+            self.assertTrue(recovered_stepping)
             calls.append((name, text))
             if failures:
                 raise jitter.sim.SimulationError(failures.pop(0))
             return jitter.sim.Result("", {}, Path("."), 0, 7.0)
 
-        with unittest.mock.patch.object(jitter, "probe_text", return_value=self.DECK), \
+        with unittest.mock.patch.object(jitter, "probe_text", return_value=deck), \
                 unittest.mock.patch.object(jitter.sim, "run", fake_run), \
                 unittest.mock.patch.object(jitter.noise, "read_density", return_value=([1.0], [2.0])), \
                 unittest.mock.patch.object(jitter, "log"):
             found = jitter.noise_run(None, "deck", {}, "x", {}, "probe")
         return found, calls
 
+    def test_first_way_alone_when_it_works(self):
+        found, calls = self.run_with([])
+        self.assertEqual(found, ([1.0], [2.0], 7.0))
+        self.assertEqual(calls, [("probe", self.DECK)])
+
     def test_stepping_failure_runs_again(self):
         found, calls = self.run_with(["probe: Warning: source stepping failed; see probe.log"])
         self.assertEqual(found, ([1.0], [2.0], 7.0))
-        self.assertEqual([name for name, _ in calls], ["probe", "probe_optran"])
-        self.assertIn(".option gminsteps=0 srcsteps=0 noopiter", calls[1][1])
+        self.assertEqual([name for name, _ in calls], ["probe", "probe_newton"])
+        self.assertIn(".option gminsteps=0 srcsteps=0\n", calls[1][1])
+        self.assertNotIn("noopiter", calls[1][1])
+
+    def test_nonzero_exit_then_singular_matrix_runs_the_third_way(self):
+        found, calls = self.run_with(["probe: ngspice exited with 1 after 'Warning: source stepping failed'",
+                                      "probe_newton: ngspice exited with 1 after 'Warning: singular matrix:  check "
+                                      "nodes n.xcomb.n46#di and vheld_77#branch'"])
+        self.assertEqual(found, ([1.0], [2.0], 7.0))
+        self.assertEqual([name for name, _ in calls], ["probe", "probe_newton", "probe_optran"])
+        self.assertIn(".option gminsteps=0 srcsteps=0 noopiter\n", calls[2][1])
+
+    def test_time_out_runs_the_next_way(self):
+        found, calls = self.run_with(["probe: ngspice ran over 4 minutes"])
+        self.assertEqual([name for name, _ in calls], ["probe", "probe_newton"])
 
     def test_other_failure_is_not_retried(self):
-        with self.assertRaisesRegex(jitter.sim.SimulationError, "ran over"):
-            self.run_with(["probe: ngspice ran over 20 minutes"])
+        with self.assertRaisesRegex(jitter.sim.SimulationError, "measure"):
+            self.run_with(["probe: measure x failed; see probe.log"])
 
-    def test_second_failure_fails(self):
-        with self.assertRaises(jitter.sim.SimulationError):
-            self.run_with(["probe: source stepping failed", "probe_optran: source stepping failed"])
+    def test_last_failure_fails(self):
+        with self.assertRaisesRegex(jitter.sim.SimulationError, "probe_optran"):
+            self.run_with(["probe: source stepping failed", "probe_newton: source stepping failed",
+                           "probe_optran: ngspice ran over 4 minutes"])
+
+    def test_deck_without_its_option_line_fails(self):
+        with self.assertRaisesRegex(jitter.measure.MeasureError, "gminsteps"):
+            self.run_with([], deck="* probe\n.noise v(x) itest dec 10 1e4 1e9\n")
+
+
+if __name__ == "__main__":
+    unittest.main()

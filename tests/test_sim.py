@@ -28,7 +28,7 @@ class Wait(unittest.TestCase):
 
 
 class Run(unittest.TestCase):
-    def run_with(self, edit):
+    def run_with(self, edit, ngspice=(0, "x = 1.5\n", 0.25), **options):
         corner = mock.Mock()
         corner.name = "tt"
         with tempfile.TemporaryDirectory() as folder, \
@@ -36,8 +36,8 @@ class Run(unittest.TestCase):
                 mock.patch.object(sim, "header", return_value="* header\n"), \
                 mock.patch.object(sim, "leaf_library", return_value=None), \
                 mock.patch.object(sim.netlist, "flatten", return_value=("r1 a 0 1k\n", 1)), \
-                mock.patch.object(sim, "_ngspice", return_value=(0, "x = 1.5\n", 0.25)):
-            result = sim.run("name", "body", corner, edit=edit)
+                mock.patch.object(sim, "_ngspice", return_value=ngspice):
+            result = sim.run("name", "body", corner, edit=edit, **options)
             return result, (Path(folder) / "name.sp").read_text()
 
     def test_deck_as_flattened(self):
@@ -50,6 +50,29 @@ class Run(unittest.TestCase):
         _, deck = self.run_with(edit)
         edit.assert_called_once_with("r1 a 0 1k\n")
         self.assertEqual(deck, "* name at tt\n* header\nr2 b 0 2k\n.end\n")
+
+    def test_nonzero_exit_names_the_first_fatal_line(self):
+        output = "Note: Starting source stepping\nWarning: source stepping failed\nError: Transient op failed\n"
+        with self.assertRaisesRegex(sim.SimulationError, r"exited with 1 after 'Warning: source stepping failed'"):
+            self.run_with(None, (1, output, 0.5))
+
+    def test_recovered_stepping_only_where_asked_and_recovered(self):
+        recovered = "Warning: source stepping failed\nNote: Transient op finished successfully\nx = 2\n"
+        result, _ = self.run_with(None, (0, recovered, 0.5), recovered_stepping=True)
+        self.assertEqual(result.values, {"x": 2.0})
+        with self.assertRaisesRegex(sim.SimulationError, "source stepping failed"):
+            self.run_with(None, (0, recovered, 0.5))
+        with self.assertRaisesRegex(sim.SimulationError, "source stepping failed"):
+            self.run_with(None, (0, "Warning: source stepping failed\nx = 2\n", 0.5), recovered_stepping=True)
+        with self.assertRaisesRegex(sim.SimulationError, "singular matrix"):
+            self.run_with(None, (0, recovered + "Warning: singular matrix: check node a\n", 0.5),
+                          recovered_stepping=True)
+        with self.assertRaisesRegex(sim.SimulationError, "exited with 1"):
+            self.run_with(None, (1, recovered, 0.5), recovered_stepping=True)
+
+    def test_nonzero_exit_without_a_fatal_line(self):
+        with self.assertRaisesRegex(sim.SimulationError, r"name: ngspice exited with 2; see "):
+            self.run_with(None, (2, "x = 1.5\n", 0.5))
 
 
 if __name__ == "__main__":

@@ -28,6 +28,10 @@ FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?
 VALUE = re.compile(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 
+STEPPING = re.compile(r"(?i)\b(gmin|source) stepping failed")
+RECOVERED = re.compile(r"(?i)transient op finished successfully")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -159,10 +163,12 @@ class Result:
     cpu_seconds: float
 
 
-def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=(), edit=None):
+def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=(), edit=None,
+        recovered_stepping=False):
     """Flatten body (instances of the project's cells plus bench lines) and run it in batch mode; edit, if given,
     takes the flat netlist and returns the one to run. Raises SimulationError on any error in the log, a non-zero
-    exit or a failed measure not listed as allowed."""
+    exit or a failed measure not listed as allowed. With recovered_stepping, a failed gmin or source stepping is
+    no error where ngspice then found the operating point by its pseudo-transient and the run exited cleanly."""
     folder = work_folder(name)
     sigma = corner.param("sigvt") if seed is not None else 0.0
     flat, devices = netlist.flatten(body, [leaf_library(folder), *upper_levels()], KIT_CELLS, seed, sigma)
@@ -174,9 +180,12 @@ def run(name, body, corner, seed=None, timeout_minutes=60, keep_failed_measures=
     returncode, output, cpu = _ngspice(deck.name, folder, timeout_minutes, name)
     spent["cpu_seconds"] += cpu
     log_path.write_text(output)
-    if returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {returncode}; see {log_path}")
     fatal = [line.strip() for line in output.split("\n") if FATAL.search(line) and not FAILED_MEASURE.search(line)]
+    if recovered_stepping and returncode == 0 and RECOVERED.search(output):
+        fatal = [line for line in fatal if not STEPPING.search(line)]
+    if returncode != 0:
+        cause = f" after {fatal[0][:160]!r}" if fatal else ""
+        raise SimulationError(f"{name}: ngspice exited with {returncode}{cause}; see {log_path}")
     if fatal:
         raise SimulationError(f"{name}: {fatal[0][:160]}; see {log_path}")
     failed = {next(filter(None, match)).lower() for match in FAILED_MEASURE.findall(output)}
