@@ -60,11 +60,8 @@ END_MARGIN = 5e-12
 STARTUP_POINTS = 12
 # The bias core's run starts this many periods ahead of the reference run's last hold edge.
 CORE_RESTART = 0.75
-# vcn and vcp move the replica cell's starved stages, and they keep a kick's charge for up to about 200 ps; vcp,
-# on the pMOS starvers of nineteen cells (the replica's eight units among them), keeps it longer: with four units
-# a kick 365 ps ahead of the hold edge at 3.2 GHz kept 15 % of the peak sensitivity.
+# vcn and vcp move the replica cell's starved stages, and they keep a kick's charge for up to about 200 ps.
 GATE_LEAD = 200e-12
-VCP_LEAD = 320e-12
 
 # checks
 LINEARITY_TOLERANCE = 0.1
@@ -130,14 +127,12 @@ class Node:
 # and so is the one on the combiner's latch node lt (2.2 times at 0.066 fC). nb stays that far from linear down to
 # 0.006 fC at 3.2 GHz, where its shift is a few femtoseconds, half of it on the next hold edge: it is kicked with
 # 2.5 aC from restarts, which resolve that, and not in the core's run. hold keeps 40 % of its sensitivity past
-# rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does. refh drives the replica's eight units and
-# keeps a kick's charge longer ahead of its edge: from its own crossing the first kick kept 17 % of the peak
-# sensitivity at 3.2 GHz, so its window starts 15 ps earlier.
+# rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does.
 NODES = [
-    Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.07e-15, rising=False),
-    Node("refh", "xrutil.refh", "fast", 0.16e-15, lead=15e-12),
-    Node("replica_mid", "xrutil.xline.chm", "fast", 0.072e-15, rising=False, lead=10e-12),
-    Node("replica_out", "xrutil.xline.ch", "fast", 0.2e-15),
+    Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.027e-15, rising=False),
+    Node("refh", "xrutil.refh", "fast", 0.02e-15),
+    Node("replica_mid", "xrutil.xline.xch.mid", "fast", 0.009e-15, rising=False, lead=10e-12),
+    Node("replica_out", "xrutil.xline.ch", "fast", 0.025e-15),
     Node("tapbuf_mid", "xrutil.xline.xth.mid", "fast", 0.015e-15, rising=False),
     Node("hold", "xrutil.hold", "fast", 0.045e-15, until="comb_rpn"),
     Node("rst", "xrutil.rst", "fast", 0.026e-15, until="comb_rpn"),
@@ -152,7 +147,7 @@ NODES = [
     Node("outbuf_y3", "xrutil.xoutbuf.y3", "fast", 0.12e-15),
     Node("clk_out", "clk_out", "fast", 0.15e-15, rising=False, lead=50e-12),
     Node("vcn", "xrutil.vcn", "gate", 0.1e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
-    Node("vcp", "xrutil.vcp", "gate", 0.12e-15, edge="replica_mid", until="tapbuf_mid", lead=VCP_LEAD),
+    Node("vcp", "xrutil.vcp", "gate", 0.12e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
     Node("bias_nb", "xrutil.xbias.nb", "cycle", 0.0025e-15),
     Node("bias_pb", "xrutil.xbias.pb", "core", 0.02e-15),
     Node("ibdl", "xrutil.ibdl", "core", 0.05e-15),
@@ -908,10 +903,11 @@ def level(waves, net, moment=None, span=None):
 
 
 # Ways to the operating point, tried in turn where the one before found none: the deck as written (source
-# stepping, then the pseudo-transient, which found inbuf_x's point at 3.2 GHz after source stepping failed); Newton's first try, then the pseudo-transient, which found the strapped
-# replica's middle node after a failed source stepping; and the pseudo-transient alone, which found nb's point at
-# the 1.6 GHz lock. A noise run takes seconds, and the pseudo-transient alone has hung for 20 minutes on vcp and
-# inbuf_x, so a run over NOISE_MINUTES is taken as no point found.
+# stepping, then the pseudo-transient); Newton's first try, then the pseudo-transient; and the pseudo-transient
+# alone, which found nb's point at the 1.6 GHz lock. A run whose failed stepping ngspice recovered by the
+# pseudo-transient is taken as it is. On a hold replica of strapped units the first way failed on its middle node
+# and the second found it, while the third hit a singular matrix there and hung for 20 minutes on vcp and inbuf_x;
+# a noise run takes seconds, so one over NOISE_MINUTES is taken as no point found.
 OPERATING_POINT = (("", ""), ("_newton", " srcsteps=0"), ("_optran", " srcsteps=0 noopiter"))
 NO_OPERATING_POINT = re.compile(r"(?i)stepping failed|singular matrix|timestep too small|ran over")
 NOISE_MINUTES = 4

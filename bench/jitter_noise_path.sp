@@ -33,9 +33,9 @@ cload clk_out 0 20f
 * A 1 MH choke holds the node at vprobe for the operating point and leaves it free above a few hertz. It is
 * noiseless, so the test source sees only the noise of the devices on the node.
 vfeed feed 0 {vprobe}
-lfeed feed xline.chm 1meg
-itest 0 xline.chm dc 0 ac 1
-.noise v(xline.chm) itest dec 10 10k 2g
+lfeed feed xline.xch.mid 1meg
+itest 0 xline.xch.mid dc 0 ac 1
+.noise v(xline.xch.mid) itest dec 10 10k 2g
 
 * The kit's FinFET model fails gmin stepping on a stack whose middle node carries no current, and source
 * stepping then finds the point, so gmin stepping is skipped.

@@ -885,23 +885,41 @@ Failures met while bringing the hold edge's jitter under the row's 0.5 ps at
 ss (design review, S4). Figures are estimates of the jitter bench from
 device noise and simulated sensitivities, transistor schematic, seed 1001.
 
-One starved cell set the hold edge's noise
-------------------------------------------
-With the hold replica as a single cell the bench read 0.656 ps at 1.6 GHz,
+One starved cell sets the hold edge's noise
+-------------------------------------------
+With the hold replica as a single cell the bench reads 0.656 ps at 1.6 GHz,
 and the replica's first stage alone 0.475 ps of it (52 %): its slow ramp on
 mid integrates the starvers' current noise over the whole cell delay. A
 starved ramp's jitter falls as the square root of its current at a fixed
-delay, so the replica is now made of strapped units of the line's own cell
-(in, mid and out joined, each unit loaded as one cell is, with the strapped
-nets' wire loads scaled to match), fed by as many refh branch units in the
-input buffer, whose receiver grows with its load. Its threshold offsets
-average over the units as well. Four units read 0.507 ps at 1.6 GHz, the
-replica's two stages falling from 0.475 and 0.220 ps to 0.271 and 0.120 ps
-(``runs/jitter-ss-1p6-replica4.txt``). Eight units read 0.436 ps, with 0.183
-and 0.080 ps from the replica; at 3.2 GHz four and eight units read 0.356 and
-0.324 ps (``runs/jitter-ss-*-replica8.txt``, ``runs/jitter-ss-*-replica4.txt``).
-The line bench's band ends at tt moved by under 0.3 % with four units
-(``runs/dline-tt-replica4.txt``).
+delay, so the replica was tried as strapped units of the line's own cell (in,
+mid and out joined, mid made a port of the cell, each unit loaded as one cell
+is, the strapped nets' wire loads scaled to match), fed by as many refh
+branch units in the input buffer, whose receiver grew with its load. Four
+units read 0.507 ps at 1.6 GHz, the replica's two stages falling from 0.475
+and 0.220 ps to 0.271 and 0.120 ps (``runs/jitter-ss-1p6-replica4.txt``);
+eight units read 0.436 ps, with 0.183 and 0.080 ps from the replica
+(``runs/jitter-ss-1p6-replica8.txt``). At 3.2 GHz four and eight units read
+0.356 and 0.324 ps (``runs/jitter-ss-3p2-replica*.txt``), against 0.443 ps
+with one.
+
+Eight units lost a duty row on seed 1001
+----------------------------------------
+With eight units CI's duty bench read 2.04 % at ff and 1.6 GHz with doubled
+wire loads (1.26 % with one unit) and 1.81 % with the estimated wires
+(1.22 %), so duty_error_2w, met before, failed; every code's duty at ff and
+1.6 GHz rose by 0.8 to 1.0 % of the period, and code 0's error, already the
+largest, crossed 2 % (``runs/ci-partial-replica8-c378f33.txt``, a CI run on
+c378f33 stopped once that row had failed). The nominal hold skew hardly moved
+in a held line without mismatch, run by hand and not kept as a record, so the
+shift is seed 1001's own: its single replica's offsets had cancelled part of
+cell 0's, and the averaged units no longer do. The replica is back to one
+cell until the line's matching (design review, R21) and the replica's load
+(R22) take the duty's spread and its systematic part down together, so that
+no seed's duty depends on that cancellation. The loop's rows held at every
+corner in that run. The 295 devices added cost CPU: the loop bench printed
+1,278 to 1,325 s a corner against 875 to 918 s in the CI run on 21d35b7, and
+the line bench, with 291 devices more, 1.6 to 1.8 times its CPU of that run;
+the two runs were made on different days, so part of that is the machine's.
 
 The bias nets' share grew with the replica
 ------------------------------------------
@@ -911,31 +929,30 @@ variance rose from 11 to 30 % at 1.6 GHz. A held line at ss without mismatch,
 run by hand and not kept as a record, showed nearly the same sensitivity of
 the hold path to vctrl, and the same peak response to a kick on vcn, with one
 and four units, so the rise is taken to come from seed 1001's single replica,
-whose own offsets gave it a smaller sensitivity than the averaged units have;
+whose own offsets gave it a smaller sensitivity than averaged units have;
 this is not shown over other seeds.
-Over parts, the bias nets now carry about a third of the hold edge's
-variance, and the vcn and vcp stages lead it after the replica.
 
 Noise runs without an operating point
 -------------------------------------
 The strapped replica's middle node, probed by the noise deck, failed source
 stepping and then the pseudo-transient, which could not start from where the
-stepping left it; the pseudo-transient alone hit a singular matrix, and on
-vcp and inbuf_x it hung for 20 minutes. Newton's first try followed by the
-pseudo-transient finds the point, and a run whose failed stepping ngspice
-recovered by the pseudo-transient is now taken as it is. The bench tries
-those ways in turn and takes a noise run over 4 minutes as no point found.
+stepping left it; the pseudo-transient alone hit a singular matrix there, and
+on vcp and inbuf_x it hung for 20 minutes. Newton's first try followed by the
+pseudo-transient found the point. The bench now tries those ways in turn,
+takes a run whose failed stepping ngspice recovered by the pseudo-transient
+as it is, and takes a noise run over 4 minutes as no point found.
 
-vcp keeps a kick past its window
---------------------------------
+Kicks that outlast their window
+-------------------------------
 vcp drives the pMOS starvers of every cell, the replica's units among them,
-and the longer its load the longer it keeps a kick's charge. With four units
-a kick 365 ps ahead of the hold edge at 3.2 GHz kept 15 % of the peak
-sensitivity, so vcp's window now starts 320 ps ahead. With eight units a kick
-at vcp's most sensitive moment still moves the next hold edge by 7 % of its
-shift at 3.2 GHz (1.3 % at 1.6 GHz), over the bench's 5 %, and bias_nb,
-whose share from 8 kicks reached the 0.5 % guard, answers twice its 2.5 aC
-with 1.34 times the shift on a 3 fs peak. The bench therefore stops at
-3.2 GHz on its own checks, and its 0.324 ps does not stand there
-(``rutil:spec:hold_jitter``). Measuring vcp over two hold edges, as the
-budget already allows for the bias core's nets, is the next step.
+and the more units the longer it keeps a kick's charge. With four units a
+kick 365 ps ahead of the hold edge at 3.2 GHz kept 15 % of the peak
+sensitivity; with eight, vcp's window started 320 ps ahead, and a kick at its
+most sensitive moment still moved the next hold edge by 7 % of its shift at
+3.2 GHz, over the bench's 5 %. refh, on eight units' inputs, kept 17 % at its
+window's start, and bias_nb, whose share from 8 kicks reached the 0.5 %
+guard, answered twice its 2.5 aC with 1.34 times the shift on a 3 fs peak.
+So with eight units the bench stopped at 3.2 GHz on its own checks
+(``runs/jitter-ss-3p2-replica8.txt``). Measuring vcp over two hold edges, as
+the budget already does for the bias core's nets, would be needed with a
+larger replica; with one cell the windows are as before.

@@ -1,7 +1,5 @@
 * Rutil delay cell: a slow starved stage into mid, a fast starved stage out, bands switched on mid
-* mid is a port so that the hold replica can strap the middle nodes of its units together; a line cell's mid
-* goes nowhere else.
-.subckt rutil_dcell in out mid vcn vcp b0 b1 vdd vss
+.subckt rutil_dcell in out vcn vcp b0 b1 vdd vss
 
 * first stage: sets the delay, so its input edge is sharp and its own ramp is slow
 N1 mid in sn1 vss nmos_lvt l=20n nfin=2

@@ -560,7 +560,7 @@ class NoiseDecks(unittest.TestCase):
         self.assertLess(lines.index("vheld_1 vcp 0 0.29"), lines.index("vfeed feed 0 {vprobe}"))
 
     def test_transient_names(self):
-        self.assertEqual(jitter.transient_name("xline.chm"), "xrutil.xline.chm")
+        self.assertEqual(jitter.transient_name("xline.xch.mid"), "xrutil.xline.xch.mid")
         self.assertEqual(jitter.transient_name("clk_out"), "clk_out")
 
 
