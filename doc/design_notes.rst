@@ -921,6 +921,35 @@ corner in that run. The 295 devices added cost CPU: the loop bench printed
 the line bench, with 291 devices more, 1.6 to 1.8 times its CPU of that run;
 the two runs were made on different days, so part of that is the machine's.
 
+Six units lost the duty row with the estimated wires too
+--------------------------------------------------------
+The third attempt took six units, between four that missed the row and eight
+that lost a duty row. The jitter bench at ss and 1.6 GHz read 0.461 ps, the
+replica's two stages 0.214 and 0.093 ps, but stopped on its own check: kicks
+at the end of the replica's middle-node window still kept 22 % of the peak
+sensitivity, so that node's share is cut short and the figure is not a
+result (``runs/jitter-ss-1p6-replica6.txt``). The duty bench at ff, seed
+1001, read 2.14 % at 1.6 GHz with the estimated wires and 2.23 % with doubled
+wire loads, against 1.22 and 1.26 % with one unit and 1.81 and 2.04 % with
+eight; code 0 again carries the worst error, and every code's duty rose by
+0.9 to 1.1 % of the period. At 3.2 GHz with doubled wire loads it read
+1.69 %, against 0.78 % with one unit and 1.40 % with eight
+(``runs/duty-ff-*-replica6.txt``). So six units lose duty_error, a row met
+with the estimated wires, as well as duty_error_2w. The duty benches with six
+units counted 1,716 devices against 1,503 and spent 359 s against 273 s at
+ff and 1.6 GHz, on another day. Without mismatch the shift is not there: the
+duty-path bench at tt moved every code's duty by −0.1 to −0.4 % of the period
+with six units, so the rise at ff is seed 1001's own offsets again; the
+set-against-rst skew at the combiner grew from 2.72 to 4.64 ps at 1.6 GHz and
+from 1.62 to 2.28 ps at 3.2 GHz, worst code, which a landed replica would
+have to mend (``runs/duty-path-tt-replica1.txt``,
+``runs/duty-path-tt-replica6.txt``). The same bench at ff stopped on its
+first transient with both replicas, a time step too small on the input
+(``runs/duty-path-ff-replica1-and-6.txt``), as the review's skew at ff
+already records. With three attempts the row stays in
+``signoff/pending`` until the line's matching and the replica's load (design
+review, R21 and R22) are built.
+
 The bias nets' share grew with the replica
 ------------------------------------------
 With four units the kicks on vcn, vcp, pb, ibdl and vctrl moved the hold edge

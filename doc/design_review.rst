@@ -540,16 +540,23 @@ the transistor schematic; each names its corner, seed and run.
        1001's duty, since its single cell's offsets had cancelled part of
        cell 0's.
      - major
-     - Tried, not landed: the replica as four and as eight strapped units of
-       the line's cell, each loaded as one cell, with as many refh branch
-       units. Eight units meet the jitter row at 1.6 GHz, but seed 1001's
-       duty at ff and 1.6 GHz with doubled wire loads rose to 2.04 %, so the
-       replica is back to one cell until the line's matching (R21) and the
-       replica's load (R22) take the duty's spread down with it.
+     - Tried three times, not landed: the replica as four, eight and six
+       strapped units of the line's cell, each loaded as one cell, with as
+       many refh branch units. Eight units meet the jitter row at 1.6 GHz,
+       but seed 1001's duty at ff and 1.6 GHz with doubled wire loads rose
+       to 2.04 %; six units lost the duty row with the estimated wires as
+       well (2.14 %). The replica is back to one cell until the line's
+       matching (R21) and the replica's load (R22) take the duty's spread
+       down with it.
      - Jitter bench at ss, seed 1001: one unit 0.656 / 0.443 ps at 1.6 /
        3.2 GHz (CI run on 21d35b7), four units 0.507 / 0.356 ps, eight units
        0.436 / 0.324 ps, the bench stopping at 3.2 GHz on its own checks with
-       four and eight units (``runs/jitter-ss-*-replica*.txt``); duty with
-       eight units in a CI run on c378f33 stopped once duty_error_2w had
-       failed (``runs/ci-partial-replica8-c378f33.txt``); the row stands in
-       ``rutil:spec:hold_jitter``.
+       four and eight units, six units 0.461 ps at 1.6 GHz with the bench
+       stopping on the replica's kick window (``runs/jitter-ss-*-replica*.txt``);
+       duty with eight units in a CI run on c378f33 stopped once
+       duty_error_2w had failed (``runs/ci-partial-replica8-c378f33.txt``),
+       with six units at ff 2.14 / 2.23 % at 1.6 GHz with estimated / doubled
+       wires (``runs/duty-ff-*-replica6.txt``), while without mismatch at tt
+       six units moved every code by −0.1 to −0.4 % and the set-against-rst
+       skew from 2.72 to 4.64 ps at 1.6 GHz (``runs/duty-path-tt-replica*.txt``);
+       the row stands in ``rutil:spec:hold_jitter``.

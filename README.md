@@ -221,7 +221,10 @@ the squared sensitivity and the slow part through the squared integral, from
 through the loop's high-pass. In the CI run on 21d35b7 it estimates 0.656 ps
 at 1.6 GHz, led by the hold replica's first stage, and 0.443 ps at 3.2 GHz,
 with every kick check of the bench passing, so the row misses at 1.6 GHz and
-stands in `signoff/pending`. The picture shows the phase noise by source at
+stands in `signoff/pending`. A hold replica of four, eight or six strapped
+cell units read 0.507, 0.436 and 0.461 ps there, but eight and six units
+moved seed 1001's duty at ff and 1.6 GHz over the duty rows, so none landed
+(design notes, Hold-edge jitter); the replica waits for the line's matching. The picture shows the phase noise by source at
 1.6 GHz from that run.
 
 ![Phase noise by source, ss, 1.6 GHz](doc/img/phase_noise_ss.png)
