@@ -908,7 +908,7 @@ With eight units CI's duty bench read 2.04 % at ff and 1.6 GHz with doubled
 wire loads (1.26 % with one unit) and 1.81 % with the estimated wires
 (1.22 %), so duty_error_2w, met before, failed; every code's duty at ff and
 1.6 GHz rose by 0.8 to 1.0 % of the period, and code 0's error, already the
-largest, crossed 2 % (``runs/ci-partial-replica8-c378f33.txt``, a CI run on
+largest, crossed 2 % (``runs/replica8-partial-ci-c378f33.txt``, a CI run on
 c378f33 stopped once that row had failed). The nominal hold skew hardly moved
 in a held line without mismatch, run by hand and not kept as a record, so the
 shift is seed 1001's own: its single replica's offsets had cancelled part of

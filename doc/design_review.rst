@@ -357,12 +357,12 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on 13d553b
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on e575ca6
        (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
-       and 0.654 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
+       and 0.656 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
        first stage leading at both; every kick check of the bench passes,
        the bias core's nets now within their linear range. The row stands in
-       ``rutil:spec:hold_jitter``.
+       ``rutil:spec:hold_jitter``, with the replica's three attempts (R31).
    * - S5
      - A second loss of lock, however late, forces fallback although a band
        would lock.
@@ -449,7 +449,10 @@ the transistor schematic; each names its corner, seed and run.
        removed (R25), the CI run on 21d35b7 used 11,957 s of user time in
        31 minutes, on a day when the same benches printed 1.8 to 2 times
        less than on 13d553b's; the jitter bench and the loop bench at tt and
-       ff stay over their budgets (``bench_cpu``).
+       ff stay over their budgets (``bench_cpu``). The same circuits used
+       12,957 s in the CI run on e575ca6, on another day, with the loop bench
+       over its budget at every corner and the duty bench at ff and 1.6 GHz
+       at 308 s against 300 s.
    * - R24
      - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
        select retimer never took its first code, so the output had no pulse
@@ -554,7 +557,7 @@ the transistor schematic; each names its corner, seed and run.
        four and eight units, six units 0.461 ps at 1.6 GHz with the bench
        stopping on the replica's kick window (``runs/jitter-ss-*-replica*.txt``);
        duty with eight units in a CI run on c378f33 stopped once
-       duty_error_2w had failed (``runs/ci-partial-replica8-c378f33.txt``),
+       duty_error_2w had failed (``runs/replica8-partial-ci-c378f33.txt``),
        with six units at ff 2.14 / 2.23 % at 1.6 GHz with estimated / doubled
        wires (``runs/duty-ff-*-replica6.txt``), while without mismatch at tt
        six units moved every code by −0.1 to −0.4 % and the set-against-rst
