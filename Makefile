@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -34,6 +34,8 @@ help:
 	@echo "make fallback-entry  fallback entry and exit at 80 % duty and 1.6 GHz on transistors, logic in d_cosim"
 	@echo "make jitter      hold-edge jitter from kick sensitivities and .noise, at CORNER (ss for the row), both frequencies"
 	@echo "make noise-plot  phase noise by source at 1.6 GHz from the last make jitter"
+	@echo "make flow        the logic through the kit's OpenROAD flow, recorded as runs/flow.txt"
+	@echo "make flow-png    picture of the routed logic from the last make flow, doc/img/ctrl_routed.png"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
 	@echo "make margins     the margin table in README.md and doc/margins.rst, from the records in runs/"
 	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=..., FAULTS=CLONE/build/signoff/rutil/faults)"
@@ -178,6 +180,17 @@ loop-2w:
 	  2>build/loop-2w-$(CORNER).log | tee runs/loop-$(CORNER)-2w.txt.new; \
 	status=$$?; { echo "# RUTIL_KWIRE=2 make loop-2w CORNER=$(CORNER) (python3 bench/loop.py, transistor schematic and model, seed 1001), exit status $$status"; \
 	  cat runs/loop-$(CORNER)-2w.txt.new; } > runs/loop-$(CORNER)-2w.txt; rm -f runs/loop-$(CORNER)-2w.txt.new; exit $$status
+
+# The logic's flow, recorded with what it printed; its work folder stays in build/flow for flow-png
+flow:
+	@mkdir -p runs build
+	@set -o pipefail; SIGNOFF_DIR=build $(PYTHON) bench/flow.py 2>build/flow-bench.log | tee runs/flow.txt.new; \
+	status=$$?; { echo "# make flow (python3 bench/flow.py on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')), exit status $$status"; \
+	  cat runs/flow.txt.new; } > runs/flow.txt; rm -f runs/flow.txt.new; exit $$status
+
+flow-png:
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} scripts/flow_png.py \
+	  build/flow/results/asap7/rutil_ctrl/base/6_final.gds doc/img/ctrl_routed.png --size 480
 
 margins:
 	$(PYTHON) scripts/margin_table.py

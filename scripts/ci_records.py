@@ -13,6 +13,7 @@ SOURCES = {
     "jitter": "estimate from device noise (.noise) and simulated sensitivities, transistor schematic, seed 1001",
     "model": "model, parameters from the transistor block benches, nominal",
     "logic": "the logic's benches, Icarus",
+    "flow": "the logic's OpenROAD flow, the kit's slow and fast libraries",
 }
 
 

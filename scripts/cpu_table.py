@@ -13,8 +13,9 @@ VALUE = re.compile(r"(?m)^([a-z_]\w*) = ([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 COMMIT = re.compile(r"commit (\w+)")
 CORNERS = ("tt", "ss", "ff")
 
-# ngspice CPU a run, as each bench prints it (architecture, CPU time); the logic's benches have none
-BUDGET_S = {"loop": 900, "model": 600, "dline": 300, "duty": 300, "fallback": 150, "jitter": 600}
+# CPU a run, as each bench prints it (architecture, CPU time; the flow's is ours, about 1.5 times its first runs);
+# the logic's benches have none
+BUDGET_S = {"loop": 900, "model": 600, "dline": 300, "duty": 300, "fallback": 150, "jitter": 600, "flow": 300}
 CASE_WORDS = {"1p6": "1.6 GHz", "3p2": "3.2 GHz", "2w": "kwire 2"}
 
 
