@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -38,6 +38,7 @@ help:
 	@echo "make flow-png    picture of the routed logic from the last make flow, doc/img/ctrl_routed.png"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
 	@echo "make margins     the margin table in README.md and doc/margins.rst, from the records in runs/"
+	@echo "make modes       fallback against normal mode at code 3 in doc/modes.rst, from the records in runs/"
 	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=..., FAULTS=CLONE/build/signoff/rutil/faults)"
 	@echo "make cpu-table   the CPU table in README.md from runs/ci-*.txt and runs/ci-time.txt"
 
@@ -194,6 +195,9 @@ flow-png:
 
 margins:
 	$(PYTHON) scripts/margin_table.py
+
+modes:
+	$(PYTHON) scripts/mode_table.py
 
 ci-records:
 	$(PYTHON) scripts/ci_records.py $(SPEC) $(COMMIT) $(if $(FAULTS),--faults $(FAULTS),)

@@ -36,7 +36,10 @@ HOLD_CYCLES = 2
 WIDTH_TOLERANCE = 0.005
 
 PROBES = ([f"ph{k}" for k in range(11)] + ["hold", "set", "rst", "clk_out", "vctrl", "vrep", "vcn", "vcp"] +
-          [f"sel{bit}" for bit in range(7)])
+          [f"sel{bit}" for bit in range(7)] + ["idd"])
+
+# supply power at the 50 % setting, to set beside the fallback bench's
+POWER_CODE = 3
 
 
 def tag_of(frequency_ghz):
@@ -140,6 +143,29 @@ def worst_code(errors):
     """(code, error) of the largest error; the lower code wins a tie."""
     code = min(errors, key=lambda key: (-errors[key], key))
     return code, errors[code]
+
+
+def window_power(time, current, start, end, vdd):
+    """Mean power that a supply delivers over [start, end], with the ends interpolated between samples. ngspice
+    gives the source's own current, which is negative while it delivers."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or time.shape != current.shape:
+        raise measure.MeasureError("the supply current needs a sample for every time point, two at least")
+    if not time[0] <= start < end <= time[-1]:
+        raise measure.MeasureError(f"the supply's samples do not cover {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    return -vdd * float(np.trapezoid(np.interp(grid, time, current), grid)) / (end - start)
+
+
+def code_power(waves, windows, code, vdd):
+    """Mean supply power over the settled period of one code, from its (code, start, end) window."""
+    found = [(start, end) for number, start, end in windows if number == code]
+    if not found:
+        raise measure.MeasureError(f"no settled period of code {code}")
+    if "idd" not in waves:
+        raise measure.MeasureError("no supply current in the waveforms")
+    return window_power(waves["time"], waves["idd"], *found[0], vdd)
 
 
 def change_failures(rises, falls, period, boundaries, changes, settled_widths, tolerance=WIDTH_TOLERANCE):
@@ -401,7 +427,7 @@ def transient(name, corner, band, vlock, table, period, seed, cycles, step, sche
     result = sim.run(name, text, corner, seed, timeout_minutes=120)
     waves = measure.read_wrdata(result.folder / "duty.dat", PROBES)
     half = corner.vdd / 2
-    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in PROBES if probe[0] != "v"}
+    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in PROBES if probe[0] not in "vi"}
     edges["clk_out_fall"] = measure.crossings(waves["time"], waves["clk_out"], half, rising=False)
     return result, edges, waves
 
@@ -444,7 +470,7 @@ def stepping_cycles():
     return SETTLE_CYCLES + (len(ORDER) - 2) * SLOT_CYCLES + 4.6
 
 
-def stepping_figures(tag, period, edges):
+def stepping_figures(tag, period, edges, waves, vdd):
     figures = {}
     stop = (stepping_cycles() - 0.1) * period
     boundaries = period_boundaries(edges["rst"], edges["clk_out_fall"], period, ENABLE_CYCLE * period, stop)
@@ -458,6 +484,11 @@ def stepping_figures(tag, period, edges):
     code, error = worst_code(errors)
     figures[f"err_max_pct_{tag}"] = error
     figures[f"err_max_code_{tag}"] = code
+
+    # vdd feeds the analog top alone, the output buffer's charge into the 20 fF load included, and the code
+    # buffers sit on vddc. The fallback bench splits its supplies the same way, so the two modes compare.
+    power = code_power(waves, windows, POWER_CODE, vdd)
+    figures[f"power_code{POWER_CODE}_{tag}_mw"] = 1e3 * power
 
     # taps against ph0 with the first and the last code, and the loop's phase error in the last window
     taps = list(range(1, 11))
@@ -537,8 +568,9 @@ def seed_run(corner, tag, period, seed, step):
     label = seed_label(seed)
     table, table_cpu = bias_table(corner, seed, f"duty_bias_{tag}_{label}")
     band, vlock, held, tried, held_cpu = lock_point(corner, period, seed, table, tag)
-    result, edges, _ = transient(f"duty_{tag}_{label}", corner, band, vlock, table, period, seed, stepping_cycles(), step)
-    figures, delays = stepping_figures(tag, period, edges)
+    result, edges, waves = transient(f"duty_{tag}_{label}", corner, band, vlock, table, period, seed, stepping_cycles(),
+                                     step)
+    figures, delays = stepping_figures(tag, period, edges, waves, corner.vdd)
     figures = {f"band_{tag}": band, f"vlock_{tag}_mv": 1e3 * vlock, f"held_err_{tag}_ps": held,
                f"held_runs_{tag}": len(tried), **figures,
                f"bias_cpu_{tag}_s": table_cpu, f"held_cpu_{tag}_s": held_cpu, f"transient_cpu_{tag}_s": result.cpu_seconds,

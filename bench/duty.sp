@@ -74,6 +74,6 @@ run
 wrdata duty.dat v(xrutil.ph0) v(xrutil.ph1) v(xrutil.ph2) v(xrutil.ph3) v(xrutil.ph4) v(xrutil.ph5)
 + v(xrutil.ph6) v(xrutil.ph7) v(xrutil.ph8) v(xrutil.ph9) v(xrutil.ph10) v(xrutil.hold) v(xrutil.set)
 + v(xrutil.rst) v(clk_out) v(xrutil.vctrl) v(xrutil.xcp.vrep) v(xrutil.vcn) v(xrutil.vcp) v(xrutil.sel0) v(xrutil.sel1) v(xrutil.sel2) v(xrutil.sel3)
-+ v(xrutil.sel4) v(xrutil.sel5) v(xrutil.sel6)
++ v(xrutil.sel4) v(xrutil.sel5) v(xrutil.sel6) i(vdd)
 .endc
 .end

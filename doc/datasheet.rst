@@ -1,5 +1,5 @@
-Rutil datasheet (draft)
-=======================
+Rutil datasheet
+===============
 
 Rutil generates the sampling clock of a high-speed ADC. It takes a 1.6 to
 3.2 GHz input clock and sets the sampler's track time from 20 % to 80 % of
@@ -8,17 +8,52 @@ period, the output rises at the selected tap and falls at the next
 reference edge. The hold edge, which is the sampling instant, reaches the
 output through a replica of the line's first cell and a path matched to the
 tap mux, so it never passes through the line. If no band of the line locks,
-the output carries the inverted input and the line is powered down.
+the output carries the inverted input at 50 % duty and the line is powered
+down.
 
 Rutil is designed on the ASAP7 PDK's low-threshold FinFETs for 0.7 V ±5 %
-from −40 to 125 °C. This is its pre-layout design: every figure comes from
-the transistor schematic with estimated wire loads (kwire 1), from the same
-schematic with every wire load doubled (kwire 2, which stands in for
-layout), from the real-number model, or from the logic's own benches, and
-each names the run that made it. This draft holds the operating conditions,
-the pins, the registers and the margin of every row; the sections on
-start-up timing, integration and the logic's flow follow with the last part
-of the design.
+from −40 to 125 °C. This is its pre-layout design. Every figure below comes
+from one of four sources, and each names the run that made it:
+
+- the transistor schematic with estimated wire loads of 0.15 fF a net
+  (kwire 1),
+- the same schematic with every wire load doubled (kwire 2), which stands in
+  for layout because nothing analog is drawn on this kit,
+- the real-number model, whose parameters come from the block benches at
+  the same corner,
+- the logic's OpenROAD flow, for the routed control logic.
+
+Random jitter is an estimate from device noise (``.noise``) and simulated
+sensitivities, since ngspice's devices are silent in transient. Nothing in
+this datasheet is signed off: only a ``signoff run`` whose last line is
+SIGNOFF PASS is, and the runs named here end in SIGNOFF OPEN.
+
+Block diagram
+-------------
+
+::
+
+   clk_in -50R-> INBUF -ref--> CELL0 -ph0-> 10 CELLS -ph1..ph10-> TAPBUF x11
+                   |                              ph2..ph8 -> TAPMUX -set-+
+                   |                              ph0, ph10 -> PFD -> CP -> vctrl -> VCBIAS -> cells
+                   |                              ph0, ph3, ph10 -> WINDOW -> early, late, harm
+                   +-refh-> HOLD REPLICA -> TAPBUF -> DUMMYMUX -rst-------+-> COMB -> OUTBUF -> clk_out
+                   +-reff (inverted) --------------------------------------------> OUTBUF (fallback)
+                   +-refd-> DIV4 -> clk_div4, CLKDET -> clk_ok
+   BIAS feeds CP and VCBIAS; VMON watches vctrl; SELSYNC takes the select on the logic's load request.
+
+   clk_div4, rdy, early, late, harm, vlo, vhi, clk_ok -> RUTIL_CTRL <-> register port (host)
+   RUTIL_CTRL -> en, preset, pdn, fb, b1 b0, sel[6:0], sel_load, locked -> kit buffers -> analog blocks
+
+The PFD compares ph10 with ph0 of the next cycle, so the loop sets the line's
+delay to exactly one input period T, and tap k rises k·T/10 after ph0. The
+tap mux picks ph2 to ph8 for codes 0 to 6. The combiner rises on the
+selected tap (set) and falls on the hold replica's edge (rst), so the track
+time is (k/10)·T and the hold edge follows the input's rising edge by the
+replica's fixed delay. The line has four bands of switched loads, which
+cover 1.6 to 3.2 GHz with overlap, and the pump's current is mirrored from
+the control bias, so the loop gain follows the line's gain. The control
+logic, ``rutil_ctrl``, runs on clk_div4, a quarter of the input rate.
 
 Operating conditions
 --------------------
@@ -100,12 +135,316 @@ Registers
      - [0] locked, [1] cal_fail, [2] fallback, [3] err (write 1 to clear), [7:4] state
      - 0
 
+The STATUS register's state field reads the sequencer's state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - Name
+     - Meaning
+   * - 0
+     - WAIT_RDY
+     - waiting for the bias's rdy, held for 4 logic cycles
+   * - 1
+     - PRESET
+     - vctrl driven to the window's fast end with the PFD held in reset, 16 cycles
+   * - 2
+     - RELEASE
+     - the PFD released just after a rising edge of ph0, one cycle
+   * - 3
+     - DWELL
+     - waiting for the first good sample, 48 cycles at most
+   * - 4
+     - CONFIRM
+     - counting good samples; 16 in a row declare lock
+   * - 5
+     - LOCKED
+     - locked; 8 bad samples in a row start a new search
+   * - 6
+     - HOLD
+     - the loop frozen by CTRL.hold, vctrl kept on the loop capacitor
+   * - 7
+     - FB_ENTER
+     - fb asserted, the line still running for 4 cycles
+   * - 8
+     - FALLBACK
+     - the output carries the inverted input, the line is powered down
+   * - 9
+     - POWER_DOWN
+     - entered by CTRL.mode 3; the same analog state as FALLBACK (see Known limits)
+
+Start-up and calibration
+------------------------
+
+After rst_n is released, the logic leaves reset on the second rising edge
+of clk_div4, because reset is released through a two-flop synchroniser. The
+sequencer then waits until the bias reports rdy for 4 logic cycles in a row
+and searches the bands from band 0, the fastest. For each band it presets
+vctrl to the window's fast end for 16 cycles, releases the PFD just after a
+ph0 edge and dwells for up to 48 cycles. The bands overlap, so the line's
+delay starts below T in every band and rises to T. A band is taken once
+ph10 lies inside the lock window with the harmonic sampler low and vctrl
+inside the working window (vlo and vhi low). Lock is declared after 16 good
+samples in a row, and STATUS.locked and the locked pin rise together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Logic cycles
+     - Time at 1.6 GHz (2.5 ns a cycle)
+     - Time at 3.2 GHz (1.25 ns a cycle)
+   * - Bias start-up until rdy
+     - (analog)
+     - 78 to 121 ps in the model (ff to ss)
+     - the same
+   * - rdy through its synchroniser, then held
+     - 2 and 4
+     - 15 ns
+     - 7.5 ns
+   * - Each band that fails (preset, release, dwell)
+     - 65
+     - 163 ns
+     - 81 ns
+   * - Each band that locks (preset, release, dwell, 16 good samples)
+     - 34 to 81 without a bad sample, 129 at most
+     - 85 to 203 ns
+     - 43 to 101 ns
+   * - Cold start to locked, model
+     - 150 to 151 of search
+     - 0.431 to 0.434 µs at tt, ss and ff (band 2)
+     - (band 0 is first)
+   * - Search that ends in fallback (two failed searches)
+     - 524
+     - 1.31 µs
+     - 0.66 µs
+
+The cold start figures come from the model's cold start at each corner in
+the CI run on e575ca6 (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
+and band 2 locks. The row asks for 2 µs at 1.6 GHz. A search that ends
+without lock is retried once from band 0. When the second one fails too,
+the sequencer sets cal_fail, asserts fb and powers the line down 4 cycles
+later, once the output buffer has switched. After a clock loss (clk_ok low
+from the clock detector, which times out 2 to 5 ns after the last input
+edge) the sequencer and STATUS are reset, the host registers are kept and
+the search starts again when edges return.
+
+A write to DUTY takes effect within two reference cycles. The logic puts the
+new code on sel one logic cycle before it requests the select retimer's load
+for two cycles, and the retimer takes the code at the start of track, so no
+pulse is added, dropped or cut shorter than the smaller setting. Code 7 is
+refused: the old code is kept and STATUS.err is set.
+
 Rows of the specification and their margins
 -------------------------------------------
 
-Every binding row at each of its corners, at kwire 1 and 2, with the margin
-of each in the row's unit (negative where the row misses). Rows that stand
-in ``signoff/pending`` read pending. Nothing here is signed off: only a
-``signoff run`` that ends in SIGNOFF PASS is.
+The table gives every binding row at each of its corners, at kwire 1 and
+kwire 2, with the margin of each in the row's unit (negative where the row
+misses), the run that made it and the source of the figure. Rows that stand
+in ``signoff/pending`` read pending, and a row whose bench is not run with
+doubled wire loads reads not run there. The duty rows carry mismatch seed
+1001 on every device, and the loop rows the same seed. The stretch row of
+hold-edge jitter (0.25 ps) is left out.
 
 .. include:: margins.rst
+
+Fallback against normal mode
+----------------------------
+
+In fallback the output is the inverted input through the input buffer and
+the output buffer's fallback input. The line and its biases are powered
+down, so the line's path carries no edge. The table compares it with normal mode at the 50 %
+setting (code 3) at each corner and both ends of the range. Normal mode's
+duty and power come from the duty bench in the closed loop, fallback's from
+the fallback bench, both with seed 1001 and the same supply, which carries
+the analog top alone. Jitter comes from the noise budget of the jitter bench
+in normal mode, and fallback's is the part of that budget on the nets that
+fallback keeps.
+
+.. include:: modes.rst
+
+The logic's flow
+----------------
+
+``rutil_ctrl`` goes through the kit's stock OpenROAD flow by one script,
+``flow/run.sh`` (``make flow``), on the kit's LVT cells, which match the
+analog blocks' devices. It is synthesised at the slow corner and repaired at
+the slow and the fast corner with a 5 % derate on every delay. The
+constraint file, ``flow/constraint.sdc``, is in the kit's units (ps and fF)
+and sets these budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+   * - clk (clk_div4)
+     - 1250 ps (a quarter of 3.2 GHz), 25 ps uncertainty, 30 ps transition
+   * - clk_ok, rdy, early, late, harm, vlo, vhi, rst_n
+     - asynchronous, each into a two-flop synchroniser; at most half a period to the first stage, hold not timed
+   * - reg_we, reg_addr, reg_wdata
+     - launched by the host on clk_div4, 30 % of the period (375 ps) at most, 20 ps at least
+   * - reg_rdata
+     - captured by the host on clk_div4, 30 % of the period before its edge
+   * - en, preset, pdn, fb, band, sel, sel_load, locked
+     - into kit buffers (BUFx2) beside the analog blocks, 20 % of the period for buffer and wire
+   * - every input, every output
+     - driven by a BUFx2, loaded with 1.5 fF
+
+The routed logic, from the record ``runs/flow.txt`` (``make flow`` on commit
+a409e3f) and the CI record ``runs/ci-flow-tt.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Router violations (DRC and antenna)
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 0.251 ns
+   * - Worst hold slack, slow and fast corners
+     - 0.0099 ns (the flow's hold margin is 10 ps)
+   * - Cell area
+     - 72.6 µm², in a core of 143.7 µm² (12.0 µm square)
+   * - Buffers added by timing repair
+     - 116
+   * - Power at 800 MHz, slow / fast library
+     - 0.169 / 0.254 mW, with the flow's default switching activity
+
+The logic's power is the flow's estimate with its default activity on every
+net, not a simulated workload. Most of the logic sits still once the loop
+has locked, so this figure errs high. The worst setup path runs from
+reg_addr to reg_rdata through the read mux. Hold is tight by design,
+because the flow repairs hold only up to its 10 ps margin.
+
+.. image:: img/ctrl_routed.png
+   :width: 320px
+   :alt: The routed logic, metals M1 to M7
+
+The picture is drawn from the flow's final GDS by ``scripts/flow_png.py``
+(``make flow-png``).
+
+Plots
+-----
+
+Tuning curves, each band's held line swept over vctrl from 0.21 to 0.48 V at
+its shortest input period with seed 1001, at tt, ss and ff, with the pump's
+window and the vctrl monitor's trips (``make tuning``, then
+``make tuning-plot``, records ``runs/tuning-{tt,ss,ff}.txt``; transistor
+schematic):
+
+.. image:: img/tuning_curves.png
+   :alt: Tuning curves
+
+The lock transient at tt and 3.2 GHz, transistors and model from the same
+30 ps start (``make lock-plot`` on the loop bench of the CI run on e575ca6):
+
+.. image:: img/lock_transient.png
+   :alt: Lock transient
+
+Phase noise of the hold edge by source at ss and 1.6 GHz, from the jitter
+bench of the CI run on e575ca6 (an estimate from device noise and simulated
+sensitivities):
+
+.. image:: img/phase_noise_ss.png
+   :alt: Phase noise by source
+
+Integration notes
+-----------------
+
+**Input.** clk_in must be driven like the benches drive it, through 50 Ω
+with edges of 30 ps from 10 % to 90 %, at 1.6 to 3.2 GHz. Slower edges add
+the input buffer's noise to the hold edge and were not simulated.
+
+**Output.** clk_out is high during track and falls at the hold edge. It is
+designed for the sampler's 20 fF. A larger load slows the output buffer's
+last stage, which the duty rows and the jitter budget do not cover.
+
+**Supply.** Analog blocks and logic share vdd at 0.7 V ±5 %. The benches use
+an ideal supply, so supply noise and decoupling were not simulated, and vdd
+should be decoupled locally. The analog top draws 0.29 to 0.37 mW at
+3.2 GHz and 50 % in the loop bench (``power_mw`` above), and the logic the
+flow's estimate given in the previous section.
+
+**Register port.** The host writes and reads on clk_div4, which Rutil drives
+(a quarter of the input rate). The host's outputs may change no earlier than
+20 ps and must settle no later than 375 ps after the clock edge at Rutil's
+clk_div4 pin. reg_rdata is decoded from reg_addr without a register, so it is
+valid 875 ps after the edge at the latest, which leaves the host 375 ps
+before the next edge. Writes take bits 3:0 of reg_wdata.
+
+**Reading STATUS.** After reset, or after writing CTRL with a new mode or
+the restart bit, the host polls STATUS (address 3) until locked (bit 0) or
+cal_fail (bit 1) is set. The worst search takes 524 logic cycles, so a host
+that reads neither after 600 cycles should treat the part as failed. With
+cal_fail set, the fallback bit (bit 2) is set as well and clk_out carries
+the inverted input at 50 % duty. Writing CTRL with mode 0 (auto) or 1
+(manual) leaves fallback and searches again. Bit 3 (err) reports a refused
+duty code and is cleared by writing STATUS with bit 3 set. The state field
+(bits 7:4) follows the table under Registers. The locked pin equals
+STATUS.locked.
+
+**Duty changes.** A write to DUTY is safe at any time. The new code reaches
+the output within two reference cycles with no extra, missing or runt pulse
+(review findings S3 and R8).
+
+**Clock loss.** If clk_in stops for more than 2 to 5 ns, locked falls and
+the sequencer restarts once edges return. The host registers, DUTY among
+them, are kept.
+
+Known limits
+------------
+
+Every item still open stands in ``signoff/pending`` with its figure and its
+reason. The ones an integrator should know:
+
+- **Hold-edge jitter at 1.6 GHz** (row ``hold_jitter``, at most 0.5 ps rms at
+  ss). The jitter bench estimates 0.656 ps at 1.6 GHz and 0.443 ps at
+  3.2 GHz at ss (CI run on e575ca6), led by the hold replica's first stage.
+  Three recorded attempts with the replica as four, six or eight strapped
+  cell units reached 0.436 to 0.507 ps but moved the duty at ff over its
+  row, so none landed. The row waits for the line's better matching.
+- **Duty on other parts.** The duty rows are met with seed 1001. Over the 16
+  named seeds the worst code reads up to 4.43 % at tt and 4.18 % at ss, with
+  6 to 11 of the 16 parts over 2 % (``make duty-seeds``). The line's cells
+  must match about 2.4 times better for the rows to hold at three sigma.
+- **Static phase error on other parts.** The PFD and pump balance point
+  spreads 2.4 to 2.5 ps sigma over the named seeds (worst 4.7 ps), so the
+  3 ps row holds on seed 1001 but not on every part.
+- **Lock on other parts.** The vctrl monitor is built from single devices,
+  and its trips spread 26 to 33 mV sigma, so about one part in seven at ss
+  can reject its lock in band 0 and fall back.
+- **Range at the crossings.** At ff, 125 °C and 0.665 V the line reaches
+  only 1.82 GHz at its slow end (1.61 GHz with doubled wire loads), and at
+  ss and −40 °C bands 1 to 3 lose their pulses at the window's bottom. The
+  three judged corners meet the range rows.
+- **Loop gain.** The loop gain reads 0.77 at ff and 1.6 GHz in band 3
+  against the 0.1 to 0.5 aimed for, and the pump current spreads 15 to 27 %
+  sigma over seeds, so the model's loop gain at the band ends misses that
+  aim at up to 18 of 30 points at ff. The loop still locks at every corner.
+- **Mode toggling.** Toggling between fallback and normal mode while the set
+  edge is unlocked can give a double rise or short pulses in the periods
+  around the toggle (review finding R9). Enter and leave fallback through the
+  sequencer, as the logic does.
+- **Power-down.** CTRL mode 3 reaches the same analog state as fallback: the
+  line is powered down and clk_out carries the inverted input. The input
+  buffer, the divider, the clock detector and the logic keep running.
+- **Pre-layout.** Nothing analog is drawn. Doubled wire loads stand in for
+  layout, and the doubled-load figures are given beside the estimated ones
+  above. With doubled wire loads the lock window's early side widens to
+  13.3 to 26.3 ps over the corners (8.3 to 15.3 ps with the estimated
+  wires).
+
+CPU cost of each bench
+----------------------
+
+Each bench prints the CPU of its own simulations (``cpu_s``), and a whole CI
+run, rows and faults together, must stay within 14,000 s of CPU, because
+CI's limit is 120 minutes and a machine may have only two cores. The table
+is made by ``scripts/cpu_table.py`` from the records of one CI run with
+nothing else on the machine. CPU seconds vary by up to a factor of two
+between days on this machine, so benches are compared within one run.
+
+.. include:: cpu.rst

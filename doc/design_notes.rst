@@ -985,3 +985,60 @@ So with eight units the bench stopped at 3.2 GHz on its own checks
 (``runs/jitter-ss-3p2-replica8.txt``). Measuring vcp over two hold edges, as
 the budget already does for the bias core's nets, would be needed with a
 larger replica; with one cell the windows are as before.
+
+The logic's flow
+================
+
+The entries below were met while taking ``rutil_ctrl`` through the kit's
+stock OpenROAD flow. Figures come from the flow's own reports at its slow
+and fast library corners with a 5 % derate.
+
+Hold buffers on asynchronous inputs
+-----------------------------------
+The first constraints gave the analog flags and rst_n a minimum input delay
+of 0, and the flow then repaired hold on them against a clock tree of 36 to
+64 ps. It placed 196 repair buffers, 17 of them in one chain on rst_n, which
+added about 300 ps to the reset's path
+(``runs/flow-trial-hold-timed.txt``). Each of those inputs enters a two-flop
+synchroniser, where a late capture is harmless, so hold is no longer timed
+from them, and their setup stays bounded to half a period. The repair then
+placed 123 buffers (``runs/flow-trial-host-40pct.txt``).
+
+Read path short of setup slack
+------------------------------
+reg_rdata is decoded from reg_addr without a register. With 40 % of the
+period for the host at each end, the path kept only 35 ps at the slow corner,
+because the hold buffers on reg_addr lie in it
+(``runs/flow-trial-host-40pct.txt``). The host now gets 30 % at each end and
+the path keeps 0.251 ns (``runs/flow.txt``).
+
+Rows with the least margin
+==========================
+
+Over the CI run on e575ca6 and the flow's run, these rows carry the least
+margin, each as a share of its limit:
+
+- ``hold_jitter`` misses at 1.6 GHz (0.656 ps against 0.5 ps) and keeps 11 %
+  at 3.2 GHz (0.443 ps). The hold replica is a single starved cell, and its
+  first stage carries half of the edge's variance at 1.6 GHz, where its
+  slower edges turn the same noise current into more time. A larger replica
+  lowers the noise but moves the duty, so the row waits for the line's
+  matching.
+- ``range_high_2w`` at ss keeps 13 % (3.61 GHz against 3.2 GHz). Band 0's
+  fast end is set by the cell's own load, which doubled wire loads raise
+  while the slow supply and the hot die slow the starvers.
+- ``flow_hold_slack`` keeps 9.9 ps, about the 10 ps hold margin that the
+  flow repairs to. It is a margin chosen in the flow, not one left over, and
+  sign-off of a drawn block would time it again on its own extraction.
+- ``duty_error`` keeps 37 % at ff and 1.6 GHz with doubled wire loads
+  (1.26 % against 2 %) on seed 1001. The other named seeds show that this
+  margin is not a property of the design yet: the line's cell spread puts 6
+  to 11 of the 16 named seeds over the row at tt and ss.
+- ``static_phase_error`` keeps 38 % at ss with doubled wire loads (1.85 ps
+  against 3 ps) on seed 1001, and the balance point's spread over the named
+  seeds (2.4 ps sigma) is larger than that margin.
+
+Every other row keeps at least 30 % of its limit at every corner, at both
+wire loads where it is run. The nearest is ``range_low`` at ff (1.10 GHz
+against 1.6 GHz), and the flow's setup slack of 0.251 ns is 20 % of the
+logic's period.

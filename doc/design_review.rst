@@ -7,7 +7,8 @@ cases (S1 to S5). The first closed loop was then reviewed again on mismatch
 seeds outside the named set (R13 to R19), and the design with its corners,
 logic, model, doubled wire loads, fallback and jitter benches was read again
 as a whole (R20 to R24), and the benches were read once more after the
-work on CI's CPU (R25 to R30). The table keeps each finding with
+work on CI's CPU (R25 to R30). The logic's flow was read once it had run
+(R32 to R35). The table keeps each finding with
 the case that fails, its severity, what was done about it and the test or
 run that covers it. A finding whose test is not built yet, or whose aim is
 missed, says so, and its key stands in ``signoff/pending``. Figures are from
@@ -563,3 +564,44 @@ the transistor schematic; each names its corner, seed and run.
        six units moved every code by −0.1 to −0.4 % and the set-against-rst
        skew from 2.72 to 4.64 ps at 1.6 GHz (``runs/duty-path-tt-replica*.txt``);
        the row stands in ``rutil:spec:hold_jitter``.
+   * - R32
+     - The analog flags and rst_n, which are asynchronous to clk_div4, had a
+       minimum input delay of 0 against a clock tree of 36 to 64 ps, so the
+       flow repaired hold on them: 196 repair buffers in all, 17 in one chain
+       on rst_n, adding about 300 ps to the reset's path for a check that
+       means nothing on a synchroniser's input.
+     - minor
+     - Hold is not timed from those ports (``set_false_path -hold``), and
+       their setup stays bounded to half a period, so the wire to each
+       synchroniser's first stage is still constrained.
+     - Flow bench: 196 repair buffers and 78.7 µm² before
+       (``runs/flow-trial-hold-timed.txt``), 123 and 73.4 µm² after
+       (``runs/flow-trial-host-40pct.txt``), no violation either way.
+   * - R33
+     - The register read path is decoded from reg_addr to reg_rdata without
+       a register. With 40 % of the period for the host at each end, the
+       slow corner kept only 35 ps of setup slack, because hold buffers on
+       reg_addr lengthen the path.
+     - minor
+     - The host gets 30 % (375 ps) at each end, which the datasheet states
+       in its integration notes, and 40 % is left for the read mux.
+     - Flow bench: setup slack 0.035 ns with 40 % a side
+       (``runs/flow-trial-host-40pct.txt``), 0.251 ns with 30 %
+       (``runs/flow.txt``, CI record ``runs/ci-flow-tt.txt``).
+   * - R34
+     - The kit's stock platform maps to RVT cells, while the analog blocks
+       and the kit buffers that the benches place on every logic output are
+       LVT, so the logic's timing and the benches' buffers would not come
+       from the same devices.
+     - minor
+     - The flow takes the LVT library (``ASAP7_USE_VT = LVT``) at both
+       corners.
+     - Flow bench: every cell of the routed netlist is an LVT (``_L``)
+       cell (``6_final.v`` of the run of ``runs/flow.txt``, read by grep).
+   * - R35
+     - CI runs with an empty environment, where TERM is unset, and Yosys's
+       abc can hang there when TMPDIR is long.
+     - minor
+     - ``flow/run.sh`` sets TMPDIR to /tmp and gives TERM a value.
+     - CI run on a clean clone with an empty environment
+       (``runs/ci-flow-tt.txt``).

@@ -66,6 +66,14 @@ class CpuTableTest(unittest.TestCase):
             with self.assertRaises(cpu_table.TableError):
                 cpu_table.read_timing(timing)
 
+    def test_restructured(self):
+        text = cpu_table.restructured(["| Bench | tt |", "|---|---|", "| duty | 295 |", "| jitter |  |", "",
+                                       "CI run on commit abc, records `runs/ci-*.txt`."])
+        self.assertIn(".. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - tt\n   * - duty\n     - 295\n"
+                      "   * - jitter\n     -\n", text)
+        self.assertTrue(text.endswith("CI run on commit abc, records ``runs/ci-*.txt``.\n"))
+        self.assertNotIn("---", text)
+
     def test_insert(self):
         text = f"a\n{cpu_table.BEGIN}\nold\n{cpu_table.END}\nb\n"
         self.assertEqual(cpu_table.insert(text, ["new"]), f"a\n{cpu_table.BEGIN}\nnew\n{cpu_table.END}\nb\n")

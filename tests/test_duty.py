@@ -147,6 +147,47 @@ class SelectMargin(unittest.TestCase):
             duty.select_margin(ps(100), ps(90), ps(80), 50 * PS)
 
 
+class WindowPower(unittest.TestCase):
+    # a supply whose delivered current ramps from 100 uA by 0.5 uA a ps, sampled every 1 ps
+    time = np.arange(0, 1000) * PS
+    current = -(100 + 0.5 * np.arange(0, 1000)) * 1e-6
+
+    def test_ramp_with_ends_between_samples(self):
+        # the mean over 200.3 to 599.7 ps is the current at 400 ps, 300 uA, so 0.21 mW at 0.7 V
+        power = duty.window_power(self.time, self.current, 200.3 * PS, 599.7 * PS, 0.7)
+        assert_allclose(power, 0.21e-3, rtol=1e-9)
+
+    def test_returned_current_is_negative_power(self):
+        power = duty.window_power(self.time, -self.current, 200.3 * PS, 599.7 * PS, 0.7)
+        assert_allclose(power, -0.21e-3, rtol=1e-9)
+
+    def test_window_outside_the_samples(self):
+        for start, end in ((-10 * PS, 100 * PS), (900 * PS, 1000 * PS), (300 * PS, 300 * PS), (400 * PS, 300 * PS)):
+            with self.subTest(start=start, end=end), self.assertRaises(Error):
+                duty.window_power(self.time, self.current, start, end, 0.7)
+
+    def test_missing_samples(self):
+        with self.assertRaises(Error):
+            duty.window_power([], [], 0, PS, 0.7)
+        with self.assertRaises(Error):
+            duty.window_power(self.time, self.current[:10], 0, PS, 0.7)
+
+
+class CodePower(unittest.TestCase):
+    waves = {"time": np.arange(0, 1000) * PS, "idd": np.where(np.arange(0, 1000) < 500, -200e-6, -400e-6)}
+    windows = [(4, 0, 400 * PS), (3, 500 * PS, 900 * PS)]
+
+    def test_the_code_window(self):
+        assert_allclose(duty.code_power(self.waves, self.windows, 3, 0.7), 0.28e-3, rtol=1e-9)
+        assert_allclose(duty.code_power(self.waves, self.windows, 4, 0.7), 0.14e-3, rtol=1e-9)
+
+    def test_missing_code_or_current(self):
+        with self.assertRaisesRegex(Error, "code 2"):
+            duty.code_power(self.waves, self.windows, 2, 0.7)
+        with self.assertRaisesRegex(Error, "supply current"):
+            duty.code_power({"time": self.waves["time"]}, self.windows, 3, 0.7)
+
+
 class Schedule(unittest.TestCase):
     def test_each_code_gets_its_own_period(self):
         for phase in (0.05, 0.36, 0.38, 0.95):

@@ -49,6 +49,14 @@ class MarginTest(unittest.TestCase):
         self.assertEqual(rows[("logic_bench", "tt")][5], "no wire load")
         self.assertNotIn(("jitter_stretch", "tt"), rows)
         self.assertIn("abc123", rows[("range_high", "tt")][7])
+        self.assertEqual(rows[("range_high", "tt")][8], "transistor schematic")
+        self.assertEqual(rows[("logic_bench", "tt")][8], "logic bench around the model")
+
+    def test_unknown_bench_fails(self):
+        limits = {"corner": [{"name": "tt"}], "spec": [{"name": "gain", "figure": "ac.gain_db", "min": 50}]}
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(margin_table.TableError, "no source"):
+                margin_table.entries(limits, Path(folder), [])
 
     def test_failed_bench_gives_no_margin(self):
         with tempfile.TemporaryDirectory() as folder:
