@@ -47,10 +47,11 @@ Block diagram
 
 The PFD compares ph10 with ph0 of the next cycle, so the loop sets the line's
 delay to exactly one input period T, and tap k rises k·T/10 after ph0. The
-tap mux picks ph2 to ph8 for codes 0 to 6. The combiner rises on the
-selected tap (set) and falls on the hold replica's edge (rst), so the track
-time is (k/10)·T and the hold edge follows the input's rising edge by the
-replica's fixed delay. The line has four bands of switched loads, which
+combiner rises on the selected tap (set) and falls on the hold replica's
+edge (rst), which comes with ph0 of the next cycle, so tap k gives a track
+time of (10 − k)·T/10. The tap mux picks ph8 for code 0 (20 %) down to ph2
+for code 6 (80 %). The hold edge follows each rising input edge by the
+replica's fixed delay, whatever the code. The line has four bands of switched loads, which
 cover 1.6 to 3.2 GHz with overlap, and the pump's current is mirrored from
 the control bias, so the loop gain follows the line's gain. The control
 logic, ``rutil_ctrl``, runs on clk_div4, a quarter of the input rate.
