@@ -127,7 +127,8 @@ def main():
             status = done.returncode
         except subprocess.TimeoutExpired:
             status = None
-    log(f"flow: {time.monotonic() - start:.0f} s wall, log in {folder / 'flow.log'}")
+    # not "flow: ...", which is the form of the bench's own failure line
+    log(f"the flow took {time.monotonic() - start:.0f} s of wall time; log in {folder / 'flow.log'}")
 
     error = None
     if status is None:

@@ -222,7 +222,7 @@ samples in a row, and STATUS.locked and the locked pin rise together.
      - 0.66 µs
 
 The cold start figures come from the model's cold start at each corner in
-the CI run on e575ca6 (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
+the CI run on 5662cbb (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
 and band 2 locks. The row asks for 2 µs at 1.6 GHz. A search that ends
 without lock is retried once from band 0. When the second one fails too,
 the sequencer sets cal_fail, asserts fb and powers the line down 4 cycles
@@ -403,7 +403,7 @@ reason. The ones an integrator should know:
 
 - **Hold-edge jitter at 1.6 GHz** (row ``hold_jitter``, at most 0.5 ps rms at
   ss). The jitter bench estimates 0.656 ps at 1.6 GHz and 0.443 ps at
-  3.2 GHz at ss (CI run on e575ca6), led by the hold replica's first stage.
+  3.2 GHz at ss (CI run on 5662cbb), led by the hold replica's first stage.
   Three recorded attempts with the replica as four, six or eight strapped
   cell units reached 0.436 to 0.507 ps but moved the duty at ff over its
   row, so none landed. The row waits for the line's better matching.

@@ -1015,7 +1015,7 @@ the path keeps 0.251 ns (``runs/flow.txt``).
 Rows with the least margin
 ==========================
 
-Over the CI run on e575ca6 and the flow's run, these rows carry the least
+Over the CI run on 5662cbb and the flow's run, these rows carry the least
 margin, each as a share of its limit:
 
 - ``hold_jitter`` misses at 1.6 GHz (0.656 ps against 0.5 ps) and keeps 11 %

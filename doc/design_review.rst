@@ -358,8 +358,8 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on e575ca6
-       (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on e575ca6 and
+       again on 5662cbb (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
        and 0.656 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
        first stage leading at both; every kick check of the bench passes,
        the bias core's nets now within their linear range. The row stands in
@@ -453,7 +453,10 @@ the transistor schematic; each names its corner, seed and run.
        ff stay over their budgets (``bench_cpu``). The same circuits used
        12,957 s in the CI run on e575ca6, on another day, with the loop bench
        over its budget at every corner and the duty bench at ff and 1.6 GHz
-       at 308 s against 300 s.
+       at 308 s against 300 s. The CI run on 5662cbb, with the logic's flow
+       and its fault added (178 s and 268 s), used 12,469 s; there the loop
+       bench is over at tt and ff and the duty bench at tt and ss at
+       1.6 GHz (303 s and 316 s).
    * - R24
      - On one mismatch seed outside the named set, at tt and 3.2 GHz, the
        select retimer never took its first code, so the output had no pulse

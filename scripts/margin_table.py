@@ -29,6 +29,9 @@ SOURCES = {
 }
 
 
+TIMING_LINE = re.compile(r"flow: \d+ s wall, log in \S+$")
+
+
 class TableError(ValueError):
     pass
 
@@ -44,7 +47,9 @@ def read_record(path):
     figures = {name: float(value) for name, value in VALUE.findall(text)}
     # a bench that stopped on an error of its own prints "BENCH: reason" and exits non-zero
     bench = path.name.removeprefix("ci-").split("-")[0]
-    if any(line.startswith(f"{bench}: ") for line in text.splitlines()[1:]):
+    # The flow bench's timing line ("flow: 232 s wall, log in PATH") took that form in records made before it was
+    # reworded, and is no failure.
+    if any(line.startswith(f"{bench}: ") and not TIMING_LINE.match(line) for line in text.splitlines()[1:]):
         figures["failed"] = 1.0
     commit = COMMIT.search(header)
     run = f"CI on {commit.group(1)}" if header.startswith("# ") and "signoff run" in header and commit else "hand run"

@@ -65,6 +65,19 @@ class MarginTest(unittest.TestCase):
         row = [line for line in lines if line[:2] == ("range_high", "tt")][0]
         self.assertEqual(row[3:5], ("5.42 (bench failed)", ""))
 
+    def test_flow_timing_line_is_no_failure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "ci-flow-tt.txt", HEADER + "flow: 232 s wall, log in /x/flow.log\nsetup_slack_ns = 0.25\n")
+            figures, _ = margin_table.read_record(Path(folder) / "ci-flow-tt.txt")
+        self.assertNotIn("failed", figures)
+
+    def test_flow_failure_line_is_a_failure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "ci-flow-tt.txt", HEADER + "flow: 232 s wall, log in /x/flow.log\n"
+                       "flow: no report 6_finish.rpt\nsetup_slack_ns = 0.25\n")
+            figures, _ = margin_table.read_record(Path(folder) / "ci-flow-tt.txt")
+        self.assertEqual(figures["failed"], 1.0)
+
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "ci-dline-tt.txt", HEADER + "f_low_ghz = 0.9\n")
