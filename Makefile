@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
-	dline line-seeds dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds line-seeds-outside cell-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -18,7 +18,9 @@ help:
 	@echo "make duty-path   combiner, tap mux and skew checks of the duty path"
 	@echo "make duty-path-stages  set and hold stages alone over seeds 9001 to 9016"
 	@echo "make dline       delay-line range at CORNER (KWIRE=2 for doubled wire loads), with a 1 ps step check"
-	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 and 7001 to 7016 at tt"
+	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 at tt and ss (LINE_SEEDS_CORNERS)"
+	@echo "make line-seeds-outside  the same over seeds 7001 to 7016 at tt"
+	@echo "make cell-budget  each device group's share of the delay cell's mismatch at the lock points (CORNER=tt)"
 	@echo "make dline-crossings  line range at the four corner crossings (KWIRE=2 for doubled wire loads)"
 	@echo "make tuning-plot tuning curves from runs/tuning-{tt,ss,ff}.txt"
 	@echo "make tuning      the held line over vctrl 0.21 to 0.48 V in every band, seed 1001, at tt, ss and ff"
@@ -59,7 +61,7 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Block benches outside signoff; each records what it printed, failures too.
-pump duty-path monitors model fallback fallback-entry jitter:
+pump duty-path monitors model fallback fallback-entry jitter cell-budget:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
@@ -88,7 +90,8 @@ duty duty-seeds duty-path-stages:
 	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) ($(DUTY_ARGS_$@)), exit status $$status"; cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
 
 # Delay-line range, recorded as runs/dline-CORNER.txt (KWIRE=2: runs/dline-CORNER-2w.txt); the named seeds and
-# seeds outside them at tt; the corner crossings once
+# seeds at tt and ss and seeds outside them at tt; the corner crossings once
+LINE_SEEDS_CORNERS = tt ss
 KWIRE ?= 1
 DLINE_RECORD = runs/dline-$(CORNER)$(if $(filter 2,$(KWIRE)),-2w,).txt
 dline:
@@ -98,12 +101,19 @@ dline:
 
 line-seeds:
 	@mkdir -p runs build
-	@for set in 1001-1016:tt 7001-7016:outside-tt; do \
-	  seeds=$${set%%:*}; record=runs/line-seeds-$${set##*:}.txt; \
-	  RUTIL_CORNER=tt $(PYTHON) bench/dline.py --seeds $$seeds 2>build/line-seeds-$$seeds.log >$$record.new; \
-	  status=$$?; { echo "# RUTIL_CORNER=tt python3 bench/dline.py --seeds $$seeds (make line-seeds), exit status $$status"; cat $$record.new; } >$$record; \
-	  rm -f $$record.new; [ $$status -eq 0 ] || exit $$status; \
+	@for corner in $(LINE_SEEDS_CORNERS); do \
+	  record=runs/line-seeds-$$corner.txt; \
+	  RUTIL_CORNER=$$corner $(PYTHON) bench/dline.py --seeds 1001-1016 2>build/line-seeds-$$corner.log >$$record.new; \
+	  status=$$?; { echo "# RUTIL_CORNER=$$corner python3 bench/dline.py --seeds 1001-1016 (make line-seeds), exit status $$status"; cat $$record.new; } >$$record; \
+	  rm -f $$record.new; cat $$record; [ $$status -eq 0 ] || exit $$status; \
 	done
+
+line-seeds-outside:
+	@mkdir -p runs build
+	@record=runs/line-seeds-outside-tt.txt; \
+	RUTIL_CORNER=tt $(PYTHON) bench/dline.py --seeds 7001-7016 2>build/line-seeds-7001-7016.log >$$record.new; \
+	status=$$?; { echo "# RUTIL_CORNER=tt python3 bench/dline.py --seeds 7001-7016 (make line-seeds-outside), exit status $$status"; cat $$record.new; } >$$record; \
+	rm -f $$record.new; cat $$record; exit $$status
 
 dline-crossings:
 	@mkdir -p runs build

@@ -222,6 +222,17 @@ def seed_lock(corner, band, period, vctrl, slope, seed, tag):
     raise measure.MeasureError(f"seed {seed}: no lock within {SEED_LOCK_STEPS} held runs, last band {band} at {vctrl:.4f} V")
 
 
+def cell_spread(cells, period):
+    """(sigma in ps, sigma in % of the cell's delay) of a cell's delay over seeds: cells holds one row of ten cell
+    delays (ps) a seed, each line scaled to the period, so a cell's delay is a tenth of it. The sigma is the root
+    mean of the ten cells' sample variances."""
+    cells = np.asarray(cells, dtype=float)
+    if cells.ndim != 2 or cells.shape[1] != 10 or cells.shape[0] < 2 or not np.all(np.isfinite(cells)):
+        raise measure.MeasureError(f"cell delays of two seeds or more, ten cells each, are needed, not {cells.shape}")
+    sigma = float(np.sqrt(np.mean(np.var(cells, axis=0, ddof=1))))
+    return sigma, 100 * sigma / (period * 1e12 / 10)
+
+
 def seeds(corner, first, count, workers=WORKERS):
     """The line at each seed's own lock voltage at each frequency, over seeds first to first + count - 1."""
     figures = {}
@@ -260,7 +271,7 @@ def seeds(corner, first, count, workers=WORKERS):
                         f"seed_lock_vctrl_sigma_{tag}_mv": np.std(voltages, ddof=1) * 1e3})
         for k in range(10):
             figures[f"cell{k + 1}_sigma_{tag}_ps"] = np.std(cells[:, k], ddof=1)
-        figures[f"cell_sigma_{tag}_ps"] = float(np.sqrt(np.mean(np.var(cells, axis=0, ddof=1))))
+        figures[f"cell_sigma_{tag}_ps"], figures[f"cell_sigma_{tag}_pct"] = cell_spread(cells, period)
         figures[f"tap5_sigma_{tag}_ps"] = np.std(tap5, ddof=1)
         figures[f"tap5_worst_{tag}_ps"] = float(np.max(np.abs(tap5 - np.mean(tap5))))
         figures[f"hold_skew_sigma_{tag}_ps"] = np.std(hold_skew, ddof=1)

@@ -584,6 +584,16 @@ def print_figures(figures):
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
 
+def worst_code_spread(errors):
+    """(mean, sigma, mean plus three sigma) of each seed's worst-code error over the seeds, in %; the sigma is the
+    sample's (n - 1), and two seeds at least are needed."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"the worst-code spread needs two finite errors at least, not {errors.tolist()}")
+    mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
+    return mean, sigma, mean + 3 * sigma
+
+
 def seed_record(tag, seeds, found):
     """Each seed's worst code, the spread of each tap over the seeds, and the totals."""
     worst = []
@@ -601,7 +611,10 @@ def seed_record(tag, seeds, found):
     errors = np.array(worst)
     print(f"err_max_pct_{tag} = {errors.max():.4g}")
     print(f"err_max_seed_{tag} = {seeds[int(np.argmax(errors))]}")
-    print(f"err_mean_pct_{tag} = {errors.mean():.4g}")
+    mean, sigma, bound = worst_code_spread(errors)
+    print(f"err_mean_pct_{tag} = {mean:.4g}")
+    print(f"err_sigma_pct_{tag} = {sigma:.4g}")
+    print(f"err_mean_3sigma_pct_{tag} = {bound:.4g}")
     print(f"bad_periods_{tag} = {sum(found[seed][0][f'bad_periods_{tag}'] for seed in seeds)}")
     print(f"cpu_s_{tag} = {sum(found[seed][0][f'cpu_s_{tag}'] for seed in seeds):.4g}", flush=True)
 

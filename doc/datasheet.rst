@@ -26,7 +26,13 @@ from one of four sources, and each names the run that made it:
 Random jitter is an estimate from device noise (``.noise``) and simulated
 sensitivities, since ngspice's devices are silent in transient. Nothing in
 this datasheet is signed off: only a ``signoff run`` whose last line is
-SIGNOFF PASS is, and the runs named here end in SIGNOFF OPEN.
+SIGNOFF PASS is, and the runs named here end in SIGNOFF OPEN. The release
+run (``signoff run signoff/rutil.toml --release`` on a clean clone of
+5662cbb beside the locked limits, ``runs/signoff-release.txt``) ends in
+SIGNOFF FAIL: the lock comparison passes, the four faults are caught, and
+the one row it fails is ``hold_jitter`` (0.656 ps at ss and 1.6 GHz against
+0.5 ps). It also notes two stretch rows missed: ``duty_error_stretch``
+(1.224 % at ff and 1.6 GHz against 1 %) and ``hold_jitter_stretch``.
 
 Block diagram
 -------------

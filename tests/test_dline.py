@@ -186,3 +186,32 @@ class HeldDelay(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CellSpread(unittest.TestCase):
+    """The seeds' cell sigma: the root mean of the ten cells' sample variances, and its share of a tenth of T."""
+
+    def test_known_answer(self):
+        # cell 0 reads 30 and 32 ps (sample sigma sqrt 2), the other nine 31.25 ps on both seeds
+        cells = np.full((2, 10), 31.25)
+        cells[:, 0] = [30.0, 32.0]
+        sigma, pct = dline.cell_spread(cells, 312.5 * PS)
+        self.assertAlmostEqual(sigma, np.sqrt(2 / 10), places=9)
+        self.assertAlmostEqual(pct, 100 * np.sqrt(0.2) / 31.25, places=9)
+
+    def test_share_follows_the_period(self):
+        cells = np.full((2, 10), 62.5)
+        cells[:, 3] = [61.0, 64.0]
+        _, at_1p6 = dline.cell_spread(cells, 625 * PS)
+        _, at_3p2 = dline.cell_spread(cells, 312.5 * PS)
+        self.assertAlmostEqual(at_3p2, 2 * at_1p6, places=9)
+
+    def test_one_seed_or_a_garbled_row_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            dline.cell_spread(np.full((1, 10), 31.25), 312.5 * PS)
+        with self.assertRaises(measure.MeasureError):
+            dline.cell_spread(np.full((3, 9), 31.25), 312.5 * PS)
+        cells = np.full((3, 10), 31.25)
+        cells[1, 2] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            dline.cell_spread(cells, 312.5 * PS)

@@ -69,6 +69,23 @@ class WorstCode(unittest.TestCase):
         self.assertEqual(duty.worst_code({4: 1.0, 2: 1.0}), (2, 1.0))
 
 
+class WorstCodeSpread(unittest.TestCase):
+    """Mean, sample sigma and mean plus three sigma of the seeds' worst-code errors."""
+
+    def test_known_answer_in_both_orders(self):
+        for errors in ([1.0, 3.0], [3.0, 1.0]):
+            mean, sigma, bound = duty.worst_code_spread(errors)
+            self.assertAlmostEqual(mean, 2.0)
+            self.assertAlmostEqual(sigma, np.sqrt(2.0))
+            self.assertAlmostEqual(bound, 2.0 + 3 * np.sqrt(2.0))
+
+    def test_one_seed_or_a_missing_figure_fails(self):
+        with self.assertRaises(duty.measure.MeasureError):
+            duty.worst_code_spread([1.5])
+        with self.assertRaises(duty.measure.MeasureError):
+            duty.worst_code_spread([1.5, float("nan"), 2.0])
+
+
 class BadPeriods(unittest.TestCase):
     boundaries = ps(0, 400, 800, 1200)
 

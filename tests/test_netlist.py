@@ -119,6 +119,18 @@ class Offsets(unittest.TestCase):
     def test_seed_zero_draws(self):
         self.assertTrue(all(offsets(flatten(PRODUCT_TOP, seed=0)[0]).values()))
 
+    def test_given_offsets_by_path(self):
+        # the key is the path below the product's top, as for drawn offsets, in either case
+        values = offsets(flatten(BLOCK_TOP, seed={"xpath.xa.n2": 0.02, "XPATH.XB.N1": -0.01})[0])
+        self.assertEqual(values["n.xpath.xa.n2"], 0.02)
+        self.assertEqual(values["n.xpath.xb.n1"], -0.01)
+        self.assertEqual(values["n.xpath.xa.n1"], 0.0)
+        self.assertEqual(values["n.xpath.xb.n2"], 0.0)
+
+    def test_empty_offsets_zero_everywhere(self):
+        values = offsets(flatten(BLOCK_TOP, seed={})[0])
+        self.assertEqual(set(values.values()), {0.0})
+
     def test_no_seed_no_offset(self):
         text, _ = flatten(PRODUCT_TOP, seed=None, sigma=SIGMA)
         self.assertNotIn("delvtrand", text)

@@ -2,6 +2,7 @@
 
 The offset of a device is drawn from the mismatch seed and the device's path below the product's top level, so
 a device has the same offset in every bench that instantiates its block under the instance name that the top uses.
+A sensitivity run gives its offsets instead, as a mapping from that path to volts; every other device gets none.
 """
 
 import random
@@ -112,6 +113,8 @@ def model_name(prefix, name):
 class Flattener:
     def __init__(self, subcircuits, seed=None, sigma=0.0, wire="0.15f*kwire"):
         self.subcircuits, self.seed, self.sigma, self.wire = subcircuits, seed, sigma, wire
+        if isinstance(seed, dict):
+            self.seed = {key.lower(): value for key, value in seed.items()}
         self.loaded, self.devices, self.lines = set(), 0, []
 
     def instance(self, line, prefix, nodes_of, key):
@@ -187,7 +190,10 @@ class Flattener:
                 share = int(fins[0]) // parts + (part < int(fins[0]) % parts)
                 name = words[0] if parts == 1 else f"{words[0]}_{part}"
                 drawn = params + [f"nfin={share}"]
-                if self.seed is not None:
+                if isinstance(self.seed, dict):
+                    # offsets given by path, for a sensitivity run: every other device at zero
+                    drawn.append(f"delvtrand={self.seed.get((key + name).lower(), 0.0):.6g}")
+                elif self.seed is not None:
                     drawn.append(f"delvtrand={offset(self.seed, key + name, self.sigma):.6g}")
                 self.devices += 1
                 self.lines.append(" ".join(["n." + prefix + name, *nets, rest[0], *drawn]))

@@ -79,7 +79,9 @@ is named. Wire loads are the estimated 0.15 fF on
 every net (kwire 1), or doubled (kwire 2) where a row says so: nothing analog
 is drawn on this kit, so kwire 2 stands in for layout. Each figure names the
 run that made it. Nothing here is signed off: only a `signoff run` that ends
-in SIGNOFF PASS is, and this one ends in SIGNOFF OPEN.
+in SIGNOFF PASS is, and this one ends in SIGNOFF OPEN. The release run
+(`signoff run signoff/rutil.toml --release` on a clean clone of 5662cbb,
+`runs/signoff-release.txt`) ends in SIGNOFF FAIL on `hold_jitter` alone.
 
 ### Rows of the specification
 
