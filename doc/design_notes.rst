@@ -411,6 +411,29 @@ a line cell, and a delay's offset shrinks with the delay. That is not tried
 here; the row over the named seeds stays open
 (``review_R16_line_spread``).
 
+Line matching: what sets a cell's spread
+----------------------------------------
+The seed benches over the named seeds, on the line as it stands, read a cell
+sigma of 6.2 % of the cell's delay at 3.2 GHz and 7.1 % at 1.6 GHz at tt,
+5.0 % and 5.5 % at ss (``make line-seeds``), and the duty's worst code a
+mean plus three sigma of 5.7 to 6.0 % at tt and 4.8 to 5.4 % at ss
+(``make duty-seeds``). ``make cell-budget`` offsets every unit of one group
+of alike devices in one cell at a time: at tt the six first-stage starvers
+carry 83 to 86 % of a cell's variance, the second stage's trip 7 to 9 %, the
+input switch 4 to 6 %. Two bounds follow. The starvers give
+sigvt/(sqrt(N)·(V_R + n·UT)) of the first stage's delay, so with about
+0.15 V on the ideal resistor 36 units are needed where 6 stand today. The
+second stage's trip gives its offset over the middle node's swing to the
+trip, about 0.35 V, so it needs about 16 units a side where 4 stand.
+
+A first attempt with those counts (``runs/attempt-line-c.txt``), not
+landed, read 2.15 % at tt and 1.6 GHz from its sensitivities, but the larger
+drop left the control bias without headroom at ss (band 0 tuned only from
+4.05 to 3.27 GHz with doubled wires), its band loads left bands 1 and 2
+apart, and its 1,700 devices doubled the CPU of a held run of the line
+(22 s to 44 s on the same load), which the CI budget cannot carry. The
+line's matching stays open (``review_R21_line_matching``).
+
 Pump balance spread: three attempts
 -----------------------------------
 The review asked for a balance sigma of at most 1 ps over seeds 1001 to
