@@ -17,7 +17,6 @@ The run uses the line bench's deck (bench/dline.sp) as the range and seed benche
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
