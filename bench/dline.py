@@ -19,7 +19,9 @@ STEPS = 50
 CHECK_STEP = 1e-12
 MEASURED_EDGES = 3
 TAPS = [f"ph{k}" for k in range(11)]
-PROBES = TAPS + ["ref", "refh", "hold", "clk_in", "reff"]
+# the line's own nodes ahead of the tap buffers: c0 from the line's conditioner, c1 to c10 from the cells
+NODES = [f"c{k}" for k in range(11)]
+PROBES = TAPS + ["ref", "refh", "hold", "clk_in", "reff"] + NODES
 CLOCK_DELAY = 100.2e-12
 
 # Input edges launched before the measured ones, and cycles from the last measured launch to the end of the run
@@ -175,8 +177,9 @@ SEED_LOCK_TOLERANCE_PS = 2.0
 
 
 def seed_delays(corner, band, vctrl, period, seed, name):
-    """Cell delays ph(k-1) to ph(k), tap 5 (ph0 to ph5), the line delay and the hold replica's skew against cell 0
-    (ref to ph0 less refh to hold) of one run, in ps, from the last edge through the line."""
+    """Cell delays ph(k-1) to ph(k), tap 5 (ph0 to ph5), the line delay, the conditioning pair's skew (ref to ph0
+    less refh to hold), the cells' own delays c(k-1) to c(k) and the tap buffers' delays c(k) to ph(k) of one run,
+    in ps, from the last edge through the line."""
     rows, waves, _, _ = held_run(corner, band, vctrl, period, line.step_for(period, SEED_STEPS), name, seed)
     row = rows[-1]
     half = corner.vdd / 2
@@ -186,8 +189,30 @@ def seed_delays(corner, band, vctrl, period, seed, name):
     launch = ref[ref <= row[0]][-1]
     launch_h = refh[np.argmin(np.abs(refh - launch))]
     held = measure.next_after(hold, [launch_h])[0]
+    cells, buffers = buffered_delays(row, [measure.crossings(waves["time"], waves[node], half) for node in NODES])
     return np.diff(row) * 1e12, (row[5] - row[0]) * 1e12, (row[-1] - row[0]) * 1e12, \
-        ((row[0] - launch) - (held - launch_h)) * 1e12
+        ((row[0] - launch) - (held - launch_h)) * 1e12, cells * 1e12, buffers * 1e12
+
+
+def buffered_delays(taps, nodes):
+    """(cell delays, buffer delays) in s from one edge's tap times taps (ph0 to ph10) and each line node's rising
+    edges nodes (c0 to c10): node k's edge is its last one before tap k's, and it must lie within a cell delay of
+    it. Cell delays run node to node, buffer delays node to tap."""
+    taps = np.asarray(taps, float)
+    if len(nodes) != taps.size or taps.size < 2:
+        raise measure.MeasureError(f"{len(nodes)} line nodes for {taps.size} taps")
+    found = []
+    for tap, edges in zip(taps, nodes):
+        edges = np.asarray(edges, float)
+        before = edges[edges <= tap]
+        if before.size == 0:
+            raise measure.MeasureError(f"no line node edge ahead of the tap edge at {tap * 1e9:.4f} ns")
+        found.append(before[-1])
+    found = np.array(found)
+    cells, buffers = np.diff(found), taps - found
+    if np.any(cells <= 0) or np.any(buffers >= np.min(np.diff(taps))):
+        raise measure.MeasureError("a line node's edge does not lie between its taps' edges")
+    return cells, buffers
 
 
 def seed_lock(corner, band, period, vctrl, slope, seed, tag):
@@ -267,6 +292,8 @@ def seeds(corner, first, count, workers=WORKERS):
         cells = np.array([result[0] for result in results]) * scale[:, None]
         tap5 = np.array([result[1] for result in results]) * scale
         hold_skew = np.array([result[3] for result in results])
+        node_cells = np.array([result[4] for result in results]) * scale[:, None]
+        buffers = np.array([result[5] for result in results])
         figures.update({f"band_{tag}": band, f"lock_vctrl_{tag}_v": vctrl, f"k_dl_{tag}_ps_per_v": slope,
                         f"seed_lock_vctrl_sigma_{tag}_mv": np.std(voltages, ddof=1) * 1e3})
         for k in range(10):
@@ -275,6 +302,8 @@ def seeds(corner, first, count, workers=WORKERS):
         figures[f"tap5_sigma_{tag}_ps"] = np.std(tap5, ddof=1)
         figures[f"tap5_worst_{tag}_ps"] = float(np.max(np.abs(tap5 - np.mean(tap5))))
         figures[f"hold_skew_sigma_{tag}_ps"] = np.std(hold_skew, ddof=1)
+        figures[f"node_cell_sigma_{tag}_ps"], figures[f"node_cell_sigma_{tag}_pct"] = cell_spread(node_cells, period)
+        figures[f"tapbuf_sigma_{tag}_ps"] = float(np.sqrt(np.mean(np.var(buffers, axis=0, ddof=1))))
     return figures
 
 

@@ -30,7 +30,7 @@ vforce vctrl 0 {vhold}
 xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf
 xbias pdn ibcp ibdl rdy vdd vss rutil_bias
 xvcbias vctrl ibdl pdn vcn vcp ipump vdd vss rutil_vcbias
-xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline
+xline ref refh pdn vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline
 xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd
 xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp
 
@@ -38,6 +38,6 @@ xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp
 
 .control
 run
-wrdata dline.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ref) v(refh) v(hold) v(clk_in) v(reff)
+wrdata dline.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ref) v(refh) v(hold) v(clk_in) v(reff) v(xline.c0) v(xline.c1) v(xline.c2) v(xline.c3) v(xline.c4) v(xline.c5) v(xline.c6) v(xline.c7) v(xline.c8) v(xline.c9) v(xline.c10)
 .endc
 .end

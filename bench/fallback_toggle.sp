@@ -3,7 +3,7 @@
 .include ../build/bench/cells.inc
 
 * The set tap runs slower than the input by skew, so its phase walks across the period. The hold tap lags the
-* input by the input buffer and cell 0, as in lock.
+* input by the input buffer and the hold conditioner, as in lock.
 .param period=312.5p skew=0.03 hold_lag=45p tstep=1.5625p tstop=3.2n
 
 * supplies; codes run from their own supply so that vdd carries the block alone
@@ -16,8 +16,8 @@ vddc vddc 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 100.2p 37.5p 37.5p {period/2-37.5p} {period})
 rclk clk_src clk_in 50
 xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf
-xc0 ref c0 vss vdd low low vdd vss rutil_dcell
-xch refh ch vss vdd low low vdd vss rutil_dcell
+xcond0 ref c0 pdn vdd vss rutil_cond
+xcondh refh ch pdn vdd vss rutil_cond
 xdiv4 refd rstn clk_div4 vdd vss rutil_div4
 xclkdet refd clk_ok vdd vss rutil_clkdet
 
@@ -37,8 +37,9 @@ xt6 low ph6 vdd vss rutil_tapbuf
 xt7 low ph7 vdd vss rutil_tapbuf
 xt8 low ph8 vdd vss rutil_tapbuf
 
-* code 6 with the load request held high, reset released
+* code 6 with the load request held high, reset released, the conditioners powered down as in fallback
 vone one 0 {vdd}
+xpdn one vddc vss pdn bufx2_asap7_75t_l
 xsel6 one vddc vss sel_in6 bufx2_asap7_75t_l
 xsel5 low vddc vss sel_in5 bufx2_asap7_75t_l
 xsel4 low vddc vss sel_in4 bufx2_asap7_75t_l

@@ -24,7 +24,7 @@ CHECK_VCTRL = line.WINDOW[0]
 NAMES = ["ref"] + dline.TAPS
 
 # Run length from the delay expected: the line settles within about two line delays of its first edge, and the
-# last measured edge needs its own delay plus the input buffer and cell 0 to reach ph10.
+# last measured edge needs its own delay plus the input buffer and the conditioner to reach ph10.
 MIN_SETTLE_CYCLES = 2
 SETTLE_DELAYS = 2.0
 REACH_DELAYS, REACH_PERIODS = 1.1, 0.3

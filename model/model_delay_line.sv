@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Delay line: cell 0, ten cells and the tap buffers, one tuning table a band
+// Delay line: the line's conditioner, ten cells and the tap buffers, one tuning table a band
 //
 // Every reference edge, rising or falling, reaches ph0 t_ph0_ps later, and
 // each cell passes it on after D/10, with D read from the band's table at the

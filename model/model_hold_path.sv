@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Hold path: the reference through the hold replica and dummy mux, edges hold_delay_ps late
+// Hold path: the reference through the hold conditioner, its tap buffer and the dummy mux, edges hold_delay_ps late
 
 module model_hold_path (
   input  logic ref_clk,
@@ -17,7 +17,7 @@ module model_hold_path (
     hold_delay_ps = args.real_arg("hold_delay_ps");
   end
 
-  // The hold replica is powered down with the line
+  // pdn holds the hold conditioner, as it holds the line's
   always @(ref_clk)
     if (pdn === 1'b0 && (ref_clk === 1'b0 || ref_clk === 1'b1))
       hold_edge <= #(hold_delay_ps) ref_clk;

@@ -6,8 +6,8 @@ xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf
 xbias pdn ibcp ibdl rdy vdd vss rutil_bias
 xvcbias vctrl ibdl pdn vcn vcp ipump vdd vss rutil_vcbias
 
-* line, cell 0 and hold replica
-xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline
+* line and its conditioning pair
+xline ref refh pdn vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline
 
 * loop
 xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd

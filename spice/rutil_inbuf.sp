@@ -1,11 +1,11 @@
-* Rutil input buffer: receiver and matched branches to the line, the hold replica, fallback and divider
+* Rutil input buffer: receiver and matched branches to the line, the hold path, fallback and divider
 .subckt rutil_inbuf in ref refh reff refd vdd vss
 
 * receiver
 N1 x in vss vss nmos_lvt l=20n nfin=2       $ the 50 Ohm source sees about 0.3 fF
 N2 x in vdd vdd pmos_lvt l=20n nfin=4
 
-* ref and refh: identical branches into cell 0 and its hold replica
+* ref and refh: identical branches into the twin conditioners
 N3 ref x vss vss nmos_lvt l=20n nfin=1
 N4 ref x vdd vdd pmos_lvt l=20n nfin=2
 N5 refh x vss vss nmos_lvt l=20n nfin=1

@@ -184,9 +184,6 @@ class HeldDelay(unittest.TestCase):
         self.assertAlmostEqual(dline.drift(rows_of([500.0, 100.0, 100.03, 100.01])) / PS, 0.03)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class CellSpread(unittest.TestCase):
     """The seeds' cell sigma: the root mean of the ten cells' sample variances, and its share of a tenth of T."""
@@ -215,3 +212,46 @@ class CellSpread(unittest.TestCase):
         cells[1, 2] = np.nan
         with self.assertRaises(measure.MeasureError):
             dline.cell_spread(cells, 312.5 * PS)
+
+
+class BufferedDelays(unittest.TestCase):
+    """Cell delays between the line's nodes and each tap buffer's delay, from one edge through the line."""
+
+    def taps_and_nodes(self):
+        # nodes every 31 ps from 100 ps, buffers of 10 ps except tap 3's 13 ps; earlier edges a period back
+        nodes = 100e-12 + 31e-12 * np.arange(11)
+        buffers = np.full(11, 10e-12)
+        buffers[3] = 13e-12
+        taps = nodes + buffers
+        return taps, [np.array([node - 312.5e-12, node]) for node in nodes], buffers
+
+    def test_known_answer(self):
+        taps, nodes, buffers = self.taps_and_nodes()
+        cells, found = dline.buffered_delays(taps, nodes)
+        np.testing.assert_allclose(cells, np.full(10, 31e-12), atol=1e-18)
+        np.testing.assert_allclose(found, buffers, atol=1e-18)
+
+    def test_a_later_node_edge_is_not_taken(self):
+        taps, nodes, buffers = self.taps_and_nodes()
+        nodes[5] = np.append(nodes[5], taps[5] + 2e-12)
+        _, found = dline.buffered_delays(taps, nodes)
+        self.assertAlmostEqual(found[5], buffers[5], delta=1e-18)
+
+    def test_a_node_with_no_edge_ahead_or_a_missing_node_fails(self):
+        taps, nodes, _ = self.taps_and_nodes()
+        broken = list(nodes)
+        broken[4] = np.array([taps[4] + 1e-12])
+        with self.assertRaises(measure.MeasureError):
+            dline.buffered_delays(taps, broken)
+        with self.assertRaises(measure.MeasureError):
+            dline.buffered_delays(taps, nodes[:-1])
+
+    def test_a_node_edge_a_cell_back_fails(self):
+        taps, nodes, _ = self.taps_and_nodes()
+        nodes[6] = nodes[6] - 31e-12
+        with self.assertRaises(measure.MeasureError):
+            dline.buffered_delays(taps, nodes)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -33,6 +33,6 @@ def open_line():
     return ("xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf\n"
             "xbias pdn ibcp ibdl rdy vdd vss rutil_bias\n"
             "xvcbias vctrl ibdl pdn vcn vcp ipump vdd vss rutil_vcbias\n"
-            "xline ref refh vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
+            "xline ref refh pdn vcn vcp b0 b1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 hold vdd vss rutil_dline\n"
             "xpfd ph0 ph10 en up upb dn dnb vdd vss rutil_pfd\n"
             "xcp up upb dn dnb en preset ibcp ipump vctrl vdd vss rutil_cp\n")
