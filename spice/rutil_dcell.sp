@@ -1,5 +1,5 @@
 * Rutil delay cell: a slow starved stage into mid, a fast starved stage out, bands switched on mid
-.subckt rutil_dcell in out vcn vcp b0 b1 vdd vss
+.subckt rutil_dcell in out vcn vcp b0 b1 pdn vdd vss
 
 * first stage: sets the delay, so its input edge is sharp and its own ramp is slow
 N1 mid in sn1 vss nmos_lvt l=20n nfin=2
@@ -43,4 +43,9 @@ N28 sn2 vcn vss vss nmos_lvt l=20n nfin=4
 N29 sp2 vcp vdd vdd pmos_lvt l=20n nfin=4
 N30 sp2 vcp vdd vdd pmos_lvt l=20n nfin=4
 N31 sp2 vcp vdd vdd pmos_lvt l=20n nfin=4
+
+* power-down
+* The starvers are off in power-down, so nothing else holds the cell: out would drift by leakage into the tap
+* buffer's switching point and toggle it long after the line stopped.
+N32 out pdn vss vss nmos_lvt l=20n nfin=1
 .ends

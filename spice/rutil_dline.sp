@@ -6,16 +6,16 @@ xcond0 ref c0 pdn vdd vss rutil_cond
 xcondh refh ch pdn vdd vss rutil_cond
 
 * line
-xc1 c0 c1 vcn vcp b0 b1 vdd vss rutil_dcell
-xc2 c1 c2 vcn vcp b0 b1 vdd vss rutil_dcell
-xc3 c2 c3 vcn vcp b0 b1 vdd vss rutil_dcell
-xc4 c3 c4 vcn vcp b0 b1 vdd vss rutil_dcell
-xc5 c4 c5 vcn vcp b0 b1 vdd vss rutil_dcell
-xc6 c5 c6 vcn vcp b0 b1 vdd vss rutil_dcell
-xc7 c6 c7 vcn vcp b0 b1 vdd vss rutil_dcell
-xc8 c7 c8 vcn vcp b0 b1 vdd vss rutil_dcell
-xc9 c8 c9 vcn vcp b0 b1 vdd vss rutil_dcell
-xc10 c9 c10 vcn vcp b0 b1 vdd vss rutil_dcell
+xc1 c0 c1 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc2 c1 c2 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc3 c2 c3 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc4 c3 c4 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc5 c4 c5 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc6 c5 c6 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc7 c6 c7 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc8 c7 c8 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc9 c8 c9 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xc10 c9 c10 vcn vcp b0 b1 pdn vdd vss rutil_dcell
 
 * tap buffers
 xt0 c0 ph0 vdd vss rutil_tapbuf
@@ -32,6 +32,6 @@ xt10 c10 ph10 vdd vss rutil_tapbuf
 xth ch hold vdd vss rutil_tapbuf
 
 * cell inputs as the loads of the last cell and the hold twin, so that c10 and ch drive what c0 drives
-xd10 c10 d10 vcn vcp b0 b1 vdd vss rutil_dcell
-xdh ch dh vcn vcp b0 b1 vdd vss rutil_dcell
+xd10 c10 d10 vcn vcp b0 b1 pdn vdd vss rutil_dcell
+xdh ch dh vcn vcp b0 b1 pdn vdd vss rutil_dcell
 .ends
