@@ -17,11 +17,18 @@ SEED = 1001
 FREQUENCIES_GHZ = (1.6, 3.2)
 STEPS_PER_CYCLE = 200
 
-# The select latches in the first input high phase; the output is measured from a period after that.
-RUN_CYCLES = 8.6
+# The select latches in the first input high phase, but the powered-down line takes a while after the uic start to
+# come to rest (at ss ph1 rose once at 1.8 ns while the cells' outputs were not yet held in power-down), so the
+# output and supply are measured from SETTLE_TIME on, and any edge of ph0, ph1 or hold or any line node between the
+# rails in that window fails the bench.
+SETTLE_TIME = 2.5e-9
+RUN_CYCLES = 7.6
 MEASURED_CYCLES = 5
+DRIFT_CYCLES = 4
 
-PROBES = ["clk_in", "clk_out", "reff", "trk", "select", "ph0", "hold", "idd"]
+LINE_TAPS = ["ph0", "ph1", "hold"]
+LINE_NODES = [f"c{k}" for k in range(1, 11)]
+PROBES = ["clk_in", "clk_out", "reff", "trk", "select", *LINE_TAPS, "idd", *LINE_NODES]
 
 
 def tag_of(frequency_ghz):
@@ -82,6 +89,48 @@ def mean_current(time, current, start, end):
     return float(-np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def line_edges(time, waves, start, end, level):
+    """Edges of ph0, ph1 and hold, both ways, in [start, end]."""
+    return sum(int(np.count_nonzero((edges >= start) & (edges <= end)))
+               for net in LINE_TAPS for rising in (True, False)
+               for edges in [measure.crossings(time, waves[net], level, rising)])
+
+
+def floating_nodes(time, waves, start, end, vdd):
+    """Line nodes c1 to c10 that lie between 10 % and 90 % of the supply anywhere in [start, end]. A powered-down
+    cell drives neither way, so such a node sits where leakage has taken it and the tap buffer on it conducts."""
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise measure.MeasureError("no samples in the measured cycles")
+    return sum(int(np.any((waves[node][inside] > 0.1 * vdd) & (waves[node][inside] < 0.9 * vdd)))
+               for node in LINE_NODES)
+
+
+def current_drift(time, current, first, period, cycles):
+    """Mean current over the last DRIFT_CYCLES of cycles whole cycles from first, less that over the first
+    DRIFT_CYCLES. Both spans hold one divider cycle, so the divider's own pattern cancels."""
+    if cycles < DRIFT_CYCLES:
+        raise measure.MeasureError(f"{cycles} cycles measured, {DRIFT_CYCLES} needed for the current's drift")
+    early = mean_current(time, current, first, first + DRIFT_CYCLES * period)
+    late = mean_current(time, current, first + (cycles - DRIFT_CYCLES) * period, first + cycles * period)
+    return late - early
+
+
+def check_settled(found, floating=None):
+    """Fails, naming every frequency, where the line moved in the measured window or a line node was left
+    between the rails there."""
+    moved = {tag: edges for tag, edges in found.items() if edges != 0}
+    if moved:
+        listed = ", ".join(f"{edges} at {tag}" for tag, edges in moved.items())
+        raise measure.MeasureError(f"the powered-down line has edges of ph0, ph1 or hold in the measured window "
+                                   f"({listed}), so it has not settled by {SETTLE_TIME * 1e9:g} ns")
+    loose = {tag: count for tag, count in (floating or {}).items() if count != 0}
+    if loose:
+        listed = ", ".join(f"{count} at {tag}" for tag, count in loose.items())
+        raise measure.MeasureError(f"line nodes between the rails in the measured window ({listed}): the powered-down "
+                                   f"line is not held")
+
+
 def worst_duty(duties):
     """(key, duty in %) of the duty furthest from 50 %; the first key given wins a tie."""
     if not duties:
@@ -90,24 +139,22 @@ def worst_duty(duties):
     return key, duties[key]
 
 
-def figures(waves, period, vdd):
-    """Figures of one run from its waveforms, all in the row's units."""
+def figures(waves, period, vdd, settle=SETTLE_TIME):
+    """Figures of one run from its waveforms, all in the row's units, over the whole cycles from settle on."""
     time, half = waves["time"], vdd / 2
     switched = select_time(time, waves["select"], half)
     in_rises = measure.crossings(time, waves["clk_in"], half)
     in_falls = measure.crossings(time, waves["clk_in"], half, rising=False)
     out_rises = measure.crossings(time, waves["clk_out"], half)
     out_falls = measure.crossings(time, waves["clk_out"], half, rising=False)
-    start = switched + period
+    start = max(switched + period, settle)
     widths, rise_delays, fall_delays = fallback_cycles(in_rises, in_falls, out_rises, out_falls, period, start)
     if widths.size < MEASURED_CYCLES:
-        raise measure.MeasureError(f"only {widths.size} whole cycles after the select settled, "
+        raise measure.MeasureError(f"only {widths.size} whole cycles after the select and the line settled, "
                                    f"{MEASURED_CYCLES} needed")
     first = in_falls[in_falls >= start][0]
     end = first + widths.size * period
     current = mean_current(time, waves["idd"], first, end)
-    line_edges = sum(np.count_nonzero(measure.crossings(time, waves[net], half, rising) > start)
-                     for net in ("ph0", "hold") for rising in (True, False))
     return {
         "duty_pct": 100 * float(np.mean(widths)) / period,
         "duty_spread_pct": 100 * float(np.ptp(widths)) / period,
@@ -115,7 +162,10 @@ def figures(waves, period, vdd):
         "fall_delay_ps": 1e12 * float(np.mean(fall_delays)),
         "power_mw": 1e3 * current * vdd,
         "idd_ua": 1e6 * current,
-        "line_edges": int(line_edges),
+        "idd_drift_ua": 1e6 * current_drift(time, waves["idd"], first, period, widths.size),
+        "line_edges": line_edges(time, waves, first, end, half),
+        "line_floating": floating_nodes(time, waves, first, end, vdd),
+        "window_ns": 1e9 * float(first),
         "select_ns": 1e9 * switched,
         "cycles": int(widths.size),
     }
@@ -127,7 +177,7 @@ def run(corner, frequency_ghz, step=None):
     """(figures, CPU seconds) of the deck at one frequency, with the bench's seed."""
     period = 1e-9 / frequency_ghz
     step = step or line.step_for(period, STEPS_PER_CYCLE)
-    parameters = {"period": period, "tstep": step, "tstop": RUN_CYCLES * period}
+    parameters = {"period": period, "tstep": step, "tstop": SETTLE_TIME + RUN_CYCLES * period}
     result = sim.run_deck(f"fallback_{corner.name}_{tag_of(frequency_ghz)}", DECK, corner, parameters, seed=SEED)
     waves = measure.read_wrdata(result.folder / "fallback.dat", PROBES)
     found = figures(waves, period, corner.vdd)
@@ -190,6 +240,8 @@ def main():
         show("duty_fin_ghz", worst)
         show("power_mw", max(outcomes[frequency_ghz][0]["power_mw"] for frequency_ghz in fins))
     show("cpu_s", sim.spent["cpu_seconds"])
+    check_settled({tag_of(frequency_ghz): outcomes[frequency_ghz][0]["line_edges"] for frequency_ghz in fins},
+                  {tag_of(frequency_ghz): outcomes[frequency_ghz][0]["line_floating"] for frequency_ghz in fins})
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 .include ../build/bench/corner.inc
 .include ../build/bench/cells.inc
 
-.param period=312.5p tstep=1.5625p tstop=3n
+.param period=312.5p tstep=1.5625p tstop=5n
 
 * supplies; codes run from their own supply so that vdd carries the block alone
 vdd vdd 0 {vdd}
@@ -52,6 +52,7 @@ cload clk_out 0 20f
 .control
 run
 wrdata fallback.dat v(clk_in) v(clk_out) v(xrutil.reff) v(xrutil.trk) v(xrutil.xoutbuf.m) v(xrutil.ph0)
-+ v(xrutil.hold) i(vdd)
++ v(xrutil.ph1) v(xrutil.hold) i(vdd) v(xrutil.xline.c1) v(xrutil.xline.c2) v(xrutil.xline.c3) v(xrutil.xline.c4)
++ v(xrutil.xline.c5) v(xrutil.xline.c6) v(xrutil.xline.c7) v(xrutil.xline.c8) v(xrutil.xline.c9) v(xrutil.xline.c10)
 .endc
 .end

@@ -132,37 +132,84 @@ class MeanCurrent(unittest.TestCase):
 
 class FallbackFigures(unittest.TestCase):
     """The whole measure on sampled waves: the select rises at 150 ps, the output then carries the inverted input
-    with 50 ps to its rise and 60 ps to its fall."""
+    with 50 ps to its rise and 60 ps to its fall. Hold rises once at 200 ps, ahead of any window, and the line's
+    nodes sit at the rails."""
 
     def waves(self, out_rises=None):
         time = (np.arange(0, 4000) + 0.5) * PS
         in_rises, in_falls = periodic(100 * PS, 10), periodic(300 * PS, 10)
         out_rises = in_falls + 50 * PS if out_rises is None else out_rises
         flat = np.zeros_like(time)
-        return {"time": time, "clk_in": wave(time, in_rises, in_falls),
-                "clk_out": wave(time, out_rises, in_rises + 60 * PS), "reff": flat, "trk": flat,
-                "select": wave(time, ps(150), []), "ph0": flat, "hold": wave(time, ps(200), []),
-                "idd": np.full_like(time, -120e-6)}
+        waves = {"time": time, "clk_in": wave(time, in_rises, in_falls),
+                 "clk_out": wave(time, out_rises, in_rises + 60 * PS), "reff": flat, "trk": flat,
+                 "select": wave(time, ps(150), []), "ph0": flat, "ph1": flat, "hold": wave(time, ps(200), []),
+                 "idd": np.full_like(time, -120e-6)}
+        waves.update({node: flat + (VDD if int(node[1:]) % 2 else 0) for node in fallback.LINE_NODES})
+        return waves
 
     def test_known_answer(self):
-        found = fallback.figures(self.waves(), PERIOD, VDD)
+        found = fallback.figures(self.waves(), PERIOD, VDD, settle=0)
         assert_allclose(found["duty_pct"], 52.5, atol=0.01)
         assert_allclose(found["rise_delay_ps"], 50, atol=0.01)
         assert_allclose(found["fall_delay_ps"], 60, atol=0.01)
         assert_allclose(found["idd_ua"], 120, rtol=1e-6)
         assert_allclose(found["power_mw"], 0.084, rtol=1e-6)
+        assert_allclose(found["idd_drift_ua"], 0, atol=1e-6)
+        assert_allclose(found["window_ns"], 0.7, atol=1e-6)
         self.assertEqual(found["line_edges"], 0)
+        self.assertEqual(found["line_floating"], 0)
         self.assertEqual(found["cycles"], 8)
+
+    def test_settle_moves_the_window(self):
+        found = fallback.figures(self.waves(), PERIOD, VDD, settle=1000 * PS)
+        assert_allclose(found["window_ns"], 1.1, atol=1e-6)
+        self.assertEqual(found["cycles"], 7)
+
+    def test_line_edges_in_the_window(self):
+        waves = self.waves()
+        waves["ph1"] = wave(waves["time"], ps(2000), [])
+        waves["ph0"] = wave(waves["time"], ps(900), ps(1000))
+        self.assertEqual(fallback.figures(waves, PERIOD, VDD, settle=0)["line_edges"], 3)
+        self.assertEqual(fallback.figures(waves, PERIOD, VDD, settle=1000 * PS)["line_edges"], 1)
+
+    def test_floating_node(self):
+        waves = self.waves()
+        waves["c3"] = np.full_like(waves["time"], 0.3 * VDD)
+        waves["c8"] = np.where(waves["time"] < 300 * PS, 0.5 * VDD, VDD)
+        self.assertEqual(fallback.figures(waves, PERIOD, VDD, settle=0)["line_floating"], 1)
+        waves["c8"] = np.where(waves["time"] < 3000 * PS, VDD, 0.5 * VDD)
+        self.assertEqual(fallback.figures(waves, PERIOD, VDD, settle=0)["line_floating"], 2)
+
+    def test_current_drift_both_ways(self):
+        waves = self.waves()
+        late = waves["time"] >= 2300 * PS
+        waves["idd"] = np.where(late, -140e-6, -100e-6)
+        assert_allclose(fallback.figures(waves, PERIOD, VDD, settle=0)["idd_drift_ua"], 40, atol=0.01)
+        waves["idd"] = np.where(late, -100e-6, -140e-6)
+        assert_allclose(fallback.figures(waves, PERIOD, VDD, settle=0)["idd_drift_ua"], -40, atol=0.01)
+
+    def test_drift_needs_its_cycles(self):
+        time = np.arange(0, 4000) * PS
+        with self.assertRaises(Error):
+            fallback.current_drift(time, np.zeros_like(time), 700 * PS, PERIOD, fallback.DRIFT_CYCLES - 1)
 
     def test_missing_output_edge(self):
         rises = np.delete(periodic(350 * PS, 10), 5)
         with self.assertRaises(Error):
-            fallback.figures(self.waves(rises), PERIOD, VDD)
+            fallback.figures(self.waves(rises), PERIOD, VDD, settle=0)
 
     def test_too_few_cycles(self):
         waves = {name: values[:1500] for name, values in self.waves().items()}
         with self.assertRaisesRegex(Error, "whole cycles"):
-            fallback.figures(waves, PERIOD, VDD)
+            fallback.figures(waves, PERIOD, VDD, settle=0)
+        with self.assertRaisesRegex(Error, "whole cycles"):
+            fallback.figures(self.waves(), PERIOD, VDD, settle=2000 * PS)
+
+    def test_missing_line_probe(self):
+        waves = self.waves()
+        del waves["ph1"]
+        with self.assertRaises(KeyError):
+            fallback.figures(waves, PERIOD, VDD, settle=0)
 
     def test_garbled_and_short_files(self):
         for name in ("fallback_columns.dat", "fallback_garbled.dat"):
@@ -170,6 +217,22 @@ class FallbackFigures(unittest.TestCase):
                 fallback.measure.read_wrdata(CASES / name, fallback.PROBES)
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(Error):
             fallback.measure.read_wrdata(Path(folder) / "fallback.dat", fallback.PROBES)
+
+
+class CheckSettled(unittest.TestCase):
+    def test_quiet_line_passes(self):
+        fallback.check_settled({"1p6": 0, "3p2": 0})
+
+    def test_edges_fail_at_either_frequency(self):
+        with self.assertRaisesRegex(Error, "2 at 3p2"):
+            fallback.check_settled({"1p6": 0, "3p2": 2})
+        with self.assertRaisesRegex(Error, "3 at 1p6"):
+            fallback.check_settled({"1p6": 3, "3p2": 0})
+
+    def test_a_node_between_the_rails_fails(self):
+        fallback.check_settled({"1p6": 0, "3p2": 0}, {"1p6": 0, "3p2": 0})
+        with self.assertRaisesRegex(Error, "4 at 3p2"):
+            fallback.check_settled({"1p6": 0, "3p2": 0}, {"1p6": 0, "3p2": 4})
 
 
 class Frequencies(unittest.TestCase):
