@@ -48,7 +48,6 @@ CLOCK_EDGE = 37.5e-12
 
 # run plan
 SETTLE_CYCLES = 3
-TAIL_CYCLES = 2
 PLATEAU_LAGS = 3
 FULL_KICKS = 20
 MOST_KICKS = 50
@@ -58,21 +57,21 @@ FEW_KICKS = 8
 START_MARGIN = 5e-12
 END_MARGIN = 5e-12
 STARTUP_POINTS = 12
-# The bias core's run starts this many periods ahead of the reference run's last hold edge.
-CORE_RESTART = 0.75
-# vcn and vcp move the replica cell's starved stages, and they keep a kick's charge for up to about 200 ps.
-GATE_LEAD = 200e-12
+# Nets off the hold path move the hold edge by a femtosecond or less a kick. On the same time points, Newton's
+# default tolerance now and then leaves two runs' hold edges 0.22 fs apart, with a kick of 2.5e-6 fC as with none.
+# Their restarts converge 100 times tighter, with trtol raised as much so that the time steps stay where they were:
+# vcp then gave -1.07 to -1.11 fs per 0.12 fC from 1.2e-4 to 0.06 fC.
+FINE_OPTIONS = "reltol=1e-5 trtol=700"
 
 # checks
 LINEARITY_TOLERANCE = 0.1
 WINDOW_END_SHARE = 0.15
 LARGEST_SHIFT = 1.5e-12
-TAIL_SHARE = 0.05
 MINOR_SHARE_PCT = 1.0
 # FEW_KICKS kicks read a net's share up to a quarter low (outbuf_y1 0.42 against 0.55 % at 1.6 GHz), so a net
 # keeps them only under half the limit.
 SCREEN_GUARD_PCT = 0.5
-STEP_CHECK_NODES = ("replica_mid", "rst", "clk_out", "vcn")
+STEP_CHECK_NODES = ("cond_x", "rst", "clk_out", "vcn")
 
 # A kick on the hold path reaches the hold edge through these cells alone: the line and the select retimer take
 # part through the tap mux's set and the load on trk. Its restarts simulate them and every device on a net that
@@ -83,7 +82,7 @@ HOLD_PATH = ("xrutil.xinbuf.", "xrutil.xline.", "xrutil.xtapmux.", "xrutil.xsels
              "xrutil.xcomb.", "xrutil.xoutbuf.")
 # vcn, vcp, the bias core and vctrl add the bias, the control bias and the pump with its capacitor, and the divider
 # and clock detector, whose four-cycle states a net held with the reference run's last period would miss (4 fs off
-# in the bias core's run). The PFD, the window sampler, the vctrl monitor and the code buffers stay held.
+# over a run of many cycles). The PFD, the window sampler, the vctrl monitor and the code buffers stay held.
 BIAS_PATH = HOLD_PATH + ("xrutil.xbias.", "xrutil.xvcbias.", "xrutil.xcp.", "xrutil.xdiv4.", "xrutil.xclkdet.")
 # a held net that moves less than this over the run is held at a constant level
 QUIET_VOLTS = 20e-6
@@ -91,13 +90,11 @@ QUIET_VOLTS = 20e-6
 
 @dataclass
 class Node:
-    """A kicked net of the transient deck. fast: a net of the hold path, kicked across its own edge; gate: vcn or
-    vcp, kicked across the replica cell's edges; cycle: a net kicked across the whole cycle from restarts that run
-    on through the next hold edge; core: a net of the bias core, kicked across the whole cycle in one run with the
-    edges after each kick; pump: vctrl. rising: the direction of the net's edge on the way to the hold edge. edge:
-    the net whose edge places the window, the net itself by default. until: the net whose edge ends the window,
-    the next one by default. lead: extra window ahead of the edge for a net that keeps its charge a while. charge:
-    kick charge in C."""
+    """A kicked net of the transient deck. fast: a net of the hold path, kicked across its own edge; cycle: a net off
+    the hold path, kicked across the whole cycle from restarts that run on through the next hold edge; pump: vctrl,
+    whose kick stays on the loop capacitor. rising: the direction of the net's edge on the way to the hold edge.
+    until: the net whose edge ends the window, the next one by default. lead: extra window ahead of the edge for a
+    net that keeps its charge a while. charge: kick charge in C."""
     label: str
     net: str
     kind: str
@@ -105,16 +102,15 @@ class Node:
     rising: bool = True
     until: str = ""
     lead: float = 0.0
-    edge: str = ""
 
     @property
     def windowed(self):
-        return self.kind in ("fast", "gate", "cycle")
+        return self.kind in ("fast", "cycle")
 
     @property
     def edges(self):
         """Hold edges measured in each restart."""
-        return 2 if self.kind == "cycle" else 1
+        return {"cycle": 2, "pump": 1 + PLATEAU_LAGS}.get(self.kind, 1)
 
     @property
     def cells(self):
@@ -122,17 +118,22 @@ class Node:
         return HOLD_PATH if self.kind == "fast" else BIAS_PATH
 
 
-# Kick charges give a quarter to one picosecond at the most sensitive moment at ss. The bias core's nets sit in weak
-# inversion, where 0.3 fC on nb gave 1.6 to 1.8 times the shift for twice the charge, so their kicks are smaller,
-# and so is the one on the combiner's latch node lt (2.2 times at 0.066 fC). nb stays that far from linear down to
-# 0.006 fC at 3.2 GHz, where its shift is a few femtoseconds, half of it on the next hold edge: it is kicked with
-# 2.5 aC from restarts, which resolve that, and not in the core's run. hold keeps 40 % of its sensitivity past
-# rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does.
+# Kick charges give a quarter to one picosecond at the most sensitive moment at ss on the hold path, where the
+# combiner's latch node lt takes a smaller one (2.2 times the shift for twice the charge at 0.066 fC). hold keeps
+# 40 % of its sensitivity past rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does.
+#
+# Nothing starved lies on the hold path, so the nets off it reach the hold edge through two weak ways: the load of
+# the dummy cell on ch, and the line's falling edge into set, which meets rst's rise at the combiner at the 50 %
+# code. At ss and 1.6 GHz, 0.12 fC on vcp anywhere from 140 to 420 ps ahead of the hold edge moved it by about 1 fs
+# (and set's fall by about 2 ps), so these nets are kicked across the whole cycle. That way saturates within a few
+# picoseconds of set's shift: twice 0.12 fC on vcp gave 1.75 times the shift, twice 0.02 fC on pb 1.67 times, twice
+# 0.05 fC on ibdl 1.79 times and twice 0.5 fC on vctrl 1.73 times, 300 ps ahead. The charges below gave 1.9 to 2
+# times there (vcn at 95 ps ahead, on the dummy cell's load), for shifts of 0.01 to 1 fs.
 NODES = [
     Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.027e-15, rising=False),
     Node("refh", "xrutil.refh", "fast", 0.02e-15),
-    Node("replica_mid", "xrutil.xline.xch.mid", "fast", 0.009e-15, rising=False, lead=10e-12),
-    Node("replica_out", "xrutil.xline.ch", "fast", 0.025e-15),
+    Node("cond_x", "xrutil.xline.xcondh.x", "fast", 0.03e-15, rising=False),
+    Node("cond_out", "xrutil.xline.ch", "fast", 0.04e-15),
     Node("tapbuf_mid", "xrutil.xline.xth.mid", "fast", 0.015e-15, rising=False),
     Node("hold", "xrutil.hold", "fast", 0.045e-15, until="comb_rpn"),
     Node("rst", "xrutil.rst", "fast", 0.026e-15, until="comb_rpn"),
@@ -146,22 +147,21 @@ NODES = [
     Node("outbuf_y2", "xrutil.xoutbuf.y2", "fast", 0.07e-15, rising=False),
     Node("outbuf_y3", "xrutil.xoutbuf.y3", "fast", 0.12e-15),
     Node("clk_out", "clk_out", "fast", 0.15e-15, rising=False, lead=50e-12),
-    Node("vcn", "xrutil.vcn", "gate", 0.1e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
-    Node("vcp", "xrutil.vcp", "gate", 0.12e-15, edge="replica_mid", until="tapbuf_mid", lead=GATE_LEAD),
-    Node("bias_nb", "xrutil.xbias.nb", "cycle", 0.0025e-15),
-    Node("bias_pb", "xrutil.xbias.pb", "core", 0.02e-15),
-    Node("ibdl", "xrutil.ibdl", "core", 0.05e-15),
-    Node("vctrl", "xrutil.vctrl", "pump", 0.5e-15),
+    Node("vcn", "xrutil.vcn", "cycle", 0.1e-15),
+    Node("vcp", "xrutil.vcp", "cycle", 0.03e-15),
+    Node("bias_nb", "xrutil.xbias.nb", "cycle", 0.0015e-15),
+    Node("bias_pb", "xrutil.xbias.pb", "cycle", 0.005e-15),
+    Node("ibdl", "xrutil.ibdl", "cycle", 0.01e-15),
+    Node("vctrl", "xrutil.vctrl", "pump", 0.1e-15),
 ]
 BY_LABEL = {node.label: node for node in NODES}
 
 # every net but vctrl, whose plateau plan has no kick count
 KICKED = [node.label for node in NODES if node.kind != "pump"]
 # A net kicked across the whole cycle runs every restart on through the next hold edge, so its full sweep is dear
-# (bias_nb at 1.6 GHz, 0.27 % of the variance, cost 120 s more than with FEW_KICKS kicks). Such a net gets
-# FEW_KICKS kicks first, and its full sweep only where its share from those reaches SCREEN_GUARD_PCT. The same
-# screen on every net cost 1816 s against 1444 s for full kicks everywhere, since most nets come out above the
-# guard and their screen is lost.
+# (bias_nb at 1.6 GHz cost 120 s more than with FEW_KICKS kicks). Such a net gets FEW_KICKS kicks first, and its
+# full sweep only where its share from those reaches SCREEN_GUARD_PCT. The same screen on every net cost 1816 s
+# against 1444 s for full kicks everywhere, since most nets come out above the guard and their screen is lost.
 SCREENED = [node.label for node in NODES if node.kind == "cycle"]
 
 
@@ -428,64 +428,6 @@ def window_control(step, stop, kicks):
     return "\n".join(lines + [".endc"]) + "\n"
 
 
-# ---------------------------------------------------------------- kick plan
-
-@dataclass
-class Slot:
-    """One cycle of the bias core's run: a kick (node, time before the hold edge, charge, kick spacing), a
-    reference cycle with no kick in reach, or a cycle that carries a kick's later response."""
-    kind: str
-    node: str = ""
-    before: float = 0.0
-    charge: float = 0.0
-    width: float = 0.0
-    group: str = ""
-
-
-def core_slots(node, before, spacing):
-    """Kicks in consecutive cycles across the whole period, then cycles for the last kick's later response, since
-    the bias core rings on for a cycle or two."""
-    slots = [Slot("kick", node.label, moment, node.charge, spacing, "sweep") for moment in before]
-    return slots + [Slot("tail", node.label, group="sweep") for _ in range(TAIL_CYCLES)]
-
-
-def pump_slots(node, before, spacing):
-    """A kick on vctrl and the edges after it, then one of twice the charge. Its shift stays, so this comes last."""
-    slots = [Slot("kick", node.label, before, node.charge, spacing, "single")]
-    slots += [Slot("tail", node.label, group="single") for _ in range(PLATEAU_LAGS)]
-    slots += [Slot("kick", node.label, before, 2 * node.charge, spacing, "double")]
-    return slots + [Slot("tail", node.label, group="double") for _ in range(PLATEAU_LAGS)]
-
-
-def core_plan(nodes, period, kicks):
-    """The bias core's run: a reference cycle, each core node's sweep with a reference cycle after it, and the pump's
-    plan last, where nodes include it. kicks: {label: kick count}."""
-    slots = [Slot("reference")]
-    for node in nodes:
-        if node.kind == "core":
-            before, spacing = cycle_kicks(period, kicks[node.label])
-            slots += core_slots(node, before, spacing) + [Slot("reference")]
-    for node in nodes:
-        if node.kind == "pump":
-            before, spacing = cycle_kicks(period)
-            slots += pump_slots(node, before[-1], spacing)
-    return slots
-
-
-def kick_sources(slots, first_edge, period):
-    """Behavioural current sources, one a node, with a Gaussian pulse of the slot's charge in each kicked cycle,
-    its sigma PULSE_WIDTH of the kick spacing, so that the pulses of a sweep add up to a flat current."""
-    terms = {}
-    for cycle, slot in enumerate(slots):
-        if slot.kind != "kick":
-            continue
-        centre = first_edge + cycle * period - slot.before
-        sigma = PULSE_WIDTH * slot.width
-        terms.setdefault(slot.node, []).append(
-            f"{slot.charge / (sigma * np.sqrt(np.pi)):.6g}*exp(-((time-{centre:.12g})/{sigma:.6g})^2)")
-    return "".join(f"bkick_{label} 0 {BY_LABEL[label].net} i={'+'.join(parts)}\n" for label, parts in terms.items())
-
-
 # ---------------------------------------------------------------- shifts
 
 def hold_edges(time, clk_out, vdd, first_edge, period, cycles):
@@ -503,29 +445,17 @@ def hold_edges(time, clk_out, vdd, first_edge, period, cycles):
     return np.array(found)
 
 
-def shifts(edges, slots, first_edge, period):
-    """Each slot's hold-edge shift against the reference cycles, which are interpolated linearly over the run to
-    take out a slow drift of the held loop."""
-    phase = edges - first_edge - np.arange(len(slots)) * period
-    reference = np.array([index for index, slot in enumerate(slots) if slot.kind == "reference"])
-    if reference.size < 2:
-        raise measure.MeasureError("fewer than two reference cycles in a kick run")
-    return phase - np.interp(np.arange(len(slots)), reference, phase[reference]), np.ptp(phase[reference])
-
-
 @dataclass
 class Response:
     """What the kicks on one node gave: the sensitivities (s/C, kicks by edges), the time each kick stands for (s),
-    the lasting shift (s/C), the twice-charge kick's shift against a single kick's, the largest shift (s), the
-    larger of the window's end sensitivities as a share of the largest, and the share of a kick's shift that the
-    next hold edge keeps."""
+    the lasting shift (s/C), the twice-charge kick's shift against a single kick's, the largest shift (s), and the
+    larger of the window's end sensitivities as a share of the largest."""
     response: np.ndarray
     weight: np.ndarray
     plateau: float
     linearity: float
     peak: float
     ends: float = 0.0
-    tail: float = 0.0
 
 
 def window_response(node, before, spacing, shift):
@@ -542,34 +472,19 @@ def window_response(node, before, spacing, shift):
     return Response(values, np.full(values.shape[0], spacing), 0.0, np.nan, largest * node.charge, ends)
 
 
-def core_response(node, slots, shift):
-    """A core node's sensitivities from its sweep: every kick's edge, and the later edges of the last kick, since
-    every earlier kick's later edge falls in the next kick's cycle."""
-    own = [(slot, value) for slot, value in zip(slots, shift) if slot.node == node.label and slot.group == "sweep"]
-    values = np.array([value for slot, value in own if slot.kind == "kick"]) / node.charge
-    tail = [value / node.charge for slot, value in own if slot.kind == "tail"]
-    weight = np.array([slot.width for slot, _ in own if slot.kind == "kick"])
-    if values.size < 2 or len(tail) != TAIL_CYCLES:
-        raise measure.MeasureError(f"{node.label}: {values.size} kicks and {len(tail)} later edges in its sweep")
-    response = np.zeros((values.size, 1 + len(tail)))
-    response[:, 0], response[-1, 1:] = values, tail
-    return Response(response, weight, 0.0, np.nan, float(np.max(np.abs(values)) * node.charge))
-
-
-def pump_response(node, slots, shift, period):
+def pump_response(node, edges, period):
     """vctrl keeps a kick's charge, so its edges settle to a lasting shift: the mean of the edges after the first.
-    A second kick of twice the charge must add twice that."""
-    own = [(slot, value) for slot, value in zip(slots, shift) if slot.node == node.label]
-    single = np.array([value for slot, value in own if slot.group == "single"])
-    double = np.array([value for slot, value in own if slot.group == "double"])
-    if single.size < 2 or double.size < 2:
-        raise measure.MeasureError(f"{node.label}: the plan lacks the edges after its kicks")
+    edges: the hold edges (runs by edges) of a zero-charge run, a kick and one of twice the charge, whose lasting
+    shift must be twice the kick's."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 2 or edges.shape[0] != 3 or edges.shape[1] < 2:
+        raise measure.MeasureError(f"{node.label}: {edges.shape} hold edges, not 3 runs of 2 or more")
+    single, double = edges[1] - edges[0], edges[2] - edges[0]
     lasting = float(np.mean(single[1:]))
     if lasting == 0:
         raise measure.MeasureError(f"{node.label}: the kick left no lasting shift")
-    added = float(np.mean(double[1:])) - lasting
-    return Response(single[None, :] / node.charge, np.array([period]), lasting / node.charge, added / lasting,
-                    float(np.max(np.abs(single))))
+    return Response(single[None, :] / node.charge, np.array([period]), lasting / node.charge,
+                    float(np.mean(double[1:])) / lasting, float(np.max(np.abs(single))))
 
 
 def peak_kick(response):
@@ -615,13 +530,13 @@ def deck_text(setup, cycles, step=None):
     return text[:place.start()] + setup.table.initial(setup.vlock, "xrutil.") + text[place.start():]
 
 
-def restart_text(setup, index, stop, extra, control, step=None):
+def restart_text(setup, index, stop, extra, control, step=None, options=""):
     """The bench deck restarted at sample index of the reference run, with extra lines (kicks) and a control block
     in place of its own. Every node of the circuit is held at its level there for the operating point and let go
     at the start, and the input goes on as a PWL from the same point. The kit's internal device nodes (named with #)
     take no .ic, so the operating point sets them, which uic could not. A restart ahead of the input's edge gave the
     reference run's hold edge within 0.2 fs; later ones land up to 35 fs off on other time steps, so every restart
-    carries a zero-charge run of its own."""
+    carries a zero-charge run of its own. options go on the deck's .options line."""
     step = step or setup.step
     waves = setup.reference.waves
     moment = waves["time"][index]
@@ -633,8 +548,9 @@ def restart_text(setup, index, stop, extra, control, step=None):
     if count != 1:
         raise measure.MeasureError(f"{DECK}: no pulse source vclk to restart")
     held = "".join(f".ic v({name})={waves[name][index]:.9g}\n" for name in waves if name != "time" and "#" not in name)
+    place = re.search(r"(?im)^\.tran\b", text).start()
     # KLU orders the matrix in milliseconds, where the default solver takes 0.4 s for every transient
-    return text[:re.search(r"(?im)^\.tran\b", text).start()] + held + extra + ".options klu\n" + control
+    return text[:place] + held + extra + f".options klu {options}".rstrip() + "\n" + control
 
 
 def reference_run(setup, name):
@@ -682,7 +598,7 @@ def group_run(setup, group, kicks, name, step=None):
     step = step or setup.step
     text = restart_text(setup, group.index, group.stop, window_source(group.node, group.spacing),
                         window_control(step, group.stop, [(multiple, group.hold - lead) for multiple, lead in kicks]),
-                        step)
+                        step, "" if group.node.kind == "fast" else FINE_OPTIONS)
     def edit(flat):
         return hold_path_deck(flat, group.node.cells, setup.reference.waves, group.index, group.stop, setup.period)
 
@@ -714,14 +630,14 @@ def window_plan(setup, node, step=None):
         before, spacing = cycle_kicks(setup.period, count)
     else:
         fast = [other for other in NODES if other.kind == "fast"]
-        edge = reference.edges[node.edge or node.label]
+        edge = reference.edges[node.label]
         if node.until:
             until = node.until
         else:
             place = fast.index(node)
             until = fast[place + 1].label if place + 1 < len(fast) else node.label
         relative = Edge(edge.crossing - reference.last_edge, edge.transition)
-        # a fast net's kicks go one step apart up to MOST_KICKS, since 20 kicks 10 ps apart on the replica cell's
+        # a fast net's kicks go one step apart up to MOST_KICKS, since 20 kicks 10 ps apart on a starved cell's
         # slow stage gave 7 % less of its squared sensitivity than 33 kicks 5 ps apart
         most = MOST_KICKS if node.kind == "fast" and count == FULL_KICKS else count
         before, spacing = kick_window(relative, reference.edges[until].crossing - reference.last_edge, step,
@@ -756,60 +672,25 @@ def group_of(window, lead):
 
 def window_check_call(setup, window, response, name):
     """The twice-charge kick at the most sensitive moment. It comes from the restart that holds the single kick
-    there, so that both land on the same time steps. A gate node's check runs through the next hold edge from a
-    restart of its own, with zero-charge and single runs, to show that the kick is gone by then."""
+    there, so that both land on the same time steps."""
     lead = window.before[peak_kick(response)]
-    if window.node.kind == "gate":
-        group = make_group(setup, window.node, lead, window.spacing, edges=2)
-        return group_run, setup, group, [(0, 0.0), (1, lead), (2, lead)], name
     return group_run, setup, window.groups[group_of(window, lead)][0], [(2, lead)], name
 
 
 def window_checked(window, response, edges):
-    """The check run's edges into the response's linearity (and a gate node's tail)."""
+    """The check run's edges into the response's linearity."""
     peak = peak_kick(response)
     single = response.response[peak, 0] * window.node.charge
-    if window.node.kind == "gate":
-        single, double = edges[1] - edges[0], edges[2] - edges[0]
-        response.linearity = double[0] / single[0] if single[0] else np.nan
-        response.tail = abs(double[1] / double[0]) if double[0] else np.inf
-        return
     zero = window.zeros[group_of(window, window.before[peak])]
     response.linearity = (edges[0, 0] - zero) / single if single else np.nan
 
 
-def core_run(setup, slots, name):
-    """Each slot's hold-edge shift in the bias core's run, restarted from the reference run, the reference cycles'
-    spread and the CPU."""
-    reference, period = setup.reference, setup.period
-    index = restart_point(reference.waves["time"], reference.last_edge - CORE_RESTART * period)
-    first = reference.last_edge - reference.waves["time"][index]
-    stop = first + (len(slots) - 0.5) * period
-    control = f".control\ntran {setup.step:.6g} {stop:.6g} 0 {setup.step:.6g}\nwrdata jitter.dat v(clk_out)\n.endc\n"
-
-    def edit(flat):
-        return hold_path_deck(flat, BIAS_PATH, reference.waves, index, stop, period)
-
-    result = sim.run(name, restart_text(setup, index, stop, kick_sources(slots, first, period), control), setup.corner,
-                     SEED, timeout_minutes=180, edit=edit)
-    waves = measure.read_wrdata(result.folder / "jitter.dat", ["clk_out"])
-    edges = hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, first, period, range(len(slots)))
-    found, spread = shifts(edges, slots, first, period)
-    return found, spread, result.cpu_seconds
-
-
-def core_check_call(setup, node, response, name):
-    """A zero-charge run, a single and a twice-charge kick at the sweep's most sensitive moment from one restart,
-    on the kicked cycle's edge only: the later edges of a sweep kick share their cycles with the next kicks."""
-    before, spacing = cycle_kicks(setup.period, setup.kicks[node.label])
-    lead = before[peak_kick(response)]
-    return group_run, setup, make_group(setup, node, lead, spacing), [(0, 0.0), (1, lead), (2, lead)], name
-
-
-def core_checked(response, edges):
-    single, double = edges[1, 0] - edges[0, 0], edges[2, 0] - edges[0, 0]
-    response.linearity = double / single if single else np.nan
-    response.peak = max(response.peak, abs(single))
+def pump_call(setup, node, name):
+    """A zero-charge run, a kick on vctrl just after a hold edge and one of twice the charge, each run on through
+    PLATEAU_LAGS more hold edges."""
+    before, spacing = cycle_kicks(setup.period)
+    group = make_group(setup, node, before[-1], spacing, node.edges)
+    return group_run, setup, group, [(0, 0.0), (1, before[-1]), (2, before[-1])], name
 
 
 def parallel(calls, workers=WORKERS):
@@ -933,6 +814,11 @@ def noise_run(corner, deck, parameters, probe, held, name):
     return frequency, density, result.cpu_seconds
 
 
+def noise_probe(node):
+    """(noise deck, probed net) of a kicked node."""
+    return PATH_NOISE if node.kind == "fast" else BIAS_NOISE, node.net.removeprefix("xrutil.")
+
+
 def device_noise(corner, reference, period, tag):
     """{label: (frequency, density)} and the CPU. Every net but the probe's stage is held where the reference run
     has it, so only the stage's own devices add noise: for a fast node at the moment its edge crosses half supply,
@@ -943,8 +829,7 @@ def device_noise(corner, reference, period, tag):
     span = (reference.last_edge - period, reference.last_edge)
     found, cpu = {}, 0.0
     for node in NODES:
-        probe = node.net.removeprefix("xrutil.")
-        deck = PATH_NOISE if node.kind == "fast" else BIAS_NOISE
+        deck, probe = noise_probe(node)
         circuit = circuits[deck]
         free = circuit.stage(probe)
         moment = reference.edges[node.label].crossing if node.kind == "fast" else None
@@ -981,7 +866,7 @@ def integrals(response):
 
 def check_kicks(responses):
     """Reasons against the kicks: a non-linear kick (or a check that did not run), a shift beyond the small-signal
-    range, a window that cuts the sensitivity off, and a gate node whose kick lasts into the next cycle."""
+    range and a window that cuts the sensitivity off."""
     reasons = []
     for label, found in responses.items():
         if not abs(found.linearity / 2 - 1) <= LINEARITY_TOLERANCE:
@@ -990,8 +875,6 @@ def check_kicks(responses):
             reasons.append(f"{label}: a kick moved the edge by {found.peak * 1e12:.2f} ps")
         if found.ends > WINDOW_END_SHARE:
             reasons.append(f"{label}: the window's end kicks keep {100 * found.ends:.0f} % of the peak sensitivity")
-        if found.tail > TAIL_SHARE:
-            reasons.append(f"{label}: the next hold edge keeps {100 * found.tail:.0f} % of a kick's shift")
     return reasons
 
 
@@ -1023,34 +906,29 @@ def print_figures(figures):
 
 
 def kick_pass(setup, nodes, prefix="jitter"):
-    """(responses, windows, reference spread, {stage: CPU}) of the kicks on the given nodes at setup.kicks: the
-    windowed nodes from restarts, the bias core's nodes and the pump in one run."""
+    """(responses, windows, {stage: CPU}) of the kicks on the given nodes at setup.kicks, every node from restarts."""
     tag = setup.tag
     windows = [window_plan(setup, node) for node in nodes if node.windowed]
-    core = [node for node in nodes if node.kind in ("core", "pump")]
-    slots = core_plan(core, setup.period, setup.kicks) if core else []
-    calls = [(core_run, setup, slots, f"{prefix}_core_{tag}")] if core else []
+    pumps = [node for node in nodes if node.kind == "pump"]
+    calls = [pump_call(setup, node, f"{prefix}_{node.label}_{tag}") for node in pumps]
     for window in windows:
         calls += sweep_calls(setup, window, f"{prefix}_{window.node.label}_{tag}")
     log(f"{tag}: {sum(len(window.before) for window in windows)} kicks in "
-        f"{sum(len(window.groups) for window in windows)} restarts, {len(slots)} cycles in the bias core's run")
+        f"{sum(len(window.groups) for window in windows)} restarts and {len(pumps)} on vctrl")
     results = parallel(calls, setup.workers)
-    stages = {"core_run": 0.0, "hold_path": 0.0, "bias_nets": 0.0}
-    responses, spread = {}, 0.0
-    if core:
-        (found, spread, stages["core_run"]), results = results[0], results[1:]
-        for node in core:
-            if node.kind == "core":
-                responses[node.label] = core_response(node, slots, found)
-            else:
-                responses[node.label] = pump_response(node, slots, found, setup.period)
+    stages = {"hold_path": 0.0, "bias_nets": 0.0}
+    responses = {}
+    for node, (edges, spent) in zip(pumps, results):
+        responses[node.label] = pump_response(node, edges, setup.period)
+        stages["bias_nets"] += spent
+    results = results[len(pumps):]
     for window in windows:
         count = len(window.groups)
         stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
         responses[window.node.label] = window_response(window.node, window.before, window.spacing,
                                                        sweep_shifts(window, results[:count]))
         results = results[count:]
-    return responses, {window.node.label: window for window in windows}, spread, stages
+    return responses, {window.node.label: window for window in windows}, stages
 
 
 def budget_shares(corner, period, frequency_ghz, responses, densities):
@@ -1084,31 +962,26 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
     stages["reference_noise"] = setup.reference.cpu + spent
 
     # sensitivities, then the full sweep of each screened net whose share reaches the guard
-    responses, windows, spread, spent = kick_pass(setup, NODES)
+    responses, windows, spent = kick_pass(setup, NODES)
     stages |= spent
     light = [label for label in KICKED if setup.kicks[label] == FEW_KICKS]
     screened = budget_shares(corner, period, frequency_ghz, responses, densities) if light else {}
     full = full_kick_nets(screened, light)
     if full:
         setup.kicks |= dict.fromkeys(full, FULL_KICKS)
-        again, more, second_spread, spent = kick_pass(setup, [BY_LABEL[label] for label in full], "jitter_full")
+        again, more, spent = kick_pass(setup, [BY_LABEL[label] for label in full], "jitter_full")
         responses |= again
         windows |= more
-        spread = max(spread, second_spread)
         stages = {stage: value + spent.get(stage, 0.0) for stage, value in stages.items()}
         light = [label for label in light if label not in full]
-    core = [node for node in NODES if node.kind == "core"]
 
     # checks at each node's most sensitive moment
     calls = [window_check_call(setup, window, responses[label], f"jitter_check_{label}_{tag}")
              for label, window in windows.items()]
-    calls += [core_check_call(setup, node, responses[node.label], f"jitter_check_{node.label}_{tag}") for node in core]
     results = parallel(calls, workers)
     stages["checks"] = sum(result[1] for result in results)
     for (label, window), (edges, _) in zip(windows.items(), results):
         window_checked(window, responses[label], edges)
-    for node, (edges, _) in zip(core, results[len(windows):]):
-        core_checked(responses[node.label], edges)
 
     # budget
     frequency, spectra, variances = noise.budget(sources(corner, period, responses, densities), frequency_ghz * 1e9,
@@ -1130,11 +1003,8 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
             figures[f"kicks_{node.label}_{tag}"] = found.response.shape[0]
         figures[f"peak_shift_{node.label}_{tag}_ps"] = 1e12 * found.peak
         figures[f"linearity_{node.label}_{tag}"] = found.linearity
-        if node.kind in ("fast", "gate"):
+        if node.kind == "fast":
             figures[f"window_end_{node.label}_{tag}_pct"] = 100 * found.ends
-        if node.kind == "gate":
-            figures[f"next_edge_{node.label}_{tag}_pct"] = 100 * found.tail
-    figures[f"reference_spread_{tag}_fs"] = 1e15 * spread
     figures[f"step_{tag}_ps"] = 1e12 * step
 
     # the same kicks at half the step

@@ -261,54 +261,100 @@ class HoldPath(unittest.TestCase):
             jitter.hold_path_deck(FLAT, ("xrutil.xnone.",), self.waves(), 5, 20 * PS, self.PERIOD)
 
     def test_bias_nets_keep_the_bias_cells(self):
-        self.assertEqual(jitter.BY_LABEL["replica_mid"].cells, jitter.HOLD_PATH)
+        self.assertEqual(jitter.BY_LABEL["cond_x"].cells, jitter.HOLD_PATH)
         for label in ("vcn", "bias_nb", "bias_pb", "vctrl"):
             self.assertEqual(jitter.BY_LABEL[label].cells, jitter.BIAS_PATH)
         self.assertTrue(set(jitter.HOLD_PATH) < set(jitter.BIAS_PATH))
 
 
-class Kicks(unittest.TestCase):
-    def test_pulses_carry_the_charge(self):
-        slots = [jitter.Slot("reference"), jitter.Slot("kick", "vcn", 100 * PS, 2e-16, 2 * PS, "sweep")]
-        text = jitter.kick_sources(slots, 40 * PS, 500 * PS)
-        # the kick lands in cycle 1: 40 + 500 - 100 = 440 ps; sigma 1.4 ps, height 80.6 uA
-        self.assertEqual(text, "bkick_vcn 0 xrutil.vcn i=8.05985e-05*exp(-((time-4.4e-10)/1.4e-12)^2)\n")
+class HoldPathNodes(unittest.TestCase):
+    PERIOD = 625 * PS
+    LAST = 3300 * PS
+    # crossings before the hold edge, each net's a different one, so that a window keyed to the wrong net moves
+    CROSSINGS = {"refh": 262, "cond_x": 250, "cond_out": 231, "tapbuf_mid": 200}
+    DECK = "vclk clk_src 0 pulse(0 {vdd} 100.2p 37.5p 37.5p 275p 625p)\n.tran 1p 1n\n"
 
+    def setup(self):
+        edges = {node.label: jitter.Edge(self.LAST - 150 * PS, 5 * PS) for node in jitter.NODES if node.kind == "fast"}
+        edges |= {label: jitter.Edge(self.LAST - before * PS, 6 * PS) for label, before in self.CROSSINGS.items()}
+        reference = jitter.Reference({"time": np.arange(0, 3501) * PS}, self.LAST % self.PERIOD, self.LAST, edges, 0.0)
+        return jitter.Setup(jitter.sim.Corner("ss", "ss", 0.665, 125.0), "1p6", self.PERIOD, 2, 0.3, None, 2.5 * PS,
+                            dict.fromkeys(jitter.KICKED, 20), reference=reference)
+
+    def test_the_conditioner_lies_between_refh_and_the_tap_buffer(self):
+        fast = [node for node in jitter.NODES if node.kind == "fast"]
+        labels = [node.label for node in fast]
+        place = labels.index("refh")
+        self.assertEqual(labels[place:place + 4], ["refh", "cond_x", "cond_out", "tapbuf_mid"])
+        self.assertEqual([(node.net, node.rising) for node in fast[place + 1:place + 3]],
+                         [("xrutil.xline.xcondh.x", False), ("xrutil.xline.ch", True)])
+        self.assertFalse([node for node in jitter.NODES if "xch." in node.net or "replica" in node.label])
+
+    def test_every_named_net_is_kicked(self):
+        fast = {node.label for node in jitter.NODES if node.kind == "fast"}
+        for node in jitter.NODES:
+            self.assertLessEqual({node.until} - {""}, fast, node.label)
+        self.assertLessEqual(set(jitter.STEP_CHECK_NODES), set(jitter.BY_LABEL))
+        self.assertIn("cond_x", jitter.STEP_CHECK_NODES)
+
+    def test_nets_off_the_hold_path_take_the_whole_cycle(self):
+        # 8 kicks over 625 ps are 78.125 ps apart, from 39.0625 ps before the hold edge; each restart runs on to the
+        # next hold edge
+        setup = self.setup()
+        setup.kicks = dict.fromkeys(jitter.KICKED, jitter.FEW_KICKS)
+        for label in ("vcn", "vcp", "bias_nb", "bias_pb", "ibdl"):
+            node = jitter.BY_LABEL[label]
+            self.assertEqual((node.kind, node.edges, node.cells), ("cycle", 2, jitter.BIAS_PATH))
+            window = jitter.window_plan(setup, node)
+            assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.spacing / PS, window.before.size],
+                            [39.0625, 585.9375, 78.125, 8])
+            self.assertTrue(all(group.edges == 2 for group, _ in window.groups))
+        self.assertEqual((jitter.BY_LABEL["vctrl"].kind, jitter.BY_LABEL["vctrl"].edges),
+                         ("pump", 1 + jitter.PLATEAU_LAGS))
+
+    def test_restarts_off_the_hold_path_converge_tighter(self):
+        # each run's clk_out falls 100 ps into the restart, plus 1 fs for each unit of charge
+        setup = self.setup()
+        texts = []
+
+        def run(name, text, corner, seed, timeout_minutes, edit):
+            texts.append(text)
+            folder = Path(self.folder)
+            kicks = re.findall(r"alter vkick_q = (\S+)", text)
+            for index, multiple in enumerate(kicks):
+                fall = 100 * PS + float(multiple) * FS
+                time = np.array([0, fall - 10 * PS, fall + 10 * PS, 2 * self.PERIOD])
+                np.savetxt(folder / f"kick{index}.dat", np.column_stack([time, [0.665, 0.665, 0.0, 0.0]]))
+            return jitter.sim.Result("", {}, folder, 0, 2.0)
+
+        with tempfile.TemporaryDirectory() as self.folder, \
+                unittest.mock.patch.object(jitter.sim, "run", run), \
+                unittest.mock.patch.object(jitter.sim, "deck_text", return_value=self.DECK):
+            for label in ("cond_x", "vcp"):
+                node = jitter.BY_LABEL[label]
+                group = jitter.Group(node, 10, 100 * PS, 120 * PS, 2.5 * PS)
+                edges, cpu = jitter.group_run(setup, group, [(0, 0.0), (1, 50 * PS), (2, 50 * PS)], label)
+                assert_allclose((edges[:, 0] - 100 * PS) / FS, [0, 1, 2], atol=1e-6)
+                self.assertEqual(cpu, 2.0)
+        options = [re.findall(r"(?m)^\.options.*$", text) for text in texts]
+        self.assertEqual(options, [[".options klu"], [".options klu " + jitter.FINE_OPTIONS]])
+
+    def test_first_stage_window_ends_on_the_output(self):
+        # from 250 + 9 + 10 ps to 4 ps past cond_out's crossing at 231 ps: 270 to 225 ps on the grid is 19 kicks,
+        # widened by one behind to 222.5 ps
+        window = jitter.window_plan(self.setup(), jitter.BY_LABEL["cond_x"])
+        assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.spacing / PS, window.before.size],
+                        [270, 222.5, 2.5, 20])
+        window = jitter.window_plan(self.setup(), jitter.BY_LABEL["cond_out"])
+        self.assertAlmostEqual(window.before[-1] / PS, 195)
+
+
+class Kicks(unittest.TestCase):
     def test_pulses_of_a_sweep_add_up_flat(self):
         time = np.linspace(40, 60, 201) * PS
         current = sum(1 / (0.7 * PS * math.sqrt(math.pi)) * np.exp(-((time - centre * PS) / (0.7 * PS)) ** 2)
                       for centre in range(30, 71))
         assert_allclose(current * PS, 1.0, rtol=0.02)
-
-    def test_core_plan(self):
-        kicks = dict.fromkeys(jitter.KICKED, jitter.FULL_KICKS) | {"ibdl": jitter.FEW_KICKS}
-        slots = jitter.core_plan(jitter.NODES, 625 * PS, kicks)
-        counts = {label: sum(slot.kind == "kick" and slot.node == label for slot in slots)
-                  for label in ("bias_nb", "bias_pb", "ibdl", "vctrl")}
-        self.assertEqual(counts, {"bias_nb": 0, "bias_pb": 20, "ibdl": 8, "vctrl": 2})
-        self.assertEqual([slot.kind for slot in slots].count("reference"), 3)
-        self.assertEqual(slots[0].kind, "reference")
-        self.assertEqual({slot.node for slot in slots[-8:]}, {"vctrl"})
-        kicks["ibdl"] = jitter.FULL_KICKS
-        self.assertEqual(len(jitter.core_plan(jitter.NODES, 625 * PS, kicks)), 1 + 2 * 23 + 8)
-
-    def test_core_plan_without_the_pump(self):
-        slots = jitter.core_plan([jitter.BY_LABEL["ibdl"]], 625 * PS, {"ibdl": jitter.FULL_KICKS})
-        self.assertEqual(len(slots), 1 + 23)
-        self.assertEqual([slot.kind for slot in slots].count("reference"), 2)
-        self.assertNotIn("vctrl", {slot.node for slot in slots})
-        with self.assertRaises(KeyError):
-            jitter.core_plan([jitter.BY_LABEL["ibdl"]], 625 * PS, {})
-
-    def test_shifts_take_out_a_drift(self):
-        # references drift by 1 fs a cycle; the kicked cycle lies 300 fs late on top of it
-        slots = [jitter.Slot("reference"), jitter.Slot("kick", "a"), jitter.Slot("reference")]
-        edges = 10 * PS + np.arange(3) * 100 * PS + np.array([0, 1, 2]) * FS + np.array([0, 300, 0]) * FS
-        found, spread = jitter.shifts(edges, slots, 10 * PS, 100 * PS)
-        assert_allclose(found / FS, [0, 300, 0], atol=1e-6)
-        assert_allclose(spread / FS, 2, atol=1e-6)
-        with self.assertRaises(Error):
-            jitter.shifts(edges, [jitter.Slot("kick", "a")] * 2 + [jitter.Slot("reference")], 10 * PS, 100 * PS)
 
     def test_window_response(self):
         node = jitter.Node("a", "xrutil.a", "fast", 1e-17)
@@ -358,47 +404,31 @@ class Kicks(unittest.TestCase):
         assert_allclose(found.linearity, 2.1)
         self.assertEqual(jitter.check_kicks({"a": found}), [])
 
-    def test_gate_check_and_its_tail(self):
-        node = jitter.Node("g", "xrutil.g", "gate", 1e-16)
-        before = np.array([40, 30, 20]) * PS
-        window = jitter.Window(node, before, 10 * PS, [(None, before)], [0.0])
-        found = jitter.window_response(node, before, 10 * PS, np.array([-10, -100, -10]) * FS)
-        edges = np.array([[100.0, 400.0], [99.9, 400.0], [99.8, 400.012]]) * PS
-        jitter.window_checked(window, found, edges)
-        assert_allclose([found.linearity, found.tail], [2.0, 0.06], rtol=1e-6)
-        self.assertEqual(len(jitter.check_kicks({"g": found})), 1)
-
-    def test_core_check(self):
-        found = jitter.Response(np.ones((5, 3)), np.ones(5), 0.0, np.nan, 40 * FS)
-        jitter.core_checked(found, np.array([[10.0], [10.1], [10.18]]) * PS)
-        assert_allclose([found.linearity, found.peak / FS], [1.8, 100])
-
-    def test_core_response_keeps_the_last_kicks_tail(self):
-        node = jitter.Node("b", "xrutil.b", "core", 1e-16)
-        before = np.arange(20) * 5 * PS
-        slots = [jitter.Slot("reference")] + jitter.core_slots(node, before, 5 * PS) + [jitter.Slot("reference")]
-        shift = [slot.charge * -3e3 if slot.kind == "kick" else 1e-16 * 50.0 if slot.kind == "tail" else 0.0
-                 for slot in slots]
-        found = jitter.core_response(node, slots, np.array(shift))
-        self.assertEqual(found.response.shape, (20, 1 + jitter.TAIL_CYCLES))
-        assert_allclose(found.response[:, 0], -3e3)
-        assert_allclose(found.response[-1, 1:], 50.0)
-        assert_allclose(found.response[:-1, 1:], 0.0)
-        assert_allclose(found.weight, 5 * PS)
-        with self.assertRaises(Error):
-            jitter.core_response(node, slots[:-4], np.array(shift[:-4]))
-
     def test_pump_plateau(self):
+        # the kick's edges settle 240 fs late, the twice-charge kick's 480 fs; the first edge does not count
         node = jitter.Node("vctrl", "xrutil.vctrl", "pump", 1e-15)
-        slots = jitter.pump_slots(node, 300 * PS, 15 * PS)
-        values = {"single": [-200, -240, -240, -240], "double": [-600, -720, -720, -720]}
-        shift = [values[slot.group].pop(0) * FS for slot in slots]
-        found = jitter.pump_response(node, slots, np.array(shift), 312.5 * PS)
+        zero = np.array([100, 200, 300, 400]) * PS
+        edges = np.vstack([zero, zero + np.array([-200, -240, -230, -250]) * FS,
+                           zero + np.array([-100, -480, -470, -490]) * FS])
+        found = jitter.pump_response(node, edges, 312.5 * PS)
         assert_allclose(found.plateau, -240.0)
         assert_allclose(found.linearity, 2.0)
-        assert_allclose(found.weight, [312.5 * PS])
-        with self.assertRaises(Error):
-            jitter.pump_response(node, slots[:2], np.array(shift[:2]), 312.5 * PS)
+        assert_allclose(found.response, [[-200, -240, -230, -250]])
+        assert_allclose([found.weight[0] / PS, found.peak / FS], [312.5, 250])
+        found = jitter.pump_response(node, edges[[0, 2, 1]], 312.5 * PS)
+        assert_allclose([found.plateau, found.linearity], [-480.0, 0.5])
+        for bad in (edges[:2], edges[:, :1], edges[0], np.vstack([zero, zero, zero])):
+            with self.assertRaises(Error):
+                jitter.pump_response(node, bad, 312.5 * PS)
+
+    def test_pump_runs_from_just_after_a_hold_edge(self):
+        setup = HoldPathNodes().setup()
+        function, _, group, kicks, name = jitter.pump_call(setup, jitter.BY_LABEL["vctrl"], "pump")
+        self.assertIs(function, jitter.group_run)
+        self.assertEqual(group.edges, 1 + jitter.PLATEAU_LAGS)
+        assert_allclose([lead / PS for _, lead in kicks], [0, 609.375, 609.375])
+        self.assertEqual([multiple for multiple, _ in kicks], [0, 1, 2])
+        assert_allclose(group.stop - group.hold, jitter.PLATEAU_LAGS * 625 * PS + jitter.END_MARGIN)
 
     def test_integrals_over_kicks_and_edges(self):
         found = jitter.Response(np.array([[1e4, 2e3], [3e4, 0.0]]), np.array([1e-12, 2e-12]), 0.0, 2.0, 0.0)
@@ -410,7 +440,7 @@ class Checks(unittest.TestCase):
         good = dict(response=np.ones((20, 1)), weight=np.ones(20), plateau=0.0, linearity=2.0, peak=1e-12)
         self.assertEqual(jitter.check_kicks({"a": jitter.Response(**good)}), [])
         for change, words in (({"linearity": 2.21}, "2.210 times"), ({"linearity": np.nan}, "nan times"),
-                              ({"peak": 1.6e-12}, "1.60 ps"), ({"ends": 0.16}, "16 %"), ({"tail": 0.06}, "6 %")):
+                              ({"peak": 1.6e-12}, "1.60 ps"), ({"ends": 0.16}, "16 %")):
             reasons = jitter.check_kicks({"a": jitter.Response(**(good | change))})
             self.assertEqual(len(reasons), 1, change)
             self.assertIn(words, reasons[0])
@@ -444,7 +474,7 @@ class KickSelection(unittest.TestCase):
     def test_kicked_and_screened_nets(self):
         self.assertEqual(len(jitter.KICKED), len(jitter.NODES) - 1)
         self.assertNotIn("vctrl", jitter.KICKED)
-        self.assertEqual(jitter.SCREENED, ["bias_nb"])
+        self.assertEqual(jitter.SCREENED, ["vcn", "vcp", "bias_nb", "bias_pb", "ibdl"])
         self.assertLessEqual(set(jitter.SCREENED), set(jitter.KICKED))
 
     def test_notes_name_the_screened_nets_and_their_shares(self):
@@ -458,8 +488,9 @@ class KickSelection(unittest.TestCase):
 
 
 class ScreenedRun(unittest.TestCase):
-    """frequency_run on made-up runs: each kick moves the hold edge by a smooth function of its lead, the pump
-    settles to a lasting shift, and bias_nb's noise is scaled to land its share on either side of the guard."""
+    """frequency_run on made-up runs: each kick moves the hold edge and every later one by a smooth function of its
+    lead, and bias_nb's noise is scaled to land its share on either side of the guard, while the other screened nets
+    stay above it."""
     PERIOD = 625 * PS
     LAST = 3300 * PS
 
@@ -477,16 +508,10 @@ class ScreenedRun(unittest.TestCase):
 
     @staticmethod
     def group_run(setup, group, kicks, name, step=None):
-        shift = [multiple * 1e-13 * (0.2 + np.exp(-((lead - 100 * PS) / (100 * PS)) ** 2)) for multiple, lead in kicks]
+        shift = [multiple * group.node.charge * 3e3 * (0.2 + np.exp(-((lead - 100 * PS) / (100 * PS)) ** 2))
+                 for multiple, lead in kicks]
         return np.array([[group.hold + value + edge * setup.period for edge in range(group.edges)]
                          for value in shift]), 1.0
-
-    @staticmethod
-    def core_run(setup, slots, name):
-        found = [slot.charge * 1e3 if slot.kind == "kick" else 0.0 for slot in slots]
-        found = [-1e-13 if slot.group == "single" else -2e-13 if slot.group == "double" else value
-                 for slot, value in zip(slots, found)]
-        return np.array(found), 1 * FS, 100.0
 
     def run_with(self, scale, full_kicks=False):
         self.scale = scale
@@ -496,7 +521,6 @@ class ScreenedRun(unittest.TestCase):
                 unittest.mock.patch.object(jitter, "reference_run", self.reference_run), \
                 unittest.mock.patch.object(jitter, "device_noise", self.device_noise), \
                 unittest.mock.patch.object(jitter, "group_run", self.group_run), \
-                unittest.mock.patch.object(jitter, "core_run", self.core_run), \
                 unittest.mock.patch.object(jitter.noise, "write_phase_noise"), \
                 unittest.mock.patch.object(jitter, "log"):
             return jitter.frequency_run(corner, 1.6, False, full_kicks)
@@ -506,8 +530,11 @@ class ScreenedRun(unittest.TestCase):
         self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.FEW_KICKS)
         self.assertEqual(figures["kicks_vcn_1p6"], jitter.FULL_KICKS)
         self.assertLess(figures["share_bias_nb_1p6_pct"], jitter.SCREEN_GUARD_PCT)
-        self.assertEqual(len(notes), 1)
-        self.assertIn("bias_nb", notes[0])
+        self.assertEqual(len(notes), 2)
+        self.assertTrue(notes[0].startswith("1p6: bias_nb ("))
+        self.assertTrue(notes[1].startswith("1p6: vcn ("))
+        self.assertIn("came out at or above", notes[1])
+        assert_allclose(figures["linearity_vctrl_1p6"], 2.0)
         self.assertFalse([reason for reason in reasons if "kicks, which needs" in reason])
 
     def test_a_net_at_the_guard_gets_its_full_sweep(self):
@@ -522,10 +549,10 @@ class ScreenedRun(unittest.TestCase):
 class Figures(unittest.TestCase):
     def test_numbers_and_labels_printed(self):
         with unittest.mock.patch("builtins.print") as printed:
-            jitter.print_figures({"hold_rms_1p6_ps": 0.65349, "band_1p6": 2, "leading_source_1p6": "replica_mid",
+            jitter.print_figures({"hold_rms_1p6_ps": 0.65349, "band_1p6": 2, "leading_source_1p6": "cond_x",
                                   "cpu_lock_1p6_s": np.float64(212.04)})
         self.assertEqual([call.args[0] for call in printed.call_args_list],
-                         ["hold_rms_1p6_ps = 0.6535", "band_1p6 = 2", "leading_source_1p6 = replica_mid",
+                         ["hold_rms_1p6_ps = 0.6535", "band_1p6 = 2", "leading_source_1p6 = cond_x",
                           "cpu_lock_1p6_s = 212"])
 
     def test_anything_else_fails(self):
@@ -559,8 +586,75 @@ class NoiseDecks(unittest.TestCase):
         self.assertFalse([line for line in lines if line.lower().startswith("vhold_")])
         self.assertLess(lines.index("vheld_1 vcp 0 0.29"), lines.index("vfeed feed 0 {vprobe}"))
 
+    def test_every_kicked_net_is_a_net_of_its_noise_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            circuits = {deck: jitter.noise_circuit(deck, folder) for deck in (jitter.PATH_NOISE, jitter.BIAS_NOISE)}
+        for node in jitter.NODES:
+            deck, probe = jitter.noise_probe(node)
+            self.assertIn(probe, circuits[deck].nets, node.label)
+        self.assertEqual(jitter.noise_probe(jitter.BY_LABEL["cond_x"]), (jitter.PATH_NOISE, "xline.xcondh.x"))
+        self.assertEqual(jitter.noise_probe(jitter.BY_LABEL["vcn"]), (jitter.BIAS_NOISE, "vcn"))
+        path = circuits[jitter.PATH_NOISE]
+        self.assertEqual(path.stage("xline.xcondh.x"), {"xline.xcondh.x", "xline.xcondh.xs"})
+        self.assertEqual(path.stage("xline.ch"), {"xline.ch"})
+
+    def test_path_deck_probes_the_first_stage_by_default(self):
+        text = jitter.sim.deck_text(jitter.PATH_NOISE)
+        self.assertRegex(text, r"(?m)^itest 0 xline\.xcondh\.x dc 0 ac 1$")
+        lines = jitter.probe_text(jitter.PATH_NOISE, {"vprobe": 0.35}, "xline.ch", {"refh": 0.7}).split("\n")
+        for line in ("lfeed feed xline.ch 1meg", "itest 0 xline.ch dc 0 ac 1", ".noise v(xline.ch) itest dec 10 10k 2g",
+                     "vheld_0 refh 0 0.7"):
+            self.assertIn(line, lines)
+        self.assertFalse([line for line in lines if "xcondh.x" in line])
+
+    def test_deck_without_a_test_source_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "probe.sp"
+            deck.write_text("* probe\n.include ../build/bench/corner.inc\n.param vprobe=0.3\n"
+                            ".noise v(a) itest dec 10 10k 2g\n.end\n")
+            with self.assertRaisesRegex(Error, "no test source"):
+                jitter.probe_text(deck, {}, "b", {})
+
+    def test_each_stage_held_at_its_own_crossing(self):
+        # refh rises and x falls over the run; the first stage is probed where x crosses half supply, 250 ps before
+        # the hold edge, and the second where ch does, 231 ps before it
+        last, period = 3300 * PS, 625 * PS
+        time = np.arange(0, 3501) * PS
+        calls = {}
+
+        def noise_run(corner, deck, parameters, probe, held, name):
+            calls[probe] = (deck, parameters, held)
+            return np.array([1e3, 1e10]), np.array([1e-24, 1e-24]), 1.0
+
+        with tempfile.TemporaryDirectory() as folder:
+            circuits = [jitter.noise_circuit(deck, folder) for deck in (jitter.PATH_NOISE, jitter.BIAS_NOISE)]
+            waves = {jitter.transient_name(net): np.full(time.size, 0.2)
+                     for circuit in circuits for net in circuit.nets}
+            ramp = 0.7 * time / time[-1]
+            waves |= {"time": time, "xrutil.refh": ramp, "xrutil.xline.xcondh.x": 0.7 - ramp}
+            edges = {node.label: jitter.Edge(last - 100 * PS, 5 * PS) for node in jitter.NODES if node.kind == "fast"}
+            edges |= {"cond_x": jitter.Edge(last - 250 * PS, 6 * PS), "cond_out": jitter.Edge(last - 231 * PS, 6 * PS)}
+            reference = jitter.Reference(waves, last % period, last, edges, 0.0)
+            with unittest.mock.patch.object(jitter, "noise_run", noise_run), \
+                    unittest.mock.patch.object(jitter.sim, "work_folder", return_value=Path(folder)):
+                found, cpu = jitter.device_noise(jitter.sim.Corner("ss", "ss", 0.665, 125.0), reference, period, "1p6")
+        self.assertEqual(set(found), set(jitter.BY_LABEL))
+        self.assertEqual(cpu, len(jitter.NODES))
+        deck, parameters, held = calls["xline.xcondh.x"]
+        self.assertEqual(deck, jitter.PATH_NOISE)
+        self.assertAlmostEqual(parameters["vprobe"], 0.3325)
+        self.assertAlmostEqual(held["refh"], 0.7 * 3050 / 3500)
+        self.assertNotIn("xline.xcondh.x", held)
+        self.assertNotIn("xline.xcondh.xs", held)
+        self.assertAlmostEqual(held["xline.xcondh.pdnb"], 0.2)
+        _, _, held = calls["xline.ch"]
+        self.assertAlmostEqual(held["xline.xcondh.x"], 0.7 - 0.7 * 3069 / 3500)
+        self.assertAlmostEqual(held["refh"], 0.7 * 3069 / 3500)
+        self.assertNotIn("xline.ch", held)
+
     def test_transient_names(self):
-        self.assertEqual(jitter.transient_name("xline.xch.mid"), "xrutil.xline.xch.mid")
+        self.assertEqual(jitter.transient_name("xline.xcondh.x"), "xrutil.xline.xcondh.x")
+        self.assertEqual(jitter.transient_name("pdn"), "pdn")
         self.assertEqual(jitter.transient_name("clk_out"), "clk_out")
 
 

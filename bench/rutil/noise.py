@@ -18,7 +18,8 @@ class Source:
     (columns). weight: the time each kick stands for (s), so that sum(weight * response) is the integral of the
     impulse sensitivity. plateau: the shift per charge that stays on every later edge (vctrl on its loop
     capacitor). frequency, density: the node's noise current (Hz, A^2/Hz one-sided). common: the node moves the
-    line and the replica alike, so the loop sees it. duty: the share of each cycle that the noise reaches the node.
+    line as well as the hold edge, so the loop takes out its slow part. duty: the share of each cycle that the noise
+    reaches the node.
     """
     name: str
     response: np.ndarray
