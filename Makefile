@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
-.PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-stages monitors \
+.PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-codes duty-path-stages duty-path-stages-nominal monitors \
 	dline line-seeds line-seeds-outside cell-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
@@ -16,7 +16,9 @@ help:
 	@echo "make duty        duty bench, seed 1001 at 1.6 and 3.2 GHz (RUTIL_KWIRE=2 for doubled wire loads)"
 	@echo "make duty-seeds  duty bench over seeds 1001 to 1016 with every ordered code change"
 	@echo "make duty-path   combiner, tap mux and skew checks of the duty path"
+	@echo "make duty-path-codes  each code held at forced lock, with the line's delta and tap buffer terms (RUTIL_KWIRE=2)"
 	@echo "make duty-path-stages  set and hold stages alone over seeds 9001 to 9016"
+	@echo "make duty-path-stages-nominal  set and hold stages alone, no mismatch (RUTIL_KWIRE=2 for doubled wire loads)"
 	@echo "make dline       delay-line range at CORNER (KWIRE=2 for doubled wire loads), with a 1 ps step check"
 	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 at tt and ss (LINE_SEEDS_CORNERS)"
 	@echo "make line-seeds-outside  the same over seeds 7001 to 7016 at tt"
@@ -82,12 +84,36 @@ pump-64:
 # seeds with every ordered code change, and the set and hold stages alone over seeds outside the named set.
 DUTY_ARGS_duty = bench/duty.py
 DUTY_ARGS_duty-seeds = bench/duty.py --seeds 1001-1016 --changes --workers 4
-DUTY_ARGS_duty-path-stages = bench/duty_path.py --stages 9001-9016
 DUTY_RECORD = runs/$@-$(CORNER)$(if $(filter 2,$(RUTIL_KWIRE)),-2w,).txt
-duty duty-seeds duty-path-stages:
+duty duty-seeds:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) $(DUTY_ARGS_$@) 2>build/$@-$(CORNER)$(RUTIL_KWIRE).log | tee $(DUTY_RECORD).new; \
 	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) ($(DUTY_ARGS_$@)), exit status $$status"; cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
+
+# Each code held at forced lock voltage, with the line's systematic terms, recorded the same way and with the tree
+# it ran on
+DUTY_PATH_CODE = bench/duty_path.py bench/duty.py bench/rutil spice
+duty-path-codes:
+	@mkdir -p runs build
+	@changes=$$(git --no-optional-locks status --porcelain -- $(DUTY_PATH_CODE) | cut -c4- | tr '\n' ' '); \
+	tree="working tree on $$(git rev-parse --short HEAD)$${changes:+ with uncommitted $${changes% }}"; \
+	set -o pipefail; RUTIL_CORNER=$(CORNER) SIGNOFF_DIR=$${SIGNOFF_DIR:-build/$@-$(CORNER)$(RUTIL_KWIRE)} \
+	  $(PYTHON) bench/duty_path.py --codes --workers 2 2>build/$@-$(CORNER)$(RUTIL_KWIRE).log | tee $(DUTY_RECORD).new; \
+	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) (python3 bench/duty_path.py --codes --workers 2, $$tree), exit status $$status"; \
+	  cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
+
+# The set and hold stages alone, over seeds outside the named set or without mismatch, recorded with the tree
+STAGE_ARGS_duty-path-stages = --stages 9001-9016
+STAGE_ARGS_duty-path-stages-nominal = --stages-nominal
+STAGE_CODE = bench/duty_path.py bench/duty.py bench/rutil spice
+duty-path-stages duty-path-stages-nominal:
+	@mkdir -p runs build
+	@changes=$$(git --no-optional-locks status --porcelain -- $(STAGE_CODE) | cut -c4- | tr '\n' ' '); \
+	tree="working tree on $$(git rev-parse --short HEAD)$${changes:+ with uncommitted $${changes% }}"; \
+	set -o pipefail; RUTIL_CORNER=$(CORNER) SIGNOFF_DIR=$${SIGNOFF_DIR:-build/$@-$(CORNER)$(RUTIL_KWIRE)} \
+	  $(PYTHON) bench/duty_path.py $(STAGE_ARGS_$@) 2>build/$@-$(CORNER)$(RUTIL_KWIRE).log | tee $(DUTY_RECORD).new; \
+	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) (python3 bench/duty_path.py $(STAGE_ARGS_$@), $$tree), exit status $$status"; \
+	  cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
 
 # Delay-line range, recorded as runs/dline-CORNER.txt (KWIRE=2: runs/dline-CORNER-2w.txt); the named seeds and
 # seeds at tt and ss and seeds outside them at tt; the corner crossings once

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Duty path at forced lock voltage, and its set and hold stages alone over mismatch seeds."""
+"""Duty path at forced lock voltage, its line's systematic terms, and its set and hold stages alone over mismatch
+seeds."""
 
 import argparse
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rutil import decks, measure, netlist, sim  # noqa: E402
+from rutil import decks, line, measure, netlist, sim  # noqa: E402
 
 import duty  # noqa: E402
 
@@ -40,9 +41,21 @@ SWEEP_STEPS = 10
 SHORT_RUN_CYCLES = 14
 CLOCK_DELAY = 100.2e-12
 
+# codes alone, in input cycles
+# The bias starts from the bias table, so the line settles in a few cycles. Code 0 is held from the start, and each
+# later code for CODE_CYCLES; a code counts from the second period after its change, and its last period is left
+# out because the next change lands in it.
+CODES_SETTLE_CYCLES = 6
+CODE_CYCLES = 4
+
 TOP = ("xrutil clk_in clk_out clk_div4 rstn en preset pdn fb b0 b1 sel_in6 sel_in5 sel_in4 sel_in3 sel_in2 sel_in1 "
        "sel_in0 ld early late harm vlo vhi clk_ok rdy vdd vss rutil_analog\n")
-PROBES = [f"ph{k}" for k in range(11)] + ["hold", "set", "rst", "trk", "clk_out"] + [f"sel{bit}" for bit in CODES]
+LINE_NODES = [f"c{k}" for k in range(11)] + ["ch"]
+PROBES = ([f"ph{k}" for k in range(11)] + ["hold", "set", "rst", "trk", "clk_out"] + [f"sel{bit}" for bit in CODES] +
+          LINE_NODES)
+
+# tap buffers whose delay enters the duty, by output and input
+TAP_BUFFERS = {"ph0": "c0", "ph2": "c2", "ph10": "c10", "hold": "ch"}
 
 
 def settle_cycles(period):
@@ -85,19 +98,27 @@ def select_levels(schedule, period, load=True):
 
 # ---------------------------------------------------------------- whole path at forced lock voltage
 
-def deck(band, vctrl, period, input_duty, schedule, stop, load):
+def probe_path(probe):
+    if probe == "clk_out":
+        return "v(clk_out)"
+    return f"v(xrutil.xline.{probe})" if probe in LINE_NODES else f"v(xrutil.{probe})"
+
+
+def deck(band, vctrl, period, input_duty, schedule, stop, load, initial=""):
     levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0, "fb": 0, "rstn": 1}
     levels.update(select_levels(schedule, period, load))
-    step = period / STEPS_PER_CYCLE
-    probes = " ".join("v(clk_out)" if probe == "clk_out" else f"v(xrutil.{probe})" for probe in PROBES)
+    # Capped at 2.5 ps as in the other benches: at T/200, 3.125 ps at 1.6 GHz, the run at ff stopped with a
+    # timestep too small on clk_in.
+    step = line.step_for(period, STEPS_PER_CYCLE)
+    probes = " ".join(probe_path(probe) for probe in PROBES)
     return (decks.supplies() + "vddc vddc 0 {vdd}\n" +
             decks.clock("clk_in", period, delay=CLOCK_DELAY, duty=input_duty) + decks.codes(levels, "vddc") +
-            TOP + "cload clk_out 0 20f\n" + f"vforce xrutil.vctrl 0 {vctrl:.6g}\n" +
+            TOP + "cload clk_out 0 20f\n" + f"vforce xrutil.vctrl 0 {vctrl:.6g}\n" + initial +
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\nwrdata path.dat {probes}\n.endc\n")
 
 
-def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles, load):
-    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period, load), corner)
+def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles, load, initial=""):
+    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period, load, initial), corner)
     waves = measure.read_wrdata(result.folder / "path.dat", PROBES)
     half = corner.vdd / 2
     edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in PROBES}
@@ -168,6 +189,66 @@ def sweep_figures(tag, period, edges, boundaries, windows):
     return figures
 
 
+def chain_delays(chain, start, end, limit):
+    """Mean delay of each stage of a chain, given as the rising edges of its nodes in order: every edge of the first
+    node in [start, end) is followed to the next edge of each node in turn, which must come within limit."""
+    first = np.asarray(chain[0], float)
+    moments = first[(first >= start) & (first < end)]
+    if moments.size == 0:
+        raise measure.MeasureError(f"no edge of the chain's input between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+    delays = []
+    for stage, edges in enumerate(chain[1:], start=1):
+        following = measure.next_after(np.sort(np.asarray(edges, float)), moments)
+        delay = following - moments
+        if not np.all((delay > 0) & (delay < limit)):
+            raise measure.MeasureError(f"stage {stage} of the chain has an edge with no output edge within "
+                                       f"{limit * 1e12:.1f} ps")
+        delays.append(float(np.mean(delay)))
+        moments = following
+    return delays
+
+
+def line_systematics(edges, period, start, end):
+    """The line's systematic terms in seconds, from the rising edges in [start, end): delta, cell 1's delay (c0 to
+    c1) less the mean of cells 2 to 9, each tap buffer's delay, and their differences."""
+    cells = chain_delays([edges[f"c{k}"] for k in range(11)], start, end, period / 5)
+    found = {"cell1_delay": cells[0], "cell_delay_mean": float(np.mean(cells[1:9]))}
+    found["delta"] = found["cell1_delay"] - found["cell_delay_mean"]
+    for output, node in TAP_BUFFERS.items():
+        found[f"tapbuf_{output}"] = chain_delays([edges[node], edges[output]], start, end, period / 5)[0]
+
+    # dtb as the design review defines it, then the two pairs with matched loads, which set the duty
+    found["dtb"] = found["tapbuf_ph2"] - found["tapbuf_ph0"]
+    found["dtb_pfd"] = found["tapbuf_ph10"] - found["tapbuf_ph0"]
+    found["dtb_mux"] = found["tapbuf_ph2"] - found["tapbuf_hold"]
+    return found
+
+
+def code_figures(tag, period, edges, windows):
+    """Each code's mean duty, the worst error against the nominal duty and its code, and each code's set against
+    rst skew, over the (code, start, end) windows. The systematic terms are taken over the span of the windows."""
+    figures, errors = {}, {}
+    for code, (value, error) in duty.duty_errors(edges["clk_out"], edges["clk_out_fall"], period, windows).items():
+        figures[f"duty_code{code}_{tag}_pct"] = 100 * value
+        errors[code] = error
+    code, error = duty.worst_code(errors)
+    figures[f"duty_err_max_{tag}_pct"] = 100 * error
+    figures[f"duty_err_max_{tag}_ps"] = 1e12 * error * period
+    figures[f"duty_err_max_code_{tag}"] = code
+
+    start, end = min(window[1] for window in windows), max(window[2] for window in windows)
+    for name, value in line_systematics(edges, period, start, end).items():
+        figures[f"{name}_{tag}_ps"] = 1e12 * value
+
+    skews = []
+    for code, start, end in windows:
+        value = duty.skew(edges["set"], edges["rst"], duty.tap(code) * period / 10, start, end)
+        figures[f"skew_code{code}_{tag}_ps"] = 1e12 * value
+        skews.append(abs(value))
+    figures[f"skew_max_{tag}_ps"] = 1e12 * max(skews)
+    return figures
+
+
 def stepping_cycles(period):
     return change_cycles(period)[-1] + LOAD_DELAY + 5.2
 
@@ -180,12 +261,7 @@ def stepping_figures(tag, period, edges):
     figures[f"bad_periods_{tag}"] = duty.bad_periods(boundaries, edges["clk_out"], edges["clk_out_fall"])
     every = code_windows(boundaries, period)
     windows = every[:len(CODES)]
-
-    errors = {}
-    for code, (value, error) in duty.duty_errors(edges["clk_out"], edges["clk_out_fall"], period, windows).items():
-        figures[f"duty_code{code}_{tag}_pct"] = 100 * value
-        errors[code] = 100 * error
-    figures[f"duty_err_max_{tag}_pct"] = max(errors.values())
+    figures.update(code_figures(tag, period, edges, windows))
 
     taps = list(range(1, 11))
     cells = {}
@@ -197,13 +273,6 @@ def stepping_figures(tag, period, edges):
             figures[f"cell{cell}_delay_code{code}_{tag}_ps"] = 1e12 * value
     figures[f"cell_delay_change_max_{tag}_ps"] = 1e12 * float(np.max(np.abs(cells[6] - cells[0])))
     figures[f"line_error_{tag}_ps"] = 1e12 * (delays[10] - period)
-
-    skews = []
-    for code, start, end in windows:
-        value = duty.skew(edges["set"], edges["rst"], duty.tap(code) * period / 10, start, end)
-        figures[f"skew_code{code}_{tag}_ps"] = 1e12 * value
-        skews.append(abs(value))
-    figures[f"skew_max_{tag}_ps"] = 1e12 * max(skews)
 
     margin, old, new = select_margin(edges, period)
     figures[f"select_margin_{tag}_ps"] = 1e12 * margin
@@ -218,21 +287,82 @@ def short_figures(name, period, edges):
     return {name: duty.bad_periods(boundaries, edges["clk_out"], edges["clk_out_fall"])}
 
 
-def forced(corner):
-    figures = {}
+def code_changes():
+    """Cycle from which each code counts as changed; code 0 is loaded from the start."""
+    return [CODES_SETTLE_CYCLES + CODE_CYCLES * index + CHANGE_PHASE for index in range(len(CODES))]
+
+
+def codes_schedule():
+    return [(CHANGE_PHASE, CODES[0])] + list(zip(code_changes()[1:], CODES[1:]))
+
+
+def codes_cycles():
+    return code_changes()[-1] + CODE_CYCLES + 2
+
+
+def codes_windows(boundaries, period):
+    """(code, start, end) of each code's settled periods: from the second after its change up to the one before
+    the next change lands."""
+    boundaries = np.asarray(boundaries, float)
+    windows = []
+    for code, cycle in zip(CODES, code_changes()):
+        place = int(np.searchsorted(boundaries, cycle * period, side="right")) - 1
+        if place < 0 or place + CODE_CYCLES >= boundaries.size:
+            raise measure.MeasureError(f"code {code} has no {CODE_CYCLES - 1} whole periods after its change")
+        windows.append((code, boundaries[place + 2], boundaries[place + CODE_CYCLES]))
+    return windows
+
+
+def codes_figures(tag, period, edges):
+    boundaries = duty.period_boundaries(edges["rst"], edges["clk_out_fall"], period, 2 * period,
+                                        (codes_cycles() - 0.2) * period)
+    windows = codes_windows(boundaries, period)
+    checked = boundaries[boundaries >= windows[0][1]]
+    figures = {f"bad_periods_{tag}": duty.bad_periods(checked, edges["clk_out"], edges["clk_out_fall"])}
+    figures.update(code_figures(tag, period, edges, windows))
+    return figures
+
+
+def lock_points(corner, figures):
+    """The bias table and each frequency's (band, vctrl, held error in ps), with their figures."""
     table, _ = duty.bias_table(corner, None, "path_bias")
     with ThreadPoolExecutor(duty.WORKERS) as pool:
         locks = {tag: pool.submit(duty.lock_point, corner, 1 / frequency, None, table, tag)
                  for tag, frequency in FREQUENCIES.items()}
         locks = {tag: job.result()[:3] for tag, job in locks.items()}
+    for tag, (band, vctrl, check) in locks.items():
+        figures[f"band_{tag}"] = band
+        figures[f"lock_vctrl_{tag}_mv"] = 1e3 * vctrl
+        figures[f"lock_error_{tag}_ps"] = check
+    return table, locks
+
+
+def codes_only(corner):
+    """One run a frequency that holds each code for a few periods, with the retimer loading in every hold."""
+    figures = {}
+    table, locks = lock_points(corner, figures)
+
+    def one(tag):
+        band, vctrl, _ = locks[tag]
+        return tag, transient(f"path_codes_{tag}", corner, band, vctrl, 1 / FREQUENCIES[tag], 0.5, codes_schedule(),
+                              codes_cycles(), False, table.initial(vctrl, "xrutil."))
+
+    with ThreadPoolExecutor(duty.WORKERS) as pool:
+        for tag, (result, edges) in pool.map(one, FREQUENCIES):
+            figures.update(codes_figures(tag, 1 / FREQUENCIES[tag], edges))
+            figures[f"transient_cpu_{tag}_s"] = result.cpu_seconds
+            figures[f"transient_devices_{tag}"] = result.devices
+    figures["cpu_s"] = sim.spent["cpu_seconds"]
+    return figures
+
+
+def forced(corner):
+    figures = {}
+    _, locks = lock_points(corner, figures)
 
     runs = []
     for tag in FREQUENCIES:
         period = 1 / FREQUENCIES[tag]
-        band, vctrl, check = locks[tag]
-        figures[f"band_{tag}"] = band
-        figures[f"lock_vctrl_{tag}_mv"] = 1e3 * vctrl
-        figures[f"lock_error_{tag}_ps"] = check
         runs.insert(0, (f"path_steps_{tag}", tag, 0.5, schedule_of(period), stepping_cycles(period), True))
         for input_duty in (0.48, 0.52):
             runs.append((f"path_code3_{round(100 * input_duty)}_{tag}", tag, input_duty, [(CHANGE_PHASE, 3)],
@@ -262,18 +392,29 @@ def forced(corner):
 # The taps and the hold edge come from clock sources through tap buffers, so only the mux, dummy mux, combiner
 # and output buffer stand between the measured edges. Instance names are the analog top's, so each device gets
 # the offset it has there.
-STAGE_PERIOD = 1 / 3.2e9
 STAGE_SETTLE = 3
 STAGE_CYCLES_PER_CODE = 3
+# The 3.2 GHz step at both frequencies: at 1.6 GHz a step of T/200 moved the figures by up to 0.25 ps.
+STAGE_STEP = 1 / 3.2e9 / STEPS_PER_CYCLE
 STAGE_PROBES = [f"ph{k}" for k in range(2, 9)] + ["hold", "set", "rst", "clk_out"]
+# A code that is neither measured nor checked comes first. The select retimer takes the first code through its
+# power-up path, which loaded nothing with seeds 9003 (1.6 GHz), 9004 and 9015, so every measured code is loaded
+# on a trk edge instead.
+STAGE_FIRST_CODE = 3
 
 
-def stage_deck(stop):
-    period = STAGE_PERIOD
-    step = period / STEPS_PER_CYCLE
-    schedule = [(STAGE_SETTLE - 1 + STAGE_CYCLES_PER_CODE * index + CHANGE_PHASE, code)
-                for index, code in enumerate(CODES)]
-    levels = select_levels(schedule, period, load=False)
+def stage_schedule(codes=CODES):
+    return [(STAGE_SETTLE - 1 + STAGE_CYCLES_PER_CODE * index + CHANGE_PHASE, code)
+            for index, code in enumerate([STAGE_FIRST_CODE, *codes])]
+
+
+def stage_cycles(codes=CODES):
+    return STAGE_SETTLE + STAGE_CYCLES_PER_CODE * (len(codes) + 1)
+
+
+def stage_deck(period, codes=CODES):
+    step = STAGE_STEP
+    levels = select_levels(stage_schedule(codes), period, load=False)
     lines = [decks.supplies(), "vddc vddc 0 {vdd}\n", decks.codes({**levels, "fb": 0}, "vddc")]
     for k in range(2, 9):
         lines.append(decks.clock(f"tap{k}", period, delay=CLOCK_DELAY + k * period / 10, name=f"tap{k}"))
@@ -287,63 +428,128 @@ def stage_deck(stop):
                  "xcomb set rst trk vdd vss rutil_comb\n"
                  "xoutbuf trk reffsrc fb clk_out vdd vss rutil_outbuf\n"
                  "cload clk_out 0 20f\n")
-    lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\n"
+    lines.append(f".tran {step:.4g} {stage_cycles(codes) * period:.6g} 0 {step:.4g} uic\n.control\nrun\n"
                  f"wrdata stages.dat {' '.join(f'v({probe})' for probe in STAGE_PROBES)}\n.endc\n")
-    return "".join(lines), schedule
+    return "".join(lines)
 
 
-def stage_figures(corner, seed):
-    """Per code: the duty error that the stages alone add (rst-to-fall less tap-to-rise) and the skew they add at
-    the combiner inputs (tap-to-set less hold-to-rst), both in seconds."""
-    period = STAGE_PERIOD
-    cycles = STAGE_SETTLE + STAGE_CYCLES_PER_CODE * len(CODES)
-    text, schedule = stage_deck(cycles * period)
-    label = "nominal" if seed is None else seed
-    result = sim.run(f"stages_{label}", text, corner, seed)
-    waves = measure.read_wrdata(result.folder / "stages.dat", STAGE_PROBES)
-    half = corner.vdd / 2
-    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in STAGE_PROBES}
-    falls = measure.crossings(waves["time"], waves["clk_out"], half, rising=False)
-    boundaries = duty.period_boundaries(edges["rst"], falls, period, period, cycles * period)
-    first, _ = duty.settled_interval(boundaries, schedule[0][0] * period)
-    checked = boundaries[boundaries >= first]
-    found = {"bad_periods": duty.bad_periods(checked, edges["clk_out"], falls), "cpu": result.cpu_seconds}
-    for cycle, code in schedule:
+def nearest(edges, moment, within):
+    edges = np.asarray(edges, float)
+    if edges.size == 0 or np.min(np.abs(edges - moment)) > within:
+        raise measure.MeasureError(f"no edge within {within * 1e12:.1f} ps of {moment * 1e9:.4f} ns")
+    return edges[np.argmin(np.abs(edges - moment))]
+
+
+def stage_measure(edges, falls, period, codes=CODES):
+    """Per code: the duty error that the stages alone add (hold-to-fall less tap-to-rise) and the skew they add at
+    the combiner inputs (tap-to-set less hold-to-rst), both in seconds, and the periods without exactly one rise
+    and one fall. The hold edge of a pulse is the one that ends its tap's track, (10 - k) T/10 after the tap edge,
+    so a path slower than the track still pairs its own edges."""
+    schedule = stage_schedule(codes)
+    boundaries = duty.period_boundaries(edges["rst"], falls, period, period, stage_cycles(codes) * period)
+    first, _ = duty.settled_interval(boundaries, schedule[1][0] * period)
+    found = {"bad_periods": duty.bad_periods(boundaries[boundaries >= first], edges["clk_out"], falls)}
+    for cycle, code in schedule[1:]:
         start, end = duty.settled_interval(boundaries, cycle * period)
         rises, widths = duty.pulse_widths(edges["clk_out"], falls, start, end)
-        tap = edges[f"ph{duty.tap(code)}"]
-        launched = tap[np.searchsorted(tap, rises[0]) - 1]
-        hold = measure.next_after(edges["hold"], launched)
-        set_delay = rises[0] - launched
-        rst_delay = rises[0] + widths[0] - measure.next_after(edges["hold"], rises[0])
-        set_edge = measure.next_after(edges["set"], launched)
-        rst_edge = measure.next_after(edges["rst"], hold)
+        tap = np.asarray(edges[f"ph{duty.tap(code)}"], float)
+        if not np.any(tap < rises[0]):
+            raise measure.MeasureError(f"code {code}: no tap edge before the rise at {rises[0] * 1e9:.4f} ns")
+        launched = tap[tap < rises[0]][-1]
+        hold = nearest(edges["hold"], launched + duty.nominal_duty(code) * period, period / 20)
+        set_delay, rst_delay = rises[0] - launched, rises[0] + widths[0] - hold
+        set_edge, rst_edge = measure.next_after(edges["set"], launched), measure.next_after(edges["rst"], hold)
+        delays = (set_delay, rst_delay, set_edge - launched, rst_edge - hold)
+        if not all(0 < delay < period / 2 for delay in delays):
+            raise measure.MeasureError(f"code {code}: a stage delay lies outside 0 to T/2, so the edges do not pair")
         found[code] = (float(rst_delay - set_delay), float((set_edge - launched) - (rst_edge - hold)))
     return found
 
 
-def stages(corner, seeds):
-    nominal = stage_figures(corner, None)
+def stage_figures(corner, seed, period, codes=CODES):
+    label = "nominal" if seed is None else seed
+    result = sim.run(f"stages_{duty.tag_of(1e-9 / period)}_{label}", stage_deck(period, codes), corner, seed)
+    waves = measure.read_wrdata(result.folder / "stages.dat", STAGE_PROBES)
+    half = corner.vdd / 2
+    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in STAGE_PROBES}
+    falls = measure.crossings(waves["time"], waves["clk_out"], half, rising=False)
+    return {**stage_measure(edges, falls, period, codes), "cpu": result.cpu_seconds}
+
+
+def signed_worst(values):
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def stage_nominal(corner):
+    """The stages' own duty error and skew without mismatch, every code at both frequencies."""
     with ThreadPoolExecutor(duty.WORKERS) as pool:
-        found = dict(zip(seeds, pool.map(lambda seed: stage_figures(corner, seed), seeds)))
-    figures = {"stage_bad_periods": sum(found[seed]["bad_periods"] for seed in seeds) + nominal["bad_periods"]}
-    for code in CODES:
-        figures[f"stage_duty_nominal_code{code}_ps"] = 1e12 * nominal[code][0]
-        figures[f"stage_skew_nominal_code{code}_ps"] = 1e12 * nominal[code][1]
-    errors = np.array([[found[seed][code][0] - nominal[code][0] for code in CODES] for seed in seeds]) * 1e12
-    skews = np.array([[found[seed][code][1] for code in CODES] for seed in seeds]) * 1e12
-    for index, seed in enumerate(seeds):
-        figures[f"stage_duty_seed{seed}_worst_ps"] = float(errors[index][np.argmax(np.abs(errors[index]))])
-    figures["stage_duty_sigma_ps"] = float(np.std(errors, ddof=1))
-    figures["stage_duty_worst_ps"] = float(np.max(np.abs(errors)))
-    figures["stage_skew_sigma_ps"] = float(np.std(skews, ddof=1))
-    figures["stage_cpu_s"] = nominal["cpu"] + sum(found[seed]["cpu"] for seed in seeds)
+        found = dict(zip(FREQUENCIES, pool.map(lambda tag: stage_figures(corner, None, 1 / FREQUENCIES[tag]),
+                                                FREQUENCIES)))
+    figures = {"kwire": corner.param("kwire"),
+               "stage_bad_periods": sum(found[tag]["bad_periods"] for tag in FREQUENCIES)}
+    for tag in FREQUENCIES:
+        for code in CODES:
+            figures[f"stage_duty_{tag}_code{code}_ps"] = 1e12 * found[tag][code][0]
+            figures[f"stage_skew_{tag}_code{code}_ps"] = 1e12 * found[tag][code][1]
+        figures[f"stage_duty_worst_{tag}_ps"] = 1e12 * signed_worst([found[tag][code][0] for code in CODES])
+    figures["stage_duty_worst_ps"] = signed_worst([figures[f"stage_duty_worst_{tag}_ps"] for tag in FREQUENCIES])
+    figures["stage_cpu_s"] = sum(found[tag]["cpu"] for tag in FREQUENCIES)
+    return figures
+
+
+def stage_runs(corner, seeds, period):
+    """Each seed's stage figures, or the error that stopped its run."""
+    def one(seed):
+        try:
+            return seed, stage_figures(corner, seed, period)
+        except (sim.SimulationError, measure.MeasureError) as error:
+            return seed, error
+
+    with ThreadPoolExecutor(duty.WORKERS) as pool:
+        return dict(pool.map(one, seeds))
+
+
+def stages(corner, seeds):
+    """The seeds' spread of the stages' duty error about the nominal; a seed whose run fails is named, left out
+    of the spread and counted in stage_failed_runs."""
+    figures, bad, cpu, failures = {}, 0, 0.0, 0
+    for tag, frequency in FREQUENCIES.items():
+        period = 1 / frequency
+        nominal = stage_figures(corner, None, period)
+        found = stage_runs(corner, seeds, period)
+        for seed in seeds:
+            if isinstance(found[seed], Exception):
+                figures[f"stage_failed_{tag}_seed{seed}"] = str(found[seed])
+        seeds_run = [seed for seed in seeds if not isinstance(found[seed], Exception)]
+        failures += len(seeds) - len(seeds_run)
+        if len(seeds_run) < 2:
+            raise measure.MeasureError(f"fewer than two seeds ran at {tag}")
+        bad += sum(found[seed]["bad_periods"] for seed in seeds_run) + nominal["bad_periods"]
+        cpu += nominal["cpu"] + sum(found[seed]["cpu"] for seed in seeds_run)
+        for code in CODES:
+            figures[f"stage_duty_nominal_{tag}_code{code}_ps"] = 1e12 * nominal[code][0]
+            figures[f"stage_skew_nominal_{tag}_code{code}_ps"] = 1e12 * nominal[code][1]
+        errors = np.array([[found[seed][code][0] - nominal[code][0] for code in CODES] for seed in seeds_run]) * 1e12
+        skews = np.array([[found[seed][code][1] for code in CODES] for seed in seeds_run]) * 1e12
+        for index, seed in enumerate(seeds_run):
+            figures[f"stage_duty_seed{seed}_{tag}_worst_ps"] = signed_worst(errors[index])
+            if found[seed]["bad_periods"]:
+                figures[f"stage_bad_periods_{tag}_seed{seed}"] = found[seed]["bad_periods"]
+        figures[f"stage_duty_sigma_{tag}_ps"] = float(np.std(errors, ddof=1))
+        figures[f"stage_duty_worst_{tag}_ps"] = float(np.max(np.abs(errors)))
+        figures[f"stage_skew_sigma_{tag}_ps"] = float(np.std(skews, ddof=1))
+    figures["stage_bad_periods"] = bad
+    figures["stage_failed_runs"] = failures
+    figures["stage_cpu_s"] = cpu
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stages", metavar="FIRST-LAST", help="the set and hold stages alone over these seeds")
+    parser.add_argument("--stages-nominal", action="store_true", help="the set and hold stages alone, no mismatch")
+    parser.add_argument("--codes", action="store_true", help="each code held at forced lock voltage, no sweep")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     duty.WORKERS = options.workers
@@ -351,10 +557,16 @@ def main():
     if options.stages:
         first, last = (int(part) for part in options.stages.split("-"))
         figures = stages(corner, list(range(first, last + 1)))
+    elif options.stages_nominal:
+        figures = stage_nominal(corner)
+    elif options.codes:
+        figures = codes_only(corner)
     else:
         figures = forced(corner)
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    if figures.get("stage_failed_runs") or figures.get("stage_bad_periods"):
+        sys.exit(1)
 
 
 if __name__ == "__main__":
