@@ -49,6 +49,7 @@ BIAS_RUNS = ((5e-9, 10e-12), (3e-6, 100e-12))
 VMON_STEP = "2p"
 TIMING_PROBES = ["ph0", "hold", "clk_in", "reff"]
 OUTPATH_PROBES = ["ph5", "hold", "reff", "clk_out"]
+OUTPATH_PERIOD = 625e-12
 
 
 def log(text):
@@ -138,6 +139,17 @@ def input_timing(corner, seed, held=None):
     return tuple(float(np.mean(value)) * 1e12 for value in (to_ph0, to_hold, to_reff))
 
 
+def fallback_delay(rises, sources):
+    """reff to clk_out rise; a mode latch that never opened leaves the output on trk, half a period after reff."""
+    delay = first_after(rises, sources) - sources
+    if not delay.size or not np.all(np.isfinite(delay)):
+        raise measure.MeasureError("no clk_out rise after a fallback source edge")
+    if np.max(delay) > OUTPATH_PERIOD / 4:
+        raise measure.MeasureError(f"clk_out rises {1e12 * np.max(delay):.0f} ps after reff: the output buffer did "
+                                   "not switch to the fallback source")
+    return delay
+
+
 def output_path(corner, seed):
     """(tap to output rise, hold tap to output fall, fallback source to output rise) in ps."""
     result = sim.run_deck("model_outpath", "bench/outpath.sp", corner, {}, seed=seed)
@@ -151,7 +163,7 @@ def output_path(corner, seed):
     sources = edge["reff"][edge["reff"] > switch + 1.5e-9]
     set_delay = first_after(edge["clk_out"], taps) - taps
     rst_delay = first_after(falls, holds) - holds
-    fb_delay = first_after(edge["clk_out"], sources) - sources
+    fb_delay = fallback_delay(edge["clk_out"], sources)
     return tuple(float(np.mean(value)) * 1e12 for value in (set_delay, rst_delay, fb_delay))
 
 

@@ -24,8 +24,8 @@ xt6 low ph6 vdd vss rutil_tapbuf
 xt7 low ph7 vdd vss rutil_tapbuf
 xt8 low ph8 vdd vss rutil_tapbuf
 
-* fallback source: the input buffer's inverting branch sees the same input as the hold edge
-vreff reff_src 0 pulse(0 {vdd} {delay} 37.5p 37.5p {period/2-37.5p} {period})
+* fallback source: the input buffer's inverting branch, high in the half period after the clock falls
+vreff reff_src 0 pulse(0 {vdd} {delay+period/2} 37.5p 37.5p {period/2-37.5p} {period})
 rreff reff_src reff 50
 
 * code 3, a load request held high and the fallback select through kit buffers

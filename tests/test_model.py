@@ -36,6 +36,25 @@ class PumpGain(unittest.TestCase):
             model.pump_gain(step(0.0025, -20 * PS), step(-0.0015, 20 * PS))
 
 
+class FallbackDelay(unittest.TestCase):
+    def test_known_answer(self):
+        sources = np.array([1000, 1625, 2250]) * PS
+        found = model.fallback_delay(sources + 27 * PS, sources)
+        self.assertTrue(np.allclose(found, 27 * PS))
+
+    def test_output_left_on_trk_fails(self):
+        sources = np.array([1000, 1625, 2250]) * PS
+        with self.assertRaisesRegex(model.measure.MeasureError, "did not switch"):
+            model.fallback_delay(sources + 340 * PS, sources)
+
+    def test_missing_rise_fails(self):
+        sources = np.array([1000, 1625, 2250]) * PS
+        with self.assertRaisesRegex(model.measure.MeasureError, "no clk_out rise"):
+            model.fallback_delay(sources[:2] + 27 * PS, sources)
+        with self.assertRaisesRegex(model.measure.MeasureError, "no clk_out rise"):
+            model.fallback_delay(sources, np.array([]))
+
+
 class HeldTable(unittest.TestCase):
     def test_delays_from_errors_in_order(self):
         table = model.held_table(312.5e-12, {0.42: -132.9, 0.27: 60.7, 0.3076: -30.2})
