@@ -317,8 +317,15 @@ def codes_figures(tag, period, edges):
     boundaries = duty.period_boundaries(edges["rst"], edges["clk_out_fall"], period, 2 * period,
                                         (codes_cycles() - 0.2) * period)
     windows = codes_windows(boundaries, period)
+    # With ld held high the retimer loads in every hold, which can drop a pulse at a change (a case the logic's
+    # load request removes, and the full mode sweeps), so the periods are judged inside each code's window and the
+    # changes are only counted.
+    boundaries = np.asarray(boundaries, float)
+    inside = sum(duty.bad_periods(boundaries[(boundaries >= start) & (boundaries <= end)], edges["clk_out"],
+                                  edges["clk_out_fall"]) for _, start, end in windows)
     checked = boundaries[boundaries >= windows[0][1]]
-    figures = {f"bad_periods_{tag}": duty.bad_periods(checked, edges["clk_out"], edges["clk_out_fall"])}
+    figures = {f"bad_periods_{tag}": inside,
+               f"change_bad_periods_{tag}": duty.bad_periods(checked, edges["clk_out"], edges["clk_out_fall"]) - inside}
     figures.update(code_figures(tag, period, edges, windows))
     return figures
 

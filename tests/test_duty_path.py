@@ -262,9 +262,19 @@ class CodesRun(unittest.TestCase):
 
     def test_lost_pulse_is_counted(self):
         edges = self.edges(dict.fromkeys(duty_path.CODES, 0.0))
-        lost = int(np.searchsorted(edges["clk_out"], duty_path.code_changes()[3] * PERIOD)) + 3
+        lost = int(np.searchsorted(edges["clk_out"], (np.floor(duty_path.code_changes()[3]) + 2) * PERIOD))
         edges["clk_out"] = np.delete(edges["clk_out"], lost)
-        self.assertEqual(duty_path.codes_figures("t", PERIOD, edges)["bad_periods_t"], 1)
+        figures = duty_path.codes_figures("t", PERIOD, edges)
+        self.assertEqual(figures["bad_periods_t"], 1)
+        self.assertEqual(figures["change_bad_periods_t"], 0)
+
+    def test_pulse_lost_at_a_change_is_counted_apart(self):
+        edges = self.edges(dict.fromkeys(duty_path.CODES, 0.0))
+        lost = int(np.searchsorted(edges["clk_out"], duty_path.code_changes()[3] * PERIOD))
+        edges["clk_out"] = np.delete(edges["clk_out"], lost)
+        figures = duty_path.codes_figures("t", PERIOD, edges)
+        self.assertEqual(figures["bad_periods_t"], 0)
+        self.assertEqual(figures["change_bad_periods_t"], 1)
 
     def test_late_code_is_caught(self):
         skews = dict.fromkeys(duty_path.CODES, 0.0)
