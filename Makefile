@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-codes duty-path-stages duty-path-stages-nominal monitors \
-	dline line-seeds line-seeds-outside cell-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -23,6 +23,7 @@ help:
 	@echo "make line-seeds  line and hold-replica delay spread over seeds 1001 to 1016 at tt and ss (LINE_SEEDS_CORNERS)"
 	@echo "make line-seeds-outside  the same over seeds 7001 to 7016 at tt"
 	@echo "make cell-budget  each device group's share of the delay cell's mismatch at the lock points (CORNER=tt)"
+	@echo "make duty-budget  the random duty budget at tt and ss from the seed records, and the cell sigma it leaves"
 	@echo "make dline-crossings  line range at the four corner crossings (KWIRE=2 for doubled wire loads)"
 	@echo "make tuning-plot tuning curves from runs/tuning-{tt,ss,ff}.txt"
 	@echo "make tuning      the held line over vctrl 0.21 to 0.48 V in every band, seed 1001, at tt, ss and ff"
@@ -67,6 +68,12 @@ pump duty-path monitors model fallback fallback-entry jitter cell-budget:
 	@mkdir -p runs build
 	@set -o pipefail; RUTIL_CORNER=$(CORNER) $(PYTHON) bench/$(subst -,_,$@).py 2>build/$@-$(CORNER).log | tee $(RECORD).new; \
 	status=$$?; { echo "# make $@ CORNER=$(CORNER), exit status $$status"; cat $(RECORD).new; } > $(RECORD); rm -f $(RECORD).new; exit $$status
+
+# Duty budget from the line, duty, stage and code records; generated into runs/duty-budget.txt
+duty-budget:
+	@set -o pipefail; $(PYTHON) scripts/duty_budget.py >runs/$@.txt.new; status=$$?; \
+	{ echo "# make duty-budget (python3 scripts/duty_budget.py, generated from runs/line-seeds-*, duty-seeds-*, duty-path-stages-* and duty-path-codes-* at tt and ss), exit status $$status"; \
+	  cat runs/$@.txt.new; } >runs/$@.txt; rm -f runs/$@.txt.new; cat runs/$@.txt; exit $$status
 
 # Seeds outside the named set, recorded as runs/pump64-CORNER.txt
 PUMP_SEEDS = 3001-3064

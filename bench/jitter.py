@@ -51,7 +51,7 @@ SETTLE_CYCLES = 3
 PLATEAU_LAGS = 3
 FULL_KICKS = 20
 MOST_KICKS = 50
-FEW_KICKS = 8
+OFF_PATH_KICKS = 4
 # A restart begins this far ahead of its earliest pulse (3 sigma), since ngspice's first ten steps take 3 ps, and
 # runs this far past the hold edge.
 START_MARGIN = 5e-12
@@ -63,15 +63,38 @@ STARTUP_POINTS = 12
 # vcp then gave -1.07 to -1.11 fs per 0.12 fC from 1.2e-4 to 0.06 fC.
 FINE_OPTIONS = "reltol=1e-5 trtol=700"
 
+# Off the hold path a kick moves the edge by a femtosecond or less, near what the transient resolves. Each restart
+# there carries a kick of a thousandth of the charge, whose shift is the edge's numerical noise (its linear part is
+# subtracted), and the largest of these in a run is its resolution floor.
+FLOOR_MULTIPLE = 1e-3
+
+# vctrl's kick is cut to exactly zero beyond this many sigmas. It starts a gap after the hold edge ahead of it,
+# and the restart starts a lead before that edge, so all three runs are one circuit up to the kick. With a full
+# Gaussian the tail reached back to the restart's first steps at tt and 1.6 GHz, where the zero-charge run cut a
+# step to an eighth and the kicked runs did not, and the later edges of the two then differed by 54 fs on time
+# points a third of a picosecond apart.
+PUMP_SIGMAS = 4
+PUMP_GAP = 10e-12
+PUMP_LEAD = 25e-12
+# After the kick a run now and then still cuts a step to an eighth where the others do not (the twice-charge run at
+# 596 ps into the restart at tt and 1.6 GHz, for 40 fs on every later edge), and raising itl4 to 100 did not stop
+# it, nor did a kick a step later. vctrl's three runs therefore count only where they took the same time points (to
+# a thousandth of the step); else they run again from a restart a step earlier, which sets every run's time points
+# on another phase of the cycle, up to PUMP_TRIES times. At tt and 1.6 GHz the third try's runs agreed. The
+# restarts shared by the nets off the hold path met the same (vcp's shift read 8 fs against a 0.018 fs floor at tt
+# and 3.2 GHz), so they and their checks take the same treatment.
+PUMP_TRIES = 4
+GRID_TOLERANCE = 1e-3
+
 # checks
 LINEARITY_TOLERANCE = 0.1
+# A ratio of two shifts that each carry up to one floor of noise moves by up to 3 floors over the single shift less
+# one, so it is only read against the tolerance from this many floors up.
+RESOLVED_FLOORS = 1 + 3 / (2 * LINEARITY_TOLERANCE)
 WINDOW_END_SHARE = 0.15
 LARGEST_SHIFT = 1.5e-12
 MINOR_SHARE_PCT = 1.0
-# FEW_KICKS kicks read a net's share up to a quarter low (outbuf_y1 0.42 against 0.55 % at 1.6 GHz), so a net
-# keeps them only under half the limit.
-SCREEN_GUARD_PCT = 0.5
-STEP_CHECK_NODES = ("cond_x", "rst", "clk_out", "vcn")
+STEP_CHECK_NODES = ("cond_x", "rst", "clk_out")
 
 # A kick on the hold path reaches the hold edge through these cells alone: the line and the select retimer take
 # part through the tap mux's set and the load on trk. Its restarts simulate them and every device on a net that
@@ -109,8 +132,8 @@ class Node:
 
     @property
     def edges(self):
-        """Hold edges measured in each restart."""
-        return {"cycle": 2, "pump": 1 + PLATEAU_LAGS}.get(self.kind, 1)
+        """Hold edges measured in each restart; vctrl's runs also measure the one ahead of the kick."""
+        return {"cycle": 2, "pump": 2 + PLATEAU_LAGS}.get(self.kind, 1)
 
     @property
     def cells(self):
@@ -118,9 +141,12 @@ class Node:
         return HOLD_PATH if self.kind == "fast" else BIAS_PATH
 
 
-# Kick charges give a quarter to one picosecond at the most sensitive moment at ss on the hold path, where the
-# combiner's latch node lt takes a smaller one (2.2 times the shift for twice the charge at 0.066 fC). hold keeps
-# 40 % of its sensitivity past rst's crossing at 3.2 GHz, so its window runs on to rpn's, as rst's does.
+# Kick charges give a tenth to half a picosecond at the most sensitive moment at ss on the hold path, small enough
+# that twice the charge gives twice the shift within the tolerance at tt, ss and ff. At 0.027 fC inbuf_x gave 2.36
+# times at ff and 1.6 GHz, and 0.05 fC on comb_rpp 2.44 times (a shift of 32 fs, where a quarter of the charge
+# read within 8 % of the small-signal figure); the nets whose ratio strayed 0.1 or more from 2 at a corner take
+# about half their charge or less. hold keeps 40 % of its sensitivity past rst's crossing at 3.2 GHz, so its window
+# runs on to rpn's, as rst's does.
 #
 # Nothing starved lies on the hold path, so the nets off it reach the hold edge through two weak ways: the load of
 # the dummy cell on ch, and the line's falling edge into set, which meets rst's rise at the combiner at the 50 %
@@ -128,41 +154,44 @@ class Node:
 # (and set's fall by about 2 ps), so these nets are kicked across the whole cycle. That way saturates within a few
 # picoseconds of set's shift: twice 0.12 fC on vcp gave 1.75 times the shift, twice 0.02 fC on pb 1.67 times, twice
 # 0.05 fC on ibdl 1.79 times and twice 0.5 fC on vctrl 1.73 times, 300 ps ahead. The charges below gave 1.9 to 2
-# times there (vcn at 95 ps ahead, on the dummy cell's load), for shifts of 0.01 to 1 fs.
+# times there (vcn at 95 ps ahead, on the dummy cell's load), for shifts of 0.01 to 1 fs. vctrl at 0.1 fC gave up
+# to 2.22 times at ff, vcp at 0.03 fC 1.80 times at ss and 3.2 GHz (0.18 fs, far above the floor), and vctrl at
+# 0.05 fC 1.73 times at ff and 3.2 GHz on every edge of its plateau (0.048 fs, the runs on the same time points).
 NODES = [
-    Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.027e-15, rising=False),
-    Node("refh", "xrutil.refh", "fast", 0.02e-15),
-    Node("cond_x", "xrutil.xline.xcondh.x", "fast", 0.03e-15, rising=False),
-    Node("cond_out", "xrutil.xline.ch", "fast", 0.04e-15),
+    Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.007e-15, rising=False),
+    Node("refh", "xrutil.refh", "fast", 0.01e-15),
+    Node("cond_x", "xrutil.xline.xcondh.x", "fast", 0.015e-15, rising=False),
+    Node("cond_out", "xrutil.xline.ch", "fast", 0.02e-15),
     Node("tapbuf_mid", "xrutil.xline.xth.mid", "fast", 0.015e-15, rising=False),
-    Node("hold", "xrutil.hold", "fast", 0.045e-15, until="comb_rpn"),
-    Node("rst", "xrutil.rst", "fast", 0.026e-15, until="comb_rpn"),
-    Node("comb_rpn", "xrutil.xcomb.rpn", "fast", 0.029e-15, rising=False, until="comb_ltb"),
-    Node("comb_rpp", "xrutil.xcomb.rpp", "fast", 0.05e-15),
-    Node("comb_ltb", "xrutil.xcomb.ltb", "fast", 0.05e-15, until="trk"),
+    Node("hold", "xrutil.hold", "fast", 0.015e-15, until="comb_rpn"),
+    Node("rst", "xrutil.rst", "fast", 0.013e-15, until="comb_rpn"),
+    Node("comb_rpn", "xrutil.xcomb.rpn", "fast", 0.0145e-15, rising=False, until="comb_ltb"),
+    Node("comb_rpp", "xrutil.xcomb.rpp", "fast", 0.0125e-15),
+    Node("comb_ltb", "xrutil.xcomb.ltb", "fast", 0.025e-15, until="trk"),
     Node("comb_lt", "xrutil.xcomb.lt", "fast", 0.03e-15, rising=False),
     Node("trk", "xrutil.trk", "fast", 0.1e-15, rising=False),
-    Node("outbuf_x", "xrutil.xoutbuf.x", "fast", 0.06e-15, rising=False),
-    Node("outbuf_y1", "xrutil.xoutbuf.y1", "fast", 0.06e-15),
-    Node("outbuf_y2", "xrutil.xoutbuf.y2", "fast", 0.07e-15, rising=False),
+    Node("outbuf_x", "xrutil.xoutbuf.x", "fast", 0.03e-15, rising=False),
+    Node("outbuf_y1", "xrutil.xoutbuf.y1", "fast", 0.03e-15),
+    Node("outbuf_y2", "xrutil.xoutbuf.y2", "fast", 0.035e-15, rising=False),
     Node("outbuf_y3", "xrutil.xoutbuf.y3", "fast", 0.12e-15),
     Node("clk_out", "clk_out", "fast", 0.15e-15, rising=False, lead=50e-12),
     Node("vcn", "xrutil.vcn", "cycle", 0.1e-15),
-    Node("vcp", "xrutil.vcp", "cycle", 0.03e-15),
+    Node("vcp", "xrutil.vcp", "cycle", 0.015e-15),
     Node("bias_nb", "xrutil.xbias.nb", "cycle", 0.0015e-15),
     Node("bias_pb", "xrutil.xbias.pb", "cycle", 0.005e-15),
     Node("ibdl", "xrutil.ibdl", "cycle", 0.01e-15),
-    Node("vctrl", "xrutil.vctrl", "pump", 0.1e-15),
+    Node("vctrl", "xrutil.vctrl", "pump", 0.025e-15),
 ]
 BY_LABEL = {node.label: node for node in NODES}
 
 # every net but vctrl, whose plateau plan has no kick count
 KICKED = [node.label for node in NODES if node.kind != "pump"]
-# A net kicked across the whole cycle runs every restart on through the next hold edge, so its full sweep is dear
-# (bias_nb at 1.6 GHz cost 120 s more than with FEW_KICKS kicks). Such a net gets FEW_KICKS kicks first, and its
-# full sweep only where its share from those reaches SCREEN_GUARD_PCT. The same screen on every net cost 1816 s
-# against 1444 s for full kicks everywhere, since most nets come out above the guard and their screen is lost.
-SCREENED = [node.label for node in NODES if node.kind == "cycle"]
+# Nets off the hold path share their restarts, OFF_PATH_KICKS kicks a net across the cycle, and enter the budget at
+# their largest sensitivity over every kick and edge (or at RESOLVED_FLOORS floors where they lie below that), held
+# over the whole cycle on every edge at once. At ss their shares read under 0.001 %, so the bound costs nothing,
+# while their own sweeps took about half of the bench's CPU.
+OFF_PATH = [node.label for node in NODES if node.kind == "cycle"]
+BOUNDED = OFF_PATH + [node.label for node in NODES if node.kind == "pump"]
 
 
 def log(text):
@@ -392,16 +421,16 @@ def restart_point(time, moment):
     return index
 
 
-def window_groups(before, spacing, step, after=0.0):
+def window_groups(before, spacing, step, after=0.0, runs_per_kick=1, extra_runs=1):
     """The kicks split into restarts of consecutive leads, each begun just ahead of its earliest kick and run on
-    after the hold edge for the given time: the split with the fewest time points, counting ngspice's first steps
-    and a zero-charge run in each."""
+    after the hold edge for the given time: the split with the fewest time points, counting ngspice's first steps,
+    runs_per_kick runs a lead and extra_runs more in each (a zero-charge run)."""
     order = np.sort(np.asarray(before, float))[::-1]
     best = None
     for count in range(1, order.size + 1):
         parts = np.array_split(order, count)
-        points = sum((part.size + 1) * ((part[0] + restart_lead(spacing) + after) / step + STARTUP_POINTS)
-                     for part in parts)
+        points = sum((runs_per_kick * part.size + extra_runs) *
+                     ((part[0] + restart_lead(spacing) + after) / step + STARTUP_POINTS) for part in parts)
         if best is None or points < best[0] - 1e-9:
             best = (points, parts)
     return best[1]
@@ -412,11 +441,13 @@ def restart_lead(spacing):
 
 
 def window_source(node, spacing):
-    """One pulse of the node's charge times v(kick_q), centred at v(kick_t) in ns; the runs set both by alter."""
+    """One pulse of the node's charge times v(kick_q), centred at v(kick_t) in ns; the runs set both by alter.
+    vctrl's pulse is exactly zero beyond PUMP_SIGMAS sigmas (its charge is short by erfc(4), 2e-8)."""
     sigma = PULSE_WIDTH * spacing
     height = node.charge / (sigma * np.sqrt(np.pi))
+    cut = f"*(abs(time-1e-9*v(kick_t)) < {PUMP_SIGMAS * sigma:.6g})" if node.kind == "pump" else ""
     return ("vkick_q kick_q 0 0\nvkick_t kick_t 0 0\n"
-            f"bkick 0 {node.net} i={height:.6g}*v(kick_q)*exp(-((time-1e-9*v(kick_t))/{sigma:.6g})^2)\n")
+            f"bkick 0 {node.net} i={height:.6g}*v(kick_q)*exp(-((time-1e-9*v(kick_t))/{sigma:.6g})^2){cut}\n")
 
 
 def window_control(step, stop, kicks):
@@ -449,13 +480,17 @@ def hold_edges(time, clk_out, vdd, first_edge, period, cycles):
 class Response:
     """What the kicks on one node gave: the sensitivities (s/C, kicks by edges), the time each kick stands for (s),
     the lasting shift (s/C), the twice-charge kick's shift against a single kick's, the largest shift (s), and the
-    larger of the window's end sensitivities as a share of the largest."""
+    larger of the window's end sensitivities as a share of the largest. A net whose check shift lies within
+    RESOLVED_FLOORS floors is not resolved, and its linearity is not read."""
     response: np.ndarray
     weight: np.ndarray
     plateau: float
     linearity: float
     peak: float
     ends: float = 0.0
+    resolved: bool = True
+    ahead: float = 0.0
+    tries: int = 1
 
 
 def window_response(node, before, spacing, shift):
@@ -475,16 +510,19 @@ def window_response(node, before, spacing, shift):
 def pump_response(node, edges, period):
     """vctrl keeps a kick's charge, so its edges settle to a lasting shift: the mean of the edges after the first.
     edges: the hold edges (runs by edges) of a zero-charge run, a kick and one of twice the charge, whose lasting
-    shift must be twice the kick's."""
+    shift must be twice the kick's; the first column is the edge ahead of the kick, whose largest move goes to
+    ahead."""
     edges = np.asarray(edges, float)
-    if edges.ndim != 2 or edges.shape[0] != 3 or edges.shape[1] < 2:
-        raise measure.MeasureError(f"{node.label}: {edges.shape} hold edges, not 3 runs of 2 or more")
+    if edges.ndim != 2 or edges.shape[0] != 3 or edges.shape[1] < 3:
+        raise measure.MeasureError(f"{node.label}: {edges.shape} hold edges, not 3 runs of 3 or more")
+    ahead = float(np.max(np.abs(edges[1:, 0] - edges[0, 0])))
+    edges = edges[:, 1:]
     single, double = edges[1] - edges[0], edges[2] - edges[0]
     lasting = float(np.mean(single[1:]))
     if lasting == 0:
         raise measure.MeasureError(f"{node.label}: the kick left no lasting shift")
     return Response(single[None, :] / node.charge, np.array([period]), lasting / node.charge,
-                    float(np.mean(double[1:])) / lasting, float(np.max(np.abs(single))))
+                    float(np.mean(double[1:])) / lasting, float(np.max(np.abs(single))), ahead=ahead)
 
 
 def peak_kick(response):
@@ -530,13 +568,15 @@ def deck_text(setup, cycles, step=None):
     return text[:place.start()] + setup.table.initial(setup.vlock, "xrutil.") + text[place.start():]
 
 
-def restart_text(setup, index, stop, extra, control, step=None, options=""):
+def restart_text(setup, index, stop, extra, control, step=None, options="", behavioural=False):
     """The bench deck restarted at sample index of the reference run, with extra lines (kicks) and a control block
     in place of its own. Every node of the circuit is held at its level there for the operating point and let go
     at the start, and the input goes on as a PWL from the same point. The kit's internal device nodes (named with #)
     take no .ic, so the operating point sets them, which uic could not. A restart ahead of the input's edge gave the
     reference run's hold edge within 0.2 fs; later ones land up to 35 fs off on other time steps, so every restart
-    carries a zero-charge run of its own. options go on the deck's .options line."""
+    carries a zero-charge run of its own. options go on the deck's .options line. A behavioural input sets no
+    breakpoints: after the PWL's corner at 358.75 ps (tt, 1.6 GHz) one kick's run cut a step to an eighth where the
+    zero-charge run did not, and its hold edge moved 9.4 fs against 0.06 fs or less for the other kicks."""
     step = step or setup.step
     waves = setup.reference.waves
     moment = waves["time"][index]
@@ -544,7 +584,12 @@ def restart_text(setup, index, stop, extra, control, step=None, options=""):
                   "tstep": step, "tstop": stop}
     text = re.sub(r"(?im)^\.ic\b.*\n", "", sim.deck_text(DECK, parameters))
     source = input_source(moment, stop, setup.period, setup.corner.vdd)
-    text, count = re.subn(r"(?im)^(vclk\s+clk_src\s+0\s+)pulse\(.*\)\s*$", rf"\g<1>{source}", text)
+    if behavioural:
+        # a behavioural PWL runs on along its last segment, so it takes corners up to a period past the stop
+        source = input_source(moment, stop + setup.period, setup.period, setup.corner.vdd)
+        source = "v=pwl(time, " + ", ".join(source[4:-1].split()) + ")"
+    text, count = re.subn(r"(?im)^vclk(\s+clk_src\s+0\s+)pulse\(.*\)\s*$",
+                          rf"{'bclk' if behavioural else 'vclk'}\g<1>{source}", text)
     if count != 1:
         raise measure.MeasureError(f"{DECK}: no pulse source vclk to restart")
     held = "".join(f".ic v({name})={waves[name][index]:.9g}\n" for name in waves if name != "time" and "#" not in name)
@@ -592,13 +637,13 @@ def make_group(setup, node, lead, spacing, edges=1):
     return Group(node, index, hold, hold + (edges - 1) * setup.period + END_MARGIN, spacing, edges)
 
 
-def group_run(setup, group, kicks, name, step=None):
+def group_run(setup, group, kicks, name, step=None, times=None):
     """Hold-edge times (runs by edges, from the restart) of one restart's runs [(charge multiple, lead)], and the
-    CPU."""
+    CPU; each run's time points go on the list times if one is given."""
     step = step or setup.step
     text = restart_text(setup, group.index, group.stop, window_source(group.node, group.spacing),
                         window_control(step, group.stop, [(multiple, group.hold - lead) for multiple, lead in kicks]),
-                        step, "" if group.node.kind == "fast" else FINE_OPTIONS)
+                        step, *(("",) if group.node.kind == "fast" else (FINE_OPTIONS, True)))
     def edit(flat):
         return hold_path_deck(flat, group.node.cells, setup.reference.waves, group.index, group.stop, setup.period)
 
@@ -606,6 +651,8 @@ def group_run(setup, group, kicks, name, step=None):
     found = []
     for index in range(len(kicks)):
         waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
+        if times is not None:
+            times.append(waves["time"])
         found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
                                 range(group.edges)))
     return np.array(found), result.cpu_seconds
@@ -686,11 +733,246 @@ def window_checked(window, response, edges):
 
 
 def pump_call(setup, node, name):
-    """A zero-charge run, a kick on vctrl just after a hold edge and one of twice the charge, each run on through
-    PLATEAU_LAGS more hold edges."""
-    before, spacing = cycle_kicks(setup.period)
-    group = make_group(setup, node, before[-1], spacing, node.edges)
-    return group_run, setup, group, [(0, 0.0), (1, before[-1]), (2, before[-1])], name
+    return pump_run, setup, node, name
+
+
+def same_grid(times, step):
+    """Whether every run took the time points of the first, to GRID_TOLERANCE steps."""
+    first = np.asarray(times[0], float)
+    return all(np.shape(other) == first.shape and
+               np.max(np.abs(np.asarray(other, float) - first)) <= GRID_TOLERANCE * step for other in times[1:])
+
+
+def pump_run(setup, node, name):
+    """vctrl's three runs (hold edges, runs by edges) from the first try whose runs took the same time points, the
+    CPU of every try and the number of tries."""
+    cpu = 0.0
+    for attempt in range(PUMP_TRIES):
+        group, kicks = pump_plan(setup, node, attempt)
+        times = []
+        edges, spent = group_run(setup, group, kicks, f"{name}_{attempt}" if attempt else name, times=times)
+        cpu += spent
+        if len(times) != len(kicks):
+            raise measure.MeasureError(f"{node.label}: {len(times)} time grids for {len(kicks)} runs")
+        if same_grid(times, setup.step):
+            return edges, cpu, attempt + 1
+        log(f"{name}: the runs took different time points, so they start again a step earlier")
+    raise measure.MeasureError(f"{node.label}: the runs took different time points in each of {PUMP_TRIES} tries")
+
+
+def pump_plan(setup, node, attempt=0):
+    """(restart, runs) of a zero-charge run, a kick on vctrl just after a hold edge and one of twice the charge,
+    each from PUMP_LEAD ahead of that edge (attempt steps more on a retry) on through PLATEAU_LAGS + 1 more hold
+    edges. The kick's leads are counted back from the first measured edge, so they are negative."""
+    spacing = setup.period / FULL_KICKS
+    reference = setup.reference
+    ahead = reference.last_edge - setup.period
+    index = restart_point(reference.waves["time"], ahead - PUMP_LEAD - attempt * setup.step)
+    hold = ahead - reference.waves["time"][index]
+    group = Group(node, index, hold, hold + (node.edges - 1) * setup.period + END_MARGIN, spacing, node.edges)
+    lead = -(PUMP_GAP + PUMP_SIGMAS * PULSE_WIDTH * spacing)
+    return group, [(0, 0.0), (1, lead), (2, lead)]
+
+
+def ahead_reasons(responses, floor):
+    """A reason for each vctrl run whose hold edge ahead of the kick moved by more than the floor: its runs were not
+    one circuit up to the kick."""
+    resolved(0.0, floor)
+    return [f"{label}: the hold edge ahead of the kick moved by {1e15 * found.ahead:.3g} fs, over the "
+            f"{1e15 * floor:.3g} fs floor" for label, found in responses.items()
+            if not found.ahead <= floor]
+
+
+# ---------------------------------------------------------------- nets off the hold path
+
+@dataclass
+class OffPath:
+    """The off-path nets' kicks: leads before the hold edge (s), their spacing, the restarts with the leads of their
+    kicks, and each restart's zero-charge hold edge once run."""
+    nodes: list
+    before: np.ndarray
+    spacing: float
+    groups: list
+    zeros: list = None
+
+
+def off_path_plan(setup, labels=tuple(OFF_PATH)):
+    nodes = [BY_LABEL[label] for label in labels]
+    before, spacing = cycle_kicks(setup.period, OFF_PATH_KICKS)
+    parts = window_groups(before, spacing, setup.step, setup.period, len(nodes), 2)
+    return OffPath(nodes, before, spacing, [(make_group(setup, nodes[0], part[0], spacing, 2), part) for part in parts])
+
+
+def off_path_sources(nodes, spacing):
+    """A pulse source a net, each of its net's charge times v(kick_qN), all centred at v(kick_t) in ns."""
+    sigma = PULSE_WIDTH * spacing
+    lines = ["vkick_t kick_t 0 0"]
+    for index, node in enumerate(nodes):
+        height = node.charge / (sigma * np.sqrt(np.pi))
+        lines += [f"vkick_q{index} kick_q{index} 0 0",
+                  f"bkick{index} 0 {node.net} i={height:.6g}*v(kick_q{index})*exp(-((time-1e-9*v(kick_t))/"
+                  f"{sigma:.6g})^2)"]
+    return "\n".join(lines) + "\n"
+
+
+def off_path_control(step, stop, runs, count):
+    """A transient a run [(kicked net's index or None, charge multiple, centre in s)] of count nets."""
+    lines = [".control"]
+    for index, (which, multiple, centre) in enumerate(runs):
+        lines += [f"alter vkick_q{net} = {multiple if net == which else 0:g}" for net in range(count)]
+        lines += [f"alter vkick_t = {centre * 1e9:.9f}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                  f"wrdata kick{index}.dat v(clk_out)", "destroy all"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def off_path_run(setup, group, nodes, runs, name, times=None):
+    """Hold-edge times (runs by edges, from the restart) of one shared restart's runs [(index, multiple, lead)],
+    and the CPU; each run's time points go on the list times if one is given."""
+    control = off_path_control(setup.step, group.stop, [(which, multiple, group.hold - lead)
+                                                        for which, multiple, lead in runs], len(nodes))
+    text = restart_text(setup, group.index, group.stop, off_path_sources(nodes, group.spacing), control,
+                        options=FINE_OPTIONS, behavioural=True)
+
+    def edit(flat):
+        return hold_path_deck(flat, BIAS_PATH, setup.reference.waves, group.index, group.stop, setup.period)
+
+    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=edit)
+    found = []
+    for index in range(len(runs)):
+        waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
+        if times is not None:
+            times.append(waves["time"])
+        found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
+                                range(group.edges)))
+    return np.array(found), result.cpu_seconds
+
+
+def off_path_runs(plan, number, leads):
+    """A restart's runs: the zero-charge run, the floor's kick on one net in turn at its first lead, then each net's
+    kick at each lead."""
+    return ([(None, 0, 0.0), (number % len(plan.nodes), FLOOR_MULTIPLE, leads[0])] +
+            [(index, 1, lead) for index in range(len(plan.nodes)) for lead in leads])
+
+
+def earlier_group(setup, group, attempt):
+    """The restart moved back by attempt steps, on to the same time after its hold edge."""
+    if attempt == 0:
+        return group
+    time = setup.reference.waves["time"]
+    index = restart_point(time, time[group.index] - attempt * setup.step)
+    moved = time[group.index] - time[index]
+    return Group(group.node, index, group.hold + moved, group.stop + moved, group.spacing, group.edges)
+
+
+def agreeing_run(setup, group, nodes, runs, name):
+    """A shared restart's runs from the first try whose runs took the same time points, each retry from a restart a
+    step earlier: (hold edges as off_path_run gives them, CPU of every try, the restart, the number of tries)."""
+    cpu = 0.0
+    for attempt in range(PUMP_TRIES):
+        moved = earlier_group(setup, group, attempt)
+        times = []
+        edges, spent = off_path_run(setup, moved, nodes, runs, f"{name}_{attempt}" if attempt else name, times)
+        cpu += spent
+        if len(times) != len(runs):
+            raise measure.MeasureError(f"{name}: {len(times)} time grids for {len(runs)} runs")
+        if same_grid(times, setup.step):
+            return edges, cpu, moved, attempt + 1
+        log(f"{name}: the runs took different time points, so they start again a step earlier")
+    raise measure.MeasureError(f"{name}: the runs took different time points in each of {PUMP_TRIES} tries")
+
+
+def off_path_calls(setup, plan, name):
+    return [(agreeing_run, setup, group, plan.nodes, off_path_runs(plan, number, leads), f"{name}_{number}")
+            for number, (group, leads) in enumerate(plan.groups)]
+
+
+def off_path_shifts(plan, results):
+    """({label: shifts (s, kicks in the order of plan.before by edges)}, resolution floor in s) from the restarts'
+    results; keeps each restart's zero-charge edge in the plan, and the restart that ran where a result names one. A
+    restart's floor sample is its small kick's shift less a thousandth of the same net's full kick at that lead, at
+    the larger of its edges."""
+    if len(results) != len(plan.groups) or not results:
+        raise measure.MeasureError(f"{len(results)} results for {len(plan.groups)} restarts off the hold path")
+    shifts = {node.label: {} for node in plan.nodes}
+    plan.zeros, samples = [], []
+    for number, ((_, leads), result) in enumerate(zip(plan.groups, results)):
+        edges = result[0]
+        if len(result) > 2:
+            plan.groups[number] = (result[2], leads)
+        runs = off_path_runs(plan, number, leads)
+        if edges.shape[0] != len(runs):
+            raise measure.MeasureError(f"restart {number} off the hold path: {edges.shape[0]} runs of {len(runs)}")
+        plan.zeros.append(edges[0, 0])
+        for row, (which, _, lead) in enumerate(runs[2:], start=2):
+            shifts[plan.nodes[which].label][lead] = edges[row] - edges[0]
+        which, _, lead = runs[1]
+        single = shifts[plan.nodes[which].label][lead]
+        samples.append(float(np.max(np.abs(edges[1] - edges[0] - FLOOR_MULTIPLE * single))))
+    return {label: np.array([found[lead] for lead in plan.before]) for label, found in shifts.items()}, max(samples)
+
+
+def off_path_check_calls(setup, plan, responses, name):
+    """A zero-charge run, then the single and twice the charge at each net's most sensitive kick, from the restart
+    that holds its single kick, one call a restart that holds one; and the (net, restart) order of the pairs."""
+    wanted = {}
+    for index, node in enumerate(plan.nodes):
+        lead = plan.before[peak_kick(responses[node.label])]
+        number = next(number for number, (_, leads) in enumerate(plan.groups) if np.any(leads == lead))
+        wanted.setdefault(number, []).append((index, lead))
+    calls = [(agreeing_run, setup, plan.groups[number][0], plan.nodes,
+              [(None, 0, 0.0)] + [(index, multiple, lead) for index, lead in pairs for multiple in (1, 2)],
+              f"{name}_{number}") for number, pairs in wanted.items()]
+    order = [(plan.nodes[index].label, number) for number, pairs in wanted.items() for index, _ in pairs]
+    return calls, order
+
+
+def off_path_checked(plan, responses, order, results):
+    """Each net's twice-charge shift over its single shift, both against the check's own zero-charge run, into its
+    response's linearity."""
+    numbers = list(dict.fromkeys(number for _, number in order))
+    if len(results) != len(numbers):
+        raise measure.MeasureError(f"{len(results)} check results for {len(numbers)} restarts off the hold path")
+    for number, result in zip(numbers, results):
+        edges = result[0]
+        labels = [label for label, at in order if at == number]
+        if edges.shape[0] != 1 + 2 * len(labels):
+            raise measure.MeasureError(f"restart {number} off the hold path: {edges.shape[0]} check runs for "
+                                       f"{len(labels)} nets")
+        for pair, label in enumerate(labels):
+            single, double = edges[1 + 2 * pair, 0] - edges[0, 0], edges[2 + 2 * pair, 0] - edges[0, 0]
+            responses[label].linearity = double / single if single else np.nan
+
+
+def resolved(shift, floor):
+    """Whether a shift (s) lies at or above RESOLVED_FLOORS floors; a floor that is not a number fails."""
+    if not isinstance(floor, (int, float, np.floating)) or not np.isfinite(floor) or floor < 0:
+        raise measure.MeasureError(f"no resolution floor for the nets off the hold path: {floor!r}")
+    return abs(shift) >= RESOLVED_FLOORS * floor
+
+
+def cycle_bound(node, found, floor, period):
+    """A net off the hold path as it enters the budget: its largest sensitivity over every kick and edge, or
+    RESOLVED_FLOORS floors if larger where its check shift is not resolved, on each of OFF_PATH_KICKS kicks over the
+    cycle and on every edge at once, gathered onto the first edge."""
+    single = found.response[peak_kick(found), 0] * node.charge
+    found.resolved = resolved(single, floor)
+    level = float(np.max(np.abs(found.response)))
+    if not found.resolved:
+        level = max(level, RESOLVED_FLOORS * floor / node.charge)
+    edges = found.response.shape[1]
+    return Response(np.full((OFF_PATH_KICKS, 1), edges * level), np.full(OFF_PATH_KICKS, period / OFF_PATH_KICKS),
+                    0.0, found.linearity, found.peak, 0.0, found.resolved)
+
+
+def pump_bound(node, found, floor):
+    """vctrl as it enters the budget: as measured where its lasting shift is resolved, else every edge and the
+    plateau at RESOLVED_FLOORS floors or its largest shift, whichever is larger."""
+    found.resolved = resolved(found.plateau * node.charge, floor)
+    if found.resolved:
+        return found
+    level = max(float(np.max(np.abs(found.response))), RESOLVED_FLOORS * floor / node.charge)
+    return Response(np.full_like(found.response, level), found.weight, level, found.linearity, found.peak, 0.0,
+                    False)
 
 
 def parallel(calls, workers=WORKERS):
@@ -865,11 +1147,11 @@ def integrals(response):
 
 
 def check_kicks(responses):
-    """Reasons against the kicks: a non-linear kick (or a check that did not run), a shift beyond the small-signal
-    range and a window that cuts the sensitivity off."""
+    """Reasons against the kicks: a non-linear kick (or a check that did not run) where its shift is resolved, a
+    shift beyond the small-signal range and a window that cuts the sensitivity off."""
     reasons = []
     for label, found in responses.items():
-        if not abs(found.linearity / 2 - 1) <= LINEARITY_TOLERANCE:
+        if found.resolved and not abs(found.linearity / 2 - 1) <= LINEARITY_TOLERANCE:
             reasons.append(f"{label}: twice the charge gave {found.linearity:.3f} times the shift")
         if found.peak > LARGEST_SHIFT:
             reasons.append(f"{label}: a kick moved the edge by {found.peak * 1e12:.2f} ps")
@@ -886,15 +1168,10 @@ def known_shares(shares, labels):
     return {label: shares[label] for label in labels}
 
 
-def full_kick_nets(shares, labels, guard=SCREEN_GUARD_PCT):
-    """The nets, in the order of labels, whose share of the variance (%) in the screen is at or above the guard."""
-    return [label for label, share in known_shares(shares, labels).items() if share >= guard]
-
-
-def light_net_reasons(shares, light, limit=MINOR_SHARE_PCT):
-    """A reason for each net left at FEW_KICKS kicks whose share (%) in the full budget is at or above the limit."""
-    return [f"{label}: {share:.2f} % of the variance from {FEW_KICKS} kicks, which needs {FULL_KICKS}"
-            for label, share in known_shares(shares, light).items() if share >= limit]
+def bounded_net_reasons(shares, labels, limit=MINOR_SHARE_PCT):
+    """A reason for each net that enters the budget at its bound and whose share (%) is at or above the limit."""
+    return [f"{label}: {share:.2f} % of the variance at its bound, which needs its full sweep"
+            for label, share in known_shares(shares, labels).items() if share >= limit]
 
 
 def print_figures(figures):
@@ -906,41 +1183,38 @@ def print_figures(figures):
 
 
 def kick_pass(setup, nodes, prefix="jitter"):
-    """(responses, windows, {stage: CPU}) of the kicks on the given nodes at setup.kicks, every node from restarts."""
+    """Calls for the kicks on the given hold-path nodes and vctrl, and a reader of their results into (responses,
+    windows, {stage: CPU})."""
     tag = setup.tag
     windows = [window_plan(setup, node) for node in nodes if node.windowed]
     pumps = [node for node in nodes if node.kind == "pump"]
     calls = [pump_call(setup, node, f"{prefix}_{node.label}_{tag}") for node in pumps]
     for window in windows:
         calls += sweep_calls(setup, window, f"{prefix}_{window.node.label}_{tag}")
-    log(f"{tag}: {sum(len(window.before) for window in windows)} kicks in "
-        f"{sum(len(window.groups) for window in windows)} restarts and {len(pumps)} on vctrl")
-    results = parallel(calls, setup.workers)
-    stages = {"hold_path": 0.0, "bias_nets": 0.0}
-    responses = {}
-    for node, (edges, spent) in zip(pumps, results):
-        responses[node.label] = pump_response(node, edges, setup.period)
-        stages["bias_nets"] += spent
-    results = results[len(pumps):]
-    for window in windows:
-        count = len(window.groups)
-        stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1] for result in results[:count])
-        responses[window.node.label] = window_response(window.node, window.before, window.spacing,
-                                                       sweep_shifts(window, results[:count]))
-        results = results[count:]
-    return responses, {window.node.label: window for window in windows}, stages
+
+    def read(results):
+        stages = {"hold_path": 0.0, "bias_nets": 0.0}
+        responses = {}
+        for node, (edges, spent, tries) in zip(pumps, results):
+            responses[node.label] = pump_response(node, edges, setup.period)
+            responses[node.label].tries = tries
+            stages["bias_nets"] += spent
+        results = results[len(pumps):]
+        for window in windows:
+            count = len(window.groups)
+            stages["hold_path" if window.node.kind == "fast" else "bias_nets"] += sum(result[1]
+                                                                                  for result in results[:count])
+            responses[window.node.label] = window_response(window.node, window.before, window.spacing,
+                                                           sweep_shifts(window, results[:count]))
+            results = results[count:]
+        return responses, {window.node.label: window for window in windows}, stages
+
+    return calls, read
 
 
-def budget_shares(corner, period, frequency_ghz, responses, densities):
-    """{label: share of the variance in %} of the noise budget."""
-    _, _, variances = noise.budget(sources(corner, period, responses, densities), frequency_ghz * 1e9,
-                                   ALPHA[corner.name])
-    parts, _ = noise.shares(variances)
-    return {label: share for label, (_, share) in parts.items()}
-
-
-def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=WORKERS):
-    """(figures, hold_rms in ps, reasons against the kicks, lines on the screened nets) at one input frequency."""
+def frequency_run(corner, frequency_ghz, step_check, workers=WORKERS):
+    """(figures, hold_rms in ps, reasons against the kicks, lines on the nets off the hold path) at one input
+    frequency."""
     tag, period = tag_of(frequency_ghz), 1e-9 / frequency_ghz
     if corner.name not in ALPHA:
         raise measure.MeasureError(f"no loop gain figure for corner {corner.name}")
@@ -953,35 +1227,43 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
                                                      curvature=LOCK_CURVATURE.get(corner.name, 0.0), runs=held_runs)
     stages = {"lock": spent + searched}
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held) from {len(held_runs)} held runs")
-    kicks = {label: FEW_KICKS if label in SCREENED and not full_kicks else FULL_KICKS for label in KICKED}
-    setup = Setup(corner, tag, period, band, vlock, table, step, kicks, workers)
+    setup = Setup(corner, tag, period, band, vlock, table, step, dict.fromkeys(KICKED, FULL_KICKS), workers)
 
     # edges and device noise
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")
     densities, spent = device_noise(corner, setup.reference, period, tag)
     stages["reference_noise"] = setup.reference.cpu + spent
 
-    # sensitivities, then the full sweep of each screened net whose share reaches the guard
-    responses, windows, spent = kick_pass(setup, NODES)
+    # sensitivities: the hold path and vctrl, and the nets off it from shared restarts
+    calls, read = kick_pass(setup, [node for node in NODES if node.kind != "cycle"])
+    plan = off_path_plan(setup)
+    shared = off_path_calls(setup, plan, f"jitter_off_path_{tag}")
+    log(f"{tag}: {len(calls) + len(shared)} restarts, {len(shared)} of them shared by {', '.join(OFF_PATH)}")
+    results = parallel(calls + shared, workers)
+    responses, windows, spent = read(results[:len(calls)])
     stages |= spent
-    light = [label for label in KICKED if setup.kicks[label] == FEW_KICKS]
-    screened = budget_shares(corner, period, frequency_ghz, responses, densities) if light else {}
-    full = full_kick_nets(screened, light)
-    if full:
-        setup.kicks |= dict.fromkeys(full, FULL_KICKS)
-        again, more, spent = kick_pass(setup, [BY_LABEL[label] for label in full], "jitter_full")
-        responses |= again
-        windows |= more
-        stages = {stage: value + spent.get(stage, 0.0) for stage, value in stages.items()}
-        light = [label for label in light if label not in full]
+    stages["bias_nets"] += sum(result[1] for result in results[len(calls):])
+    shifts, floor = off_path_shifts(plan, results[len(calls):])
+    for node in plan.nodes:
+        responses[node.label] = window_response(node, plan.before, plan.spacing, shifts[node.label])
 
     # checks at each node's most sensitive moment
     calls = [window_check_call(setup, window, responses[label], f"jitter_check_{label}_{tag}")
              for label, window in windows.items()]
-    results = parallel(calls, workers)
+    shared, order = off_path_check_calls(setup, plan, responses, f"jitter_check_off_path_{tag}")
+    results = parallel(calls + shared, workers)
     stages["checks"] = sum(result[1] for result in results)
     for (label, window), (edges, _) in zip(windows.items(), results):
         window_checked(window, responses[label], edges)
+    off_path_checked(plan, responses, order, results[len(calls):])
+
+    # bounds off the hold path
+    measured = dict(responses)
+    for node in NODES:
+        if node.kind == "cycle":
+            responses[node.label] = cycle_bound(node, responses[node.label], floor, period)
+        elif node.kind == "pump":
+            responses[node.label] = pump_bound(node, responses[node.label], floor)
 
     # budget
     frequency, spectra, variances = noise.budget(sources(corner, period, responses, densities), frequency_ghz * 1e9,
@@ -997,7 +1279,7 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
         figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
         figures[f"share_{label}_{tag}_pct"] = share
     for node in NODES:
-        found = responses[node.label]
+        found = measured[node.label]
         figures[f"kick_{node.label}_fc"] = 1e15 * node.charge
         if node.kind != "pump":
             figures[f"kicks_{node.label}_{tag}"] = found.response.shape[0]
@@ -1005,6 +1287,12 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
         figures[f"linearity_{node.label}_{tag}"] = found.linearity
         if node.kind == "fast":
             figures[f"window_end_{node.label}_{tag}_pct"] = 100 * found.ends
+        else:
+            if node.kind == "pump":
+                figures[f"ahead_{node.label}_{tag}_fs"] = 1e15 * found.ahead
+                figures[f"tries_{node.label}_{tag}"] = found.tries
+            figures[f"resolved_{node.label}_{tag}"] = int(responses[node.label].resolved)
+    figures[f"floor_{tag}_fs"] = 1e15 * floor
     figures[f"step_{tag}_ps"] = 1e12 * step
 
     # the same kicks at half the step
@@ -1024,24 +1312,20 @@ def frequency_run(corner, frequency_ghz, step_check, full_kicks=False, workers=W
     figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
 
     shares = {label: share for label, (_, share) in parts.items()}
-    reasons = check_kicks(responses) + light_net_reasons(shares, light)
-    return figures, 1e12 * total, reasons, kick_notes(tag, {label: screened[label] for label in light + full}, light)
+    reasons = (check_kicks(responses) + bounded_net_reasons(shares, BOUNDED) +
+               ahead_reasons({node.label: measured[node.label] for node in NODES if node.kind == "pump"}, floor))
+    return figures, 1e12 * total, reasons, off_path_notes(tag, floor, responses)
 
 
-def kick_notes(tag, screened, light):
-    """Lines on the nets that were screened with FEW_KICKS kicks, {label: share in %}, and on those that kept them."""
-    if not screened:
-        return [f"{tag}: every net had {FULL_KICKS} to {MOST_KICKS} kicks, none {FEW_KICKS}"]
-    notes = []
-    if light:
-        notes.append(f"{tag}: " + ", ".join(f"{label} ({screened[label]:.3g} %)" for label in light) +
-                     f" had {FEW_KICKS} kicks, since its share from them in this run lies under the "
-                     f"{SCREEN_GUARD_PCT:g} % guard; every other net had {FULL_KICKS} to {MOST_KICKS}")
-    full = [label for label in screened if label not in light]
-    if full:
-        notes.append(f"{tag}: " + ", ".join(f"{label} ({screened[label]:.3g} %)" for label in full) +
-                     f" came out at or above the {SCREEN_GUARD_PCT:g} % guard from {FEW_KICKS} kicks and had its "
-                     f"full sweep")
+def off_path_notes(tag, floor, responses):
+    """Lines on the nets that enter the budget at a bound and on those whose shift lies within RESOLVED_FLOORS
+    floors."""
+    notes = [f"{tag}: {', '.join(OFF_PATH)} had {OFF_PATH_KICKS} kicks each from shared restarts and enter the "
+             f"budget, with vctrl, at their bound; the transient's floor read {1e15 * floor:.3g} fs"]
+    low = [label for label in BOUNDED if not responses[label].resolved]
+    if low:
+        notes.append(f"{tag}: " + ", ".join(low) + f" moved the hold edge by less than {RESOLVED_FLOORS:g} floors, "
+                     "so their linearity was not read and they enter at that level")
     return notes
 
 
@@ -1055,8 +1339,6 @@ def main():
     parser.add_argument("--step-check", action="store_true",
                         help=f"also kick {', '.join(STEP_CHECK_NODES)} at half the step at the highest frequency, "
                         "and print the change")
-    parser.add_argument("--full-kicks", action="store_true",
-                        help=f"kick every net in full, {', '.join(SCREENED)} with no screen of {FEW_KICKS} kicks")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     corner = sim.current_corner()
@@ -1064,8 +1346,7 @@ def main():
     for frequency_ghz in frequencies():
         tag = tag_of(frequency_ghz)
         check = options.step_check and frequency_ghz == max(frequencies())
-        figures, totals[tag], found, notes = frequency_run(corner, frequency_ghz, check, options.full_kicks,
-                                                           options.workers)
+        figures, totals[tag], found, notes = frequency_run(corner, frequency_ghz, check, options.workers)
         print_figures(figures)
         for note in notes:
             print(note, flush=True)

@@ -171,6 +171,13 @@ class Restarts(unittest.TestCase):
                          ["alter vkick_q = 2", "alter vkick_t = 0.123456000", "tran 1.5e-12 2e-10 0 1.5e-12"])
         self.assertEqual(control[9], "wrdata kick1.dat v(clk_out)")
 
+    def test_pump_source_is_cut_at_four_sigmas(self):
+        # sigma 1.4 ps, cut at 5.6 ps either side of the centre
+        node = jitter.Node("vctrl", "xrutil.vctrl", "pump", 2e-16)
+        self.assertEqual(jitter.window_source(node, 2 * PS).split("\n")[2],
+                         "bkick 0 xrutil.vctrl i=8.05985e-05*v(kick_q)*exp(-((time-1e-9*v(kick_t))/1.4e-12)^2)"
+                         "*(abs(time-1e-9*v(kick_t)) < 5.6e-12)")
+
 
 FLAT = """* test deck
 vdd vdd 0 0.7
@@ -297,20 +304,37 @@ class HoldPathNodes(unittest.TestCase):
         self.assertLessEqual(set(jitter.STEP_CHECK_NODES), set(jitter.BY_LABEL))
         self.assertIn("cond_x", jitter.STEP_CHECK_NODES)
 
-    def test_nets_off_the_hold_path_take_the_whole_cycle(self):
-        # 8 kicks over 625 ps are 78.125 ps apart, from 39.0625 ps before the hold edge; each restart runs on to the
+    def test_nets_off_the_hold_path_share_restarts_over_the_whole_cycle(self):
+        # 4 kicks over 625 ps are 156.25 ps apart, from 78.125 ps before the hold edge; each restart runs on to the
         # next hold edge
         setup = self.setup()
-        setup.kicks = dict.fromkeys(jitter.KICKED, jitter.FEW_KICKS)
-        for label in ("vcn", "vcp", "bias_nb", "bias_pb", "ibdl"):
+        for label in jitter.OFF_PATH:
             node = jitter.BY_LABEL[label]
             self.assertEqual((node.kind, node.edges, node.cells), ("cycle", 2, jitter.BIAS_PATH))
-            window = jitter.window_plan(setup, node)
-            assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.spacing / PS, window.before.size],
-                            [39.0625, 585.9375, 78.125, 8])
-            self.assertTrue(all(group.edges == 2 for group, _ in window.groups))
+        plan = jitter.off_path_plan(setup)
+        self.assertEqual([node.label for node in plan.nodes], ["vcn", "vcp", "bias_nb", "bias_pb", "ibdl"])
+        assert_allclose(plan.before / PS, [78.125, 234.375, 390.625, 546.875])
+        assert_allclose(plan.spacing / PS, 156.25)
+        self.assertTrue(all(group.edges == 2 for group, _ in plan.groups))
+        assert_allclose(np.sort(np.concatenate([leads for _, leads in plan.groups])) / PS, plan.before / PS)
         self.assertEqual((jitter.BY_LABEL["vctrl"].kind, jitter.BY_LABEL["vctrl"].edges),
-                         ("pump", 1 + jitter.PLATEAU_LAGS))
+                         ("pump", 2 + jitter.PLATEAU_LAGS))
+
+    def test_shared_restart_runs(self):
+        plan = jitter.OffPath([jitter.BY_LABEL["vcn"], jitter.BY_LABEL["vcp"]], np.array([3, 2, 1]) * PS, PS,
+                              [(None, np.array([3, 2]) * PS), (None, np.array([1]) * PS)])
+        self.assertEqual(jitter.off_path_runs(plan, 0, plan.groups[0][1]),
+                         [(None, 0, 0.0), (0, jitter.FLOOR_MULTIPLE, 3 * PS), (0, 1, 3 * PS), (0, 1, 2 * PS),
+                          (1, 1, 3 * PS), (1, 1, 2 * PS)])
+        self.assertEqual(jitter.off_path_runs(plan, 1, plan.groups[1][1])[1], (1, jitter.FLOOR_MULTIPLE, PS))
+        sources = jitter.off_path_sources(plan.nodes, 2 * PS).split("\n")
+        self.assertEqual(sources[:3], ["vkick_t kick_t 0 0", "vkick_q0 kick_q0 0 0",
+                                       "bkick0 0 xrutil.vcn i=4.02993e-05*v(kick_q0)*exp(-((time-1e-9*v(kick_t))/"
+                                       "1.4e-12)^2)"])
+        self.assertTrue(sources[4].startswith("bkick1 0 xrutil.vcp i=6.04489e-06*v(kick_q1)"))
+        control = jitter.off_path_control(1.5 * PS, 200 * PS, [(None, 0, 0.0), (1, 2, 123.456 * PS)], 2).split("\n")
+        self.assertEqual(control[7:12], ["alter vkick_q0 = 0", "alter vkick_q1 = 2", "alter vkick_t = 0.123456000",
+                                         "tran 1.5e-12 2e-10 0 1.5e-12", "wrdata kick1.dat v(clk_out)"])
 
     def test_restarts_off_the_hold_path_converge_tighter(self):
         # each run's clk_out falls 100 ps into the restart, plus 1 fs for each unit of charge
@@ -338,6 +362,12 @@ class HoldPathNodes(unittest.TestCase):
                 self.assertEqual(cpu, 2.0)
         options = [re.findall(r"(?m)^\.options.*$", text) for text in texts]
         self.assertEqual(options, [[".options klu"], [".options klu " + jitter.FINE_OPTIONS]])
+        # the input's corners set breakpoints on the hold path alone, and the behavioural input runs a period on
+        self.assertRegex(texts[0], r"(?m)^vclk clk_src 0 pwl\(0 ")
+        self.assertNotRegex(texts[1], r"(?m)^vclk")
+        source = re.search(r"(?m)^bclk clk_src 0 v=pwl\(time, (.*)\)$", texts[1])
+        times = [float(word) for word in source[1].split(", ")[0::2]]
+        self.assertGreater(times[-1], 120 * PS)
 
     def test_first_stage_window_ends_on_the_output(self):
         # from 250 + 9 + 10 ps to 4 ps past cond_out's crossing at 231 ps: 270 to 225 ps on the grid is 19 kicks,
@@ -405,30 +435,104 @@ class Kicks(unittest.TestCase):
         self.assertEqual(jitter.check_kicks({"a": found}), [])
 
     def test_pump_plateau(self):
-        # the kick's edges settle 240 fs late, the twice-charge kick's 480 fs; the first edge does not count
+        # the kick's edges settle 240 fs late, the twice-charge kick's 480 fs; the first edge after the kick does
+        # not count, and the one ahead of it moved 0.003 fs in the twice-charge run
         node = jitter.Node("vctrl", "xrutil.vctrl", "pump", 1e-15)
-        zero = np.array([100, 200, 300, 400]) * PS
-        edges = np.vstack([zero, zero + np.array([-200, -240, -230, -250]) * FS,
-                           zero + np.array([-100, -480, -470, -490]) * FS])
+        zero = np.array([0, 100, 200, 300, 400]) * PS
+        edges = np.vstack([zero, zero + np.array([0, -200, -240, -230, -250]) * FS,
+                           zero + np.array([0.003, -100, -480, -470, -490]) * FS])
         found = jitter.pump_response(node, edges, 312.5 * PS)
         assert_allclose(found.plateau, -240.0)
         assert_allclose(found.linearity, 2.0)
         assert_allclose(found.response, [[-200, -240, -230, -250]])
-        assert_allclose([found.weight[0] / PS, found.peak / FS], [312.5, 250])
+        assert_allclose([found.weight[0] / PS, found.peak / FS, found.ahead / FS], [312.5, 250, 0.003])
         found = jitter.pump_response(node, edges[[0, 2, 1]], 312.5 * PS)
-        assert_allclose([found.plateau, found.linearity], [-480.0, 0.5])
-        for bad in (edges[:2], edges[:, :1], edges[0], np.vstack([zero, zero, zero])):
+        assert_allclose([found.plateau, found.linearity, found.ahead / FS], [-480.0, 0.5, 0.003])
+        found = jitter.pump_response(node, edges[[1, 0, 2]], 312.5 * PS)
+        assert_allclose(found.ahead / FS, 0.003)
+        for bad in (edges[:2], edges[:, :2], edges[0], np.vstack([zero, zero, zero])):
             with self.assertRaises(Error):
                 jitter.pump_response(node, bad, 312.5 * PS)
 
     def test_pump_runs_from_just_after_a_hold_edge(self):
         setup = HoldPathNodes().setup()
-        function, _, group, kicks, name = jitter.pump_call(setup, jitter.BY_LABEL["vctrl"], "pump")
-        self.assertIs(function, jitter.group_run)
-        self.assertEqual(group.edges, 1 + jitter.PLATEAU_LAGS)
-        assert_allclose([lead / PS for _, lead in kicks], [0, 609.375, 609.375])
+        self.assertEqual(jitter.pump_call(setup, jitter.BY_LABEL["vctrl"], "pump"),
+                         (jitter.pump_run, setup, jitter.BY_LABEL["vctrl"], "pump"))
+        group, kicks = jitter.pump_plan(setup, jitter.BY_LABEL["vctrl"])
+        self.assertEqual(group.edges, 2 + jitter.PLATEAU_LAGS)
+        # sigma 0.7 * 31.25 ps, so the cut pulse starts 10 ps after the edge ahead and is centred 97.5 ps after it
+        assert_allclose([lead / PS for _, lead in kicks], [0, -97.5, -97.5])
         self.assertEqual([multiple for multiple, _ in kicks], [0, 1, 2])
-        assert_allclose(group.stop - group.hold, jitter.PLATEAU_LAGS * 625 * PS + jitter.END_MARGIN)
+        reference = setup.reference
+        assert_allclose((reference.waves["time"][group.index] + group.hold) / PS, (reference.last_edge - 625 * PS) / PS)
+        self.assertGreaterEqual(group.hold, jitter.PUMP_LEAD)
+        self.assertLess(group.hold, jitter.PUMP_LEAD + 2 * PS)
+        assert_allclose(group.stop - group.hold, (1 + jitter.PLATEAU_LAGS) * 625 * PS + jitter.END_MARGIN)
+        later, kicks = jitter.pump_plan(setup, jitter.BY_LABEL["vctrl"], 2)
+        self.assertGreaterEqual(later.hold, jitter.PUMP_LEAD + 2 * setup.step)
+        self.assertLess(later.hold, jitter.PUMP_LEAD + 2 * setup.step + 2 * PS)
+        assert_allclose((reference.waves["time"][later.index] + later.hold) / PS, (reference.last_edge - 625 * PS) / PS)
+        assert_allclose(later.stop - later.hold, group.stop - group.hold)
+        assert_allclose([lead / PS for _, lead in kicks], [0, -97.5, -97.5])
+
+    def test_same_time_grid(self):
+        grid = np.arange(100) * 2.5 * PS
+        self.assertTrue(jitter.same_grid([grid, grid.copy(), grid + 1e-18], 2.5 * PS))
+        cut = grid.copy()
+        cut[40:] -= 0.3125 * PS
+        self.assertFalse(jitter.same_grid([grid, grid, cut], 2.5 * PS))
+        self.assertFalse(jitter.same_grid([cut, grid, grid], 2.5 * PS))
+        self.assertFalse(jitter.same_grid([grid, np.append(grid, 250 * PS)], 2.5 * PS))
+
+    def test_pump_runs_again_on_a_split_grid(self):
+        # the first try's twice-charge run cut a step, the second's runs agree
+        setup = HoldPathNodes().setup()
+        node = jitter.BY_LABEL["vctrl"]
+        grid = np.arange(10) * setup.step
+        cut = grid - 0.3125 * PS * (grid > 5 * setup.step)
+        tries = []
+
+        def run(setup, group, kicks, name, step=None, times=None):
+            tries.append((name, group.hold))
+            times += [grid, grid, cut if len(tries) == 1 else grid]
+            return np.full((3, group.edges), len(tries) * 1.0), 10.0
+
+        with unittest.mock.patch.object(jitter, "group_run", run), unittest.mock.patch.object(jitter, "log"):
+            edges, cpu, count = jitter.pump_run(setup, node, "pump")
+        self.assertEqual((edges[0, 0], cpu, count), (2.0, 20.0, 2))
+        self.assertEqual([name for name, _ in tries], ["pump", "pump_1"])
+        self.assertGreaterEqual(tries[1][1] - tries[0][1], setup.step - PS)
+
+        def split(setup, group, kicks, name, step=None, times=None):
+            times += [grid, cut, grid]
+            return np.zeros((3, group.edges)), 10.0
+
+        with unittest.mock.patch.object(jitter, "group_run", split), unittest.mock.patch.object(jitter, "log"), \
+                self.assertRaisesRegex(Error, "in each of 4 tries"):
+            jitter.pump_run(setup, node, "pump")
+
+        def short(setup, group, kicks, name, step=None, times=None):
+            times += [grid, grid]
+            return np.zeros((3, group.edges)), 10.0
+
+        with unittest.mock.patch.object(jitter, "group_run", short), \
+                self.assertRaisesRegex(Error, "2 time grids for 3 runs"):
+            jitter.pump_run(setup, node, "pump")
+
+    def test_the_edge_ahead_of_the_pump_kick_must_stay(self):
+        def found(ahead):
+            return jitter.Response(np.ones((1, 4)), np.ones(1), 1.0, 2.0, 0.0, ahead=ahead)
+
+        self.assertEqual(jitter.ahead_reasons({"vctrl": found(0.0)}, 0.0), [])
+        self.assertEqual(jitter.ahead_reasons({"vctrl": found(0.01 * FS)}, 0.02 * FS), [])
+        reasons = jitter.ahead_reasons({"vctrl": found(0.03 * FS)}, 0.02 * FS)
+        self.assertEqual(reasons, ["vctrl: the hold edge ahead of the kick moved by 0.03 fs, over the 0.02 fs floor"])
+        self.assertEqual(len(jitter.ahead_reasons({"a": found(0.03 * FS), "b": found(0.01 * FS)}, 0.02 * FS)), 1)
+        self.assertEqual(len(jitter.ahead_reasons({"a": found(0.01 * FS), "b": found(0.03 * FS)}, 0.02 * FS)), 1)
+        self.assertEqual(len(jitter.ahead_reasons({"vctrl": found(np.nan)}, 0.02 * FS)), 1)
+        for floor in (np.nan, None, -1.0):
+            with self.assertRaisesRegex(Error, "no resolution floor"):
+                jitter.ahead_reasons({"vctrl": found(0.0)}, floor)
 
     def test_integrals_over_kicks_and_edges(self):
         found = jitter.Response(np.array([[1e4, 2e3], [3e4, 0.0]]), np.array([1e-12, 2e-12]), 0.0, 2.0, 0.0)
@@ -447,50 +551,191 @@ class Checks(unittest.TestCase):
         self.assertEqual(jitter.check_kicks({"a": jitter.Response(**(good | {"linearity": 1.81}))}), [])
 
 
-class KickSelection(unittest.TestCase):
-    def test_nets_at_or_above_the_guard_get_full_kicks(self):
-        shares = {"a": 0.49, "b": 0.5, "c": 12.0, "d": 0.0}
-        self.assertEqual(jitter.full_kick_nets(shares, ["a", "b", "c", "d"]), ["b", "c"])
-        self.assertEqual(jitter.full_kick_nets(dict(reversed(shares.items())), ["d", "c", "b", "a"]), ["c", "b"])
-        self.assertEqual(jitter.full_kick_nets(shares, ["a", "d"]), [])
-        self.assertEqual(jitter.full_kick_nets(shares, ["a", "b"], guard=0.4), ["a", "b"])
+class OffPathMeasures(unittest.TestCase):
+    def plan(self):
+        nodes = [jitter.Node("a", "xrutil.a", "cycle", 1e-16), jitter.Node("b", "xrutil.b", "cycle", 2e-16)]
+        return jitter.OffPath(nodes, np.array([30, 20, 10]) * PS, 10 * PS,
+                              [(None, np.array([30, 20]) * PS), (None, np.array([10]) * PS)])
 
-    def test_light_nets_stay_under_one_percent(self):
+    def results(self):
+        # restart 0 at 100 ps: zero, floor kick on a at 30 ps, a at 30 and 20, b at 30 and 20 (edges 0 and 1);
+        # restart 1 at 50 ps: zero, floor kick on b at 10 ps, a at 10, b at 10
+        zero = np.array([100.0, 400.0])
+        first = zero + np.array([[0, 0], [0.003, -0.001], [1, 0.5], [2, 1], [-4, -2], [3, 0]])
+        zero = np.array([50.0, 350.0])
+        second = zero + np.array([[0, 0], [0.002, 0.0], [0.5, 0.25], [-5, 0.1]])
+        return [(first * FS, 1.0), (second * FS, 1.0)]
+
+    def test_shifts_and_floor(self):
+        plan = self.plan()
+        shifts, floor = jitter.off_path_shifts(plan, self.results())
+        assert_allclose(shifts["a"] / FS, [[1, 0.5], [2, 1], [0.5, 0.25]])
+        assert_allclose(shifts["b"] / FS, [[-4, -2], [3, 0], [-5, 0.1]])
+        # |0.003 - 0.001| at restart 0 and |0.002 + 0.005| at restart 1; the larger is the floor
+        assert_allclose(floor / FS, 0.007)
+        assert_allclose(np.array(plan.zeros) / FS, [100, 50])
+        results = self.results()
+        results[0][0][1] += np.array([0.01, 0.0]) * FS
+        assert_allclose(jitter.off_path_shifts(plan, results)[1] / FS, 0.012)
+
+    def test_missing_or_short_results_fail(self):
+        with self.assertRaises(Error):
+            jitter.off_path_shifts(self.plan(), self.results()[:1])
+        with self.assertRaises(Error):
+            jitter.off_path_shifts(self.plan(), [])
+        results = self.results()
+        results[1] = (results[1][0][:3], 1.0)
+        with self.assertRaises(Error):
+            jitter.off_path_shifts(self.plan(), results)
+
+    def test_check_at_each_peak(self):
+        plan = self.plan()
+        shifts, _ = jitter.off_path_shifts(plan, self.results())
+        responses = {node.label: jitter.window_response(node, plan.before, plan.spacing, shifts[node.label])
+                     for node in plan.nodes}
+        setup = HoldPathNodes().setup()
+        calls, order = jitter.off_path_check_calls(setup, plan, responses, "check")
+        # a peaks at 20 ps (restart 0), b at 10 ps (restart 1); each check runs a zero-charge run, then one and
+        # twice the charge
+        self.assertEqual(order, [("a", 0), ("b", 1)])
+        self.assertEqual([call[0] for call in calls], [jitter.agreeing_run] * 2)
+        self.assertEqual([call[4] for call in calls], [[(None, 0, 0.0), (0, 1, 20 * PS), (0, 2, 20 * PS)],
+                                                       [(None, 0, 0.0), (1, 1, 10 * PS), (1, 2, 10 * PS)]])
+        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [102.0], [104.2]]) * FS, 1.0),
+                                                         (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+        assert_allclose([responses["a"].linearity, responses["b"].linearity], [2.1, 2.0])
+        # the single and double swapped read half
+        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2], [102.0]]) * FS, 1.0),
+                                                         (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+        assert_allclose(responses["a"].linearity, 2.0 / 4.2)
+        with self.assertRaises(Error):
+            jitter.off_path_checked(plan, responses, order, [(np.array([[104.2]]) * FS, 1.0)])
+        with self.assertRaises(Error):
+            jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2]]) * FS, 1.0),
+                                                             (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+
+    def test_shared_restarts_run_again_on_a_split_grid(self):
+        setup = HoldPathNodes().setup()
+        plan = self.plan()
+        group = jitter.make_group(setup, plan.nodes[0], 30 * PS, plan.spacing, 2)
+        grid = np.arange(10) * setup.step
+        cut = grid - 0.3125 * PS * (grid > 5 * setup.step)
+        tries = []
+
+        def run(setup, group, nodes, runs, name, times=None):
+            tries.append((name, group))
+            times += [grid] * (len(runs) - 1) + [cut if len(tries) < 3 else grid]
+            return np.full((len(runs), 2), float(len(tries))), 5.0
+
+        with unittest.mock.patch.object(jitter, "off_path_run", run), unittest.mock.patch.object(jitter, "log"):
+            edges, cpu, used, count = jitter.agreeing_run(setup, group, plan.nodes, [(None, 0, 0.0), (0, 1, PS)], "x")
+        self.assertEqual((edges[0, 0], cpu, count), (3.0, 15.0, 3))
+        self.assertEqual([name for name, _ in tries], ["x", "x_1", "x_2"])
+        self.assertIs(tries[0][1], group)
+        time = setup.reference.waves["time"]
+        assert_allclose((time[group.index] - time[used.index]) / setup.step, 2, atol=0.5)
+        assert_allclose([(used.hold - group.hold) / PS, (used.stop - group.stop) / PS],
+                        [(time[group.index] - time[used.index]) / PS] * 2)
+        self.assertEqual(used.edges, group.edges)
+        # the restart that agreed goes into the plan
+        shifts_plan = self.plan()
+        results = [(result[0], result[1], used, 3) for result in self.results()]
+        jitter.off_path_shifts(shifts_plan, results)
+        self.assertIs(shifts_plan.groups[0][0], used)
+
+        def split(setup, group, nodes, runs, name, times=None):
+            times += [grid, cut]
+            return np.zeros((2, 2)), 5.0
+
+        with unittest.mock.patch.object(jitter, "off_path_run", split), unittest.mock.patch.object(jitter, "log"), \
+                self.assertRaisesRegex(Error, "in each of 4 tries"):
+            jitter.agreeing_run(setup, group, plan.nodes, [(None, 0, 0.0), (0, 1, PS)], "x")
+
+    def test_resolution_floor(self):
+        self.assertEqual(jitter.RESOLVED_FLOORS, 16)
+        self.assertTrue(jitter.resolved(1.6 * FS, 0.1 * FS))
+        self.assertTrue(jitter.resolved(-1.6 * FS, 0.1 * FS))
+        self.assertFalse(jitter.resolved(1.5 * FS, 0.1 * FS))
+        self.assertTrue(jitter.resolved(1e-21, 0.0))
+        for floor in (None, np.nan, -1e-18, "0.1"):
+            with self.assertRaisesRegex(Error, "no resolution floor"):
+                jitter.resolved(1 * FS, floor)
+
+    def test_a_net_at_the_floor_is_bounded_not_dropped(self):
+        # a kick of 1e-16 C moved the edge by 0.5 fs at most, under 16 floors of 0.1 fs: it enters at 1.6 fs a kick
+        # on both edges over the whole cycle, and its ratio of 0.3 is not a failure
+        node = jitter.Node("a", "xrutil.a", "cycle", 1e-16)
+        found = jitter.window_response(node, np.array([30, 20, 10]) * PS, 10 * PS,
+                                       np.array([[0.2, 0.1], [-0.5, 0.3], [0.1, 0.0]]) * FS)
+        found.linearity = 0.3
+        bound = jitter.cycle_bound(node, found, 0.1 * FS, 625 * PS)
+        self.assertFalse(bound.resolved)
+        assert_allclose(bound.response, np.full((jitter.OFF_PATH_KICKS, 1), 2 * 1.6 * FS / 1e-16))
+        assert_allclose(bound.weight, np.full(jitter.OFF_PATH_KICKS, 625 * PS / jitter.OFF_PATH_KICKS))
+        self.assertEqual(jitter.check_kicks({"a": bound}), [])
+
+    def test_a_net_above_the_floor_keeps_its_check(self):
+        # 20 fs on the second edge is the largest sensitivity, against 16 fs on the first
+        node = jitter.Node("a", "xrutil.a", "cycle", 1e-16)
+        found = jitter.window_response(node, np.array([30, 20, 10]) * PS, 10 * PS,
+                                       np.array([[4, 20], [-16, 3], [1, 0]]) * FS)
+        found.linearity = 2.3
+        bound = jitter.cycle_bound(node, found, 0.1 * FS, 625 * PS)
+        self.assertTrue(bound.resolved)
+        assert_allclose(bound.response[:, 0], 2 * 20 * FS / 1e-16)
+        self.assertIn("2.300 times", jitter.check_kicks({"a": bound})[0])
+        found.linearity = 2.1
+        self.assertEqual(jitter.check_kicks({"a": jitter.cycle_bound(node, found, 0.1 * FS, 625 * PS)}), [])
+        with self.assertRaisesRegex(Error, "no resolution floor"):
+            jitter.cycle_bound(node, found, np.nan, 625 * PS)
+
+    def test_pump_at_and_above_the_floor(self):
+        # lasting shift 2.5 fs: resolved over 0.1 fs floors, not over 0.2 fs ones, where it enters at 3.2 fs
+        node = jitter.Node("vctrl", "xrutil.vctrl", "pump", 1e-16)
+        measured = jitter.Response(np.array([[2.0, 3.0, 2.5]]) * FS / 1e-16, np.array([625 * PS]),
+                                   2.5 * FS / 1e-16, 2.4, 3 * FS)
+        self.assertIs(jitter.pump_bound(node, measured, 0.1 * FS), measured)
+        self.assertIn("2.400 times", jitter.check_kicks({"vctrl": measured})[0])
+        low = jitter.pump_bound(node, measured, 0.2 * FS)
+        self.assertFalse(low.resolved)
+        assert_allclose(np.array([low.plateau, *low.response[0]]) * 1e-16 / FS, [3.2] * 4)
+        self.assertEqual(jitter.check_kicks({"vctrl": low}), [])
+
+    def test_bounded_nets_stay_under_one_percent(self):
         shares = {"a": 0.99, "b": 1.0, "c": 3.0}
-        self.assertEqual(jitter.light_net_reasons(shares, ["a"]), [])
-        reasons = jitter.light_net_reasons(shares, ["b", "a"])
+        self.assertEqual(jitter.bounded_net_reasons(shares, ["a"]), [])
+        reasons = jitter.bounded_net_reasons(shares, ["b", "a"])
         self.assertEqual(len(reasons), 1)
-        self.assertTrue(reasons[0].startswith("b: 1.00 % of the variance from 8 kicks"))
-        self.assertEqual([reason[0] for reason in jitter.light_net_reasons(shares, ["c", "b"])], ["c", "b"])
-        self.assertEqual(jitter.light_net_reasons(shares, []), [])
+        self.assertTrue(reasons[0].startswith("b: 1.00 % of the variance at its bound"))
+        self.assertEqual([reason[0] for reason in jitter.bounded_net_reasons(shares, ["c", "b"])], ["c", "b"])
+        self.assertEqual(jitter.bounded_net_reasons(shares, []), [])
 
     def test_a_missing_share_fails(self):
         for shares in ({"a": 0.2}, {"a": 0.2, "b": np.nan}, {"a": 0.2, "b": None}, {"a": 0.2, "b": "0.3"}):
             with self.assertRaisesRegex(Error, "for b$"):
-                jitter.full_kick_nets(shares, ["a", "b"])
-            with self.assertRaisesRegex(Error, "for b$"):
-                jitter.light_net_reasons(shares, ["b"])
+                jitter.bounded_net_reasons(shares, ["b"])
 
-    def test_kicked_and_screened_nets(self):
+    def test_kicked_and_bounded_nets(self):
         self.assertEqual(len(jitter.KICKED), len(jitter.NODES) - 1)
         self.assertNotIn("vctrl", jitter.KICKED)
-        self.assertEqual(jitter.SCREENED, ["vcn", "vcp", "bias_nb", "bias_pb", "ibdl"])
-        self.assertLessEqual(set(jitter.SCREENED), set(jitter.KICKED))
+        self.assertEqual(jitter.OFF_PATH, ["vcn", "vcp", "bias_nb", "bias_pb", "ibdl"])
+        self.assertEqual(jitter.BOUNDED, jitter.OFF_PATH + ["vctrl"])
 
-    def test_notes_name_the_screened_nets_and_their_shares(self):
-        notes = jitter.kick_notes("1p6", {"bias_nb": 0.226, "x": 0.7}, ["bias_nb"])
+    def test_notes_name_the_nets_under_the_floor(self):
+        responses = {label: jitter.Response(np.ones((1, 1)), np.ones(1), 0.0, 2.0, 0.0, resolved=label != "vcp")
+                     for label in jitter.BOUNDED}
+        notes = jitter.off_path_notes("1p6", 0.0123 * FS, responses)
         self.assertEqual(len(notes), 2)
-        self.assertTrue(notes[0].startswith("1p6: bias_nb (0.226 %) had 8 kicks, since"))
-        self.assertIn("under the 0.5 % guard", notes[0])
-        self.assertTrue(notes[1].startswith("1p6: x (0.7 %) came out at or above the 0.5 % guard"))
-        self.assertEqual(jitter.kick_notes("3p2", {"x": 0.7}, []), [notes[1].replace("1p6", "3p2")])
-        self.assertEqual(jitter.kick_notes("3p2", {}, []), ["3p2: every net had 20 to 50 kicks, none 8"])
+        self.assertIn("floor read 0.0123 fs", notes[0])
+        self.assertTrue(notes[1].startswith("1p6: vcp moved the hold edge by less than 16 floors"))
+        responses["vcp"].resolved = True
+        self.assertEqual(len(jitter.off_path_notes("1p6", 0.0, responses)), 1)
 
 
-class ScreenedRun(unittest.TestCase):
+class BoundedRun(unittest.TestCase):
     """frequency_run on made-up runs: each kick moves the hold edge and every later one by a smooth function of its
-    lead, and bias_nb's noise is scaled to land its share on either side of the guard, while the other screened nets
-    stay above it."""
+    lead, the small kick of each shared restart moves it by a set floor, the nets off the hold path are quiet, and
+    bias_nb's noise is scaled to land its bounded share on either side of one percent."""
     PERIOD = 625 * PS
     LAST = 3300 * PS
 
@@ -503,47 +748,70 @@ class ScreenedRun(unittest.TestCase):
 
     def device_noise(self, corner, reference, period, tag):
         frequency = np.geomspace(1e3, 1e10, 50)
-        return {node.label: (frequency, np.full(50, 1e-24 * (self.scale if node.label == "bias_nb" else 1.0)))
-                for node in jitter.NODES}, 10.0
+        scale = {label: 1e-9 for label in jitter.OFF_PATH} | {"bias_nb": self.scale}
+        return {node.label: (frequency, np.full(50, 1e-24 * scale.get(node.label, 1.0))) for node in jitter.NODES}, 10.0
 
     @staticmethod
-    def group_run(setup, group, kicks, name, step=None):
-        shift = [multiple * group.node.charge * 3e3 * (0.2 + np.exp(-((lead - 100 * PS) / (100 * PS)) ** 2))
-                 for multiple, lead in kicks]
-        return np.array([[group.hold + value + edge * setup.period for edge in range(group.edges)]
-                         for value in shift]), 1.0
+    def shift(node, multiple, lead):
+        return multiple * node.charge * 3e3 * (0.2 + np.exp(-((lead - 100 * PS) / (100 * PS)) ** 2))
 
-    def run_with(self, scale, full_kicks=False):
-        self.scale = scale
+    def group_run(self, setup, group, kicks, name, step=None, times=None):
+        if times is not None:
+            times += [np.arange(10) * setup.step] * len(kicks)
+        # vctrl's first edge lies ahead of its kick
+        first = 1 if group.node.kind == "pump" else 0
+        return np.array([[group.hold + self.shift(group.node, multiple, lead) * (edge >= first) + edge * setup.period
+                          for edge in range(group.edges)] for multiple, lead in kicks]), 1.0
+
+    def off_path_run(self, setup, group, nodes, runs, name, times=None):
+        if times is not None:
+            times += [np.arange(10) * setup.step] * len(runs)
+        def shift(which, multiple, lead):
+            if which is None:
+                return 0.0
+            scale = 1.0 if nodes[which].label != "bias_pb" else self.pb
+            return scale * self.shift(nodes[which], multiple, lead) + self.floor * (multiple == jitter.FLOOR_MULTIPLE)
+        return np.array([[group.hold + shift(*run) + edge * setup.period for edge in range(group.edges)]
+                         for run in runs]), 2.0
+
+    def run_with(self, scale, floor=0.01 * FS, pb=1.0):
+        self.scale, self.floor, self.pb = scale, floor, pb
         corner = jitter.sim.Corner("ss", "ss", 0.665, 125.0)
         with unittest.mock.patch.object(jitter.duty, "bias_table", return_value=(None, 5.0)), \
                 unittest.mock.patch.object(jitter.duty, "lock_point", return_value=(2, 0.3085, 0.1, [], 50.0)), \
                 unittest.mock.patch.object(jitter, "reference_run", self.reference_run), \
                 unittest.mock.patch.object(jitter, "device_noise", self.device_noise), \
                 unittest.mock.patch.object(jitter, "group_run", self.group_run), \
+                unittest.mock.patch.object(jitter, "off_path_run", self.off_path_run), \
                 unittest.mock.patch.object(jitter.noise, "write_phase_noise"), \
                 unittest.mock.patch.object(jitter, "log"):
-            return jitter.frequency_run(corner, 1.6, False, full_kicks)
+            return jitter.frequency_run(corner, 1.6, False)
 
-    def test_a_light_net_keeps_its_few_kicks(self):
-        figures, _, reasons, notes = self.run_with(1e-5)
-        self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.FEW_KICKS)
-        self.assertEqual(figures["kicks_vcn_1p6"], jitter.FULL_KICKS)
-        self.assertLess(figures["share_bias_nb_1p6_pct"], jitter.SCREEN_GUARD_PCT)
-        self.assertEqual(len(notes), 2)
-        self.assertTrue(notes[0].startswith("1p6: bias_nb ("))
-        self.assertTrue(notes[1].startswith("1p6: vcn ("))
-        self.assertIn("came out at or above", notes[1])
-        assert_allclose(figures["linearity_vctrl_1p6"], 2.0)
-        self.assertFalse([reason for reason in reasons if "kicks, which needs" in reason])
+    def test_a_quiet_net_passes_at_its_bound(self):
+        figures, _, reasons, notes = self.run_with(1e-9)
+        self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.OFF_PATH_KICKS)
+        self.assertEqual(figures["kicks_vcn_1p6"], jitter.OFF_PATH_KICKS)
+        self.assertLess(figures["share_bias_nb_1p6_pct"], jitter.MINOR_SHARE_PCT)
+        assert_allclose(figures["floor_1p6_fs"], 0.01, rtol=1e-3)
+        assert_allclose([figures["linearity_vctrl_1p6"], figures["linearity_vcn_1p6"]], [2.0, 2.0])
+        self.assertEqual(figures["resolved_vcn_1p6"], 1)
+        self.assertFalse([reason for reason in reasons if "needs its full sweep" in reason])
+        self.assertEqual(len(notes), 1)
 
-    def test_a_net_at_the_guard_gets_its_full_sweep(self):
-        figures, _, reasons, notes = self.run_with(1.0)
-        self.assertEqual(figures["kicks_bias_nb_1p6"], jitter.FULL_KICKS)
+    def test_a_loud_net_at_its_bound_fails(self):
+        figures, _, reasons, _ = self.run_with(1e3)
         self.assertGreater(figures["share_bias_nb_1p6_pct"], jitter.MINOR_SHARE_PCT)
-        self.assertIn("came out at or above", notes[0])
-        self.assertFalse([reason for reason in reasons if "kicks, which needs" in reason])
-        self.assertEqual(self.run_with(1.0, full_kicks=True)[0]["kicks_bias_nb_1p6"], jitter.FULL_KICKS)
+        self.assertEqual([reason for reason in reasons if "needs its full sweep" in reason][0][:8], "bias_nb:")
+
+    def test_a_net_in_the_floor_enters_at_the_floor(self):
+        # bias_pb's kicks scaled far under the floor: its ratio is noise, so it is not checked, and its share comes
+        # from 16 floors
+        quiet, _, reasons, notes = self.run_with(1e-9, floor=1 * FS, pb=1e-6)
+        self.assertEqual(quiet["resolved_bias_pb_1p6"], 0)
+        self.assertFalse([reason for reason in reasons if reason.startswith("bias_pb")])
+        self.assertIn("bias_pb", notes[1])
+        louder, _, _, _ = self.run_with(1e-9, floor=2 * FS, pb=1e-6)
+        assert_allclose(louder["share_bias_pb_1p6_ps"] / quiet["share_bias_pb_1p6_ps"], 2, rtol=0.02)
 
 
 class Figures(unittest.TestCase):
