@@ -6,8 +6,9 @@ Rutil generates the sampling clock of a high-speed ADC. It takes a 1.6 to
 the period in 10 % steps. A ten-cell delay line is locked to one input
 period, the output rises at the selected tap and falls at the next
 reference edge. The hold edge, which is the sampling instant, reaches the
-output through a replica of the line's first cell and a path matched to the
-tap mux, so it never passes through the line. If no band of the line locks,
+output through a strong conditioner, the twin of the one that feeds the
+line, and a path matched to the tap mux, so it never passes through the line
+or any starved stage. If no band of the line locks,
 the output carries the inverted input at 50 % duty and the line is powered
 down.
 
@@ -26,24 +27,26 @@ from one of four sources, and each names the run that made it:
 Random jitter is an estimate from device noise (``.noise``) and simulated
 sensitivities, since ngspice's devices are silent in transient. Nothing in
 this datasheet is signed off: only a ``signoff run`` whose last line is
-SIGNOFF PASS is, and the runs named here end in SIGNOFF OPEN. The release
-run (``signoff run signoff/rutil.toml --release`` on a clean clone of
-5662cbb beside the locked limits, ``runs/signoff-release.txt``) ends in
-SIGNOFF FAIL: the lock comparison passes, the four faults are caught, and
-the one row it fails is ``hold_jitter`` (0.656 ps at ss and 1.6 GHz against
-0.5 ps). It also notes two stretch rows missed: ``duty_error_stretch``
-(1.224 % at ff and 1.6 GHz against 1 %) and ``hold_jitter_stretch``.
+SIGNOFF PASS is. The CI run on a clean clone of e5a6d32 (``signoff run
+signoff/rutil.toml`` in ``.ci/run``) ends in SIGNOFF PASS: the lock
+comparison passes, every one of the 22 rows is met, ``hold_jitter`` among
+them (0.296 ps at ss and 1.6 GHz against 0.5 ps), and the four faults are
+caught. It notes two stretch rows missed: ``duty_error_stretch`` (1.734 %
+at ff and 1.6 GHz against 1 %) and ``hold_jitter_stretch`` (0.296 ps
+against 0.25 ps). The release run (``--release``) was last made on 5662cbb,
+where it failed on ``hold_jitter`` alone (``runs/signoff-release.txt``),
+and has not been repeated since.
 
 Block diagram
 -------------
 
 ::
 
-   clk_in -50R-> INBUF -ref--> CELL0 -ph0-> 10 CELLS -ph1..ph10-> TAPBUF x11
+   clk_in -50R-> INBUF -ref--> COND -c0-> 10 CELLS -c1..c10-> TAPBUF x11 (ph0..ph10)
                    |                              ph2..ph8 -> TAPMUX -set-+
                    |                              ph0, ph10 -> PFD -> CP -> vctrl -> VCBIAS -> cells
                    |                              ph0, ph3, ph10 -> WINDOW -> early, late, harm
-                   +-refh-> HOLD REPLICA -> TAPBUF -> DUMMYMUX -rst-------+-> COMB -> OUTBUF -> clk_out
+                   +-refh-> COND (twin) -> TAPBUF -> DUMMYMUX --------rst-+-> COMB -> OUTBUF -> clk_out
                    +-reff (inverted) --------------------------------------------> OUTBUF (fallback)
                    +-refd-> DIV4 -> clk_div4, CLKDET -> clk_ok
    BIAS feeds CP and VCBIAS; VMON watches vctrl; SELSYNC takes the select on the logic's load request.
@@ -53,11 +56,11 @@ Block diagram
 
 The PFD compares ph10 with ph0 of the next cycle, so the loop sets the line's
 delay to exactly one input period T, and tap k rises k·T/10 after ph0. The
-combiner rises on the selected tap (set) and falls on the hold replica's
-edge (rst), which comes with ph0 of the next cycle, so tap k gives a track
+combiner rises on the selected tap (set) and falls on the hold
+conditioner's edge (rst), which comes with ph0 of the next cycle, so tap k gives a track
 time of (10 − k)·T/10. The tap mux picks ph8 for code 0 (20 %) down to ph2
 for code 6 (80 %). The hold edge follows each rising input edge by the
-replica's fixed delay, whatever the code. The line has four bands of switched loads, which
+hold path's fixed delay, whatever the code. The line has four bands of switched loads, which
 cover 1.6 to 3.2 GHz with overlap, and the pump's current is mirrored from
 the control bias, so the loop gain follows the line's gain. The control
 logic, ``rutil_ctrl``, runs on clk_div4, a quarter of the input rate.
@@ -352,7 +355,7 @@ The lock transient at tt and 3.2 GHz, transistors and model from the same
    :alt: Lock transient
 
 Phase noise of the hold edge by source at ss and 1.6 GHz, from the jitter
-bench of the CI run on e575ca6 (an estimate from device noise and simulated
+bench of the CI run on e5a6d32 (an estimate from device noise and simulated
 sensitivities):
 
 .. image:: img/phase_noise_ss.png
@@ -407,16 +410,17 @@ Known limits
 Every item still open stands in ``signoff/pending`` with its figure and its
 reason. The ones an integrator should know:
 
-- **Hold-edge jitter at 1.6 GHz** (row ``hold_jitter``, at most 0.5 ps rms at
-  ss). The jitter bench estimates 0.656 ps at 1.6 GHz and 0.443 ps at
-  3.2 GHz at ss (CI run on 5662cbb), led by the hold replica's first stage.
-  Three recorded attempts with the replica as four, six or eight strapped
-  cell units reached 0.436 to 0.507 ps but moved the duty at ff over its
-  row, so none landed. The row waits for the line's better matching.
 - **Duty on other parts.** The duty rows are met with seed 1001. Over the 16
-  named seeds the worst code reads up to 4.43 % at tt and 4.18 % at ss, with
-  6 to 11 of the 16 parts over 2 % (``make duty-seeds``). The line's cells
-  must match about 2.4 times better for the rows to hold at three sigma.
+  named seeds the worst code's mean plus three sigma reads 3.39 % and
+  2.74 % at tt and 2.28 % and 2.25 % at ss, at 1.6 and 3.2 GHz
+  (``make duty-seeds``, ``runs/duty-seeds-*.txt``). The random duty budget
+  asks for a cell sigma of 3.0 % of the cell's delay, where the line reaches
+  3.5 to 6.6 % today (design notes, Random duty budget).
+- **First select load.** On some parts the select retimer misses its first
+  load after power-up, so clk_out carries no pulse until DUTY is written
+  with another code (review finding R24). Over the named seeds at tt this
+  happened on seed 1016 with code 6 first, and on seed 1001 with code 0
+  first (``runs/duty-seeds-tt.txt``).
 - **Static phase error on other parts.** The PFD and pump balance point
   spreads 2.4 to 2.5 ps sigma over the named seeds (worst 4.7 ps), so the
   3 ps row holds on seed 1001 but not on every part.

@@ -905,7 +905,8 @@ Hold-edge jitter
 ================
 
 Failures met while bringing the hold edge's jitter under the row's 0.5 ps at
-ss (design review, S4). Figures are estimates of the jitter bench from
+ss (design review, S4). The hold replica, a starved cell, kept it over the
+row, and the conditioning pair that took its place meets it (R36). Figures are estimates of the jitter bench from
 device noise and simulated sensitivities, transistor schematic, seed 1001.
 
 One starved cell sets the hold edge's noise
@@ -1008,6 +1009,266 @@ So with eight units the bench stopped at 3.2 GHz on its own checks
 (``runs/jitter-ss-3p2-replica8.txt``). Measuring vcp over two hold edges, as
 the budget already does for the bias core's nets, would be needed with a
 larger replica; with one cell the windows are as before.
+
+Jitter on the conditioning pair
+-------------------------------
+With the pair in place nothing starved lies on the hold path, and vcn,
+vcp, the bias core, ibdl and vctrl reach the hold edge only through the
+dummy cell's load on ch and through set's edge at the combiner. Their
+sensitivities fell to fractions of a femtosecond, and the bench's first
+version on the pair stopped at tt and ff on its linearity check: bias_pb
+read 0.0003 times the shift for twice the charge at tt and 1.6 GHz, and at
+ff inbuf_x read 2.36 times and comb_rpp 2.44 times (the hold path's kicks
+too large there). We halved the hold path's charges and bounded the nets
+off it: they share restarts with four kicks each across the cycle and enter
+the budget at their largest sensitivity held over the whole cycle, and a
+kick at a thousandth of the charge in each restart gives the transient's
+resolution floor, below which a net's linearity is not judged.
+
+Two cases then showed that the transient's own noise is larger than such a
+floor. vctrl's kick, a Gaussian current, reached with its tail into the
+restart's first steps, where the zero-charge run cut a step to an eighth and
+the kicked runs did not, which moved every later edge by 54 fs against a
+real shift of 0.1 fs (linearity −566 times at tt and 1.6 GHz). The pulse is
+now exactly zero beyond four sigma, the hold edge ahead of the kick must
+not move, and vctrl's runs and the shared restarts count only where all
+their runs took the same time points, else they are rerun from a restart a
+step earlier. At ff and 3.2 GHz the bench then passes (0.112 ps,
+``runs/jitter-ff-3p2.txt``). At ff and 1.6 GHz bias_pb still reads −0.315
+times at a 0.007 fs shift, which the floor counts as resolved, and vctrl
+2.548 times, and at tt and 3.2 GHz one shared restart took different time
+points in each of its four tries (``runs/jitter-ff-1p6.txt``,
+``runs/jitter-tt-3p2.txt``). One thousandth-charge kick a restart reads the
+floor too low, and the retries treat a symptom of step control that we have
+not found, so the bench does not pass its own checks at every corner yet
+(``jitter_tt_ff_checks`` in the pending list). At ss it passes at both frequencies, with 0.296 and
+0.294 ps (``runs/jitter-ss.txt``, an earlier state of the bench), against
+0.656 and 0.443 ps with the replica, and the input buffer's first stage
+now leads.
+
+Conditioning pair
+=================
+
+The hold replica and cell 0 were both full starved cells, so the sampling
+edge carried a starved ramp's noise and every tap's duty carried two cells'
+offsets. A pair of twin conditioners (``rutil_cond``) now stands in their
+places. Each is a NAND of its input and pdnb followed by an inverter whose
+pull-up is four long one-fin units. One drives c0 (cell 1 and ph0's tap
+buffer), the other drives ch (the hold tap buffer and a cell input as load),
+and pdn holds both outputs low. Figures are from the transistor schematic,
+seed 1001 unless a run over seeds is named.
+
+A fixed edge against a cell's edge
+----------------------------------
+A conditioner and not a cell now drives cell 1 and the buffers of ph0 and
+hold, so tap k's track is short by (1 − k/10)·(δ + Δtb), where δ is cell 1's
+delay against the other cells' and Δtb a tap buffer's delay with a cell's
+edge against its delay with the conditioner's. A cell's output rises in 10.9
+ps at the 3.2 GHz lock point at tt and in 16.1 ps at 1.6 GHz, where band 2's
+loads slow the middle node, and vctrl is about the same at both. A stage
+that follows vcn and vcp would therefore not follow the band either, so we
+kept a fixed stage and chose its edge.
+
+The first conditioner, with a pull-up of four short units, gave a 3.6 ps
+edge at tt. Cell 1 then ran up to 3.4 ps fast and the buffers up to 1.9 ps
+slow, and δ + Δtb spread from −1.5 ps (ss, 1.6 GHz) to +1.2 ps (ff,
+3.2 GHz). δ moves about twice as much with the input edge as Δtb does, so
+the sum grows with the gap between the two edges. With the pull-up as four
+units at three times the length, the edge is 6.2 ps at tt and 9.5 ps at ss,
+and δ + Δtb reads +0.01 and −0.72 ps at tt, −0.16 and −1.06 ps at ss, and
++0.48 and +0.09 ps at ff, at 3.2 and 1.6 GHz (``runs/cond-edge-sweep.txt``,
+held line at approximate lock voltages). At tap 2 the worst of these is
+0.85 ps of track.
+
+The powered-down line floated
+-----------------------------
+With pdn high the conditioners hold c0 and ch low, but the cells' starvers
+are off, so nothing held c1 to c10. At ss the nodes drifted through mid
+supply by leakage, the tap buffers on them conducted, and the supply current
+fell from 171 µA at 2 ns to about 50 µA only after 14 ns; at tt the nodes
+were still rising after 20 ns (``runs/fallback-line-float.txt``). Each cell
+now has a one-fin nMOS that holds its output low in power-down. The fallback
+bench then reads no line edge and no line node between the rails from 2.5 ns
+on, and a settled fallback power of 0.037 and 0.060 mW at ss, 1.6 and
+3.2 GHz (``runs/fallback-ss.txt``).
+
+Set and hold stages short at ss
+-------------------------------
+Without mismatch, at forced lock, the duty-path bench read every code short
+at ss and code 0 at 18.30 % at 3.2 GHz (5.3 ps). The stages alone, driven
+from ideal taps, added −2.1 to −2.4 ps at ss, −0.2 to −0.5 ps at tt and
++0.4 to +0.6 ps at ff, and −4.5 ps for code 0 at ss and 3.2 GHz. The
+combiner was balanced at every corner. The output buffer was not: from the
+combiner's inputs the set edge crossed one more p-driven transition than the
+rst edge, so the rise-against-fall balance trimmed at tt drifted with the
+corner, and at ss the last stage's 43 ps edges into 20 fF had not settled
+inside a 62.5 ps pulse, which cut code 0 by another 2.4 ps. Resizing moved
+all three corners nearly in proportion to their delay and left a remainder
+of about ±0.85 ps. nMOS followers from vdd to clk_out, gated by y2, now lead
+the output's rise, so both edges cross the same number and kinds of stages,
+and a stronger last stage settles within the pulse. The stages read +0.02 to
++0.39 ps at tt, ss and ff, both frequencies and both wire loads
+(``runs/duty-path-stages-nominal-*.txt``), and the whole path at forced lock
+reads a worst code of 0.97 and 0.80 ps at tt, 1.18 and 0.66 ps at ss and
+0.96 and 0.68 ps at ff, at 1.6 and 3.2 GHz (``runs/duty-path-codes-*.txt``).
+The combiner grew from 87 to 111 devices and the output buffer from 90 to
+155.
+
+Stage bench paired the wrong hold edge
+--------------------------------------
+The stage bench read code 0 at ss as −316.9 ps: it took the first hold edge
+after the output's rise, and at ss the set path (71 ps) is longer than code
+0's track (62.5 ps), so that edge belonged to the next period. Each pulse is
+now paired with the hold edge (10 − k)·T/10 after its own tap edge.
+
+Duty-path bench stopped at ff
+-----------------------------
+At ff the duty-path bench stopped on its first transient with a time step
+too small on clk_in, with the replica and without. The stop came as ph0,
+ph10 and hold began to rise, at T/200 = 3.125 ps; at 2.5 ps, or with the
+clock moved by 0.1 ps, the same run went through
+(``runs/duty-path-ff-step.txt``). The bench's step is now capped at 2.5 ps as
+every other bench's is. That avoids the case seen but does not rule out
+another.
+
+Select retimer's first load in the stage bench
+----------------------------------------------
+The stage bench over seeds 9001 to 9016 at 1.6 GHz stopped at seed 9003: the
+select retimer never took the first code through its power-up path, so no
+pulse came until the next change, with the old combiner and output buffer
+as with the new (seeds 9004 and 9015 did the same). This is the retimer's
+first-load fault of the design review (R24), which stays open. The stage
+bench now loads a code that it does not measure first, so that every
+measured code is taken on a trk edge. Over the same seeds it then reads no
+bad period at tt or ss (``runs/duty-path-stages-tt.txt``,
+``runs/duty-path-stages-ss.txt``), where the run before the warm-up code had
+counted 10 at tt.
+
+The duty bench over the named seeds at tt on the new circuits met the same
+fault twice. Seed 1016 never took code 6 at either frequency, so its first
+code window had no rising edge and the seed is left out of the figures, and
+seed 1001's run of the 42 ordered changes, which starts at code 0, had no
+pulse until the change to code 1 (five and six bad periods at 1.6 and
+3.2 GHz, ``runs/duty-seeds-tt.txt``). Both seeds had loaded with the
+replica and the earlier combiner. Offsets are drawn by device path, so the
+retimer's own offsets did not change, and what did is the timing around it
+(trk from the new combiner, the taps from the pair). The first load's margin is the retimer's to mend and stays with
+R24.
+
+Model's fallback delay read the normal path
+-------------------------------------------
+With the faster set and hold stages, ``make model-params`` gave a fallback
+delay of 399 ps at tt where the last set had 49.5 ps. The output-path deck
+drove reff in phase with the hold edge, so trk rose about 6 ps after reff
+fell and the output buffer's mode latch, which opens only while both are
+low, never switched. The delay then read the trk path half a period later.
+The deck now drives reff as the input buffer's inverting branch does, half a
+period after the hold edge, and reads 27.4 ps from reff to clk_out at tt.
+The model bench fails when clk_out rises more than a quarter period after
+reff.
+
+A lost pulse at a change in the codes bench
+-------------------------------------------
+The codes mode of the duty-path bench holds ld high, so the retimer loads in
+every hold, which the logic's load request avoids. At ss with doubled wires
+and 3.2 GHz the change from code 0 to code 1 lost one pulse: sel0 fell at
+the hold edge after the change and sel1 rose 1.27 periods later. Because the
+output's fall trails rst by 0.1 period there, the empty slot reaches into
+code 1's first judged period, and the bench counts it as one bad period
+inside a window (``runs/duty-path-codes-ss-2w.txt``). Code 1's duty there
+reads 30.05 %, in line with the other codes. Changes with the load request are the full
+bench's and the duty bench's to judge (R8).
+
+Random duty budget
+==================
+
+A part's duty error at tap k (code 8 − k) is the sum of five independent
+terms. The loop fixes the line's total delay from ph0 to ph10, so a cell's
+offset reaches tap k as a bridge, and k/10 of whatever the loop balances
+(the static error and the two tap buffers it compares) reaches tap k as
+well. With σc a cell's delay sigma, σtb a tap buffer's, σe the static
+error's, σs the set and hold stages' (their own two tap buffers included)
+and σp the pair's skew, the variance of tap k is
+
+    σk² = σc²·k(10 − k)/10 + 2(k/10)²·σtb² + (k/10)²·σe² + σs² + σp²
+
+and each code must keep its nominal error μk plus 3σk within 2 % of the
+period. Each term comes from its own run: σc, σtb and σp from the line over
+the named seeds at each cell's own node (``runs/line-seeds-*.txt``), σe from
+the duty bench's static error over the named seeds
+(``runs/duty-seeds-*.txt``), σs from the stage bench over seeds 9001 to 9016
+(``runs/duty-path-stages-*.txt``), and μk from the duty-path bench at forced
+lock (``runs/duty-path-codes-*.txt``). ``make duty-budget`` reads them into
+``runs/duty-budget.txt`` and solves for the largest σc that keeps every code
+inside the limit.
+
+.. list-table:: Budget terms (ps sigma), the worst code's reach and the cell's aim
+   :header-rows: 1
+
+   * - Corner, frequency
+     - σc
+     - σtb
+     - σe
+     - σs
+     - σp
+     - Worst code, μ + 3σ
+     - Duty bench, μ + 3σ
+     - σc aim
+     - σc today
+   * - tt, 1.6 GHz
+     - 4.11
+     - 0.38
+     - 0.92
+     - 0.53
+     - 0.38
+     - 3.20 %
+     - 3.39 %
+     - 3.96 %
+     - 6.57 %
+   * - tt, 3.2 GHz
+     - 1.64
+     - 0.28
+     - 0.84
+     - 0.54
+     - 0.39
+     - 2.73 %
+     - 2.74 %
+     - 3.48 %
+     - 5.25 %
+   * - ss, 1.6 GHz
+     - 2.96
+     - 0.49
+     - 1.12
+     - 0.78
+     - 0.57
+     - 2.37 %
+     - 2.28 %
+     - 3.90 %
+     - 4.73 %
+   * - ss, 3.2 GHz
+     - 1.08
+     - 0.35
+     - 1.10
+     - 0.79
+     - 0.58
+     - 2.15 %
+     - 2.25 %
+     - 3.00 %
+     - 3.46 %
+
+The worst code's reach is the budget's, with today's σc; the duty bench's
+is the mean plus three sigma of each named seed's worst code over the same
+circuits (``make duty-seeds``, seed 1016 left out at tt, where it missed
+its first select load). The two agree within 0.2 % of the period. The aims
+and σc are in percent of the cell's delay (T/10), and ss at 3.2 GHz binds,
+with code 1.
+
+The tap buffers' input nMOS is three one-fin units and the pair is twins,
+so σtb and σp are small. The cells carry 60 to 98 % of the worst code's
+variance, and at ss and 3.2 GHz the static error and the stages most of the
+rest. A cell sigma of 3.0 % of the cell's delay is what the line's matching
+must reach, where 2.4 % had been asked with only the cells, cell 0 and the
+replica in the sum.
 
 The logic's flow
 ================

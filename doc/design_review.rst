@@ -8,7 +8,8 @@ seeds outside the named set (R13 to R19), and the design with its corners,
 logic, model, doubled wire loads, fallback and jitter benches was read again
 as a whole (R20 to R24), and the benches were read once more after the
 work on CI's CPU (R25 to R30). The logic's flow was read once it had run
-(R32 to R35). The table keeps each finding with
+(R32 to R35), and the plan's change to a conditioning pair was worked
+through against the recorded runs (R36, R38 and R39). The table keeps each finding with
 the case that fails, its severity, what was done about it and the test or
 run that covers it. A finding whose test is not built yet, or whose aim is
 missed, says so, and its key stands in ``signoff/pending``. Figures are from
@@ -52,15 +53,17 @@ the transistor schematic; each names its corner, seed and run.
      - Sharp reference edges against slow tap edges give 1.7 to 3.4 ps of PFD
        offset and up to 8 ps of set against rst skew.
      - blocker
-     - Cell 0 conditions the reference into ph0; the PFD compares buffered ph0
-       and ph10; the hold path is a replica of cell 0 and a tap buffer before
-       the dummy mux.
+     - A conditioner shapes the reference into c0 and ph0; the PFD compares
+       buffered ph0 and ph10; the hold path is the conditioner's twin and a
+       tap buffer before the dummy mux (R36).
      - PFD and pump balance point with ph0 and ph10 aligned at the tap buffers'
        inputs: -0.03 ps at tt, -0.93 ps at ss, +0.49 ps at ff (``make pump``).
-       Set against rst skew at the combiner inputs, worst code, no seed: 2.68
-       ps at 1.6 GHz and 1.70 ps at 3.2 GHz at tt, 2.30 and 1.58 ps at ss, over
-       the 0.5 ps asked (``make duty-path``, ``review_R3_skew``); ff is not run
-       yet (``review_R3_corners``).
+       Set against rst skew at the combiner inputs, worst code, no seed, at
+       forced lock (``make duty-path-codes``): 0.47 ps at 1.6 GHz and 0.43 ps
+       at 3.2 GHz at tt, 0.70 and 0.32 ps at ss, 0.84 and 0.75 ps at ff, over
+       the 0.5 ps asked at ss and ff (``review_R3_skew``); with the replica it
+       read 2.68 and 1.70 ps at tt and 2.30 and 1.58 ps at ss (``make
+       duty-path``, ``runs/duty-path-tt.txt``, ``runs/duty-path-ss.txt``).
    * - R4
      - Range budget has no margin at the worst products (ss with doubled wires,
        ff at cfac 0.8).
@@ -358,12 +361,13 @@ the transistor schematic; each names its corner, seed and run.
        the replica alike through the loop's first-order high-pass (corner
        α·fin/2π, α from the loop bench) and vctrl through the pump's share of
        the cycle.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on e575ca6 and
-       again on 5662cbb (``runs/ci-jitter-*.txt``): the hold edge reads 0.443 ps rms at 3.2 GHz
-       and 0.656 ps at 1.6 GHz, over the 0.5 ps row, with the hold replica's
-       first stage leading at both; every kick check of the bench passes,
-       the bias core's nets now within their linear range. The row stands in
-       ``rutil:spec:hold_jitter``, with the replica's three attempts (R31).
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on 5662cbb: 0.443
+       ps rms at 3.2 GHz and 0.656 ps at 1.6 GHz with the hold replica, its
+       first stage leading, over the 0.5 ps row (R31). With the conditioning
+       pair (R36), in ``signoff run`` on e5a6d32 (``runs/ci-jitter-*.txt``):
+       0.294 and 0.296 ps, every kick check passing, the row met; the bias,
+       control-bias and vctrl nets enter at their bounds, under 0.002 % of
+       the variance together.
    * - S5
      - A second loss of lock, however late, forces fallback although a band
        would lock.
@@ -405,9 +409,18 @@ the transistor schematic; each names its corner, seed and run.
        drives a tap buffer and the next cell's input, so the hold path is
        lighter by about 2 fins of gate (−0.83 ps at tt, 1.6 GHz).
      - minor
-     - Not mended yet. ch and c10 loaded by a real cell input.
-     - Not built: the duty-path bench's nominal skew at every corner before and
-       after (``review_R22_hold_load``).
+     - ch and c10 each drive a real cell input beside their tap buffer, as
+       c0 does, with the conditioning pair in the places of cell 0 and the
+       replica (R36).
+     - Duty-path bench at forced lock, no seed, worst code's set against rst
+       skew before (replica, ``runs/duty-path-tt.txt``,
+       ``runs/duty-path-ss.txt``): 2.68 and 1.70 ps at tt, 2.30 and 1.58 ps
+       at ss (1.6 and 3.2 GHz), ff not run then. After, with the pair and
+       the stages of R38 (``make duty-path-codes``,
+       ``runs/duty-path-codes-*.txt``): 0.47 and 0.43 ps at tt, 0.70 and
+       0.32 ps at ss, 0.84 and 0.75 ps at ff; with doubled wires 0.94 and
+       0.44, 0.59 and 0.37, 0.70 and 0.61 ps. The 0.5 ps aim of R3 stays
+       open at ss and ff (``review_R3_skew``).
    * - R23
      - A whole ``.ci/run`` used 35,700 s of CPU (103 minutes on 8 cores), about
        five hours on a machine with two cores, against CI's 120 minutes.
@@ -608,3 +621,66 @@ the transistor schematic; each names its corner, seed and run.
      - ``flow/run.sh`` sets TMPDIR to /tmp and gives TERM a value.
      - CI run on a clean clone with an empty environment
        (``runs/ci-flow-tt.txt``).
+   * - R36
+     - The sampling edge passes a starved cell: the hold replica's slow
+       middle-node ramp carries 52 % of the hold edge's variance at ss and
+       1.6 GHz and its output stage 11 %, and the bias nets reach the edge
+       through it (0.656 ps against 0.5 ps). Cell 0 and the replica are each
+       as mismatched as a line cell.
+     - blocker
+     - A conditioning pair in their places: twin conditioners
+       (``rutil_cond``, a NAND of the input and pdnb and an inverter with a
+       pull-up of four long units), one driving c0 and the other ch, each
+       loaded by a tap buffer and a real cell input, both stopped by pdn. In
+       power-down every cell's output is held low, so nothing of the line
+       floats.
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on e5a6d32
+       (``runs/ci-jitter-ss-*.txt``): 0.296 ps at 1.6 GHz and 0.294 ps at
+       3.2 GHz, every kick check passing, the input buffer's first stage
+       leading (18 %); the row ``hold_jitter`` is met. By hand at ff and
+       3.2 GHz 0.112 ps, at tt and 1.6 GHz 0.180 ps; ff at 1.6 GHz and tt at
+       3.2 GHz stop on the bench's own checks (``jitter_tt_ff_checks``).
+       Fallback bench (``make fallback``, ``runs/fallback-ss.txt``): with
+       ph1 and every line node probed, no line edge and no floating node
+       from 2.5 ns on, settled power 0.037 and 0.060 mW at ss.
+   * - R38
+     - Without mismatch at forced lock every code read short, code 0 at
+       18.30 % at ss and 3.2 GHz (5.3 ps), against 1.5 ps of systematic
+       error planned; the pair adds (1 − k/10)·(δ + Δtb) to tap k.
+     - major
+     - The set and hold stages cross the same number and kinds of stages
+       from the combiner's inputs to clk_out (nMOS followers on y2 lead the
+       output's rise) and the last stage settles inside a 62.5 ps pulse at
+       ss; the conditioner's pull-up is four long units, so its edge sits
+       between a cell's edges at the two lock points (design notes,
+       Conditioning pair). The duty-path bench runs at ff with its step
+       capped at 2.5 ps.
+     - Duty-path bench at forced lock, no seed (``make duty-path-codes``,
+       ``runs/duty-path-codes-*.txt``), worst code's error at 1.6 and
+       3.2 GHz: 0.97 and 0.80 ps at tt, 1.18 and 0.66 ps at ss, 0.96 and
+       0.68 ps at ff; with doubled wires 0.83 and 0.53, 0.67 and 0.43, 0.90
+       and 0.57 ps. δ reads −1.90 and −0.59 ps at tt, −2.13 and −0.26 ps at
+       ss, −1.52 and −0.47 ps at ff, Δtb −0.36 and −0.87, −0.70 and −1.63,
+       −0.28 and −0.50 ps. Before, with the replica (``make duty-path``,
+       ``runs/duty-path-tt.txt``, ``runs/duty-path-ss.txt``): 2.5 and 1.9 ps
+       at tt, 4.2 and 5.3 ps at ss. The stages alone add +0.02 to +0.39 ps at
+       every corner, frequency and wire load
+       (``runs/duty-path-stages-nominal-*.txt``).
+   * - R39
+     - The duty variance σ²·(2 + k(10 − k)/10) left out the static error
+       over parts, the set and hold stages and the tap buffers.
+     - major
+     - The budget with all five terms (design notes, Random duty budget),
+       the tap buffers' input nMOS as three one-fin units, and the cell's aim
+       computed from the budget.
+     - Budget from the recorded runs (``make duty-budget``,
+       ``runs/duty-budget.txt``): the worst code's mean plus three sigma
+       3.20 and 2.73 % at tt, 2.37 and 2.15 % at ss (1.6 and 3.2 GHz), the
+       cells 60 to 98 % of it; a cell sigma of 3.0 % of its delay (ss,
+       3.2 GHz, code 1) puts every code within 2 %, against 5.3 to 6.6 % at
+       tt and 3.5 to 4.7 % at ss today (``runs/line-seeds-*.txt``). Tap
+       buffers 0.28 to 0.49 ps sigma against 0.51 ps. Duty over the named
+       seeds on the pair (``make duty-seeds``): 3.39 and 2.74 % at tt (seed
+       1016 left out, R24), 2.28 and 2.25 % at ss, against 5.96 and 5.72 %
+       and 4.82 and 5.43 % before (``review_R16_line_spread``,
+       ``review_R21_line_matching``).

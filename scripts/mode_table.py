@@ -27,20 +27,19 @@ Every figure comes from the transistor schematic with mismatch seed 1001 and the
 The normal mode runs the closed loop at duty code 3 (50 % track), and its duty and supply power are taken over
 code 3's settled period in the duty bench's transient. The fallback bench holds fb and pdn high with a 50 % input.
 Both benches supply the analog top alone from vdd, the output buffer's 20 fF load included, so their powers
-compare. In fallback the line, the bias and the control bias are powered down, and the line edges column counts
-the edges that ph0 and hold still make from a period after the select has switched. A running line would make
-four in every input cycle. A count of a few at ss comes from ph0 and hold, which rise once to the supply about
-1 ns into the run as the powered-down line settles, and the fallback power at ss takes in that settling, so it
-reads above the settled figure (``runs/fallback-line-settle-ss.txt``).
+compare. In fallback the line, the bias and the control bias are powered down. The fallback bench measures from
+2.5 ns on, where the powered-down line has come to rest, so its power is the settled figure, and the line edges
+column counts the edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in
+every input cycle, and the bench fails on any.
 
 The normal jitter is the hold edge's rms from the jitter bench's noise budget (device noise from 10 kHz to fin/2
 over simulated kick sensitivities). The fallback jitter is an estimate from the same normal-mode run. It is the
-root sum of squares of the shares of the nets that the fallback edge passes through ({path}). The line, the hold
-replica, the tap buffers, the muxes and the combiner carry no edge in fallback, so their shares are left out. The
+root sum of squares of the shares of the nets that the fallback edge passes through ({path}). The line, the
+conditioning pair, the tap buffers, the muxes and the combiner carry no edge in fallback, so their shares are left out. The
 receiver's fallback branch (fx, reff) and the output buffer's fallback input are not kicked in the bench, so their
 noise is missing from the estimate and it reads low by their shares. The sensitivities of the nets that are kept
-were taken with the normal-mode drive on them. A figure marked bench stopped comes from a run whose bench printed
-its figures and then stopped on one of its own checks, which the record names, so it is not a passing figure.
+were taken with the normal-mode drive on them. Where a bench stopped on one of its own checks, which its record
+names, the table gives no figure but bench stopped, and the open item stands in the pending list.
 """
 
 
@@ -105,21 +104,26 @@ def entry(runs, corner, frequency_ghz):
     records = {bench: read_record(path) for bench, path in record_paths(runs, corner, tag).items()}
 
     def text(bench, value, style=".3g"):
-        return f"{value:{style}}" + (" (bench stopped)" if records[bench][2] else "")
+        """A figure, or no figure where its bench stopped; value is a function so that a stopped bench's missing
+        figures are never read."""
+        return "bench stopped" if records[bench][2] else f"{value():{style}}"
 
     fallback, duty, jitter = records["fallback"], records["duty"], records["jitter"]
-    try:
-        estimate = fallback_jitter(jitter[0], tag)
-    except TableError as error:
-        raise TableError(f"{jitter[1][1]}: {error}") from None
+
+    def estimate():
+        try:
+            return fallback_jitter(jitter[0], tag)
+        except TableError as error:
+            raise TableError(f"{jitter[1][1]}: {error}") from None
+
     cells = [corner, f"{frequency_ghz:g}",
-             text("fallback", figure(fallback, "duty_pct"), ".1f"),
-             text("duty", figure(duty, f"duty_code3_{tag}_pct"), ".1f"),
+             text("fallback", lambda: figure(fallback, "duty_pct"), ".1f"),
+             text("duty", lambda: figure(duty, f"duty_code3_{tag}_pct"), ".1f"),
              text("jitter", estimate),
-             text("jitter", figure(jitter, f"hold_rms_{tag}_ps")),
-             text("fallback", figure(fallback, "power_mw")),
-             text("duty", figure(duty, f"power_code3_{tag}_mw")),
-             text("fallback", figure(fallback, "line_edges"), ".0f")]
+             text("jitter", lambda: figure(jitter, f"hold_rms_{tag}_ps")),
+             text("fallback", lambda: figure(fallback, "power_mw")),
+             text("duty", lambda: figure(duty, f"power_code3_{tag}_mw")),
+             text("fallback", lambda: figure(fallback, "line_edges"), ".0f")]
     sources = "; ".join(f"{label}: {records[bench][1][0]}, ``runs/{records[bench][1][1].name}``"
                         for label, bench in (("fallback", "fallback"), ("normal", "duty"), ("jitter", "jitter")))
     return cells + [sources]

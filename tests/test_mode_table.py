@@ -102,11 +102,11 @@ class Entry(unittest.TestCase):
         self.assertEqual(paths["jitter"].name, "ci-jitter-ss-3p2.txt")
         self.assertEqual(mode_table.record_paths(Path("runs"), "ff", "3p2")["jitter"].name, "jitter-ff-3p2.txt")
 
-    def test_stopped_jitter_bench_is_marked(self):
+    def test_stopped_jitter_bench_gives_no_figure(self):
         with tempfile.TemporaryDirectory() as folder:
             Records(folder).fill(jitter_status=1)
             row = mode_table.entry(Path(folder), "tt", 1.6)
-        self.assertEqual(row[4:6], ["0.412 (bench stopped)", "0.8 (bench stopped)"])
+        self.assertEqual(row[4:6], ["bench stopped", "bench stopped"])
         self.assertEqual(row[2], "50.1")
 
     def test_missing_figure_or_record_fails(self):
