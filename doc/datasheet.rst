@@ -27,7 +27,7 @@ from one of four sources, and each names the run that made it:
 Random jitter is an estimate from device noise (``.noise``) and simulated
 sensitivities, since ngspice's devices are silent in transient. Nothing in
 this datasheet is signed off: only a ``signoff run`` whose last line is
-SIGNOFF PASS is. The CI run on a clean clone of e5a6d32 (``signoff run
+SIGNOFF PASS is. The CI run on a clean clone of 0e76775 (``signoff run
 signoff/rutil.toml`` in ``.ci/run``) ends in SIGNOFF PASS: the lock
 comparison passes, every one of the 22 rows is met, ``hold_jitter`` among
 them (0.296 ps at ss and 1.6 GHz against 0.5 ps), and the four faults are
@@ -355,7 +355,7 @@ The lock transient at tt and 3.2 GHz, transistors and model from the same
    :alt: Lock transient
 
 Phase noise of the hold edge by source at ss and 1.6 GHz, from the jitter
-bench of the CI run on e5a6d32 (an estimate from device noise and simulated
+bench of the CI run on 0e76775 (an estimate from device noise and simulated
 sensitivities):
 
 .. image:: img/phase_noise_ss.png

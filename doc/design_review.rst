@@ -364,7 +364,7 @@ the transistor schematic; each names its corner, seed and run.
      - Jitter bench at ss, seed 1001, in ``signoff run`` on 5662cbb: 0.443
        ps rms at 3.2 GHz and 0.656 ps at 1.6 GHz with the hold replica, its
        first stage leading, over the 0.5 ps row (R31). With the conditioning
-       pair (R36), in ``signoff run`` on e5a6d32 (``runs/ci-jitter-*.txt``):
+       pair (R36), in ``signoff run`` on 0e76775 (``runs/ci-jitter-*.txt``):
        0.294 and 0.296 ps, every kick check passing, the row met; the bias,
        control-bias and vctrl nets enter at their bounds, under 0.002 % of
        the variance together.
@@ -634,15 +634,16 @@ the transistor schematic; each names its corner, seed and run.
        loaded by a tap buffer and a real cell input, both stopped by pdn. In
        power-down every cell's output is held low, so nothing of the line
        floats.
-     - Jitter bench at ss, seed 1001, in ``signoff run`` on e5a6d32
+     - Jitter bench at ss, seed 1001, in ``signoff run`` on 0e76775
        (``runs/ci-jitter-ss-*.txt``): 0.296 ps at 1.6 GHz and 0.294 ps at
        3.2 GHz, every kick check passing, the input buffer's first stage
        leading (18 %); the row ``hold_jitter`` is met. By hand at ff and
        3.2 GHz 0.112 ps, at tt and 1.6 GHz 0.180 ps; ff at 1.6 GHz and tt at
        3.2 GHz stop on the bench's own checks (``jitter_tt_ff_checks``).
-       Fallback bench (``make fallback``, ``runs/fallback-ss.txt``): with
+       Fallback bench in the same run (``runs/ci-fallback-*.txt``): with
        ph1 and every line node probed, no line edge and no floating node
-       from 2.5 ns on, settled power 0.037 and 0.060 mW at ss.
+       from 2.5 ns on at every corner, settled power 0.041 and 0.067 mW at
+       ss (1.6 and 3.2 GHz).
    * - R38
      - Without mismatch at forced lock every code read short, code 0 at
        18.30 % at ss and 3.2 GHz (5.3 ps), against 1.5 ps of systematic
