@@ -1184,9 +1184,8 @@ CI over its CPU sum
 The CI run on 0e76775, with nothing else running, used 14,313 s of user
 time against the 14,000 s, where the run on 5662cbb had used 12,469 s. The
 pair, the cells' power-down nMOS, the tap buffers' units and the stronger
-set and hold stages added about 140 devices to every transient, and the
-stages' faster edges shorten the time step around them: the loop bench rose
-by 14 %, the duty bench by 9 %, the jitter bench by 10 % with its off-path
+set and hold stages added about 140 devices to every transient (about
+9 %), and the loop bench rose by 14 %, the duty bench by 9 %, the jitter bench by 10 % with its off-path
 bounds and retries, and the fallback bench nearly doubled because it now
 simulates past the line's settling. No cut has been tried yet, so the sum
 stands open in the pending list (``bench_cpu``).
