@@ -540,6 +540,28 @@ def changes_run(name, corner, band, vlock, table, period, seed, step):
     return failures, bad, widths, min(margins, key=lambda item: item[2]), result.cpu_seconds
 
 
+def changes_case(corner, frequency_ghz, seed, step, held=None):
+    """changes_run for one frequency and seed, at held (band, vlock, table) or at a lock point of its own."""
+    tag, period = tag_of(frequency_ghz), 1e-9 / frequency_ghz
+    if held is None:
+        table = bias_table(corner, seed, f"duty_bias_{tag}_{seed_label(seed)}")[0]
+        band, vlock = lock_point(corner, period, seed, table, tag)[:2]
+    else:
+        band, vlock, table = held
+    return changes_run(f"duty_changes_{tag}_{seed_label(seed)}", corner, band, vlock, table, period, seed, step)
+
+
+def changes_report(label, period, outcome):
+    """The lines printed for one changes_run outcome."""
+    failures, bad, widths, margin, cpu = outcome
+    lines = [f"changes_{label}: 42 changes, failed = {len(failures)}, bad_periods = {bad}, cpu_s = {cpu:.4g}",
+             f"changes_{label}: settled duty " + ", ".join(f"code{code} {100 * widths[code] / period:.2f} %"
+                                                          for code in sorted(widths)),
+             f"changes_{label}: least select margin {1e12 * margin[2]:.1f} ps, code {margin[0]} to {margin[1]}"]
+    lines += [f"changes_{label}: code {old} to {new} gave a pulse of {100 * share:.2f} %" for old, new, share in failures]
+    return lines
+
+
 def select_margin(made, broken, rst, change):
     """Time from the moment a changed select has settled (the new line up and the old one down, through half
     supply) to the next rst edge."""
@@ -672,15 +694,9 @@ def main():
 
         def one(job):
             frequency_ghz, seed = job
-            tag, period = tag_of(frequency_ghz), 1e-9 / frequency_ghz
+            held = found[job][2] if job in found else None
             try:
-                if (frequency_ghz, seed) in found:
-                    band, vlock, table = found[frequency_ghz, seed][2]
-                else:
-                    table = bias_table(corner, seed, f"duty_bias_{tag}_{seed_label(seed)}")[0]
-                    band, vlock = lock_point(corner, period, seed, table, tag)[:2]
-                return job, changes_run(f"duty_changes_{tag}_{seed_label(seed)}", corner, band, vlock, table, period,
-                                        seed, step_for(period))
+                return job, changes_case(corner, frequency_ghz, seed, step_for(1e-9 / frequency_ghz), held)
             except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
                 return job, error
 
@@ -692,13 +708,7 @@ def main():
                     print(f"changes_{label}: failed: {outcome}", flush=True)
                     failed[frequency_ghz, f"changes {seed}"] = outcome
                     continue
-                failures, bad, widths, margin, cpu = outcome
-                print(f"changes_{label}: 42 changes, failed = {len(failures)}, bad_periods = {bad}, cpu_s = {cpu:.4g}")
-                print(f"changes_{label}: settled duty " + ", ".join(f"code{code} {100 * widths[code] / period:.2f} %"
-                                                                   for code in sorted(widths)))
-                print(f"changes_{label}: least select margin {1e12 * margin[2]:.1f} ps, code {margin[0]} to {margin[1]}")
-                for old, new, share in failures:
-                    print(f"changes_{label}: code {old} to {new} gave a pulse of {100 * share:.2f} %")
+                print("\n".join(changes_report(label, period, outcome)), flush=True)
     if failed:
         raise next(iter(failed.values()))
 

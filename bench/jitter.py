@@ -637,6 +637,18 @@ def make_group(setup, node, lead, spacing, edges=1):
     return Group(node, index, hold, hold + (edges - 1) * setup.period + END_MARGIN, spacing, edges)
 
 
+def kick_edges(setup, group, result, count, times=None):
+    """Hold-edge times (runs by edges) of a restart's count runs, each run's time points going on times if given."""
+    found = []
+    for index in range(count):
+        waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
+        if times is not None:
+            times.append(waves["time"])
+        found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
+                                range(group.edges)))
+    return np.array(found)
+
+
 def group_run(setup, group, kicks, name, step=None, times=None):
     """Hold-edge times (runs by edges, from the restart) of one restart's runs [(charge multiple, lead)], and the
     CPU; each run's time points go on the list times if one is given."""
@@ -648,14 +660,7 @@ def group_run(setup, group, kicks, name, step=None, times=None):
         return hold_path_deck(flat, group.node.cells, setup.reference.waves, group.index, group.stop, setup.period)
 
     result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=edit)
-    found = []
-    for index in range(len(kicks)):
-        waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
-        if times is not None:
-            times.append(waves["time"])
-        found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
-                                range(group.edges)))
-    return np.array(found), result.cpu_seconds
+    return kick_edges(setup, group, result, len(kicks), times), result.cpu_seconds
 
 
 @dataclass
@@ -837,14 +842,7 @@ def off_path_run(setup, group, nodes, runs, name, times=None):
         return hold_path_deck(flat, BIAS_PATH, setup.reference.waves, group.index, group.stop, setup.period)
 
     result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=edit)
-    found = []
-    for index in range(len(runs)):
-        waves = measure.read_wrdata(result.folder / f"kick{index}.dat", ["clk_out"])
-        if times is not None:
-            times.append(waves["time"])
-        found.append(hold_edges(waves["time"], waves["clk_out"], setup.corner.vdd, group.hold, setup.period,
-                                range(group.edges)))
-    return np.array(found), result.cpu_seconds
+    return kick_edges(setup, group, result, len(runs), times), result.cpu_seconds
 
 
 def off_path_runs(plan, number, leads):

@@ -152,7 +152,7 @@ def fallback_delay(rises, sources):
 
 def output_path(corner, seed):
     """(tap to output rise, hold tap to output fall, fallback source to output rise) in ps."""
-    result = sim.run_deck("model_outpath", "bench/outpath.sp", corner, {}, seed=seed)
+    result = sim.run_deck("model_outpath", "bench/outpath.sp", corner, {"period": OUTPATH_PERIOD}, seed=seed)
     waves = measure.read_wrdata(result.folder / "outpath.dat", OUTPATH_PROBES)
     time, half = waves["time"], corner.vdd / 2
     switch = 5.1e-9

@@ -441,3 +441,31 @@ class LockPoint(unittest.TestCase):
     def test_no_band_reaches_the_period(self):
         with self.assertRaises(Error):
             self.search([375, 450, 520, 600])
+
+
+class ChangesReport(unittest.TestCase):
+    def test_lines_of_one_outcome(self):
+        period = 1 / 3.2e9
+        outcome = ([(0, 1, 0.5)], 2, {1: 0.3 * period, 0: 0.2 * period}, (0, 5, 12.6e-12), 836.7)
+        lines = duty.changes_report("3p2_seed1001", period, outcome)
+        self.assertEqual(lines, ["changes_3p2_seed1001: 42 changes, failed = 1, bad_periods = 2, cpu_s = 836.7",
+                                 "changes_3p2_seed1001: settled duty code0 20.00 %, code1 30.00 %",
+                                 "changes_3p2_seed1001: least select margin 12.6 ps, code 0 to 5",
+                                 "changes_3p2_seed1001: code 0 to 1 gave a pulse of 50.00 %"])
+
+
+
+class ChangesCase(unittest.TestCase):
+    def test_held_lock_point_is_used(self):
+        with mock.patch.object(duty, "changes_run", return_value="run") as run, \
+                mock.patch.object(duty, "bias_table") as table:
+            self.assertEqual(duty.changes_case("corner", 3.2, 1001, 2e-12, (0, 0.31, "held table")), "run")
+        table.assert_not_called()
+        self.assertEqual(run.call_args.args[:5], ("duty_changes_3p2_seed1001", "corner", 0, 0.31, "held table"))
+
+    def test_own_lock_point_without_held(self):
+        with mock.patch.object(duty, "changes_run", return_value="run") as run, \
+                mock.patch.object(duty, "bias_table", return_value=("table", None)), \
+                mock.patch.object(duty, "lock_point", return_value=(1, 0.33, 0.0)):
+            duty.changes_case("corner", 1.6, None, 2e-12)
+        self.assertEqual(run.call_args.args[2:5], (1, 0.33, "table"))
