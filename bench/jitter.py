@@ -51,6 +51,12 @@ SETTLE_CYCLES = 3
 PLATEAU_LAGS = 3
 FULL_KICKS = 20
 MOST_KICKS = 50
+# A fast net's window runs from 1.5 transitions and 10 ps ahead of its crossing to 4 ps past the next net's, 30 to
+# 47 ps at ss on the conditioning pair, whose stages are strong at both lock points. Its kicks go one step apart but
+# at least KICK_SPACING, the step at 1.6 GHz (two steps, 3.125 ps, at 3.2 GHz), and a window shorter than FAST_KICKS
+# is widened to that; each kick is a run, so the count sets the hold path's CPU.
+FAST_KICKS = 14
+KICK_SPACING = 2.5e-12
 OFF_PATH_KICKS = 4
 # A restart begins this far ahead of its earliest pulse (3 sigma), since ngspice's first ten steps take 3 ps, and
 # runs this far past the hold edge.
@@ -189,8 +195,16 @@ KICKED = [node.label for node in NODES if node.kind != "pump"]
 # Nets off the hold path share their restarts, OFF_PATH_KICKS kicks a net across the cycle, and enter the budget at
 # their largest sensitivity over every kick and edge (or at RESOLVED_FLOORS floors where they lie below that), held
 # over the whole cycle on every edge at once. At ss their shares read under 0.001 %, so the bound costs nothing,
-# while their own sweeps took about half of the bench's CPU.
+# while their own sweeps took about half of the bench's CPU. Their restarts run from a kick through two hold edges
+# on the bias path, about 20 s of CPU a nanosecond at ss. Two kicks a net, half a period apart, would halve them,
+# but at ss the peak kicks of ibdl and bias_nb there gave 1.53 and 1.77 times the shift for twice the charge, and
+# the bounds fell by a third (design notes, CPU of the jitter bench), so each net keeps four.
 OFF_PATH = [node.label for node in NODES if node.kind == "cycle"]
+
+
+def plan_kicks():
+    """The fewest kicks of each fast net's window and the kicks of each net off the hold path."""
+    return {node.label: FAST_KICKS if node.kind == "fast" else OFF_PATH_KICKS for node in NODES if node.kind != "pump"}
 BOUNDED = OFF_PATH + [node.label for node in NODES if node.kind == "pump"]
 
 
@@ -259,15 +273,15 @@ def edge_before(time, value, vdd, rising, before):
     return Edge(crossing, abs(high[np.argmin(np.abs(high - crossing))] - low[np.argmin(np.abs(low - crossing))]))
 
 
-def kick_window(edge, until, step, lead=0.0, margin=4e-12, least=FULL_KICKS, most=MOST_KICKS):
+def kick_window(edge, until, step, lead=0.0, margin=4e-12, least=FAST_KICKS, most=MOST_KICKS, apart=KICK_SPACING):
     """(times before the hold edge of the kick centres, spacing) across a net's edge: from 1.5 transitions and
     10 ps ahead of its crossing (more by lead) to margin past the crossing of the net that ends it, on the step
-    grid, one step apart, or as many steps as keep the count at most. A window narrower than least kicks is widened
-    on both sides. Times are counted back from the hold edge at zero."""
+    grid, one step apart, or as many steps as keep them at least apart and the count at most. A window narrower
+    than least kicks is widened on both sides. Times are counted back from the hold edge at zero."""
     start = edge.crossing - 1.5 * edge.transition - 10e-12 - lead
     end = max(until, edge.crossing) + margin
     first, last = int(np.floor(start / step + 1e-6)), int(np.ceil(end / step - 1e-6))
-    spacing = max(1, int(np.ceil((last - first + 1) / most)))
+    spacing = max(1, int(np.ceil(apart / step - 1e-6)), int(np.ceil((last - first + 1) / most)))
     count = (last - first) // spacing + 1
     if count < least:
         first -= (least - count) * spacing // 2
@@ -689,9 +703,9 @@ def window_plan(setup, node, step=None):
             place = fast.index(node)
             until = fast[place + 1].label if place + 1 < len(fast) else node.label
         relative = Edge(edge.crossing - reference.last_edge, edge.transition)
-        # a fast net's kicks go one step apart up to MOST_KICKS, since 20 kicks 10 ps apart on a starved cell's
-        # slow stage gave 7 % less of its squared sensitivity than 33 kicks 5 ps apart
-        most = MOST_KICKS if node.kind == "fast" and count == FULL_KICKS else count
+        # a fast net's kicks go one step apart (KICK_SPACING at least) up to MOST_KICKS, since 20 kicks 10 ps apart
+        # on a starved cell's slow stage gave 7 % less of its squared sensitivity than 33 kicks 5 ps apart
+        most = MOST_KICKS if node.kind == "fast" and count == FAST_KICKS else count
         before, spacing = kick_window(relative, reference.edges[until].crossing - reference.last_edge, step,
                                       node.lead, least=count, most=most)
     after = (node.edges - 1) * setup.period
@@ -799,6 +813,8 @@ class OffPath:
     spacing: float
     groups: list
     zeros: list = None
+    zero_rows: list = None
+    grids: list = None
 
 
 def off_path_plan(setup, labels=tuple(OFF_PATH)):
@@ -864,7 +880,8 @@ def earlier_group(setup, group, attempt):
 
 def agreeing_run(setup, group, nodes, runs, name):
     """A shared restart's runs from the first try whose runs took the same time points, each retry from a restart a
-    step earlier: (hold edges as off_path_run gives them, CPU of every try, the restart, the number of tries)."""
+    step earlier: (hold edges as off_path_run gives them, CPU of every try, the restart, the number of tries, the
+    first run's time points)."""
     cpu = 0.0
     for attempt in range(PUMP_TRIES):
         moved = earlier_group(setup, group, attempt)
@@ -874,7 +891,7 @@ def agreeing_run(setup, group, nodes, runs, name):
         if len(times) != len(runs):
             raise measure.MeasureError(f"{name}: {len(times)} time grids for {len(runs)} runs")
         if same_grid(times, setup.step):
-            return edges, cpu, moved, attempt + 1
+            return edges, cpu, moved, attempt + 1, np.asarray(times[0], float)
         log(f"{name}: the runs took different time points, so they start again a step earlier")
     raise measure.MeasureError(f"{name}: the runs took different time points in each of {PUMP_TRIES} tries")
 
@@ -892,7 +909,7 @@ def off_path_shifts(plan, results):
     if len(results) != len(plan.groups) or not results:
         raise measure.MeasureError(f"{len(results)} results for {len(plan.groups)} restarts off the hold path")
     shifts = {node.label: {} for node in plan.nodes}
-    plan.zeros, samples = [], []
+    plan.zeros, plan.zero_rows, plan.grids, samples = [], [], [], []
     for number, ((_, leads), result) in enumerate(zip(plan.groups, results)):
         edges = result[0]
         if len(result) > 2:
@@ -901,6 +918,8 @@ def off_path_shifts(plan, results):
         if edges.shape[0] != len(runs):
             raise measure.MeasureError(f"restart {number} off the hold path: {edges.shape[0]} runs of {len(runs)}")
         plan.zeros.append(edges[0, 0])
+        plan.zero_rows.append(np.array(edges[0]))
+        plan.grids.append(result[4] if len(result) > 4 else None)
         for row, (which, _, lead) in enumerate(runs[2:], start=2):
             shifts[plan.nodes[which].label][lead] = edges[row] - edges[0]
         which, _, lead = runs[1]
@@ -909,35 +928,64 @@ def off_path_shifts(plan, results):
     return {label: np.array([found[lead] for lead in plan.before]) for label, found in shifts.items()}, max(samples)
 
 
+# A restart's deck gives the same runs bit for bit whatever runs follow or precede them in its control block (its
+# zero-charge run and a single kick, run again with the check's runs: same files), so an off-path check reruns the
+# sweep's zero-charge run, to show that it is the same restart, and adds each net's twice-charge kick at its most
+# sensitive lead; the single kick is the sweep's. Where the zero-charge run moved or the twice-charge runs took
+# other time points, the check runs its own single kicks instead, from a restart that agrees.
+REPEAT_TOLERANCE = 1e-21
+
+
 def off_path_check_calls(setup, plan, responses, name):
-    """A zero-charge run, then the single and twice the charge at each net's most sensitive kick, from the restart
-    that holds its single kick, one call a restart that holds one; and the (net, restart) order of the pairs."""
+    """One check call a restart that holds a net's most sensitive kick, and the (net, restart) order of its pairs."""
     wanted = {}
     for index, node in enumerate(plan.nodes):
         lead = plan.before[peak_kick(responses[node.label])]
         number = next(number for number, (_, leads) in enumerate(plan.groups) if np.any(leads == lead))
         wanted.setdefault(number, []).append((index, lead))
-    calls = [(agreeing_run, setup, plan.groups[number][0], plan.nodes,
-              [(None, 0, 0.0)] + [(index, multiple, lead) for index, lead in pairs for multiple in (1, 2)],
-              f"{name}_{number}") for number, pairs in wanted.items()]
+    calls = [(check_run, setup, plan, number, pairs, f"{name}_{number}") for number, pairs in wanted.items()]
     order = [(plan.nodes[index].label, number) for number, pairs in wanted.items() for index, _ in pairs]
     return calls, order
 
 
+def check_run(setup, plan, number, pairs, name):
+    """(hold edges, CPU, singles): the restart's zero-charge run and a twice-charge kick for each (net index, lead)
+    of pairs, with singles None where the sweep's single kicks stand; or, where the zero-charge run does not repeat
+    the sweep's or the runs took other time points, a zero-charge run, then the single and twice the charge for each
+    pair from a restart whose runs agree, with singles True."""
+    group = plan.groups[number][0]
+    times = []
+    runs = [(None, 0, 0.0)] + [(index, 2, lead) for index, lead in pairs]
+    edges, cpu = off_path_run(setup, group, plan.nodes, runs, name, times)
+    grid = plan.grids[number]
+    if (grid is not None and len(times) == len(runs) and same_grid([grid] + times, setup.step) and
+            np.max(np.abs(edges[0] - plan.zero_rows[number])) <= REPEAT_TOLERANCE):
+        return edges, cpu, None
+    log(f"{name}: the check did not repeat the sweep's restart, so it runs its own single kicks")
+    runs = [(None, 0, 0.0)] + [(index, multiple, lead) for index, lead in pairs for multiple in (1, 2)]
+    edges, spent = agreeing_run(setup, group, plan.nodes, runs, f"{name}_own")[:2]
+    return edges, cpu + spent, True
+
+
 def off_path_checked(plan, responses, order, results):
-    """Each net's twice-charge shift over its single shift, both against the check's own zero-charge run, into its
-    response's linearity."""
+    """Each net's twice-charge shift over its single shift, both against the same zero-charge run, into its
+    response's linearity: the sweep's single where the check repeated the sweep's restart, else the check's own."""
     numbers = list(dict.fromkeys(number for _, number in order))
     if len(results) != len(numbers):
         raise measure.MeasureError(f"{len(results)} check results for {len(numbers)} restarts off the hold path")
-    for number, result in zip(numbers, results):
-        edges = result[0]
+    charges = {node.label: node.charge for node in plan.nodes}
+    for number, (edges, _, own) in zip(numbers, results):
         labels = [label for label, at in order if at == number]
-        if edges.shape[0] != 1 + 2 * len(labels):
+        if edges.shape[0] != 1 + (2 if own else 1) * len(labels):
             raise measure.MeasureError(f"restart {number} off the hold path: {edges.shape[0]} check runs for "
                                        f"{len(labels)} nets")
         for pair, label in enumerate(labels):
-            single, double = edges[1 + 2 * pair, 0] - edges[0, 0], edges[2 + 2 * pair, 0] - edges[0, 0]
+            if own:
+                single, double = edges[1 + 2 * pair, 0] - edges[0, 0], edges[2 + 2 * pair, 0] - edges[0, 0]
+            else:
+                found = responses[label]
+                single = found.response[peak_kick(found), 0] * charges[label]
+                double = edges[1 + pair, 0] - edges[0, 0]
             responses[label].linearity = double / single if single else np.nan
 
 
@@ -1225,7 +1273,7 @@ def frequency_run(corner, frequency_ghz, step_check, workers=WORKERS):
                                                      curvature=LOCK_CURVATURE.get(corner.name, 0.0), runs=held_runs)
     stages = {"lock": spent + searched}
     log(f"{tag}: band {band}, lock at {vlock:.4f} V ({held:+.2f} ps held) from {len(held_runs)} held runs")
-    setup = Setup(corner, tag, period, band, vlock, table, step, dict.fromkeys(KICKED, FULL_KICKS), workers)
+    setup = Setup(corner, tag, period, band, vlock, table, step, plan_kicks(), workers)
 
     # edges and device noise
     setup.reference = reference_run(setup, f"jitter_reference_{tag}")

@@ -1190,6 +1190,53 @@ bounds and retries, and the fallback bench nearly doubled because it now
 simulates past the line's settling. No cut has been tried yet, so the sum
 stands open in the pending list (``bench_cpu``).
 
+CPU of the jitter bench
+-----------------------
+In the CI run on 0e76775 the jitter bench took 1,272 and 1,262 s at ss
+against 600 s a frequency. Each kick is a transient run of its own, and a
+run's cost is its time points on the devices it simulates. With other runs
+sharing the machine, a hold-path run of 53 points on 908 transistors took
+1.9 s (1.0 to 1.2 s alone) and an off-path run of 487 points on about 1,400
+transistors 21 s (19 s at ngspice's default tolerance, so the tighter Newton
+tolerance costs about a tenth).
+
+- Hold path. A fast net's window (1.5 transitions and 10 ps ahead of its
+  crossing to 4 ps past the next net's) spans 30 to 47 ps at ss at both lock
+  points, since the conditioning pair and the stages after it are strong.
+  Kicks went one step apart, which is 1.5625 ps at 3.2 GHz, and every window
+  was widened to 20 kicks. They now go at least 2.5 ps apart (two steps at
+  3.2 GHz) and windows are widened to 14 kicks only: 281 kicks instead of
+  358 at 1.6 GHz and 255 instead of 393 at 3.2 GHz, clk_out and its 50 ps
+  lead included. With 12 kicks comb_rpp's window ends kept 15 % of its peak
+  at 1.6 GHz, over the bench's 15 % (``runs/jitter-ss-1p6-offpath2.txt``).
+- Off-path checks. A restart's deck gives the same runs bit for bit whatever
+  runs share its control block (a zero-charge run and a single kick of the
+  shared restart at ss and 1.6 GHz, run again with a control block of two
+  runs: the same files). The checks therefore rerun only the zero-charge run,
+  which must repeat the sweep's edges within a zeptosecond, and the
+  twice-charge kicks, and take the single kicks from the sweep; where the
+  zero-charge run moves or the runs take other time points, a check runs its
+  own single kicks as before.
+- Off-path kicks. Two kicks a net, half a period apart, would have halved the
+  shared restarts, but at ss the peak kicks of ibdl (1.6 GHz) and bias_nb
+  (3.2 GHz) read 1.53 and 1.77 times the shift for twice the charge there, and
+  the five bounds fell by 17 to 42 % in rms since two kicks miss the cycle's
+  most sensitive moments (``runs/jitter-ss-*-offpath2.txt``). The bench keeps
+  four.
+
+By hand at ss on a quiet machine (the lock stage within 3 % of its CPU in
+the CI run on 0e76775) the bench took 1,060 s at 1.6 GHz and 970 s at
+3.2 GHz, with hold_jitter at 0.2951 and 0.2897 ps against 0.2956 and 0.2940
+ps, every share within 7 % of its value with the denser kicks, and every
+check passing (``runs/jitter-ss-1p6-cpu.txt``, ``runs/jitter-ss-3p2-cpu.txt``).
+Both stay over their 600 s: the five off-path nets and vctrl still take
+about 440 and 390 s of each, for shares under 0.001 %.
+
+Settling the line bench's slow ends for two cycles instead of three was tried
+again at tt and ff: two and three slow ends drifted by more than 0.1 ps
+between their last edges (up to 0.65 ps at ff) and ran again with twice the
+settling, so the change costs CPU there and is not in the bench.
+
 Random duty budget
 ==================
 

@@ -90,15 +90,28 @@ class Edges(unittest.TestCase):
 class Windows(unittest.TestCase):
     def test_fast_window(self):
         # crossing 50 ps before the hold edge with 10 ps edges: from 75 ps before it to 4 ps after the next net's
-        # crossing at 44 ps before it, one 1 ps step apart
+        # crossing at 44 ps before it, one 1 ps step apart where nothing keeps them further apart
         edge = jitter.Edge(-50 * PS, 10 * PS)
-        before, spacing = jitter.kick_window(edge, -44 * PS, 1 * PS)
+        before, spacing = jitter.kick_window(edge, -44 * PS, 1 * PS, apart=0.0)
         assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [75, 40, 1, 36])
 
+    def test_kicks_keep_their_spacing_on_a_fine_step(self):
+        # the same window on 1.5625 ps steps, the step at 3.2 GHz: two steps (3.125 ps) keep the kicks 2.5 ps apart
+        # at least, from 75 ps (48 steps) to 40.625 ps (26 steps) before the hold edge, 12 kicks, widened by one
+        # each side to 14, 78.125 to 37.5 ps; on 2.5 ps steps they go one step apart, 75 to 40 ps, 15 kicks
+        edge = jitter.Edge(-50 * PS, 10 * PS)
+        before, spacing = jitter.kick_window(edge, -44 * PS, 1.5625 * PS)
+        assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [78.125, 37.5, 3.125, 14])
+        before, spacing = jitter.kick_window(edge, -44 * PS, 2.5 * PS)
+        assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [75, 40, 2.5, 15])
+
     def test_narrow_window_widens_and_wide_one_spreads(self):
-        # 63 to 46 ps before the hold edge is 10 steps of 2 ps: widened by 5 steps each side to 20 kicks, 74 to 36 ps
-        before, spacing = jitter.kick_window(jitter.Edge(-50 * PS, 2 * PS), -50 * PS, 2 * PS)
+        # 63 to 46 ps before the hold edge is 10 steps of 2 ps, one step apart: widened by 5 steps each side to
+        # 20 kicks, 74 to 36 ps, or by two steps each side to the bench's fewest, 14 kicks from 68 to 42 ps
+        before, spacing = jitter.kick_window(jitter.Edge(-50 * PS, 2 * PS), -50 * PS, 2 * PS, least=20, apart=0.0)
         assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [74, 36, 2, 20])
+        before, spacing = jitter.kick_window(jitter.Edge(-50 * PS, 2 * PS), -50 * PS, 2 * PS, apart=0.0)
+        assert_allclose([before[0] / PS, before[-1] / PS, spacing / PS, before.size], [68, 42, 2, 14])
         before, spacing = jitter.kick_window(jitter.Edge(-300 * PS, 100 * PS), 0.0, 1 * PS)
         self.assertLessEqual(before.size, jitter.MOST_KICKS)
         assert_allclose(spacing / PS, 10)
@@ -286,7 +299,7 @@ class HoldPathNodes(unittest.TestCase):
         edges |= {label: jitter.Edge(self.LAST - before * PS, 6 * PS) for label, before in self.CROSSINGS.items()}
         reference = jitter.Reference({"time": np.arange(0, 3501) * PS}, self.LAST % self.PERIOD, self.LAST, edges, 0.0)
         return jitter.Setup(jitter.sim.Corner("ss", "ss", 0.665, 125.0), "1p6", self.PERIOD, 2, 0.3, None, 2.5 * PS,
-                            dict.fromkeys(jitter.KICKED, 20), reference=reference)
+                            jitter.plan_kicks(), reference=reference)
 
     def test_the_conditioner_lies_between_refh_and_the_tap_buffer(self):
         fast = [node for node in jitter.NODES if node.kind == "fast"]
@@ -370,11 +383,10 @@ class HoldPathNodes(unittest.TestCase):
         self.assertGreater(times[-1], 120 * PS)
 
     def test_first_stage_window_ends_on_the_output(self):
-        # from 250 + 9 + 10 ps to 4 ps past cond_out's crossing at 231 ps: 270 to 225 ps on the grid is 19 kicks,
-        # widened by one behind to 222.5 ps
+        # from 250 + 9 + 10 ps to 4 ps past cond_out's crossing at 231 ps: 270 to 225 ps on the grid is 19 kicks
         window = jitter.window_plan(self.setup(), jitter.BY_LABEL["cond_x"])
         assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.spacing / PS, window.before.size],
-                        [270, 222.5, 2.5, 20])
+                        [270, 225, 2.5, 19])
         window = jitter.window_plan(self.setup(), jitter.BY_LABEL["cond_out"])
         self.assertAlmostEqual(window.before[-1] / PS, 195)
 
@@ -595,24 +607,66 @@ class OffPathMeasures(unittest.TestCase):
                      for node in plan.nodes}
         setup = HoldPathNodes().setup()
         calls, order = jitter.off_path_check_calls(setup, plan, responses, "check")
-        # a peaks at 20 ps (restart 0), b at 10 ps (restart 1); each check runs a zero-charge run, then one and
-        # twice the charge
+        # a peaks at 20 ps (restart 0), b at 10 ps (restart 1); each check repeats its restart's zero-charge run and
+        # adds twice the charge at the peak
         self.assertEqual(order, [("a", 0), ("b", 1)])
-        self.assertEqual([call[0] for call in calls], [jitter.agreeing_run] * 2)
-        self.assertEqual([call[4] for call in calls], [[(None, 0, 0.0), (0, 1, 20 * PS), (0, 2, 20 * PS)],
-                                                       [(None, 0, 0.0), (1, 1, 10 * PS), (1, 2, 10 * PS)]])
-        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [102.0], [104.2]]) * FS, 1.0),
-                                                         (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+        self.assertEqual([call[0] for call in calls], [jitter.check_run] * 2)
+        self.assertEqual([(call[3], call[4]) for call in calls], [(0, [(0, 20 * PS)]), (1, [(1, 10 * PS)])])
+        # where the check repeated the sweep's restart, the sweep's single kicks stand: a moved edge 0 by 2 fs at
+        # 20 ps and b by -5 fs at 10 ps
+        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2]]) * FS, 1.0, None),
+                                                         (np.array([[50.0], [40.0]]) * FS, 1.0, None)])
         assert_allclose([responses["a"].linearity, responses["b"].linearity], [2.1, 2.0])
+        # a check with its own single kicks reads them, against its own zero-charge run
+        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [102.0], [104.2]]) * FS, 1.0, True),
+                                                         (np.array([[50.0], [30.0]]) * FS, 1.0, None)])
+        assert_allclose([responses["a"].linearity, responses["b"].linearity], [2.1, 4.0])
         # the single and double swapped read half
-        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2], [102.0]]) * FS, 1.0),
-                                                         (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+        jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2], [102.0]]) * FS, 1.0, True),
+                                                         (np.array([[50.0], [40.0]]) * FS, 1.0, None)])
         assert_allclose(responses["a"].linearity, 2.0 / 4.2)
         with self.assertRaises(Error):
-            jitter.off_path_checked(plan, responses, order, [(np.array([[104.2]]) * FS, 1.0)])
+            jitter.off_path_checked(plan, responses, order, [(np.array([[104.2]]) * FS, 1.0, None)])
         with self.assertRaises(Error):
-            jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2]]) * FS, 1.0),
-                                                             (np.array([[50.0], [45.0], [40.0]]) * FS, 1.0)])
+            jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [104.2]]) * FS, 1.0, True),
+                                                             (np.array([[50.0], [40.0]]) * FS, 1.0, None)])
+        with self.assertRaises(Error):
+            jitter.off_path_checked(plan, responses, order, [(np.array([[100.0], [102.0], [104.2]]) * FS, 1.0, None),
+                                                             (np.array([[50.0], [40.0]]) * FS, 1.0, None)])
+
+    def test_check_repeats_the_sweeps_restart_or_runs_its_own(self):
+        setup = HoldPathNodes().setup()
+        plan = self.plan()
+        jitter.off_path_shifts(plan, self.results())
+        grid = np.arange(10) * setup.step
+        plan.grids = [grid, grid]
+        calls = []
+
+        def run(setup, group, nodes, runs, name, times=None, zero=(100.0, 400.0), grids=(grid,)):
+            # the deviation given lies in the check's first call alone
+            calls.append((name, runs))
+            grids, zero = (grids, zero) if name == "c" else ((grid,), (100.0, 400.0))
+            times += [grids[index % len(grids)] for index in range(len(runs))]
+            return np.array([zero] + [[104.0, 401.0]] * (len(runs) - 1)) * FS, 5.0
+
+        with unittest.mock.patch.object(jitter, "off_path_run", run), unittest.mock.patch.object(jitter, "log"):
+            edges, cpu, own = jitter.check_run(setup, plan, 0, [(0, 20 * PS)], "c")
+        self.assertEqual((own, cpu, calls), (None, 5.0, [("c", [(None, 0, 0.0), (0, 2, 20 * PS)])]))
+        # a zero-charge edge 0.01 fs off, or a twice-charge run on other time points, runs the single kicks again
+        for moved in ({"zero": (100.01, 400.0)}, {"grids": (grid, grid + 0.5 * PS)}):
+            calls.clear()
+            with unittest.mock.patch.object(jitter, "off_path_run", lambda *args, **kwargs: run(*args, **moved)), \
+                    unittest.mock.patch.object(jitter, "log"):
+                edges, cpu, own = jitter.check_run(setup, plan, 0, [(0, 20 * PS)], "c")
+            self.assertTrue(own)
+            self.assertEqual([name for name, _ in calls], ["c", "c_own"])
+            self.assertEqual(calls[1][1], [(None, 0, 0.0), (0, 1, 20 * PS), (0, 2, 20 * PS)])
+            self.assertEqual(edges.shape, (3, 2))
+        # without the sweep's time points the check runs its own
+        plan.grids = [None, None]
+        calls.clear()
+        with unittest.mock.patch.object(jitter, "off_path_run", run), unittest.mock.patch.object(jitter, "log"):
+            self.assertTrue(jitter.check_run(setup, plan, 0, [(0, 20 * PS)], "c")[2])
 
     def test_shared_restarts_run_again_on_a_split_grid(self):
         setup = HoldPathNodes().setup()
@@ -628,8 +682,10 @@ class OffPathMeasures(unittest.TestCase):
             return np.full((len(runs), 2), float(len(tries))), 5.0
 
         with unittest.mock.patch.object(jitter, "off_path_run", run), unittest.mock.patch.object(jitter, "log"):
-            edges, cpu, used, count = jitter.agreeing_run(setup, group, plan.nodes, [(None, 0, 0.0), (0, 1, PS)], "x")
+            edges, cpu, used, count, first = jitter.agreeing_run(setup, group, plan.nodes, [(None, 0, 0.0), (0, 1, PS)],
+                                                                 "x")
         self.assertEqual((edges[0, 0], cpu, count), (3.0, 15.0, 3))
+        assert_allclose(first, grid)
         self.assertEqual([name for name, _ in tries], ["x", "x_1", "x_2"])
         self.assertIs(tries[0][1], group)
         time = setup.reference.waves["time"]
