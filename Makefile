@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-codes duty-path-stages duty-path-stages-nominal monitors \
-	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table seed-table fallback fallback-toggle fallback-entry jitter noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -46,6 +46,7 @@ help:
 	@echo "make modes       fallback against normal mode at code 3 in doc/modes.rst, from the records in runs/"
 	@echo "make ci-records  copy a CI run's bench output into runs/ci-*.txt (SPEC=CLONE/build/signoff/rutil/spec COMMIT=..., FAULTS=CLONE/build/signoff/rutil/faults)"
 	@echo "make cpu-table   the CPU table in README.md from runs/ci-*.txt and runs/ci-time.txt"
+	@echo "make seed-table  the named seeds' duty table in README.md and doc/seeds.rst from runs/duty-seeds-*.txt"
 
 test: unit signoff
 
@@ -247,6 +248,9 @@ ci-records:
 
 cpu-table:
 	$(PYTHON) scripts/cpu_table.py
+
+seed-table:
+	$(PYTHON) scripts/seed_table.py
 
 # Fallback select toggled both ways at every 10 ps of the period, ss and ff in parallel, recorded as
 # runs/fallback-toggle-CORNER.txt

@@ -404,6 +404,15 @@ the output within two reference cycles with no extra, missing or runt pulse
 the sequencer restarts once edges return. The host registers, DUTY among
 them, are kept.
 
+Duty over the named seeds
+-------------------------
+
+The duty rows of the table above carry seed 1001. Each of the 16 named
+seeds puts its own mismatch on every device, and the worst of a seed's seven
+codes gives its error.
+
+.. include:: seeds.rst
+
 Known limits
 ------------
 
@@ -411,9 +420,8 @@ Every item still open stands in ``signoff/pending`` with its figure and its
 reason. The ones an integrator should know:
 
 - **Duty on other parts.** The duty rows are met with seed 1001. Over the 16
-  named seeds the worst code's mean plus three sigma reads 3.39 % and
-  2.74 % at tt and 2.28 % and 2.25 % at ss, at 1.6 and 3.2 GHz
-  (``make duty-seeds``, ``runs/duty-seeds-*.txt``). The random duty budget
+  named seeds the worst code's mean plus three sigma misses 2 % at tt and ss
+  (table under Duty over the named seeds). The random duty budget
   asks for a cell sigma of 3.0 % of the cell's delay, where the line reaches
   3.5 to 6.6 % today (design notes, Random duty budget).
 - **First select load.** On some parts the select retimer misses its first
