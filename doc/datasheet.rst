@@ -27,12 +27,12 @@ from one of four sources, and each names the run that made it:
 Random jitter is an estimate from device noise (``.noise``) and simulated
 sensitivities, since ngspice's devices are silent in transient. Nothing in
 this datasheet is signed off: only a ``signoff run`` whose last line is
-SIGNOFF PASS is. The CI run on a clean clone of 0e76775 (``signoff run
+SIGNOFF PASS is. The CI run on a clean clone of 2a06fe5 (``signoff run
 signoff/rutil.toml`` in ``.ci/run``) ends in SIGNOFF PASS: the lock
 comparison passes, every one of the 22 rows is met, ``hold_jitter`` among
-them (0.296 ps at ss and 1.6 GHz against 0.5 ps), and the four faults are
+them (0.295 ps at ss and 1.6 GHz against 0.5 ps), and the four faults are
 caught. It notes two stretch rows missed: ``duty_error_stretch`` (1.734 %
-at ff and 1.6 GHz against 1 %) and ``hold_jitter_stretch`` (0.296 ps
+at ff and 1.6 GHz against 1 %) and ``hold_jitter_stretch`` (0.295 ps
 against 0.25 ps). The release run (``--release``) was last made on 5662cbb,
 where it failed on ``hold_jitter`` alone (``runs/signoff-release.txt``),
 and has not been repeated since.
@@ -355,7 +355,7 @@ The lock transient at tt and 3.2 GHz, transistors and model from the same
    :alt: Lock transient
 
 Phase noise of the hold edge by source at ss and 1.6 GHz, from the jitter
-bench of the CI run on 0e76775 (an estimate from device noise and simulated
+bench of the CI run on 2a06fe5 (an estimate from device noise and simulated
 sensitivities):
 
 .. image:: img/phase_noise_ss.png
