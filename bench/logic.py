@@ -18,6 +18,13 @@ COMPILE_TIMEOUT = 300
 RUN_TIMEOUT = 600
 
 FIGURE = re.compile(r"([a-z_]+) = (\d+)")
+COUNTS = ("failures", "checks", "listed_misses")
+# Logic cycles of the bench's measured cases, and the input cycles of the same spans
+CYCLES = ("search_no_good_cycles", "search_worst_cycles", "duty_write_to_load_cycles",
+          "duty_write_to_load_input_cycles", "duty_queued_write_to_load_cycles", "duty_queued_write_to_load_input_cycles")
+INPUT_CYCLES = {"duty_write_to_load_input_cycles": "duty_write_to_load_cycles",
+                "duty_queued_write_to_load_input_cycles": "duty_queued_write_to_load_cycles"}
+INPUTS_PER_CYCLE = 4
 # Icarus's own line when a bench ends with a plain $finish
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 PARAMETER = re.compile(r"\+[A-Za-z0-9_]+=\S+")
@@ -74,9 +81,9 @@ def read_figures(text, names, allowed_prefixes=()):
 
 
 def parse_bench(text):
-    """failures, checks, listed misses and the fail and miss lines of one logic_tb run; the lines must number
-    the counts."""
-    figures, kept = read_figures(text, ("failures", "checks", "listed_misses"), ("fail: ", "miss: ", "note: "))
+    """failures, checks, listed misses, the cycle figures and the fail and miss lines of one logic_tb run; the
+    lines must number the counts."""
+    figures, kept = read_figures(text, COUNTS + CYCLES, ("fail: ", "miss: ", "note: "))
     fails, misses = kept["fail: "], kept["miss: "]
     if len(fails) != figures["failures"]:
         raise BenchError(f"{figures['failures']} failures counted but {len(fails)} fail lines printed")
@@ -86,8 +93,16 @@ def parse_bench(text):
         raise BenchError("no check was made")
     if figures["failures"] + figures["listed_misses"] > figures["checks"]:
         raise BenchError(f"{figures['failures'] + figures['listed_misses']} failed checks of only {figures['checks']}")
-    return {"failures": figures["failures"], "checks": figures["checks"], "listed_misses": figures["listed_misses"],
-            "fails": fails, "misses": misses, "notes": kept["note: "]}
+    for inputs, logic_cycles in INPUT_CYCLES.items():
+        if figures[inputs] != INPUTS_PER_CYCLE * figures[logic_cycles]:
+            raise BenchError(f"{inputs} = {figures[inputs]} is not {INPUTS_PER_CYCLE} times "
+                             f"{logic_cycles} = {figures[logic_cycles]}")
+    if figures["search_worst_cycles"] < figures["search_no_good_cycles"]:
+        raise BenchError(f"worst search of {figures['search_worst_cycles']} cycles is shorter than the search "
+                         f"with no good sample ({figures['search_no_good_cycles']})")
+    result = {name: figures[name] for name in COUNTS + CYCLES}
+    result.update({"fails": fails, "misses": misses, "notes": kept["note: "]})
+    return result
 
 
 def parse_reset(text):
@@ -98,7 +113,12 @@ def parse_reset(text):
 
 def add_corners(results):
     """Sums of failures, checks and listed misses over the corners' parsed runs."""
-    return {name: sum(result[name] for result in results) for name in ("failures", "checks", "listed_misses")}
+    return {name: sum(result[name] for result in results) for name in COUNTS}
+
+
+def worst_cycles(results):
+    """The largest of each cycle figure over the corners' parsed runs."""
+    return {name: max(result[name] for result in results) for name in CYCLES}
 
 
 def sources(bench):
@@ -200,9 +220,11 @@ def main():
 
     if results and len(results) == len(parameter_files):
         totals = add_corners(results)
-        print(f"failures = {totals['failures']}")
-        print(f"checks = {totals['checks']}")
-        print(f"listed_misses = {totals['listed_misses']}")
+        for name in COUNTS:
+            print(f"{name} = {totals[name]}")
+        worst = worst_cycles(results)
+        for name in CYCLES:
+            print(f"{name} = {worst[name]}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
 

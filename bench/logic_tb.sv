@@ -11,14 +11,18 @@ module logic_tb;
 
   localparam logic [7:0] MODE_AUTO   = 8'h00;
   localparam logic [7:0] MODE_MANUAL = 8'h01;
+  localparam logic [7:0] POWER_OFF   = 8'h03;
+  localparam logic [7:0] RESTART     = 8'h08;
   localparam logic [7:0] CLEAR_ERR   = 8'h08;
 
   localparam logic [3:0] WAIT_RDY   = 4'd0;
   localparam logic [3:0] PRESET     = 4'd1;
   localparam logic [3:0] DWELL      = 4'd3;
   localparam logic [3:0] CONFIRM    = 4'd4;
+  localparam logic [3:0] LOCKED     = 4'd5;
   localparam logic [3:0] FB_ENTER   = 4'd7;
   localparam logic [3:0] FALLBACK   = 4'd8;
+  localparam logic [3:0] POWER_DOWN = 4'd9;
 
   // Counts of the sequencer
   localparam int LOSS_BAD          = 8;
@@ -44,6 +48,8 @@ module logic_tb;
   localparam int  SETTLE_CYCLES  = 20;
   localparam int  DUTY_CYCLES    = 10;
   localparam int  MAX_EDGES      = 16384;
+  localparam int  MAX_WRITES     = 4096;
+  localparam int  POLL_LIMIT     = 4096;
 
   real        period_ps     = 625.0;
   logic       clock_running = 1'b1;
@@ -221,6 +227,126 @@ module logic_tb;
 
   always @(posedge model.sel_load)
     load_requests++;
+
+  // Input cycles, and logic cycles with the valid DUTY writes that each edge takes
+  int         in_edges      = 0;
+  int         div4_edges    = 0;
+  int         duty_writes   = 0;
+  int         first_pending = 0;
+  int         write_edge  [MAX_WRITES];
+  int         write_input [MAX_WRITES];
+  logic [2:0] write_code  [MAX_WRITES];
+  int         load_cycles [MAX_WRITES];
+  int         load_inputs [MAX_WRITES];
+
+  always @(posedge clk_in)
+    in_edges++;
+
+  always @(posedge clk_div4) begin
+    div4_edges++;
+    if (rst_n === 1'b1 && reg_we === 1'b1 && reg_addr == DUTY && reg_wdata[2:0] !== 3'd7 && duty_writes < MAX_WRITES) begin
+      write_edge[duty_writes]  = div4_edges;
+      write_input[duty_writes] = in_edges;
+      write_code[duty_writes]  = reg_wdata[2:0];
+      load_cycles[duty_writes] = -1;
+      load_inputs[duty_writes] = -1;
+      duty_writes++;
+    end
+  end
+
+  // A write is loaded by the first sel_load that carries its code or a later write's
+  always @(posedge model.sel_load) begin : resolve_writes
+    int last;
+    last = -1;
+    for (int i = first_pending; i < duty_writes; i++)
+      if (model.sel === 7'(1 << write_code[i]))
+        last = i;
+    for (int i = first_pending; i <= last; i++) begin
+      load_cycles[i] = div4_edges - write_edge[i];
+      load_inputs[i] = in_edges - write_input[i];
+    end
+    if (last >= 0)
+      first_pending = last + 1;
+  end
+
+  // Searches, each begun by a preset of band 0, and the logic cycle of the first
+  int searches          = 0;
+  int first_search_edge = -1;
+
+  always @(posedge model.preset) begin
+    #1;
+    if (model.band == 2'd0) begin
+      searches++;
+      if (searches == 1)
+        first_search_edge = div4_edges;
+    end
+  end
+
+  // Window flags forced by the bench in place of the model's. FLAGS_LATE_GOOD
+  // gives the longest band the counts allow: one good sample at the end of the
+  // dwell, then good and bad in turn through confirmation. With lock_at_end
+  // the last band of the last search locks on its last sample instead. The
+  // flags reach the sequencer SYNC_CYCLES cycles late, so each is driven that
+  // many cycles ahead of the state cycle it is meant for.
+  localparam int FLAGS_MODEL      = 0;
+  localparam int FLAGS_NEVER_GOOD = 1;
+  localparam int FLAGS_LATE_GOOD  = 2;
+
+  int         flag_mode    = FLAGS_MODEL;
+  logic       lock_at_end  = 1'b0;
+  logic [3:0] flag_state   = WAIT_RDY;
+  int         state_cycles = 0;
+
+  // Forces go on the logic's input pins, because the model's flags are
+  // variables, and each takes a constant, because Icarus evaluates a forced
+  // expression only once
+  task automatic force_good(input logic good);
+    if (good)
+      force model.ctrl.early = 1'b0;
+    else
+      force model.ctrl.early = 1'b1;
+  endtask
+
+  task automatic set_flags(input int mode, input logic lock_end);
+    flag_mode = mode;
+    lock_at_end = lock_end;
+    if (mode != FLAGS_MODEL) begin
+      force_good(1'b0);
+      force model.ctrl.late  = 1'b0;
+      force model.ctrl.harm  = 1'b0;
+      force model.ctrl.vlo   = 1'b0;
+      force model.ctrl.vhi   = 1'b0;
+      return;
+    end
+    release model.ctrl.early;
+    release model.ctrl.late;
+    release model.ctrl.harm;
+    release model.ctrl.vlo;
+    release model.ctrl.vhi;
+  endtask
+
+  function automatic logic late_good_flag();
+    case (flag_state)
+      DWELL:
+        return state_cycles == model.ctrl.u_seq.DWELL_CYCLES - 1 - SYNC_CYCLES;
+      CONFIRM: begin
+        if (lock_at_end && searches == model.ctrl.u_seq.FAIL_LIMIT && model.band == model.ctrl.u_seq.LAST_BAND
+            && state_cycles >= model.ctrl.u_seq.CONFIRM_LIMIT - model.ctrl.u_seq.CONFIRM_GOOD - SYNC_CYCLES)
+          return 1'b1;
+        return state_cycles % 2 == 0;
+      end
+      default:
+        return 1'b0;
+    endcase
+  endfunction
+
+  always @(posedge clk_div4) begin
+    #1;
+    state_cycles = model.ctrl.state == flag_state ? state_cycles + 1 : 0;
+    flag_state = model.ctrl.state;
+    if (flag_mode == FLAGS_LATE_GOOD)
+      force_good(late_good_flag());
+  end
 
   // Output and input edges
   logic recording   = 1'b0;
@@ -571,6 +697,7 @@ module logic_tb;
   // ------------------------------------------------------------------ run control
 
   real release_time;
+  int  release_edges;
 
   task automatic clear_case();
     fb_rise_time = -1.0;
@@ -585,6 +712,9 @@ module logic_tb;
     outside_max = 0;
     failed_searches = 0;
     fb_entries = 0;
+    searches = 0;
+    first_search_edge = -1;
+    first_pending = duty_writes;
     recording = 1'b0;
   endtask
 
@@ -594,6 +724,7 @@ module logic_tb;
     @(negedge clk_div4);
     rst_n = 1'b1;
     release_time = $realtime;
+    release_edges = div4_edges;
     last_state = WAIT_RDY;
     repeat (3) @(posedge clk_div4);
   endtask
@@ -633,6 +764,32 @@ module logic_tb;
 
   task automatic read_status(output logic [7:0] value);
     host.read(STATUS, value);
+  endtask
+
+  // The host's poll: STATUS read once a cycle, from now on, until locked or
+  // cal_fail is set or the limit has passed. Cycles count from since_edge.
+  task automatic poll_status(input int since_edge, output logic [7:0] status, output int cycles);
+    logic done;
+    done = 1'b0;
+    while (!done) begin
+      read_status(status);
+      cycles = div4_edges - since_edge;
+      done = status[0] === 1'b1 || status[1] === 1'b1 || cycles >= POLL_LIMIT;
+      if (!done) begin
+        @(posedge clk_div4);
+        #1;
+      end
+    end
+  endtask
+
+  task automatic wait_power_down();
+    fork : wait_pdn
+      wait (model.pdn === 1'b1);
+      #(END_LIMIT_PS);
+    join_any
+    disable wait_pdn;
+    @(posedge clk_div4);
+    #1;
   endtask
 
   // Checks of a lock: where, how soon, at D = T and with vctrl inside the window
@@ -743,6 +900,157 @@ module logic_tb;
     check(shortest >= 0.2 * period_ps - WIDTH_TOL_PS, name, $sformatf("runt of %0.2f ps at the switch back", shortest));
     check(longest_high(exit_start, window_end) <= period_ps + WIDTH_TOL_PS, name, "output stuck high at the exit");
     check_periods({name, "_exit"}, switch_back_time + 2.0 * period_ps, window_end, code_width(6), code_width(6), code_width(6));
+  endtask
+
+  // Cold start at 1.6 GHz with the bench's flags, polled from the reset's
+  // release. span is the logic cycles from the first search's preset to the
+  // poll's end.
+  task automatic cold_search(input int mode, input logic lock_end, output logic [7:0] status,
+                             output int cycles, output int span);
+    set_flags(mode, lock_end);
+    power_up(1.6, 1.0);
+    poll_status(release_edges, status, cycles);
+    span = first_search_edge < 0 ? -1 : div4_edges - first_search_edge;
+  endtask
+
+  // A poll that ended on cal_fail after the full retry
+  task automatic check_search_failed(input string name, input logic [7:0] status, input int cycles);
+    check(status[1] === 1'b1 && status[0] === 1'b0, name,
+          pick(cycles >= POLL_LIMIT, $sformatf("neither locked nor cal_fail within %0d cycles", POLL_LIMIT),
+               $sformatf("poll ended on STATUS 0x%h, cal_fail expected", status)));
+    if (status[1] === 1'b1)
+      check(status[2] === 1'b1, name, $sformatf("fallback bit clear in STATUS 0x%h with cal_fail set", status));
+    check(searches == model.ctrl.u_seq.FAIL_LIMIT, name,
+          $sformatf("%0d searches before cal_fail, %0d expected", searches, model.ctrl.u_seq.FAIL_LIMIT));
+  endtask
+
+  // R40: a host polling STATUS as the datasheet asks, through a cold start
+  // that can't lock, a return to auto mode that locks, a restart that fails
+  // again, a second return to auto that fails as well, and a power-down left
+  // for a lock. Each result must come from the step's own searches, and every
+  // failure needs both of them.
+  task automatic case_status_poll();
+    string      name;
+    logic [7:0] status;
+    int         cycles;
+    int         span;
+    int         expected;
+    logic       sure;
+    name = "r40_status_poll";
+
+    // Cold start with no good sample
+    cold_search(FLAGS_NEVER_GOOD, 1'b0, status, cycles, span);
+    check_search_failed({name, "_cold"}, status, cycles);
+    wait_power_down();
+    read_status(status);
+    check(status[7:4] == FALLBACK && status[2:0] == 3'b110, {name, "_cold"},
+          $sformatf("STATUS 0x%h in fallback, state %0d with fallback and cal_fail expected", status, FALLBACK));
+
+    // Back to auto, and the part locks
+    set_flags(FLAGS_MODEL, 1'b0);
+    expected = expected_band(period_ps);
+    sure = prediction_sure(period_ps);
+    searches = 0;
+    host.write(CTRL, MODE_AUTO);
+    poll_status(div4_edges, status, cycles);
+    check(status[0] === 1'b1 && status[1] === 1'b0, {name, "_auto"},
+          pick(cycles >= POLL_LIMIT, $sformatf("neither locked nor cal_fail within %0d cycles", POLL_LIMIT),
+               $sformatf("poll ended on STATUS 0x%h, locked expected", status)));
+    if (status[0] === 1'b1) begin
+      check(status[7:4] == LOCKED && status[2] === 1'b0, {name, "_auto"},
+            $sformatf("STATUS 0x%h at lock, state %0d without fallback expected", status, LOCKED));
+      check(searches == 1, {name, "_auto"}, $sformatf("%0d searches before lock, 1 expected", searches));
+      if (sure && expected >= 0)
+        check(model.band == expected, {name, "_auto"}, $sformatf("locked in band %0d, band %0d expected", model.band, expected));
+    end else begin
+      // Follow the part to its lock all the same, so that the later steps run
+      fork : wait_lock
+        wait (locked === 1'b1);
+        #(LOCK_LIMIT_PS);
+      join_any
+      disable wait_lock;
+      if (locked !== 1'b1)
+        return;
+    end
+
+    // Restart while locked, and the part fails again
+    set_flags(FLAGS_NEVER_GOOD, 1'b0);
+    searches = 0;
+    host.write(CTRL, MODE_AUTO | RESTART);
+    poll_status(div4_edges, status, cycles);
+    check_search_failed({name, "_restart"}, status, cycles);
+
+    // Back to auto, and it fails once more
+    wait_power_down();
+    searches = 0;
+    host.write(CTRL, MODE_AUTO);
+    poll_status(div4_edges, status, cycles);
+    check_search_failed({name, "_retry"}, status, cycles);
+
+    // Power-down keeps cal_fail, and leaving it for auto mode locks
+    wait_power_down();
+    host.write(CTRL, POWER_OFF);
+    repeat (2) @(posedge clk_div4);
+    #1;
+    read_status(status);
+    check(status[7:4] == POWER_DOWN && status[1] === 1'b1, {name, "_power_down"},
+          $sformatf("STATUS 0x%h in power-down, state %0d with cal_fail expected", status, POWER_DOWN));
+    set_flags(FLAGS_MODEL, 1'b0);
+    searches = 0;
+    host.write(CTRL, MODE_AUTO);
+    poll_status(div4_edges, status, cycles);
+    check(status[0] === 1'b1 && status[1] === 1'b0 && searches == 1, {name, "_power_down"},
+          pick(cycles >= POLL_LIMIT, $sformatf("neither locked nor cal_fail within %0d cycles", POLL_LIMIT),
+               $sformatf("poll ended on STATUS 0x%h after %0d searches, locked after 1 expected", status, searches)));
+  endtask
+
+  // R41: the longest search that the sequencer's counts allow, failing and
+  // locking, and the search with no good sample, each from the reset's
+  // release to the STATUS read that ends the host's poll. The span from the
+  // first preset must be exactly the counts' sum, so the flags are known to
+  // have held every band for its longest.
+  int search_no_good_cycles = -1;
+  int search_worst_cycles   = -1;
+
+  task automatic case_search_time();
+    string      name;
+    logic [7:0] status;
+    int         cycles;
+    int         span;
+    int         bands;
+    int         quiet_band;
+    int         longest_band;
+    int         fail_limit;
+    name = "r41_search_time";
+    bands = model.ctrl.u_seq.LAST_BAND + 1;
+    fail_limit = model.ctrl.u_seq.FAIL_LIMIT;
+    quiet_band = model.ctrl.u_seq.PRESET_CYCLES + 1 + model.ctrl.u_seq.DWELL_CYCLES;
+    longest_band = quiet_band + model.ctrl.u_seq.CONFIRM_LIMIT;
+
+    // No good sample
+    cold_search(FLAGS_NEVER_GOOD, 1'b0, status, cycles, span);
+    check_search_failed({name, "_no_good"}, status, cycles);
+    check(span == fail_limit * bands * quiet_band, {name, "_no_good"},
+          $sformatf("search took %0d cycles from the first preset, %0d expected", span, fail_limit * bands * quiet_band));
+    search_no_good_cycles = cycles;
+
+    // Longest failing search
+    cold_search(FLAGS_LATE_GOOD, 1'b0, status, cycles, span);
+    check_search_failed({name, "_late_good"}, status, cycles);
+    check(span == fail_limit * bands * longest_band, {name, "_late_good"},
+          $sformatf("search took %0d cycles from the first preset, %0d expected", span, fail_limit * bands * longest_band));
+    search_worst_cycles = cycles;
+
+    // Longest search that locks
+    cold_search(FLAGS_LATE_GOOD, 1'b1, status, cycles, span);
+    check(status[0] === 1'b1 && status[1] === 1'b0 && model.band == bands - 1 && searches == fail_limit, {name, "_late_lock"},
+          $sformatf("poll ended on STATUS 0x%h in band %0d after %0d searches, lock in band %0d of search %0d expected",
+                    status, model.band, searches, bands - 1, fail_limit));
+    check(span == fail_limit * bands * longest_band, {name, "_late_lock"},
+          $sformatf("search took %0d cycles from the first preset, %0d expected", span, fail_limit * bands * longest_band));
+    if (cycles > search_worst_cycles)
+      search_worst_cycles = cycles;
+    set_flags(FLAGS_MODEL, 1'b0);
   endtask
 
   // R10: a jump to a near multiple of the locked frequency, the new clock
@@ -1018,11 +1326,29 @@ module logic_tb;
       end
   endtask
 
+  // R42: logic and input cycles from the edge that takes a DUTY write to the
+  // sel_load that carries its code, for a write that finds the duty logic idle
+  // and for the longest of a queued run of writes
+  int lone_load_cycles   = -1;
+  int lone_load_inputs   = -1;
+  int queued_load_cycles = -1;
+  int queued_load_inputs = -1;
+
+  task automatic check_write_loaded(input string name, input int serial, output logic loaded);
+    loaded = serial < duty_writes && load_cycles[serial] >= 0;
+    check(loaded, name, "write not loaded");
+    if (loaded)
+      check(load_inputs[serial] == 4 * load_cycles[serial], name,
+            $sformatf("loaded after %0d input cycles, not four for each of %0d logic cycles", load_inputs[serial], load_cycles[serial]));
+  endtask
+
   // R8, S3: one duty write, driven offset_ps after a clk_div4 edge
   task automatic duty_write(input string name, input int from, input int to, input real offset_ps);
     logic [7:0] value;
     int         requests;
     int         moves;
+    int         serial;
+    logic       loaded;
     real        from_width;
     real        to_width;
     real        start;
@@ -1032,11 +1358,23 @@ module logic_tb;
     to_width = to == 7 ? from_width : code_width(to);
     requests = load_requests;
     moves = sel_moves_in_load;
+    serial = duty_writes;
     start_recording();
     start = $realtime;
     host.write_at(DUTY, 8'(to), offset_ps);
     repeat (DUTY_CYCLES) @(posedge clk_div4);
     recording = 1'b0;
+    if (to != 7) begin
+      check_write_loaded(label, serial, loaded);
+      if (loaded) begin
+        check(lone_load_cycles < 0 || load_cycles[serial] == lone_load_cycles, label,
+              $sformatf("loaded %0d cycles after the write, %0d for the writes before", load_cycles[serial], lone_load_cycles));
+        if (load_cycles[serial] > lone_load_cycles) begin
+          lone_load_cycles = load_cycles[serial];
+          lone_load_inputs = load_inputs[serial];
+        end
+      end
+    end
     host.read(DUTY, value);
     check(value[2:0] == (to == 7 ? from : to), label, $sformatf("DUTY reads %0d", value[2:0]));
     check(load_requests - requests == (to == 7 ? 0 : 1), label, $sformatf("%0d load requests", load_requests - requests));
@@ -1058,6 +1396,8 @@ module logic_tb;
     int    outcome;
     int    code;
     int    writes;
+    int    serial;
+    logic  loaded;
     real   clk_period;
     real   start;
     name = {"duty_", ghz(fin)};
@@ -1100,12 +1440,20 @@ module logic_tb;
     // A write during a load waits for it, and the last code written wins
     start_recording();
     start = $realtime;
+    serial = duty_writes;
     host.write(DUTY, 8'd5);
     host.write(DUTY, 8'd0);
     host.write(DUTY, 8'd2);
     repeat (3 * DUTY_CYCLES) @(posedge clk_div4);
     recording = 1'b0;
     check_periods({name, "_queued_1_5_0_2"}, start, $realtime, code_width(0), code_width(5), code_width(2));
+    for (int i = serial; i < serial + 3; i++) begin
+      check_write_loaded({name, "_queued_1_5_0_2"}, i, loaded);
+      if (loaded && load_cycles[i] > queued_load_cycles) begin
+        queued_load_cycles = load_cycles[i];
+        queued_load_inputs = load_inputs[i];
+      end
+    end
   endtask
 
   // ------------------------------------------------------------------ run
@@ -1137,6 +1485,8 @@ module logic_tb;
     case_fallback("calfail_0.800GHz", 0.8, 1.0, 1.6);
     // The line scaled so fast that even band 3 stays short of T at 1.6 GHz
     case_fallback("s1_band3_fails_1.600GHz", 1.6, 0.8 * (1000.0 / 1.6) / (model.line.delay_at(3, vmon_lo) / line_scale), 1.6);
+    case_status_poll();
+    case_search_time();
 
     for (int phase = 0; phase < 8; phase++)
       case_step(3.2, phase);
@@ -1158,6 +1508,12 @@ module logic_tb;
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("listed_misses = %0d", misses);
+    $display("search_no_good_cycles = %0d", search_no_good_cycles);
+    $display("search_worst_cycles = %0d", search_worst_cycles);
+    $display("duty_write_to_load_cycles = %0d", lone_load_cycles);
+    $display("duty_write_to_load_input_cycles = %0d", lone_load_inputs);
+    $display("duty_queued_write_to_load_cycles = %0d", queued_load_cycles);
+    $display("duty_queued_write_to_load_input_cycles = %0d", queued_load_inputs);
     $finish(0);
   end
 

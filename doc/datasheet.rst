@@ -225,14 +225,25 @@ samples in a row, and STATUS.locked and the locked pin rise together.
      - 150 to 151 of search
      - 0.431 to 0.434 µs at tt, ss and ff (band 2)
      - (band 0 is first)
-   * - Search that ends in fallback (two failed searches)
-     - 524
-     - 1.31 µs
+   * - Two searches without a good sample, reset release to cal_fail
+     - 528
+     - 1.32 µs
      - 0.66 µs
+   * - Worst case, reset release to locked or cal_fail
+     - 1,040
+     - 2.60 µs
+     - 1.30 µs
 
 The cold start figures come from the model's cold start at each corner in
-the CI run on 5662cbb (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
-and band 2 locks. The row asks for 2 µs at 1.6 GHz. A search that ends
+the CI run on 2a06fe5 (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
+and band 2 locks. The row asks for 2 µs at 1.6 GHz. The last two rows come
+from the logic bench's search cases (``make logic``, ``runs/logic.txt``,
+``search_no_good_cycles`` and ``search_worst_cycles``). The worst case is a
+band whose flags are good on one dwell sample and then alternate, so that it
+confirms for the full 64 cycles and fails, in all four bands of both
+searches (2 × 4 × (16 + 1 + 48 + 64) cycles after 8 of reset and rdy). A
+part whose flags flicker like this can take longer than the 2 µs of the
+cold-start row, which the model's ordinary search meets. A search that ends
 without lock is retried once from band 0. When the second one fails too,
 the sequencer sets cal_fail, asserts fb and powers the line down 4 cycles
 later, once the output buffer has switched. After a clock loss (clk_ok low
@@ -385,16 +396,28 @@ clk_div4 pin. reg_rdata is decoded from reg_addr without a register, so it is
 valid 875 ps after the edge at the latest, which leaves the host 375 ps
 before the next edge. Writes take bits 3:0 of reg_wdata.
 
-**Reading STATUS.** After reset, or after writing CTRL with a new mode or
-the restart bit, the host polls STATUS (address 3) until locked (bit 0) or
-cal_fail (bit 1) is set. The worst search takes 524 logic cycles, so a host
-that reads neither after 600 cycles should treat the part as failed. With
-cal_fail set, the fallback bit (bit 2) is set as well and clk_out carries
-the inverted input at 50 % duty. Writing CTRL with mode 0 (auto) or 1
-(manual) leaves fallback and searches again. Bit 3 (err) reports a refused
-duty code and is cleared by writing STATUS with bit 3 set. The state field
-(bits 7:4) follows the table under Registers. The locked pin equals
-STATUS.locked.
+**Reading STATUS.** After reset, or after writing CTRL with mode 0 (auto)
+or 1 (manual) without hold, with a new mode or the restart bit, the host
+polls STATUS (address 3) until locked (bit 0) or cal_fail (bit 1) is set.
+The poll may start in the first logic cycle after the write: for that one
+cycle STATUS reads both bits low, so an old result is never taken for the
+new one. The worst search takes 1,040 logic cycles from the reset's release
+(1,039 from a CTRL write), so a host that reads neither after 1,200 cycles
+should treat the part as failed. The margin covers a slower bias start-up
+than the model's, up to 0.1 µs (80 logic cycles at 3.2 GHz). With cal_fail
+set, the fallback bit (bit 2) is set as well and clk_out carries the
+inverted input at 50 % duty. Writing CTRL with mode 0 or 1 leaves fallback
+or power-down, clears cal_fail and the count of failed searches, and
+searches again, with its one retry. After a write of fallback, power-down
+or hold neither bit comes, so the host does not poll then. The logic
+bench's case ``r40_status_poll`` follows this procedure through a cold
+start that ends in fallback, a return to auto that locks, a restart that
+fails twice and a return from power-down (``make logic``,
+``runs/logic.txt``). Bit 3 (err) reports a refused duty code and is cleared
+by writing STATUS with bit 3 set. The state field (bits 7:4) follows the
+table under Registers. STATUS.locked equals the locked pin, except in the
+logic cycle after a CTRL write or a BAND write in manual mode, where it
+reads low.
 
 **Duty changes.** A write to DUTY is safe at any time. The new code reaches
 the output within two reference cycles with no extra, missing or runt pulse

@@ -46,6 +46,7 @@ module rutil_ctrl_regs (
   logic       new_mode_runs;
   logic       old_mode_runs;
   logic       err;
+  logic       write_pending;
 
   // Write decode
   assign ctrl_write   = reg_we && reg_addr == CTRL;
@@ -60,13 +61,14 @@ module rutil_ctrl_regs (
   // Host fields and write requests
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode         <= MODE_AUTO;
-      hold         <= 1'b0;
-      band_manual  <= 2'd0;
-      duty_code    <= DUTY_RESET;
-      duty_written <= 1'b0;
-      restart_req  <= 1'b0;
-      exit_req     <= 1'b0;
+      mode          <= MODE_AUTO;
+      hold          <= 1'b0;
+      band_manual   <= 2'd0;
+      duty_code     <= DUTY_RESET;
+      duty_written  <= 1'b0;
+      restart_req   <= 1'b0;
+      exit_req      <= 1'b0;
+      write_pending <= 1'b0;
     end else begin
       if (ctrl_write) begin
         mode <= new_mode;
@@ -77,11 +79,12 @@ module rutil_ctrl_regs (
       if (duty_write && reg_wdata[2:0] != DUTY_REFUSED)
         duty_code <= reg_wdata[2:0];
 
-      duty_written <= duty_write && reg_wdata[2:0] != DUTY_REFUSED;
-      restart_req  <= (ctrl_write && reg_wdata[3])
-                   || (ctrl_write && new_mode_runs && old_mode_runs && new_mode != mode)
-                   || (band_write && mode == MODE_MANUAL);
-      exit_req     <= ctrl_write && new_mode_runs;
+      duty_written  <= duty_write && reg_wdata[2:0] != DUTY_REFUSED;
+      restart_req   <= (ctrl_write && reg_wdata[3])
+                    || (ctrl_write && new_mode_runs && old_mode_runs && new_mode != mode)
+                    || (band_write && mode == MODE_MANUAL);
+      exit_req      <= ctrl_write && new_mode_runs;
+      write_pending <= ctrl_write || (band_write && mode == MODE_MANUAL);
     end
   end
 
@@ -95,13 +98,15 @@ module rutil_ctrl_regs (
       err <= 1'b0;
   end
 
-  // Read mux
+  // Read mux. The sequencer acts on a CTRL or BAND write one cycle after it,
+  // so for that cycle STATUS hides locked and cal_fail. A host that polls from
+  // the first cycle after the write then never stops on the old result.
   always_comb begin
     case (reg_addr)
       CTRL:    reg_rdata = {5'd0, hold, mode};
       DUTY:    reg_rdata = {5'd0, duty_code};
       BAND:    reg_rdata = {2'd0, band_manual, 2'd0, band};
-      default: reg_rdata = {state, err, fb, cal_fail, locked};
+      default: reg_rdata = {state, err, fb, cal_fail && !write_pending, locked && !write_pending};
     endcase
   end
 

@@ -82,6 +82,7 @@ module rutil_ctrl_seq (
   logic                  off_mode;
   logic [1:0]            first_band;
   logic [3:0]            off_state;
+  logic                  leave_off;
   logic                  band_failed;
   logic                  search_failed;
   logic                  new_search;
@@ -102,6 +103,7 @@ module rutil_ctrl_seq (
     band_failed   = 1'b0;
     search_failed = 1'b0;
     new_search    = 1'b0;
+    leave_off     = 1'b0;
 
     case (state)
       WAIT_RDY: begin
@@ -117,14 +119,14 @@ module rutil_ctrl_seq (
 
       FB_ENTER: begin
         if (exit_req)
-          state_next = WAIT_RDY;
+          leave_off = 1'b1;
         else if (cycles == CYCLE_BITS'(FB_WAIT_CYCLES - 1))
           state_next = off_state;
       end
 
       FALLBACK, POWER_DOWN: begin
         if (exit_req)
-          state_next = WAIT_RDY;
+          leave_off = 1'b1;
         else
           state_next = off_state;
       end
@@ -221,6 +223,14 @@ module rutil_ctrl_seq (
     if (new_search) begin
       state_next = PRESET;
       band_next  = first_band;
+    end
+
+    // Leaving fallback or power-down starts afresh, so the host's poll waits
+    // for the new result and a failing search gets its retry again
+    if (leave_off) begin
+      state_next    = WAIT_RDY;
+      failures_next = '0;
+      cal_fail_next = 1'b0;
     end
 
     // A held loop takes the manual band at once, because the pump is off

@@ -13,6 +13,16 @@ from bench import logic
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+# Cycle figures as the bench prints them at tt. Two searches of four bands take 16 + 1 + 48 cycles a band, or
+# 16 + 1 + 48 + 64, after 8 cycles of reset and rdy. A lone DUTY write is loaded 2 cycles later and a queued one 5.
+CYCLE_LINES = """search_no_good_cycles = 528
+search_worst_cycles = 1040
+duty_write_to_load_cycles = 2
+duty_write_to_load_input_cycles = 8
+duty_queued_write_to_load_cycles = 5
+duty_queued_write_to_load_input_cycles = 20
+"""
+
 TT_OUTPUT = """note: r7_band3_slow_0.921GHz no band can lock at 0.921GHz inside its window from its preset, so fallback is expected
 fail: cold_3.200GHz locked in band 1, band 0 expected
 fail: duty_1.600GHz_0_to_6_at_78ps 1 falls not one period after the last
@@ -20,13 +30,24 @@ miss: r11_stop_3.200GHz_to_6.400GHz cal_fail not set
 failures = 2
 checks = 40
 listed_misses = 1
-"""
+""" + CYCLE_LINES
 
+# Each cycle figure above or below tt's, so that a worst taken from one run alone shows
 SS_OUTPUT = """note: r10_step locked fell at most 10 clk_div4 cycles after a step
 failures = 0
 checks = 17
 listed_misses = 0
+search_no_good_cycles = 530
+search_worst_cycles = 1036
+duty_write_to_load_cycles = 3
+duty_write_to_load_input_cycles = 12
+duty_queued_write_to_load_cycles = 4
+duty_queued_write_to_load_input_cycles = 16
 """
+
+WORST_CYCLES = {"search_no_good_cycles": 530, "search_worst_cycles": 1040, "duty_write_to_load_cycles": 3,
+                "duty_write_to_load_input_cycles": 12, "duty_queued_write_to_load_cycles": 5,
+                "duty_queued_write_to_load_input_cycles": 20}
 
 
 class BenchOutput(unittest.TestCase):
@@ -36,6 +57,35 @@ class BenchOutput(unittest.TestCase):
         self.assertEqual(len(results[0]["misses"]), 1)
         self.assertEqual(len(results[0]["fails"]), 2)
         self.assertEqual(len(results[0]["notes"]), 1)
+        self.assertEqual((results[0]["search_worst_cycles"], results[0]["duty_write_to_load_input_cycles"]), (1040, 8))
+
+    def test_worst_cycles_in_both_orders(self):
+        results = [logic.parse_bench(TT_OUTPUT), logic.parse_bench(SS_OUTPUT)]
+        self.assertEqual(logic.worst_cycles(results), WORST_CYCLES)
+        self.assertEqual(logic.worst_cycles(results[::-1]), WORST_CYCLES)
+
+    def test_input_cycles_must_be_four_logic_cycles(self):
+        for good, bad in (("duty_write_to_load_input_cycles = 8", "duty_write_to_load_input_cycles = 4"),
+                          ("duty_write_to_load_input_cycles = 8", "duty_write_to_load_input_cycles = 16"),
+                          ("duty_queued_write_to_load_input_cycles = 20", "duty_queued_write_to_load_input_cycles = 10")):
+            with self.subTest(bad=bad), self.assertRaisesRegex(logic.BenchError, "not 4 times"):
+                logic.parse_bench(TT_OUTPUT.replace(good, bad))
+
+    def test_worst_search_shorter_than_no_good_fails(self):
+        swapped = TT_OUTPUT.replace("search_no_good_cycles = 528", "search_no_good_cycles = 1040") \
+                           .replace("search_worst_cycles = 1040", "search_worst_cycles = 528")
+        with self.assertRaisesRegex(logic.BenchError, "shorter"):
+            logic.parse_bench(swapped)
+
+    def test_missing_or_garbled_cycle_figure_fails(self):
+        for line in CYCLE_LINES.splitlines():
+            name = line.split(" = ")[0]
+            with self.subTest(missing=name), self.assertRaisesRegex(logic.BenchError, "not printed: " + name):
+                logic.parse_bench(TT_OUTPUT.replace(line + "\n", ""))
+            # -1 is what the bench prints for a case that measured nothing
+            for garbled in (f"{name} = -1", f"{name} = 1040.5", f"{name} = "):
+                with self.subTest(garbled=garbled), self.assertRaisesRegex(logic.BenchError, "unparsed"):
+                    logic.parse_bench(TT_OUTPUT.replace(line, garbled))
 
     def test_stderr_line_in_stdout_fails(self):
         with self.assertRaisesRegex(logic.BenchError, "unparsed"):
@@ -63,19 +113,19 @@ class BenchOutput(unittest.TestCase):
 
     def test_fail_lines_must_match_the_count(self):
         with self.assertRaisesRegex(logic.BenchError, "fail lines"):
-            logic.parse_bench("fail: cold_1.600GHz no lock\nfailures = 2\nchecks = 9\nlisted_misses = 0\n")
+            logic.parse_bench("fail: cold_1.600GHz no lock\nfailures = 2\nchecks = 9\nlisted_misses = 0\n" + CYCLE_LINES)
         with self.assertRaisesRegex(logic.BenchError, "fail lines"):
-            logic.parse_bench("fail: cold_1.600GHz no lock\nfailures = 0\nchecks = 9\nlisted_misses = 0\n")
+            logic.parse_bench("fail: cold_1.600GHz no lock\nfailures = 0\nchecks = 9\nlisted_misses = 0\n" + CYCLE_LINES)
 
     def test_miss_lines_must_match_the_count(self):
         with self.assertRaisesRegex(logic.BenchError, "miss lines"):
-            logic.parse_bench("miss: r11_stop no fallback\nfailures = 0\nchecks = 9\nlisted_misses = 0\n")
+            logic.parse_bench("miss: r11_stop no fallback\nfailures = 0\nchecks = 9\nlisted_misses = 0\n" + CYCLE_LINES)
         with self.assertRaisesRegex(logic.BenchError, "listed_misses"):
-            logic.parse_bench("failures = 0\nchecks = 9\n")
+            logic.parse_bench("failures = 0\nchecks = 9\n" + CYCLE_LINES)
 
     def test_no_check_fails(self):
         with self.assertRaisesRegex(logic.BenchError, "no check"):
-            logic.parse_bench("failures = 0\nchecks = 0\nlisted_misses = 0\n")
+            logic.parse_bench("failures = 0\nchecks = 0\nlisted_misses = 0\n" + CYCLE_LINES)
 
     def test_icarus_finish_line_is_known(self):
         text = SS_OUTPUT + "bench/logic_tb.sv:1080: $finish called at 90000000 (1fs)\n"
@@ -144,7 +194,8 @@ class Figures(unittest.TestCase):
     def test_sums_over_the_sets(self):
         status, lines = self.run_main([CASES / "model_params_test.txt"] * 2, [TT_OUTPUT, SS_OUTPUT])
         self.assertEqual(status, 0)
-        self.assertEqual(lines, ["failures = 2", "checks = 57", "listed_misses = 1", "reset_unknowns = 3"])
+        self.assertEqual(lines, ["failures = 2", "checks = 57", "listed_misses = 1"]
+                         + [f"{name} = {value}" for name, value in WORST_CYCLES.items()] + ["reset_unknowns = 3"])
 
     def test_missing_set_prints_no_sum(self):
         status, lines = self.run_main([CASES / "model_params_test.txt", CASES / "nokit.txt"], [TT_OUTPUT])
