@@ -9,7 +9,8 @@ logic, model, doubled wire loads, fallback and jitter benches was read again
 as a whole (R20 to R24), and the benches were read once more after the
 work on CI's CPU (R25 to R30). The logic's flow was read once it had run
 (R32 to R35), and the plan's change to a conditioning pair was worked
-through against the recorded runs (R36, R38 and R39). The table keeps each finding with
+through against the recorded runs (R36, R38 and R39). What the host sees
+was read against the RTL (R37 and R40 to R44). The table keeps each finding with
 the case that fails, its severity, what was done about it and the test or
 run that covers it. A finding whose test is not built yet, or whose aim is
 missed, says so, and its key stands in ``signoff/pending``. Figures are from
@@ -685,3 +686,42 @@ the transistor schematic; each names its corner, seed and run.
        1016 left out, R24), 2.28 and 2.25 % at ss, against 5.96 and 5.72 %
        and 4.82 and 5.43 % before (``review_R16_line_spread``,
        ``review_R21_line_matching``).
+   * - R40
+     - STATUS.cal_fail outlived fallback: the sequencer cleared it only on
+       lock and never cleared its count of failed searches, so a host
+       polling after CTRL was written back to auto stopped at once on the old
+       bit (0x06 read two logic cycles after the write), and a failing retry
+       fell back after one search.
+     - major
+     - Leaving fallback or power-down clears cal_fail and the count. STATUS
+       reads locked and cal_fail low for the one logic cycle after a CTRL
+       write or a BAND write in manual mode, before the sequencer acts on
+       it, so a poll from the first cycle never takes the old result.
+     - Logic bench case ``r40_status_poll`` at tt, ss and ff (``make
+       logic``, ``runs/logic.txt``): cold start to fallback after two
+       searches, back to auto and locked, a restart that fails after two
+       searches, back from power-down and locked. On the RTL before the
+       change it failed 6 checks (stale 0x86 and 0x51 on the first reads,
+       one search before cal_fail on the retry).
+   * - R41
+     - The datasheet's worst search (524 logic cycles, host time-out 600)
+       assumed no good sample; a band with one good dwell sample confirms
+       for up to 64 cycles, so a part could lock after the time-out.
+     - major
+     - The worst case from the sequencer's counts in the datasheet, with a
+       host time-out of 1,200 cycles beyond it.
+     - Logic bench case ``r41_search_time`` (``runs/logic.txt``):
+       ``search_worst_cycles`` 1,040 from the reset's release (8 cycles of
+       reset and rdy, then 2 × 4 × (16 + 1 + 48 + 64)), the longest search
+       that locks likewise, and ``search_no_good_cycles`` 528; each checked
+       against the sequencer's localparams.
+   * - R44
+     - The datasheet and README gave the named seeds' worst duty as
+       4.43 %, from records that no longer held it.
+     - minor
+     - The named seeds' table is generated from the records of ``make
+       duty-seeds`` into both (``scripts/seed_table.py``, ``make
+       seed-table``); the datasheet's cold-start figures name the CI run
+       on 2a06fe5.
+     - ``tests/test_seed_table.py``; README, Duty over the named seeds;
+       datasheet, Duty over the named seeds.
