@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-codes duty-path-stages duty-path-stages-nominal monitors \
-	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table seed-table fallback fallback-toggle fallback-entry jitter noise-plot
+	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table seed-table fallback fallback-toggle fallback-entry jitter jitter-fallback noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -39,6 +39,7 @@ help:
 	@echo "make fallback-entry  fallback entry and exit at 80 % duty and 1.6 GHz on transistors, logic in d_cosim"
 	@echo "make jitter      hold-edge jitter from kick sensitivities and .noise, at CORNER (ss for the row), both frequencies"
 	@echo "make noise-plot  phase noise by source at 1.6 GHz from the last make jitter"
+	@echo "make jitter-fallback  the hold edge's jitter in fallback at CORNER and FIN (1.6 or 3.2)"
 	@echo "make flow        the logic through the kit's OpenROAD flow, recorded as runs/flow.txt"
 	@echo "make flow-png    picture of the routed logic from the last make flow, doc/img/ctrl_routed.png"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
@@ -267,3 +268,13 @@ fallback-toggle:
 noise-plot:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plot_noise.py build/run/jitter_1p6/phase_noise.csv doc/img/phase_noise_ss.png
+
+# Fallback's own jitter at one input frequency (FIN), recorded as runs/jitter-fallback-CORNER-1p6.txt or -3p2.txt
+FIN = 1.6
+jitter-fallback:
+	@mkdir -p runs build
+	@record=runs/$@-$(CORNER)-$(subst .,p,$(FIN)).txt; set -o pipefail; \
+	RUTIL_CORNER=$(CORNER) SIGNOFF_FIN=$(FIN) SIGNOFF_DIR=$${SIGNOFF_DIR:-build/$@-$(CORNER)-$(FIN)} \
+	  $(PYTHON) bench/jitter.py --fallback --workers 2 2>&1 | tee $$record.new; status=$$?; \
+	{ echo "# make jitter-fallback CORNER=$(CORNER) FIN=$(FIN) (python3 bench/jitter.py --fallback --workers 2; standard error and output as printed), exit status $$status"; \
+	  cat $$record.new; } > $$record; rm -f $$record.new; exit $$status

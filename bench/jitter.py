@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Hold-edge jitter from charge-kick sensitivities of the analog top at its lock point and the noise of its stages."""
+"""Hold-edge jitter from charge-kick sensitivities of the analog top, at its lock point or in fallback, and the noise
+of its stages."""
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -123,7 +125,8 @@ class Node:
     the hold path, kicked across the whole cycle from restarts that run on through the next hold edge; pump: vctrl,
     whose kick stays on the loop capacitor. rising: the direction of the net's edge on the way to the hold edge.
     until: the net whose edge ends the window, the next one by default. lead: extra window ahead of the edge for a
-    net that keeps its charge a while. charge: kick charge in C."""
+    net that keeps its charge a while. charge: kick charge in C. path: the instances that its restarts simulate, where
+    they are neither the hold path's nor the bias path's."""
     label: str
     net: str
     kind: str
@@ -131,6 +134,7 @@ class Node:
     rising: bool = True
     until: str = ""
     lead: float = 0.0
+    path: tuple = ()
 
     @property
     def windowed(self):
@@ -144,6 +148,8 @@ class Node:
     @property
     def cells(self):
         """Instances that the node's runs simulate."""
+        if self.path:
+            return self.path
         return HOLD_PATH if self.kind == "fast" else BIAS_PATH
 
 
@@ -202,10 +208,48 @@ KICKED = [node.label for node in NODES if node.kind != "pump"]
 OFF_PATH = [node.label for node in NODES if node.kind == "cycle"]
 
 
-def plan_kicks():
+def plan_kicks(nodes=NODES):
     """The fewest kicks of each fast net's window and the kicks of each net off the hold path."""
-    return {node.label: FAST_KICKS if node.kind == "fast" else OFF_PATH_KICKS for node in NODES if node.kind != "pump"}
+    return {node.label: FAST_KICKS if node.kind == "fast" else OFF_PATH_KICKS for node in nodes if node.kind != "pump"}
 BOUNDED = OFF_PATH + [node.label for node in NODES if node.kind == "pump"]
+
+
+# ---------------------------------------------------------------- fallback
+
+# In fallback the output buffer's select passes reff, so clk_out is the inverted input and falls (the hold edge) on
+# the input's rising edge: the receiver's first stage falls, fx rises, reff falls and pulls x down through the
+# select's transmission gates, and y1, y2, y3 and clk_out follow. The line, bias, control bias and pump are down and
+# carry no edge, so the restarts simulate the receiver and the output buffer, with every device on a net that they
+# drive, and there is no lock to search.
+FALLBACK_PATH = ("xrutil.xinbuf.", "xrutil.xoutbuf.")
+# reff and x are one net through the transmission gates, so fx's window runs on to x's crossing and reff's to y1's.
+FALLBACK_NODES = [
+    Node("inbuf_x", "xrutil.xinbuf.x", "fast", 0.007e-15, rising=False, path=FALLBACK_PATH),
+    Node("fx", "xrutil.xinbuf.fx", "fast", 0.01e-15, until="outbuf_x", path=FALLBACK_PATH),
+    Node("reff", "xrutil.reff", "fast", 0.01e-15, rising=False, until="outbuf_y1", path=FALLBACK_PATH),
+    Node("outbuf_x", "xrutil.xoutbuf.x", "fast", 0.015e-15, rising=False, path=FALLBACK_PATH),
+    Node("outbuf_y1", "xrutil.xoutbuf.y1", "fast", 0.03e-15, path=FALLBACK_PATH),
+    Node("outbuf_y2", "xrutil.xoutbuf.y2", "fast", 0.035e-15, rising=False, path=FALLBACK_PATH),
+    Node("outbuf_y3", "xrutil.xoutbuf.y3", "fast", 0.12e-15, path=FALLBACK_PATH),
+    Node("clk_out", "clk_out", "fast", 0.15e-15, rising=False, lead=50e-12, path=FALLBACK_PATH),
+]
+# band and vctrl as the deck starts them; neither reaches the fallback path
+FALLBACK_BAND = 0
+FALLBACK_VCTRL = 0.31
+# The powered-down line comes to rest by 2.5 ns after the start (fallback bench, ss), so the reference run settles
+# that long before its last two cycles.
+FALLBACK_SETTLE = 2.5e-9
+FALLBACK_STEP_CHECK = ("reff", "clk_out")
+# The fallback path's edges are fast, and the line's 2.5 ps step does not resolve their kicks: at ff and 1.6 GHz,
+# reff's squared sensitivity grew 134 % at half that step, and the figure read 0.096 ps against 0.145 ps at 3.2 GHz.
+# At 1.25 ps both frequencies read 0.146 ps, and half the step moved every net's squared sensitivity by 1 to 11 %
+# and the figure by 0.8 %.
+FALLBACK_MAX_STEP = 1.25e-12
+# Nothing corrects the edge in fallback, so no source is common and the budget's loop corner is zero.
+NO_LOOP = 0.0
+# Largest difference of a kick's shift on the restarts cut to the fallback path from the whole top's, in % of the
+# whole top's largest shift.
+WHOLE_TOP_TOLERANCE_PCT = 1.0
 
 
 def log(text):
@@ -570,14 +614,28 @@ class Setup:
     kicks: dict
     workers: int = WORKERS
     reference: Reference = None
+    fallback: bool = False
+
+    @property
+    def nodes(self):
+        return FALLBACK_NODES if self.fallback else NODES
+
+
+def deck_parameters(setup, step, stop):
+    """The deck's parameters: the lock point, or fb and pdn high in fallback."""
+    parameters = {"period": setup.period, "band0": setup.band & 1, "band1": setup.band >> 1, "vlock": setup.vlock,
+                  "tstep": step, "tstop": stop}
+    if setup.fallback:
+        parameters |= {"fb": 1, "pdn": 1}
+    return parameters
 
 
 def deck_text(setup, cycles, step=None):
-    """The bench deck at the lock point, started from the bias table."""
+    """The bench deck at the lock point, started from the bias table; in fallback, with no bias table."""
     step = step or setup.step
-    parameters = {"period": setup.period, "band0": setup.band & 1, "band1": setup.band >> 1, "vlock": setup.vlock,
-                  "tstep": step, "tstop": (cycles + 0.5) * setup.period}
-    text = sim.deck_text(DECK, parameters)
+    text = sim.deck_text(DECK, deck_parameters(setup, step, (cycles + 0.5) * setup.period))
+    if setup.fallback:
+        return text
     place = re.search(r"(?im)^\.tran\b", text)
     return text[:place.start()] + setup.table.initial(setup.vlock, "xrutil.") + text[place.start():]
 
@@ -594,9 +652,7 @@ def restart_text(setup, index, stop, extra, control, step=None, options="", beha
     step = step or setup.step
     waves = setup.reference.waves
     moment = waves["time"][index]
-    parameters = {"period": setup.period, "band0": setup.band & 1, "band1": setup.band >> 1, "vlock": setup.vlock,
-                  "tstep": step, "tstop": stop}
-    text = re.sub(r"(?im)^\.ic\b.*\n", "", sim.deck_text(DECK, parameters))
+    text = re.sub(r"(?im)^\.ic\b.*\n", "", sim.deck_text(DECK, deck_parameters(setup, step, stop)))
     source = input_source(moment, stop, setup.period, setup.corner.vdd)
     if behavioural:
         # a behavioural PWL runs on along its last segment, so it takes corners up to a period past the stop
@@ -612,8 +668,15 @@ def restart_text(setup, index, stop, extra, control, step=None, options="", beha
     return text[:place] + held + extra + f".options klu {options}".rstrip() + "\n" + control
 
 
+def reference_cycles(setup):
+    """Cycles of the reference run: in fallback, enough for the powered-down line to come to rest first."""
+    if setup.fallback:
+        return int(np.ceil(FALLBACK_SETTLE / setup.period - 1e-9)) + 2
+    return SETTLE_CYCLES + 2
+
+
 def reference_run(setup, name):
-    cycles = SETTLE_CYCLES + 2
+    cycles = reference_cycles(setup)
     text = re.sub(r"(?im)^run\s*$", "run\nwrite jitter_ref.raw", deck_text(setup, cycles), count=1)
     result = sim.run(name, text, setup.corner, SEED, timeout_minutes=30)
     waves = read_raw(result.folder / "jitter_ref.raw")
@@ -623,7 +686,7 @@ def reference_run(setup, name):
         raise measure.MeasureError(f"{name}: fewer than two hold edges")
     last = falls[-1]
     edges = {}
-    for node in NODES:
+    for node in setup.nodes:
         if node.kind == "fast":
             if node.net not in waves:
                 raise measure.MeasureError(f"{name}: no node {node.net} in the reference run")
@@ -663,9 +726,10 @@ def kick_edges(setup, group, result, count, times=None):
     return np.array(found)
 
 
-def group_run(setup, group, kicks, name, step=None, times=None):
+def group_run(setup, group, kicks, name, step=None, times=None, whole=False):
     """Hold-edge times (runs by edges, from the restart) of one restart's runs [(charge multiple, lead)], and the
-    CPU; each run's time points go on the list times if one is given."""
+    CPU; each run's time points go on the list times if one is given. whole runs the whole top, not the node's
+    cells."""
     step = step or setup.step
     text = restart_text(setup, group.index, group.stop, window_source(group.node, group.spacing),
                         window_control(step, group.stop, [(multiple, group.hold - lead) for multiple, lead in kicks]),
@@ -673,7 +737,7 @@ def group_run(setup, group, kicks, name, step=None, times=None):
     def edit(flat):
         return hold_path_deck(flat, group.node.cells, setup.reference.waves, group.index, group.stop, setup.period)
 
-    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=edit)
+    result = sim.run(name, text, setup.corner, SEED, timeout_minutes=60, edit=None if whole else edit)
     return kick_edges(setup, group, result, len(kicks), times), result.cpu_seconds
 
 
@@ -695,7 +759,7 @@ def window_plan(setup, node, step=None):
     if node.kind == "cycle":
         before, spacing = cycle_kicks(setup.period, count)
     else:
-        fast = [other for other in NODES if other.kind == "fast"]
+        fast = [other for other in setup.nodes if other.kind == "fast"]
         edge = reference.edges[node.label]
         if node.until:
             until = node.until
@@ -1147,16 +1211,16 @@ def noise_probe(node):
     return PATH_NOISE if node.kind == "fast" else BIAS_NOISE, node.net.removeprefix("xrutil.")
 
 
-def device_noise(corner, reference, period, tag):
+def device_noise(corner, reference, period, tag, nodes=NODES, name="jitter"):
     """{label: (frequency, density)} and the CPU. Every net but the probe's stage is held where the reference run
     has it, so only the stage's own devices add noise: for a fast node at the moment its edge crosses half supply,
     where its devices carry the edge's current, and for a bias node at its mean over the cycle. For vctrl the
     pump's sources are steered into it, and the pump's own bias nets stay free."""
-    folder = sim.work_folder(f"jitter_nets_{tag}")
+    folder = sim.work_folder(f"{name}_nets_{tag}")
     circuits = {PATH_NOISE: noise_circuit(PATH_NOISE, folder), BIAS_NOISE: noise_circuit(BIAS_NOISE, folder)}
     span = (reference.last_edge - period, reference.last_edge)
     found, cpu = {}, 0.0
-    for node in NODES:
+    for node in nodes:
         deck, probe = noise_probe(node)
         circuit = circuits[deck]
         free = circuit.stage(probe)
@@ -1169,7 +1233,8 @@ def device_noise(corner, reference, period, tag):
         held = {net: level(reference.waves, net, moment, span) for net in circuit.nets - free}
         if node.kind == "pump":
             held |= {"en": corner.vdd, "up": corner.vdd, "upb": 0.0, "dn": corner.vdd, "dnb": 0.0}
-        frequency, density, spent = noise_run(corner, deck, parameters, probe, held, f"jitter_noise_{tag}_{node.label}")
+        frequency, density, spent = noise_run(corner, deck, parameters, probe, held,
+                                              f"{name}_noise_{tag}_{node.label}")
         if frequency[-1] < 1 / (2 * period):
             raise measure.MeasureError(f"{node.label}: the noise table stops at {frequency[-1]:.3g} Hz, below fin/2")
         found[node.label] = (frequency, density)
@@ -1375,6 +1440,180 @@ def off_path_notes(tag, floor, responses):
     return notes
 
 
+# ---------------------------------------------------------------- fallback run
+
+def fallback_edge(waves, last_edge, period, vdd):
+    """The hold edge's delay (s) from the input's rising edge in fallback. The output buffer's select (m) must stay
+    high over the last period, and the last input edge ahead of the hold edge must be a rise, less than half a
+    period ahead."""
+    for net in ("time", "clk_in", "xrutil.xoutbuf.m"):
+        if net not in waves:
+            raise measure.MeasureError(f"no node {net} in the fallback reference run")
+    time = waves["time"]
+    last = (time >= last_edge - period) & (time <= last_edge)
+    if not np.any(last) or np.min(waves["xrutil.xoutbuf.m"][last]) < vdd / 2:
+        raise measure.MeasureError("the output buffer's select is not in fallback over the last period")
+    rises = measure.crossings(time, waves["clk_in"], vdd / 2, rising=True)
+    falls = measure.crossings(time, waves["clk_in"], vdd / 2, rising=False)
+    rises, falls = rises[rises < last_edge], falls[falls < last_edge]
+    if rises.size == 0:
+        raise measure.MeasureError("no input rise ahead of the fallback hold edge")
+    if falls.size and falls[-1] > rises[-1]:
+        raise measure.MeasureError(f"the fallback hold edge at {last_edge * 1e9:.4f} ns follows the input's fall, "
+                                   "not its rise")
+    delay = last_edge - rises[-1]
+    if not delay < period / 2:
+        raise measure.MeasureError(f"the fallback hold edge lies {delay * 1e12:.1f} ps after the input's rise, over "
+                                   "half a period")
+    return float(delay)
+
+
+def fallback_sources(responses, densities, nodes=FALLBACK_NODES):
+    """A source a net of the fallback path, none of them common: no loop takes out their slow part."""
+    missing = [node.label for node in nodes if node.label not in responses or node.label not in densities]
+    if missing:
+        raise measure.MeasureError(f"no sensitivity or noise for {', '.join(missing)} in fallback")
+    return [noise.Source(node.label, responses[node.label].response, responses[node.label].weight,
+                         *densities[node.label], common=False) for node in nodes]
+
+
+def whole_calls(setup, window, name):
+    """The node's sweep again, each restart on the whole top."""
+    return [(group_run, setup, group, [(0, 0.0)] + [(1, lead) for lead in leads], f"{name}_{index}", None, None, True)
+            for index, (group, leads) in enumerate(window.groups)]
+
+
+def whole_top_figures(label, tag, cut, whole):
+    """The cut restarts' shifts against the whole top's: the largest difference in fs and in % of the whole top's
+    largest shift, and the change of the squared sensitivity's integral in %."""
+    cut, whole = np.asarray(cut, float).reshape(-1), np.asarray(whole, float).reshape(-1)
+    if cut.shape != whole.shape or cut.size == 0 or not np.all(np.isfinite(cut)) or not np.all(np.isfinite(whole)):
+        raise measure.MeasureError(f"{label}: {cut.size} cut shifts against {whole.size} on the whole top")
+    largest = float(np.max(np.abs(whole)))
+    if largest == 0:
+        raise measure.MeasureError(f"{label}: no kick moved the hold edge on the whole top")
+    difference = float(np.max(np.abs(cut - whole)))
+    return {f"whole_top_{label}_{tag}_max_fs": 1e15 * difference,
+            f"whole_top_{label}_{tag}_max_pct": 100 * difference / largest,
+            f"whole_top_{label}_{tag}_square_pct": 100 * (float(np.sum(cut ** 2) / np.sum(whole ** 2)) - 1)}
+
+
+def fallback_run(corner, frequency_ghz, step_check, workers=WORKERS, whole=()):
+    """(figures, hold_rms in ps, reasons against the kicks, notes) in fallback at one input frequency. whole names
+    nets whose sweeps run again on the whole top, to compare with the restarts cut to the fallback path."""
+    tag, period = tag_of(frequency_ghz), 1e-9 / frequency_ghz
+    step = min(line.step_for(period, STEPS_PER_CYCLE), FALLBACK_MAX_STEP)
+    setup = Setup(corner, tag, period, FALLBACK_BAND, FALLBACK_VCTRL, None, step, plan_kicks(FALLBACK_NODES), workers,
+                  fallback=True)
+    log(f"{tag}: fallback with fb and pdn high, band {FALLBACK_BAND} and vctrl {FALLBACK_VCTRL:g} V as the deck "
+        "starts them, no lock search")
+
+    # reference and device noise
+    setup.reference = reference_run(setup, f"jitter_fallback_reference_{tag}")
+    reference = setup.reference
+    delay = fallback_edge(reference.waves, reference.last_edge, period, corner.vdd)
+    densities, spent = device_noise(corner, reference, period, tag, FALLBACK_NODES, "jitter_fallback")
+    stages = {"reference_noise": reference.cpu + spent}
+
+    # sensitivities on the fallback path
+    calls, read = kick_pass(setup, FALLBACK_NODES, "jitter_fallback")
+    log(f"{tag}: {len(calls)} restarts on {', '.join(FALLBACK_PATH)} and the devices they drive")
+    responses, windows, spent = read(parallel(calls, workers))
+    stages["fallback_path"] = spent["hold_path"]
+
+    # checks at each node's most sensitive moment
+    calls = [window_check_call(setup, window, responses[label], f"jitter_fallback_check_{label}_{tag}")
+             for label, window in windows.items()]
+    results = parallel(calls, workers)
+    stages["checks"] = sum(result[1] for result in results)
+    for (label, window), (edges, _) in zip(windows.items(), results):
+        window_checked(window, responses[label], edges)
+
+    # budget
+    frequency, spectra, variances = noise.budget(fallback_sources(responses, densities), frequency_ghz * 1e9,
+                                                 NO_LOOP)
+    noise.write_phase_noise(sim.work_folder(f"jitter_fallback_{tag}") / "phase_noise.csv", frequency, spectra,
+                            frequency_ghz * 1e9)
+    parts, total = noise.shares(variances)
+
+    # figures
+    figures = {f"band_{tag}": FALLBACK_BAND, f"vctrl_{tag}_mv": 1e3 * FALLBACK_VCTRL,
+               f"vctrl_end_{tag}_mv": 1e3 * level(reference.waves, "vctrl", reference.last_edge),
+               f"hold_delay_{tag}_ps": 1e12 * delay, f"hold_rms_{tag}_ps": 1e12 * total,
+               f"leading_source_{tag}": noise.leading(variances)}
+    for label, (rms, share) in parts.items():
+        figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
+        figures[f"share_{label}_{tag}_pct"] = share
+    for node in FALLBACK_NODES:
+        found = responses[node.label]
+        figures[f"kick_{node.label}_fc"] = 1e15 * node.charge
+        figures[f"kicks_{node.label}_{tag}"] = found.response.shape[0]
+        figures[f"peak_shift_{node.label}_{tag}_ps"] = 1e12 * found.peak
+        figures[f"linearity_{node.label}_{tag}"] = found.linearity
+        figures[f"window_end_{node.label}_{tag}_pct"] = 100 * found.ends
+    figures[f"step_{tag}_ps"] = 1e12 * step
+    reasons = check_kicks(responses)
+
+    # the same kicks on the whole top
+    if whole:
+        stages["whole_top"] = 0.0
+    for label in whole:
+        window = windows[label]
+        results = parallel(whole_calls(setup, window, f"jitter_fallback_whole_{label}_{tag}"), workers)
+        stages["whole_top"] += sum(result[1] for result in results)
+        shifts = sweep_shifts(dataclasses.replace(window), results)
+        compared = whole_top_figures(label, tag, responses[label].response[:, 0] * window.node.charge, shifts[:, 0])
+        figures |= compared
+        if compared[f"whole_top_{label}_{tag}_max_pct"] > WHOLE_TOP_TOLERANCE_PCT:
+            reasons.append(f"{label}: a kick's shift on the cut restarts lies "
+                           f"{compared[f'whole_top_{label}_{tag}_max_pct']:.2f} % of the peak from the whole top's")
+
+    # the same kicks at half the step
+    if step_check:
+        stages["half_step"] = 0.0
+        for label in FALLBACK_STEP_CHECK:
+            window = windows[label]
+            results = parallel(sweep_calls(setup, window, f"jitter_fallback_half_step_{label}_{tag}", step / 2),
+                               workers)
+            stages["half_step"] += sum(result[1] for result in results)
+            fine = window_response(window.node, window.before, window.spacing,
+                                   sweep_shifts(dataclasses.replace(window), results))
+            coarse_sum, coarse_square = integrals(responses[label])
+            fine_sum, fine_square = integrals(fine)
+            figures[f"half_step_{label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
+            figures[f"half_step_{label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
+    figures[f"cpu_s_{tag}"] = sum(stages.values())
+    figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
+
+    labels = [node.label for node in FALLBACK_NODES]
+    notes = [f"{tag}: fallback's hold edge is clk_out's fall, {1e12 * delay:.1f} ps after the input's rising edge, "
+             f"through {', '.join(labels)}; every source enters the budget unfiltered, since no loop acts in fallback"]
+    return figures, 1e12 * total, reasons, notes
+
+
+def fallback_main(corner, options):
+    totals, reasons, cpu = {}, [], 0.0
+    for frequency_ghz in frequencies():
+        tag = tag_of(frequency_ghz)
+        check = options.step_check and frequency_ghz == max(frequencies())
+        figures, totals[tag], found, notes = fallback_run(corner, frequency_ghz, check, options.workers,
+                                                          options.whole_top)
+        print_figures(figures)
+        for note in notes:
+            print(note, flush=True)
+        reasons += [f"{tag}: {reason}" for reason in found]
+        cpu += figures[f"cpu_s_{tag}"]
+    tag, worst = noise.worst(totals)
+    print(f"hold_rms_ps = {worst:.4g}")
+    if len(totals) > 1:
+        print(f"hold_rms_worst_frequency = {tag}")
+    print(f"cpu_s = {cpu:.4g}")
+    print("hold_rms_ps and every share are fallback estimates from device noise and simulated sensitivities, not "
+          "from a noiseless transient")
+    if reasons:
+        raise measure.MeasureError("; ".join(reasons))
+
+
 def frequencies():
     given = os.environ.get("SIGNOFF_FIN")
     return [float(given)] if given else list(FREQUENCIES_GHZ)
@@ -1383,11 +1622,23 @@ def frequencies():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step-check", action="store_true",
-                        help=f"also kick {', '.join(STEP_CHECK_NODES)} at half the step at the highest frequency, "
-                        "and print the change")
+                        help=f"also kick {', '.join(STEP_CHECK_NODES)} (in fallback {', '.join(FALLBACK_STEP_CHECK)}) "
+                        "at half the step at the highest frequency, and print the change")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--fallback", action="store_true",
+                        help="run with fb and pdn high and kick the fallback path's nets, with no lock search")
+    parser.add_argument("--whole-top", action="append", default=[], metavar="NET",
+                        help="in fallback, kick this net's window again on the whole top and print the difference")
     options = parser.parse_args()
+    if options.whole_top and not options.fallback:
+        parser.error("--whole-top needs --fallback")
+    unknown = sorted(set(options.whole_top) - {node.label for node in FALLBACK_NODES})
+    if unknown:
+        parser.error(f"no net {unknown[0]} on the fallback path")
     corner = sim.current_corner()
+    if options.fallback:
+        fallback_main(corner, options)
+        return
     totals, reasons, cpu = {}, [], 0.0
     for frequency_ghz in frequencies():
         tag = tag_of(frequency_ghz)

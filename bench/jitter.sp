@@ -1,11 +1,12 @@
-* Rutil hold-edge jitter bench: the whole analog top at its lock point with the pump off, kicked by charge pulses
+* Rutil hold-edge jitter bench: the whole analog top at its lock point with the pump off, or in fallback, kicked by charge pulses
 .include ../build/bench/corner.inc
 .include ../build/bench/cells.inc
 
 * run
 * vlock starts vctrl and the pump's dump node. The pump stays off (en low), so vctrl holds its charge on the loop
-* capacitor, and the bench adds an .ic of the bias nets and the kick sources.
-.param period=312.5p band0=0 band1=0 vlock=0.31
+* capacitor, and the bench adds an .ic of the bias nets and the kick sources. fb=1 pdn=1 runs the deck in fallback,
+* with the line, bias and control bias down.
+.param period=312.5p band0=0 band1=0 vlock=0.31 fb=0 pdn=0
 .param tstep=1.5625p tstop=6n
 
 * supplies; codes run from their own supply
@@ -29,9 +30,9 @@ ven_code en_code 0 0
 xen_buf en_code vddc vss en bufx2_asap7_75t_l
 vpreset_code preset_code 0 0
 xpreset_buf preset_code vddc vss preset bufx2_asap7_75t_l
-vpdn_code pdn_code 0 0
+vpdn_code pdn_code 0 {pdn*vdd}
 xpdn_buf pdn_code vddc vss pdn bufx2_asap7_75t_l
-vfb_code fb_code 0 0
+vfb_code fb_code 0 {fb*vdd}
 xfb_buf fb_code vddc vss fb bufx2_asap7_75t_l
 vld_code ld_code 0 {vdd}
 xld_buf ld_code vddc vss ld bufx2_asap7_75t_l
@@ -52,6 +53,10 @@ cload clk_out 0 20f
 
 * start at the lock point
 .ic v(xrutil.vctrl)={vlock} v(xrutil.xcp.vrep)={vlock}
+* In fallback, start with the combiner in hold and the select latch still in normal mode, as the sequencer leaves
+* them. A start from zero may latch the combiner high with the line down, and the select then never latches. With fb
+* low these are the zeros that uic gives anyway.
+.ic v(xrutil.xcomb.ltb)={fb*vdd} v(xrutil.xoutbuf.mb)={fb*vdd}
 .tran {tstep} {tstop} 0 {tstep} uic
 
 .control

@@ -6,8 +6,8 @@
 * The jitter bench holds every other gate net at the level it has in the transient when the probed node crosses
 * half supply, and moves the probe to each kicked node in turn. The defaults put the hold conditioner's first
 * stage in its falling edge by hand: refh is high and the choke holds x at half supply, so its NAND stack carries
-* the edge's current.
-.param vin=0.6 vcn=0.39 vcp=0.29 band0=0 band1=0 vset=0 vprobe=0.3325
+* the edge's current. fb and pdn are 1 in fallback; the bench holds them where its transient has them.
+.param vin=0.6 vcn=0.39 vcp=0.29 band0=0 band1=0 vset=0 vprobe=0.3325 fb=0 pdn=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -20,8 +20,8 @@ vhold_vcp vcp 0 {vcp}
 vhold_b0 b0 0 {band0*vdd}
 vhold_b1 b1 0 {band1*vdd}
 vhold_set set 0 {vset}
-vhold_fb fb 0 0
-vhold_pdn pdn 0 0
+vhold_fb fb 0 {fb*vdd}
+vhold_pdn pdn 0 {pdn*vdd}
 
 * hold path: input buffer, line with the hold conditioner, dummy mux, combiner and output buffer into the sampler
 xinbuf clk_in ref refh reff refd vdd vss rutil_inbuf

@@ -279,9 +279,14 @@ down, so the line's path carries no edge. The table compares it with normal mode
 setting (code 3) at each corner and both ends of the range. Normal mode's
 duty and power come from the duty bench in the closed loop, fallback's from
 the fallback bench, both with seed 1001 and the same supply, which carries
-the analog top alone. Jitter comes from the noise budget of the jitter bench
-in normal mode, and fallback's is the part of that budget on the nets that
-fallback keeps.
+the analog top alone. Normal mode's jitter comes from the jitter bench at
+the lock point, and fallback's from the same bench run in fallback (``make
+jitter-fallback``), with fb and pdn high, which kicks every net that the
+fallback hold edge crosses, from the receiver through fx and reff to the
+output buffer. In fallback the hold edge follows the input's rising edge
+through the receiver and the output buffer alone, and no loop filters any
+source. At ss it reads 0.321 ps at both frequencies, with reff and the
+output buffer's input leading (``runs/jitter-fallback-*.txt``).
 
 .. include:: modes.rst
 

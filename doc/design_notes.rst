@@ -1237,6 +1237,29 @@ again at tt and ff: two and three slow ends drifted by more than 0.1 ps
 between their last edges (up to 0.65 ps at ff) and ran again with twice the
 settling, so the change costs CPU there and is not in the bench.
 
+Jitter in fallback
+------------------
+The mode table's fallback jitter was the part of normal mode's budget on
+the nets that fallback keeps, so the receiver's fallback branch (fx, reff)
+and the output buffer's fallback input were never kicked. The jitter bench
+now also runs in fallback (``--fallback``, ``make jitter-fallback``): fb and
+pdn high, no lock search, and kicks on the receiver's first stage, fx, reff,
+the output buffer's x, y1, y2, y3 and clk_out, with the restarts cut to the
+receiver and the output buffer. At ss that cut moved no kick's shift by more
+than 0.6 % of the whole top's peak. The deck needed an .ic of the combiner's
+latch and the select latch in fallback, since from a start at zero the
+combiner could latch high with the line down and the select never switch.
+
+At the line's 2.5 ps step the fallback figure at ff read 0.096 ps at 1.6 GHz
+against 0.145 ps at 3.2 GHz, and fx failed its linearity check: reff's
+squared sensitivity grew by 134 % at half that step (7.9 % at ss). The
+fallback run therefore takes 1.25 ps at most, where both frequencies read
+0.146 ps at ff and half the step moved the figure by 0.8 %. The figures are
+0.214, 0.321 and 0.146 ps at tt, ss and ff, the same at both frequencies,
+about twice the old estimate at ss (``runs/jitter-fallback-*.txt``). The
+channel noise of the select's transmission gates is counted at reff and at
+x as if independent, so the figure errs high (about 0.26 ps at ss without x).
+
 Random duty budget
 ==================
 

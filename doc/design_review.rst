@@ -725,3 +725,14 @@ the transistor schematic; each names its corner, seed and run.
        on 2a06fe5.
      - ``tests/test_seed_table.py``; README, Duty over the named seeds;
        datasheet, Duty over the named seeds.
+   * - R37
+     - Fallback's jitter was the normal-mode shares of the nets that the
+       fallback edge also crosses; fx, reff and the output buffer's
+       fallback input were never kicked, so the figure read low.
+     - minor
+     - The jitter bench runs in fallback with fb and pdn high and kicks
+       every net of the fallback path, at a step of 1.25 ps at most.
+     - ``make jitter-fallback`` at tt, ss and ff, 1.6 and 3.2 GHz
+       (``runs/jitter-fallback-*.txt``), every kick check passing: 0.214,
+       0.321 and 0.146 ps at both frequencies, against 0.095 / 0.153 /
+       0.067 ps estimated before; the mode table takes them.

@@ -15,12 +15,12 @@ VALUE = re.compile(r"(?m)^([a-z_]\w*) = ([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 COMMIT = re.compile(r"commit (\w+)")
 STATUS = re.compile(r"exit status (\d+)")
 
-# The jitter bench runs at ss in CI, and at tt and ff by hand.
+# The jitter bench runs at ss in CI, and at tt and ff by hand; its fallback run is by hand at every corner.
 CI_JITTER_CORNERS = ("ss",)
+FALLBACK_JITTER_OPTION = "--fallback"
 
-# In fallback the hold edge runs from the receiver through the fallback branch to the output buffer's select and
-# its chain. outbuf_x is the select's output, which both modes drive, so it stays in.
-FALLBACK_PATH = ("inbuf_x", "outbuf_x", "outbuf_y1", "outbuf_y2", "outbuf_y3", "clk_out")
+# nets that the fallback run kicks, from the receiver to the output
+FALLBACK_PATH = ("inbuf_x", "fx", "reff", "outbuf_x", "outbuf_y1", "outbuf_y2", "outbuf_y3", "clk_out")
 
 NOTES = """\
 Every figure comes from the transistor schematic with mismatch seed 1001 and the estimated wire loads (kwire 1).
@@ -32,14 +32,14 @@ compare. In fallback the line, the bias and the control bias are powered down. T
 column counts the edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in
 every input cycle, and the bench fails on any.
 
-The normal jitter is the hold edge's rms from the jitter bench's noise budget (device noise from 10 kHz to fin/2
-over simulated kick sensitivities). The fallback jitter is an estimate from the same normal-mode run. It is the
-root sum of squares of the shares of the nets that the fallback edge passes through ({path}). The line, the
-conditioning pair, the tap buffers, the muxes and the combiner carry no edge in fallback, so their shares are left out. The
-receiver's fallback branch (fx, reff) and the output buffer's fallback input are not kicked in the bench, so their
-noise is missing from the estimate and it reads low by their shares. The sensitivities of the nets that are kept
-were taken with the normal-mode drive on them. Where a bench stopped on one of its own checks, which its record
-names, the table gives no figure but bench stopped, and the open item stands in the pending list.
+Both jitter columns give the hold edge's rms from the jitter bench's noise budget, which takes device noise from
+10 kHz to fin/2 through simulated kick sensitivities, so each is an estimate and not a measured transient. The
+normal jitter comes from the bench's run at the lock point. The fallback jitter comes from its fallback run
+(bench/jitter.py --fallback), which holds fb and pdn high and kicks every net that the fallback hold edge crosses
+from the receiver to clk_out ({path}). Each net's noise comes from .noise at the moment its edge crosses half
+supply. No loop acts in fallback, so no source loses its slow part to the loop as the bias nets do in normal
+mode. Where a bench stopped on one of its own checks, which its record names, the table gives no figure but bench
+stopped, and the open item stands in the pending list.
 """
 
 
@@ -84,24 +84,24 @@ def figure(record, name):
     return value
 
 
-def fallback_jitter(figures, tag, path=FALLBACK_PATH):
-    """Root sum of squares, in ps, of the shares of the nets on the fallback path in one jitter run."""
-    missing = [label for label in path if f"share_{label}_{tag}_ps" not in figures]
-    if missing:
-        raise TableError(f"no share of {', '.join(missing)} at {tag}")
-    return math.sqrt(sum(figures[f"share_{label}_{tag}_ps"] ** 2 for label in path))
+def fallback_run(path):
+    """Fails unless the record's header names the jitter bench's fallback run."""
+    lines = path.read_text().splitlines()
+    if not lines or FALLBACK_JITTER_OPTION not in lines[0].split():
+        raise TableError(f"{path.name}: the header names no {FALLBACK_JITTER_OPTION} run of the jitter bench")
 
 
 def record_paths(runs, corner, tag):
     jitter = f"ci-jitter-{corner}-{tag}.txt" if corner in CI_JITTER_CORNERS else f"jitter-{corner}-{tag}.txt"
     return {"fallback": runs / f"ci-fallback-{corner}-{tag}.txt", "duty": runs / f"ci-duty-{corner}-{tag}.txt",
-            "jitter": runs / jitter}
+            "jitter": runs / jitter, "fallback_jitter": runs / f"jitter-fallback-{corner}-{tag}.txt"}
 
 
 def entry(runs, corner, frequency_ghz):
     """One row of the table: corner, frequency, the figures of both modes as text, and the runs."""
     tag = tag_of(frequency_ghz)
     records = {bench: read_record(path) for bench, path in record_paths(runs, corner, tag).items()}
+    fallback_run(records["fallback_jitter"][1][1])
 
     def text(bench, value, style=".3g"):
         """A figure, or no figure where its bench stopped; value is a function so that a stopped bench's missing
@@ -109,23 +109,17 @@ def entry(runs, corner, frequency_ghz):
         return "bench stopped" if records[bench][2] else f"{value():{style}}"
 
     fallback, duty, jitter = records["fallback"], records["duty"], records["jitter"]
-
-    def estimate():
-        try:
-            return fallback_jitter(jitter[0], tag)
-        except TableError as error:
-            raise TableError(f"{jitter[1][1]}: {error}") from None
-
     cells = [corner, f"{frequency_ghz:g}",
              text("fallback", lambda: figure(fallback, "duty_pct"), ".1f"),
              text("duty", lambda: figure(duty, f"duty_code3_{tag}_pct"), ".1f"),
-             text("jitter", estimate),
+             text("fallback_jitter", lambda: figure(records["fallback_jitter"], f"hold_rms_{tag}_ps")),
              text("jitter", lambda: figure(jitter, f"hold_rms_{tag}_ps")),
              text("fallback", lambda: figure(fallback, "power_mw")),
              text("duty", lambda: figure(duty, f"power_code3_{tag}_mw")),
              text("fallback", lambda: figure(fallback, "line_edges"), ".0f")]
     sources = "; ".join(f"{label}: {records[bench][1][0]}, ``runs/{records[bench][1][1].name}``"
-                        for label, bench in (("fallback", "fallback"), ("normal", "duty"), ("jitter", "jitter")))
+                        for label, bench in (("fallback", "fallback"), ("normal", "duty"), ("jitter", "jitter"),
+                                             ("fallback jitter", "fallback_jitter")))
     return cells + [sources]
 
 
@@ -134,7 +128,7 @@ def restructured(lines, notes=NOTES):
            "by hand. The datasheet includes it under its own heading.", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - Input (GHz)", "     - Fallback duty (%)", "     - Normal duty (%)",
-           "     - Fallback jitter, estimate (ps rms)", "     - Normal jitter (ps rms)", "     - Fallback power (mW)",
+           "     - Fallback jitter (ps rms)", "     - Normal jitter (ps rms)", "     - Fallback power (mW)",
            "     - Normal power (mW)", "     - Line edges in fallback", "     - Runs"]
     for line in lines:
         out.append(f"   * - {line[0]}")

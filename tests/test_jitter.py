@@ -1043,5 +1043,347 @@ class NoiseRetry(unittest.TestCase):
             self.run_with([], deck="* probe\n.noise v(x) itest dec 10 1e4 1e9\n")
 
 
+FALLBACK_LABELS = ["inbuf_x", "fx", "reff", "outbuf_x", "outbuf_y1", "outbuf_y2", "outbuf_y3", "clk_out"]
+
+
+def input_pulse(time, period, vdd):
+    """The deck's input pulse: rising from CLOCK_DELAY, high for half a period, 37.5 ps edges."""
+    phase = (time - jitter.CLOCK_DELAY) % period
+    return vdd * np.interp(phase, [0, jitter.CLOCK_EDGE, period / 2, period / 2 + jitter.CLOCK_EDGE, period],
+                           [0, 1, 1, 0, 0])
+
+
+class FallbackPath(unittest.TestCase):
+    PERIOD = 625 * PS
+    # the input's sixth rise crosses half supply at 100.2 + 5 T + 18.75 ps, and the hold edge lies 40 ps later
+    LAST = jitter.CLOCK_DELAY + 5 * PERIOD + jitter.CLOCK_EDGE / 2 + 40 * PS
+    # each net's crossing before the hold edge
+    BEFORE = {"inbuf_x": 75, "fx": 65, "reff": 55, "outbuf_x": 50, "outbuf_y1": 40, "outbuf_y2": 30, "outbuf_y3": 20,
+              "clk_out": 0}
+
+    def setup(self, fallback=True):
+        edges = {label: jitter.Edge(self.LAST - before * PS, 5 * PS) for label, before in self.BEFORE.items()}
+        reference = jitter.Reference({"time": np.arange(0, 4001) * PS}, self.LAST % self.PERIOD, self.LAST, edges, 0.0)
+        return jitter.Setup(jitter.sim.Corner("ss", "ss", 0.665, 125.0), "1p6", self.PERIOD, jitter.FALLBACK_BAND,
+                            jitter.FALLBACK_VCTRL, None, 2.5 * PS, jitter.plan_kicks(jitter.FALLBACK_NODES),
+                            reference=reference, fallback=fallback)
+
+    def test_the_edge_from_the_receiver_to_the_output(self):
+        # the input rises: x falls, fx rises, reff and the select's x fall, y1 rises, y2 falls, y3 rises, clk_out falls
+        nodes = jitter.FALLBACK_NODES
+        self.assertEqual([node.label for node in nodes], FALLBACK_LABELS)
+        self.assertEqual([node.net for node in nodes],
+                         ["xrutil.xinbuf.x", "xrutil.xinbuf.fx", "xrutil.reff", "xrutil.xoutbuf.x", "xrutil.xoutbuf.y1",
+                          "xrutil.xoutbuf.y2", "xrutil.xoutbuf.y3", "clk_out"])
+        self.assertEqual([node.rising for node in nodes], [False, True, False, False, True, False, True, False])
+        for node in nodes:
+            self.assertEqual((node.kind, node.cells, node.edges), ("fast", jitter.FALLBACK_PATH, 1), node.label)
+            self.assertGreater(node.charge, 0)
+        self.assertEqual(jitter.FALLBACK_PATH, ("xrutil.xinbuf.", "xrutil.xoutbuf."))
+
+    def test_normal_nets_keep_the_hold_path(self):
+        for label in ("inbuf_x", "outbuf_x", "clk_out"):
+            self.assertEqual(jitter.BY_LABEL[label].cells, jitter.HOLD_PATH)
+        self.assertEqual(jitter.BY_LABEL["vcn"].cells, jitter.BIAS_PATH)
+        self.assertIs(self.setup(fallback=False).nodes, jitter.NODES)
+        self.assertIs(self.setup().nodes, jitter.FALLBACK_NODES)
+        self.assertEqual(jitter.plan_kicks(jitter.FALLBACK_NODES),
+                         {label: jitter.FAST_KICKS for label in FALLBACK_LABELS})
+        self.assertEqual(jitter.plan_kicks(), jitter.plan_kicks(jitter.NODES))
+
+    def test_windows_end_on_the_next_fallback_net(self):
+        # inbuf_x: from 75 + 7.5 + 10 ps to 4 ps past fx's crossing at 65 ps, so 92.5 to 60 ps on 2.5 ps steps, 14
+        # kicks; reff runs on past the select's x to 4 ps past y1's crossing at 40 ps, 72.5 to 35 ps
+        setup = self.setup()
+        window = jitter.window_plan(setup, jitter.FALLBACK_NODES[0])
+        assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.before.size], [92.5, 60, 14])
+        window = jitter.window_plan(setup, jitter.FALLBACK_NODES[2])
+        assert_allclose([window.before[0] / PS, window.before[-1] / PS, window.before.size], [72.5, 35, 16])
+        # clk_out keeps its 50 ps lead, and its window ends 4 ps past its own crossing
+        window = jitter.window_plan(setup, jitter.FALLBACK_NODES[-1])
+        assert_allclose([window.before[0] / PS, window.before[-1] / PS], [67.5, -5])
+
+    def test_every_fallback_net_is_a_net_of_the_path_noise_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            circuit = jitter.noise_circuit(jitter.PATH_NOISE, folder)
+        for node in jitter.FALLBACK_NODES:
+            deck, probe = jitter.noise_probe(node)
+            self.assertEqual(deck, jitter.PATH_NOISE)
+            self.assertIn(probe, circuit.nets, node.label)
+        self.assertEqual(circuit.stage("xinbuf.fx"), {"xinbuf.fx"})
+        self.assertEqual(circuit.stage("reff"), {"reff"})
+        self.assertEqual(jitter.noise_probe(jitter.FALLBACK_NODES[2]), (jitter.PATH_NOISE, "reff"))
+
+
+class FallbackDeck(unittest.TestCase):
+    def test_parameters(self):
+        normal = FallbackPath().setup(fallback=False)
+        normal.band, normal.vlock = 2, 0.3085
+        self.assertEqual(jitter.deck_parameters(normal, 2.5 * PS, 1e-9), {"period": 625 * PS, "band0": 0, "band1": 1,
+                                                                          "vlock": 0.3085, "tstep": 2.5 * PS,
+                                                                          "tstop": 1e-9})
+        found = jitter.deck_parameters(FallbackPath().setup(), 2.5 * PS, 1e-9)
+        self.assertEqual({key: found[key] for key in ("band0", "band1", "vlock", "fb", "pdn")},
+                         {"band0": 0, "band1": 0, "vlock": 0.31, "fb": 1, "pdn": 1})
+
+    def test_plain_deck_defaults_to_normal_mode(self):
+        lines = jitter.sim.deck_text(jitter.DECK).split("\n")
+        self.assertIn(".param period=312.5p band0=0 band1=0 vlock=0.31 fb=0 pdn=0", lines)
+        self.assertIn("vfb_code fb_code 0 {fb*vdd}", lines)
+        self.assertIn("vpdn_code pdn_code 0 {pdn*vdd}", lines)
+        self.assertIn(".ic v(xrutil.xcomb.ltb)={fb*vdd} v(xrutil.xoutbuf.mb)={fb*vdd}", lines)
+
+    def test_fallback_deck_has_no_bias_table(self):
+        setup = FallbackPath().setup()
+        text = jitter.deck_text(setup, jitter.reference_cycles(setup))
+        self.assertIn(".param period=6.25e-10 band0=0 band1=0 vlock=0.31 fb=1 pdn=1", text.split("\n"))
+        self.assertRegex(text, r"(?m)^\.param tstep=2\.5e-12 tstop=4\.0625e-09$")
+        self.assertNotIn("xrutil.vcn", text)
+
+    def test_reference_settles_in_fallback(self):
+        # 2.5 ns is 4 periods at 1.6 GHz and 8 at 3.2 GHz, then two more; normal mode keeps its 5
+        setup = FallbackPath().setup()
+        self.assertEqual(jitter.reference_cycles(setup), 6)
+        setup.period = 312.5 * PS
+        self.assertEqual(jitter.reference_cycles(setup), 10)
+        setup.fallback = False
+        self.assertEqual(jitter.reference_cycles(setup), jitter.SETTLE_CYCLES + 2)
+
+    def test_restart_keeps_fallback(self):
+        setup = FallbackPath().setup()
+        setup.reference.waves = {"time": np.arange(0, 4001) * PS, "xrutil.reff": np.full(4001, 0.3),
+                                 "xrutil.xinbuf.n1#d": np.zeros(4001)}
+        text = jitter.restart_text(setup, 3000, 100 * PS, "", ".control\n.endc\n")
+        lines = text.split("\n")
+        self.assertIn(".param period=6.25e-10 band0=0 band1=0 vlock=0.31 fb=1 pdn=1", lines)
+        self.assertEqual([line for line in lines if line.startswith(".ic")], [".ic v(xrutil.reff)=0.3"])
+        self.assertTrue(any(line.startswith("vclk clk_src 0 pwl(0 ") for line in lines))
+
+    def test_whole_top_restart_is_not_cut(self):
+        setup = FallbackPath().setup()
+        edits = []
+
+        def run(name, text, corner, seed, timeout_minutes, edit):
+            edits.append(edit)
+            np.savetxt(Path(self.folder) / "kick0.dat", np.column_stack([[0, 90 * PS, 110 * PS, 200 * PS],
+                                                                         [0.665, 0.665, 0, 0]]))
+            return jitter.sim.Result("", {}, Path(self.folder), 0, 1.0)
+
+        group = jitter.Group(jitter.FALLBACK_NODES[2], 10, 100 * PS, 120 * PS, 2.5 * PS)
+        with tempfile.TemporaryDirectory() as self.folder, \
+                unittest.mock.patch.object(jitter.sim, "run", run), \
+                unittest.mock.patch.object(jitter.sim, "deck_text", return_value=HoldPathNodes.DECK):
+            jitter.group_run(setup, group, [(0, 0.0)], "cut")
+            jitter.group_run(setup, group, [(0, 0.0)], "whole", whole=True)
+        self.assertTrue(callable(edits[0]))
+        self.assertIsNone(edits[1])
+
+
+class FallbackEdge(unittest.TestCase):
+    PERIOD = 625 * PS
+    VDD = 0.665
+
+    def waves(self, delay=40 * PS, inverted=True, select=VDD):
+        time = np.arange(0, 4001) * PS
+        clk_in = input_pulse(time, self.PERIOD, self.VDD)
+        later = input_pulse(time - delay, self.PERIOD, self.VDD)
+        return {"time": time, "clk_in": clk_in, "clk_out": self.VDD - later if inverted else later,
+                "xrutil.xoutbuf.m": np.full(time.size, select)}
+
+    def last_fall(self, waves):
+        return jitter.measure.crossings(waves["time"], waves["clk_out"], self.VDD / 2, rising=False)[-1]
+
+    def test_hold_edge_follows_the_input_rise(self):
+        waves = self.waves()
+        delay = jitter.fallback_edge(waves, self.last_fall(waves), self.PERIOD, self.VDD)
+        assert_allclose(delay / PS, 40, atol=0.01)
+        waves = self.waves(delay=95 * PS)
+        assert_allclose(jitter.fallback_edge(waves, self.last_fall(waves), self.PERIOD, self.VDD) / PS, 95, atol=0.01)
+
+    def test_output_in_phase_with_the_input_fails(self):
+        waves = self.waves(inverted=False)
+        with self.assertRaisesRegex(Error, "follows the input's fall"):
+            jitter.fallback_edge(waves, self.last_fall(waves), self.PERIOD, self.VDD)
+
+    def test_select_not_in_fallback_fails(self):
+        waves = self.waves(select=0.0)
+        with self.assertRaisesRegex(Error, "not in fallback"):
+            jitter.fallback_edge(waves, self.last_fall(waves), self.PERIOD, self.VDD)
+        waves = self.waves()
+        waves["xrutil.xoutbuf.m"][3500:3510] = 0.1
+        with self.assertRaisesRegex(Error, "not in fallback"):
+            jitter.fallback_edge(waves, self.last_fall(waves), self.PERIOD, self.VDD)
+
+    def test_missing_or_early_nodes_fail(self):
+        waves = self.waves()
+        last = self.last_fall(waves)
+        for net in ("clk_in", "xrutil.xoutbuf.m"):
+            with self.subTest(net=net), self.assertRaisesRegex(Error, net):
+                jitter.fallback_edge({key: value for key, value in waves.items() if key != net}, last, self.PERIOD,
+                                     self.VDD)
+        with self.assertRaisesRegex(Error, "no input rise"):
+            jitter.fallback_edge(waves, 50 * PS, self.PERIOD, self.VDD)
+
+
+class FallbackBudget(unittest.TestCase):
+    FIN = 1.6e9
+
+    def responses(self, labels=FALLBACK_LABELS):
+        return {label: jitter.Response(np.array([[1e3]]), np.array([2 * PS]), 0.0, 2.0, 1e-13) for label in labels}
+
+    def densities(self, labels=FALLBACK_LABELS, level=4e-24):
+        frequency = np.geomspace(1e3, 1e10, 50)
+        return {label: (frequency, np.full(50, level)) for label in labels}
+
+    def test_white_source_known_answer(self):
+        # one kick of 1 fs per aC standing for 2 ps, white 4e-24 A^2/Hz: T S w r^2 over 10 kHz to fin/2
+        sources = jitter.fallback_sources(self.responses(), self.densities())
+        self.assertFalse([source for source in sources if source.common])
+        self.assertEqual([source.name for source in sources], FALLBACK_LABELS)
+        _, _, variances = jitter.noise.budget(sources, self.FIN, jitter.NO_LOOP)
+        expected = 625 * PS * 4e-24 * 2 * PS * 1e6 * (self.FIN / 2 - 1e4)
+        assert_allclose(variances["reff"], expected, rtol=1e-9)
+        _, total = jitter.noise.shares(variances)
+        assert_allclose(total, math.sqrt(8 * expected), rtol=1e-9)
+
+    def test_no_loop_filters_any_source(self):
+        # a 1/f source, which the loop's high-pass would cut, comes out the same at any loop gain
+        frequency = np.geomspace(1e3, 1e10, 50)
+        densities = {label: (frequency, 1e-24 * (1 + 1e8 / frequency)) for label in FALLBACK_LABELS}
+        sources = jitter.fallback_sources(self.responses(), densities)
+        _, _, open_loop = jitter.noise.budget(sources, self.FIN, jitter.NO_LOOP)
+        _, _, loop = jitter.noise.budget(sources, self.FIN, 0.3)
+        self.assertEqual(open_loop, loop)
+        common = [jitter.noise.Source(source.name, source.response, source.weight, source.frequency, source.density,
+                                      common=True) for source in sources]
+        _, _, filtered = jitter.noise.budget(common, self.FIN, 0.3)
+        self.assertLess(filtered["reff"], 0.9 * open_loop["reff"])
+
+    def test_missing_net_fails(self):
+        with self.assertRaisesRegex(Error, "reff"):
+            jitter.fallback_sources(self.responses([label for label in FALLBACK_LABELS if label != "reff"]),
+                                    self.densities())
+        with self.assertRaisesRegex(Error, "clk_out"):
+            jitter.fallback_sources(self.responses(), self.densities(FALLBACK_LABELS[:-1]))
+
+    def test_whole_top_comparison(self):
+        # the cut restarts read 1 fs high on the 200 fs kick: 0.5 % of the peak
+        cut, whole = np.array([10, 201, 50]) * FS, np.array([10, 200, 50]) * FS
+        found = jitter.whole_top_figures("reff", "1p6", cut, whole)
+        assert_allclose([found["whole_top_reff_1p6_max_fs"], found["whole_top_reff_1p6_max_pct"]], [1, 0.5])
+        assert_allclose(found["whole_top_reff_1p6_square_pct"], 100 * ((100 + 201 ** 2 + 2500) / 42600 - 1))
+        found = jitter.whole_top_figures("reff", "1p6", whole, cut)
+        assert_allclose(found["whole_top_reff_1p6_max_pct"], 100 / 201)
+        for bad in ((cut[:2], whole), (cut, np.zeros(3)), (cut, np.array([1, np.nan, 2]) * FS)):
+            with self.assertRaises(Error):
+                jitter.whole_top_figures("reff", "1p6", *bad)
+
+
+class FallbackRun(unittest.TestCase):
+    """fallback_run on made-up runs: each net's kick moves the hold edge by a Gaussian of its lead, centred 5 ps ahead
+    of its crossing and twice as high on reff, and the whole top reads a set factor of the cut restarts' shift."""
+
+    def reference_run(self, setup, name):
+        self.assertTrue(setup.fallback)
+        self.assertEqual(setup.table, None)
+        time = np.arange(0, 4001) * PS
+        path = FallbackPath()
+        waves = {"time": time, "clk_in": input_pulse(time, path.PERIOD, 0.665),
+                 "xrutil.xoutbuf.m": np.full(time.size, 0.665), "xrutil.vctrl": np.full(time.size, 0.305)}
+        edges = {label: jitter.Edge(path.LAST - before * PS, 5 * PS) for label, before in path.BEFORE.items()}
+        return jitter.Reference(waves, path.LAST % path.PERIOD, path.LAST, edges, 3.0)
+
+    def device_noise(self, corner, reference, period, tag, nodes, name):
+        self.assertEqual((nodes, name), (jitter.FALLBACK_NODES, "jitter_fallback"))
+        frequency = np.geomspace(1e3, 1e10, 50)
+        return {node.label: (frequency, np.full(50, 1e-24)) for node in nodes}, 10.0
+
+    def group_run(self, setup, group, kicks, name, step=None, times=None, whole=False):
+        centre = FallbackPath.BEFORE[group.node.label] * PS + 5 * PS
+
+        def shift(multiple, lead):
+            bend = self.bend if multiple == 2 and group.node.label == "reff" else 1.0
+            scale = (self.whole if whole else 1.0) * (2.0 if group.node.label == "reff" else 1.0)
+            return bend * scale * multiple * group.node.charge * 1e3 * np.exp(-((lead - centre) / (5 * PS)) ** 2)
+
+        return np.array([[group.hold + shift(multiple, lead)] for multiple, lead in kicks]), 1.0
+
+    def run_with(self, bend=1.0, whole=1.0, compared=(), step_check=False):
+        self.bend, self.whole = bend, whole
+        corner = jitter.sim.Corner("ss", "ss", 0.665, 125.0)
+        searched = AssertionError("no lock search in fallback")
+        with unittest.mock.patch.object(jitter.duty, "bias_table", side_effect=searched), \
+                unittest.mock.patch.object(jitter.duty, "lock_point", side_effect=searched), \
+                unittest.mock.patch.object(jitter, "reference_run", self.reference_run), \
+                unittest.mock.patch.object(jitter, "device_noise", self.device_noise), \
+                unittest.mock.patch.object(jitter, "group_run", self.group_run), \
+                unittest.mock.patch.object(jitter.noise, "write_phase_noise"), \
+                unittest.mock.patch.object(jitter, "log"):
+            return jitter.fallback_run(corner, 1.6, step_check, 1, compared)
+
+    def test_figures_of_a_clean_run(self):
+        figures, total, reasons, notes = self.run_with()
+        self.assertEqual(reasons, [])
+        self.assertEqual((figures["band_1p6"], figures["vctrl_1p6_mv"]), (0, 310))
+        assert_allclose([figures["vctrl_end_1p6_mv"], figures["hold_delay_1p6_ps"]], [305, 40], atol=0.01)
+        shares = [figures[f"share_{label}_1p6_ps"] for label in FALLBACK_LABELS]
+        assert_allclose(total, math.sqrt(sum(share ** 2 for share in shares)), rtol=1e-9)
+        assert_allclose(figures["hold_rms_1p6_ps"], total)
+        # every net has the same noise, and reff twice the others' sensitivity
+        self.assertEqual(figures["leading_source_1p6"], "reff")
+        self.assertGreater(figures["share_reff_1p6_pct"], 30)
+        self.assertNotIn("share_refh_1p6_ps", figures)
+        self.assertNotIn("share_vctrl_1p6_ps", figures)
+        for label in FALLBACK_LABELS:
+            assert_allclose(figures[f"linearity_{label}_1p6"], 2.0)
+            self.assertLess(figures[f"window_end_{label}_1p6_pct"], jitter.WINDOW_END_SHARE * 100)
+        self.assertEqual(figures["cpu_s_1p6"], figures["cpu_reference_noise_1p6_s"] + figures["cpu_fallback_path_1p6_s"]
+                         + figures["cpu_checks_1p6_s"])
+        self.assertIn("40.0 ps after the input's rising edge", notes[0])
+        # the line's 2.5 ps step at 1.6 GHz gives way to the fallback path's own
+        self.assertEqual(figures["step_1p6_ps"], 1.25)
+
+    def test_a_bent_kick_is_a_miss(self):
+        _, _, reasons, _ = self.run_with(bend=1.25)
+        self.assertEqual(len(reasons), 1)
+        self.assertTrue(reasons[0].startswith("reff: twice the charge gave 2.500 times"))
+
+    def test_whole_top_within_and_beyond_its_tolerance(self):
+        figures, _, reasons, _ = self.run_with(whole=1 / 1.002, compared=("reff", "outbuf_y2"))
+        assert_allclose([figures["whole_top_reff_1p6_max_pct"], figures["whole_top_outbuf_y2_1p6_max_pct"]],
+                        [0.2, 0.2], rtol=1e-6)
+        self.assertEqual(reasons, [])
+        self.assertGreater(figures["cpu_whole_top_1p6_s"], 0)
+        _, _, reasons, _ = self.run_with(whole=1.05, compared=("reff",))
+        self.assertEqual(len(reasons), 1)
+        self.assertTrue(reasons[0].startswith("reff: a kick's shift on the cut restarts lies"))
+
+    def test_half_step_on_its_nets(self):
+        figures, _, reasons, _ = self.run_with(step_check=True)
+        for label in jitter.FALLBACK_STEP_CHECK:
+            assert_allclose(figures[f"half_step_{label}_1p6_square_pct"], 0, atol=1e-9)
+        self.assertEqual(reasons, [])
+
+
+class FallbackOptions(unittest.TestCase):
+    def parse(self, *words):
+        with unittest.mock.patch.object(jitter.sys, "argv", ["jitter.py", *words]), \
+                unittest.mock.patch.object(jitter, "fallback_main") as fallback, \
+                unittest.mock.patch.object(jitter.sim, "current_corner", return_value="corner"), \
+                unittest.mock.patch("sys.stderr"):
+            jitter.main()
+        return fallback
+
+    def test_fallback_runs_its_own_main(self):
+        fallback = self.parse("--fallback", "--whole-top", "reff", "--whole-top", "outbuf_y1")
+        options = fallback.call_args.args[1]
+        self.assertEqual(options.whole_top, ["reff", "outbuf_y1"])
+
+    def test_whole_top_needs_fallback_and_a_fallback_net(self):
+        for words in (("--whole-top", "reff"), ("--fallback", "--whole-top", "refh")):
+            with self.subTest(words=words), self.assertRaises(SystemExit):
+                self.parse(*words)
+
+
 if __name__ == "__main__":
     unittest.main()

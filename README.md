@@ -381,7 +381,8 @@ gain at every band end with the named seeds' pump currents, tt, ss and ff). `mak
 above and in the datasheet from the records in `runs/`. `make modes` writes
 `doc/modes.rst`, fallback against normal mode at code 3, from the fallback and
 duty records of CI and the jitter records (CI's at ss, `runs/jitter-{tt,ff}-*.txt`
-at tt and ff). `make ci-records`
+at tt and ff, and `runs/jitter-fallback-*.txt` from `make jitter-fallback` for
+fallback's jitter). `make ci-records`
 copies what each bench printed in a CI run into `runs/ci-*.txt`. `make lock-plot` and `make tuning-plot` install matplotlib
 from PyPI for the pictures. `make bench-env` writes the corner and cell
 files that let a bench deck under `bench/` run by hand:
