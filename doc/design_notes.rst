@@ -1260,6 +1260,11 @@ about twice the old estimate at ss (``runs/jitter-fallback-*.txt``). The
 channel noise of the select's transmission gates is counted at reff and at
 x as if independent, so the figure errs high (about 0.26 ps at ss without x).
 
+Normal mode keeps the 2.5 ps step at 1.6 GHz. Its check at half the step at
+ss and 1.6 GHz moved the squared sensitivity of cond_x by −0.8 %, of rst by
++7.8 % and of clk_out by +1.1 %; rst holds 10.5 % of the variance, so the
+figure moves by about 0.4 % (``runs/jitter-ss-1p6-half-step.txt``).
+
 Random duty budget
 ==================
 
