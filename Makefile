@@ -6,7 +6,7 @@ CONFIG = signoff/rutil.toml
 RECORD = runs/$@-$(CORNER).txt
 
 .PHONY: help test unit signoff pending loop pump pump-64 duty duty-seeds duty-path duty-path-codes duty-path-stages duty-path-stages-nominal monitors \
-	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table seed-table fallback fallback-toggle fallback-entry jitter jitter-fallback noise-plot
+	dline line-seeds line-seeds-outside cell-budget duty-budget dline-crossings tuning-plot tuning window-ends lock-plot bench-env model model-params alpha logic flow flow-png loop-2w margins modes ci-records cpu-table seed-table fallback fallback-toggle fallback-entry jitter jitter-fallback output-at-preset duty-write noise-plot
 
 help:
 	@echo "make loop        closed loop on transistors at CORNER (through signoff sim, which exits non-zero while a row misses)"
@@ -40,6 +40,8 @@ help:
 	@echo "make jitter      hold-edge jitter from kick sensitivities and .noise, at CORNER (ss for the row), both frequencies"
 	@echo "make noise-plot  phase noise by source at 1.6 GHz from the last make jitter"
 	@echo "make jitter-fallback  the hold edge's jitter in fallback at CORNER and FIN (1.6 or 3.2)"
+	@echo "make output-at-preset  clk_out while a search holds the line at band 0's preset, code 6, 3.2 GHz, at CORNER"
+	@echo "make duty-write  a duty write's time from the load request to the new duty, 3.2 GHz, forced lock, at CORNER"
 	@echo "make flow        the logic through the kit's OpenROAD flow, recorded as runs/flow.txt"
 	@echo "make flow-png    picture of the routed logic from the last make flow, doc/img/ctrl_routed.png"
 	@echo "make loop-2w     closed loop at CORNER with every wire load doubled, outside signoff"
@@ -278,3 +280,29 @@ jitter-fallback:
 	  $(PYTHON) bench/jitter.py --fallback --workers 2 2>&1 | tee $$record.new; status=$$?; \
 	{ echo "# make jitter-fallback CORNER=$(CORNER) FIN=$(FIN) (python3 bench/jitter.py --fallback --workers 2; standard error and output as printed), exit status $$status"; \
 	  cat $$record.new; } > $$record; rm -f $$record.new; exit $$status
+
+# The output during a search (review R43): clk_out while the line sits at band 0's preset with the PFD in reset and
+# fb low, code 6 at 3.2 GHz, recorded as runs/output-at-preset-CORNER.txt (RUTIL_KWIRE=2: -2w) with the tree it ran on
+OUTPUT_PRESET_CODE = bench/output_at_preset.py bench/output_at_preset.sp bench/preset.sp bench/duty.py bench/rutil spice
+output-at-preset:
+	@mkdir -p runs build
+	@changes=$$(git --no-optional-locks status --porcelain -- $(OUTPUT_PRESET_CODE) | cut -c4- | tr '\n' ' '); \
+	tree="working tree on $$(git rev-parse --short HEAD)$${changes:+ with uncommitted $${changes% }}"; \
+	set -o pipefail; RUTIL_CORNER=$(CORNER) SIGNOFF_DIR=$${SIGNOFF_DIR:-build/$@-$(CORNER)$(RUTIL_KWIRE)} \
+	  $(PYTHON) bench/output_at_preset.py 2>build/$@-$(CORNER)$(RUTIL_KWIRE).log | tee $(DUTY_RECORD).new; \
+	status=$$?; { echo "# $(if $(RUTIL_KWIRE),RUTIL_KWIRE=$(RUTIL_KWIRE) ,)make $@ CORNER=$(CORNER) (python3 bench/output_at_preset.py, $$tree), exit status $$status"; \
+	  cat $(DUTY_RECORD).new; } > $(DUTY_RECORD); rm -f $(DUTY_RECORD).new; exit $$status
+
+# A duty write's time to the output (review R42): code changes at 3.2 GHz and forced lock, each timed from the
+# select retimer's load request to the first period at the new duty, recorded as runs/duty-write-CORNER-3p2.txt
+# (the late chain, with the request in the last 60 ps of a track, runs by hand: bench/duty_path.py --writes
+# --write-chain late, recorded as runs/duty-write-tt-3p2-late.txt)
+WRITE_RECORD = runs/duty-write-$(CORNER)-3p2.txt
+duty-write:
+	@mkdir -p runs build
+	@changes=$$(git --no-optional-locks status --porcelain -- $(DUTY_PATH_CODE) | cut -c4- | tr '\n' ' '); \
+	tree="working tree on $$(git rev-parse --short HEAD)$${changes:+ with uncommitted $${changes% }}"; \
+	set -o pipefail; RUTIL_CORNER=$(CORNER) SIGNOFF_DIR=$${SIGNOFF_DIR:-build/$@-$(CORNER)} \
+	  $(PYTHON) bench/duty_path.py --writes --workers 2 2>build/$@-$(CORNER).log | tee $(WRITE_RECORD).new; \
+	status=$$?; { echo "# make $@ CORNER=$(CORNER) (python3 bench/duty_path.py --writes --workers 2, $$tree), exit status $$status"; \
+	  cat $(WRITE_RECORD).new; } > $(WRITE_RECORD); rm -f $(WRITE_RECORD).new; exit $$status

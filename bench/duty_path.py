@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Duty path at forced lock voltage, its line's systematic terms, and its set and hold stages alone over mismatch
-seeds."""
+"""Duty path at forced lock voltage, its line's systematic terms, a duty write's time from the load request to the
+output, and its set and hold stages alone over mismatch seeds."""
 
 import argparse
 import sys
@@ -99,29 +99,30 @@ def select_levels(schedule, period, load=True):
 # ---------------------------------------------------------------- whole path at forced lock voltage
 
 def probe_path(probe):
-    if probe == "clk_out":
-        return "v(clk_out)"
+    if probe in ("clk_in", "clk_out", "ld"):
+        return f"v({probe})"
     return f"v(xrutil.xline.{probe})" if probe in LINE_NODES else f"v(xrutil.{probe})"
 
 
-def deck(band, vctrl, period, input_duty, schedule, stop, load, initial=""):
+def deck(band, vctrl, period, input_duty, schedule, stop, load, initial="", probes=PROBES):
     levels = {"b0": band & 1, "b1": band >> 1, "pdn": 0, "en": 0, "preset": 0, "fb": 0, "rstn": 1}
     levels.update(select_levels(schedule, period, load))
     # Capped at 2.5 ps as in the other benches: at T/200, 3.125 ps at 1.6 GHz, the run at ff stopped with a
     # timestep too small on clk_in.
     step = line.step_for(period, STEPS_PER_CYCLE)
-    probes = " ".join(probe_path(probe) for probe in PROBES)
+    probes = " ".join(probe_path(probe) for probe in probes)
     return (decks.supplies() + "vddc vddc 0 {vdd}\n" +
             decks.clock("clk_in", period, delay=CLOCK_DELAY, duty=input_duty) + decks.codes(levels, "vddc") +
             TOP + "cload clk_out 0 20f\n" + f"vforce xrutil.vctrl 0 {vctrl:.6g}\n" + initial +
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic\n.control\nrun\nwrdata path.dat {probes}\n.endc\n")
 
 
-def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles, load, initial=""):
-    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period, load, initial), corner)
-    waves = measure.read_wrdata(result.folder / "path.dat", PROBES)
+def transient(name, corner, band, vctrl, period, input_duty, schedule, cycles, load, initial="", probes=PROBES):
+    result = sim.run(name, deck(band, vctrl, period, input_duty, schedule, cycles * period, load, initial, probes),
+                     corner)
+    waves = measure.read_wrdata(result.folder / "path.dat", probes)
     half = corner.vdd / 2
-    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in PROBES}
+    edges = {probe: measure.crossings(waves["time"], waves[probe], half) for probe in probes}
     edges["clk_out_fall"] = measure.crossings(waves["time"], waves["clk_out"], half, rising=False)
     edges["sel_falls"] = {bit: measure.crossings(waves["time"], waves[f"sel{bit}"], half, rising=False) for bit in CODES}
     return result, edges
@@ -394,6 +395,163 @@ def forced(corner):
     return figures
 
 
+# ---------------------------------------------------------------- a duty write's time to the output (review R42)
+
+# Two chains of code changes at 3.2 GHz and forced lock voltage, each change followed by its load request as the
+# logic sends it (select_levels). Change i of a chain has its sel_in edge (i // 2) / 4 + (i % 2) / 8 of a period
+# past its whole cycle, so each of the chain's two ordered changes comes at four phases a quarter period apart, and
+# the load request lands in the old code's track as well as in its hold. The bias starts from its table, and the
+# first code's load request is over before the first change.
+WRITE_TAG = "3p2"
+WRITE_CHAINS = {"wide": (6, 0, 6, 0, 6, 0, 6, 0, 6), "middle": (3, 4, 3, 4, 3, 4, 3, 4, 3)}
+# A chain run on request only: 6 to 0 and 0 to 6 with the load request in the last 60 ps of the old code's track,
+# where the retimer's load latch closes (about 255 to 300 ps after the hold edge at tt, 3.2 GHz, code 0's track
+# included), with its own sel_in phases.
+WRITE_EXTRA_CHAINS = {"late": (6, 0, 6, 0, 6, 0, 6, 0, 6)}
+WRITE_OFFSETS = {"late": (0.40, 0.40, 0.448, 0.448, 0.496, 0.496, 0.544, 0.544)}
+WRITE_START_CYCLE = 19
+WRITE_TAIL_CYCLES = 14
+WRITE_PROBES = ["clk_in", "ph0", "hold", "set", "rst", "trk", "clk_out", "ld"] + [f"sel{bit}" for bit in CODES]
+# A code's settled width is the median of its pulses from WRITE_SETTLED_AFTER periods after its load request up to
+# the next change. A period carries the new duty once its pulse lies within the duty bench's tolerance of the new
+# code's settled width, and so do the WRITE_CONFIRM periods after it.
+WRITE_SETTLED_AFTER = 6
+WRITE_CONFIRM = 2
+WRITE_LOOK = 8
+
+
+def write_offset(index):
+    return (index // 2) / 4 + (index % 2) / 8
+
+
+def write_schedule(chain, offsets=None):
+    """(cycle, code) steps of a chain: its first code as the forced mode loads it, then each change, at the given
+    phase offsets in periods or else at write_offset's."""
+    if offsets is not None and len(offsets) != len(chain) - 1:
+        raise ValueError("one offset a change")
+    return [(FIRST_CODE_CYCLE + CHANGE_PHASE, chain[0])] + [
+        (WRITE_START_CYCLE + CYCLES_PER_CODE * index + (write_offset(index) if offsets is None else offsets[index]),
+         code) for index, code in enumerate(chain[1:])]
+
+
+def write_cycles(chain, offsets=None):
+    return write_schedule(chain, offsets)[-1][0] + LOAD_DELAY + WRITE_TAIL_CYCLES
+
+
+def settled_widths(schedule, period, edges, stop):
+    """{code: median pulse width} over each code's settled periods: from WRITE_SETTLED_AFTER periods after its load
+    request to its next change, or to the run's last whole period."""
+    loads = np.sort(np.asarray(edges["ld"], float))
+    found = {}
+    for index, (cycle, code) in enumerate(schedule):
+        request = measure.next_after(loads, cycle * period)
+        if not np.isfinite(request):
+            raise measure.MeasureError(f"no load request after the change to code {code} at {cycle:.2f} cycles")
+        end = schedule[index + 1][0] * period if index + 1 < len(schedule) else stop - 2 * period
+        _, widths = duty.pulse_widths(edges["clk_out"], edges["clk_out_fall"], request + WRITE_SETTLED_AFTER * period,
+                                      end)
+        found.setdefault(code, []).extend(widths)
+    return {code: float(np.median(widths)) for code, widths in found.items()}
+
+
+def write_latency(edges, period, change, old, new, widths, tolerance):
+    """The output after one code change whose sel_in moved at change (s). Period 0 is the one in progress when the
+    load request ld rises, from the last hold edge (output fall) before it; period n starts at the n-th hold edge
+    after it, and holds that hold phase and the track pulse that the next hold edge ends. Returns a dict with the
+    first period n that carries the new code's width and keeps it, the times from ld's rise to that period's hold
+    edge, its set edge and the end of its pulse, ld's place in the old code's period, the new select's rise after
+    ld, and the periods before it that carry neither code's width or lack their one rise."""
+    loads = np.sort(np.asarray(edges["ld"], float))
+    rises, falls = np.sort(np.asarray(edges["clk_out"], float)), np.sort(np.asarray(edges["clk_out_fall"], float))
+    request = float(measure.next_after(loads, change))
+    if not np.isfinite(request):
+        raise measure.MeasureError(f"no load request after the change at {change * 1e9:.4f} ns")
+    start = int(np.searchsorted(falls, request, side="right")) - 1
+    if start < 0 or start + WRITE_LOOK + 1 >= falls.size:
+        raise measure.MeasureError(f"the load request at {request * 1e9:.4f} ns has no whole periods around it")
+    kinds = []
+    for place in range(start, start + WRITE_LOOK):
+        inside = rises[(rises > falls[place]) & (rises < falls[place + 1])]
+        if inside.size != 1:
+            kinds.append(("bad", np.nan, np.nan))
+            continue
+        width = falls[place + 1] - inside[0]
+        kind = "new" if abs(width - widths[new]) <= tolerance else "old" if abs(width - widths[old]) <= tolerance else "other"
+        kinds.append((kind, float(inside[0]), float(width)))
+    first = next((n for n in range(len(kinds) - WRITE_CONFIRM)
+                  if all(kind == "new" for kind, _, _ in kinds[n:n + WRITE_CONFIRM + 1])), None)
+    if first is None:
+        raise measure.MeasureError(f"code {old} to {new}: no period within {WRITE_LOOK} of the load request carries "
+                                   f"the new width and keeps it")
+    since = request - falls[start]
+    high = bool(np.any((rises > falls[start]) & (rises <= request)))
+    selects = np.sort(np.asarray(edges[f"sel{new}"], float))
+    moved = float(measure.next_after(selects, request))
+    return {"period": first, "to_hold_edge": float(falls[start + first] - request),
+            "to_set_edge": float(kinds[first][1] - request), "to_pulse_end": float(falls[start + first + 1] - request),
+            "ld_after_hold_edge": float(since), "ld_in": "track" if high else "hold",
+            "select_after_ld": moved - request if np.isfinite(moved) else np.nan,
+            "stray": sum(kind in ("bad", "other") for kind, _, _ in kinds[:first]),
+            "widths": [width for _, _, width in kinds[:first + 1]]}
+
+
+def write_figures(name, period, schedule, edges, stop):
+    widths = settled_widths(schedule, period, edges, stop)
+    tolerance = duty.WIDTH_TOLERANCE * period
+    figures = {f"write_{name}_code{code}_pct": 100 * width / period for code, width in sorted(widths.items())}
+    found = []
+    for index, ((_, old), (cycle, new)) in enumerate(zip(schedule[:-1], schedule[1:])):
+        result = write_latency(edges, period, cycle * period, old, new, widths, tolerance)
+        found.append((old, new, result))
+        shares = ", ".join("none" if np.isnan(width) else f"{100 * width / period:.1f}" for width in result["widths"])
+        figures[f"write_{name}_change{index + 1}"] = (
+            f"code {old} to {new}: ld {1e12 * result['ld_after_hold_edge']:.1f} ps after the hold edge (in "
+            f"{result['ld_in']}), new duty first in full in period {result['period']}: its hold edge "
+            f"+{1e12 * result['to_hold_edge']:.1f} ps, set edge +{1e12 * result['to_set_edge']:.1f} ps, pulse end "
+            f"+{1e12 * result['to_pulse_end']:.1f} ps ({result['to_pulse_end'] / period:.2f} T); sel{new} up "
+            f"+{1e12 * result['select_after_ld']:.1f} ps; stray periods {result['stray']}; pulses from period 0 "
+            f"{shares} %")
+    figures[f"write_{name}_period_min"] = min(result["period"] for _, _, result in found)
+    figures[f"write_{name}_period_max"] = max(result["period"] for _, _, result in found)
+    figures[f"write_{name}_to_pulse_end_max_ps"] = 1e12 * max(result["to_pulse_end"] for _, _, result in found)
+    figures[f"write_{name}_stray_periods"] = sum(result["stray"] for _, _, result in found)
+    boundaries = duty.period_boundaries(edges["rst"], edges["clk_out_fall"], period, schedule[1][0] * period - period,
+                                        stop - period)
+    figures[f"write_{name}_bad_periods"] = duty.bad_periods(boundaries, edges["clk_out"], edges["clk_out_fall"])
+    return figures
+
+
+def writes(corner, names=tuple(WRITE_CHAINS)):
+    """The named chains of code changes at 3.2 GHz from the held lock point (wide and middle unless told), each
+    with the times from the load request to the first period at the new duty."""
+    chains = WRITE_CHAINS | WRITE_EXTRA_CHAINS
+    unknown = [name for name in names if name not in chains]
+    if unknown:
+        raise measure.MeasureError(f"no write chain {unknown[0]}")
+    figures = {}
+    period = 1 / FREQUENCIES[WRITE_TAG]
+    table, _ = duty.bias_table(corner, None, "write_bias")
+    band, vctrl, check = duty.lock_point(corner, period, None, table, f"{WRITE_TAG}_write")[:3]
+    figures |= {f"band_{WRITE_TAG}": band, f"lock_vctrl_{WRITE_TAG}_mv": 1e3 * vctrl,
+                f"lock_error_{WRITE_TAG}_ps": check}
+
+    def one(name):
+        chain, offsets = chains[name], WRITE_OFFSETS.get(name)
+        schedule = write_schedule(chain, offsets)
+        return name, schedule, transient(f"path_writes_{name}", corner, band, vctrl, period, 0.5, schedule,
+                                         write_cycles(chain, offsets), True, table.initial(vctrl, "xrutil."),
+                                         WRITE_PROBES)
+
+    with ThreadPoolExecutor(duty.WORKERS) as pool:
+        for name, schedule, (result, edges) in pool.map(one, names):
+            stop = write_cycles(chains[name], WRITE_OFFSETS.get(name)) * period
+            figures.update(write_figures(name, period, schedule, edges, stop))
+            figures[f"transient_cpu_{name}_s"] = result.cpu_seconds
+            figures[f"transient_devices_{name}"] = result.devices
+    figures["cpu_s"] = sim.spent["cpu_seconds"]
+    return figures
+
+
 # ---------------------------------------------------------------- set and hold stages over seeds
 
 # The taps and the hold edge come from clock sources through tap buffers, so only the mux, dummy mux, combiner
@@ -557,6 +715,10 @@ def main():
     parser.add_argument("--stages", metavar="FIRST-LAST", help="the set and hold stages alone over these seeds")
     parser.add_argument("--stages-nominal", action="store_true", help="the set and hold stages alone, no mismatch")
     parser.add_argument("--codes", action="store_true", help="each code held at forced lock voltage, no sweep")
+    parser.add_argument("--writes", action="store_true",
+                        help="code changes at 3.2 GHz, each timed from its load request to the first period at the new duty")
+    parser.add_argument("--write-chain", action="append", metavar="NAME",
+                        help="with --writes, run this chain (wide, middle, late); wide and middle if not given")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     options = parser.parse_args()
     duty.WORKERS = options.workers
@@ -568,6 +730,8 @@ def main():
         figures = stage_nominal(corner)
     elif options.codes:
         figures = codes_only(corner)
+    elif options.writes:
+        figures = writes(corner, tuple(options.write_chain or WRITE_CHAINS))
     else:
         figures = forced(corner)
     for key, value in figures.items():

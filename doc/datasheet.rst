@@ -251,11 +251,37 @@ from the clock detector, which times out 2 to 5 ns after the last input
 edge) the sequencer and STATUS are reset, the host registers are kept and
 the search starts again when edges return.
 
-A write to DUTY takes effect within two reference cycles. The logic puts the
-new code on sel one logic cycle before it requests the select retimer's load
-for two cycles, and the retimer takes the code at the start of track, so no
-pulse is added, dropped or cut shorter than the smaller setting. Code 7 is
-refused: the old code is kept and STATUS.err is set.
+A write to DUTY reaches the output about 11 input cycles after the logic
+edge that takes it. The logic puts the new code on sel one logic cycle after
+the write and raises sel_load for two cycles one cycle later, 8 input cycles
+after the write (20 when the write lands while an earlier code is still
+being loaded; ``make logic``, ``runs/logic.txt``,
+``duty_write_to_load_input_cycles`` and
+``duty_queued_write_to_load_input_cycles``). The select retimer takes the
+code at the start of track, and at tt and 3.2 GHz the second output period
+after the load request is the first with the new duty in full, or the third
+where the request comes in the last 27 ps before a hold edge (``make
+duty-write``, ``runs/duty-write-tt-3p2.txt`` and
+``runs/duty-write-tt-3p2-late.txt``: 24 changes between codes 6 and 0 and
+between 3 and 4, every pulse before the new duty at the old width and none
+lost or doubled). Code 7 is refused: the old code is kept and STATUS.err is
+set.
+
+**The output during a search.** In every search with fb low (cold start, a
+restart, loss of lock, a band write in manual mode, the clock's return)
+clk_out is built from the line preset to band 0's fast end while the PFD is
+held in reset, so the hold phase follows that line and not the input. At
+3.2 GHz and code 6 the shortest hold phase reads 38.8 ps at tt, 51.7 ps at
+ss (58.4 ps with doubled wire loads) and 29.1 ps at ff, against 62.5 ps in
+lock, with no pulse lost or doubled (``make output-at-preset``,
+``runs/output-at-preset-*.txt``); at ff with vctrl starting from the
+monitor's top trip the first period's hold is 26.8 ps. The hold phase stays
+this short until lock, up to 1,040 logic cycles. The host must treat the
+ADC's samples as invalid while locked is low, and the ADC's sampler must
+accept a hold phase of 26 ps during that time. Holding fb high from every
+search until lock would give a 50 % output instead, but it adds a switch
+between the modes at every lock with the line near T, which the toggle
+bench does not yet pass at ss and ff (review finding R9).
 
 Rows of the specification and their margins
 -------------------------------------------
@@ -424,9 +450,16 @@ table under Registers. STATUS.locked equals the locked pin, except in the
 logic cycle after a CTRL write or a BAND write in manual mode, where it
 reads low.
 
-**Duty changes.** A write to DUTY is safe at any time. The new code reaches
-the output within two reference cycles with no extra, missing or runt pulse
-(review findings S3 and R8).
+**Duty changes.** A write to DUTY is meant to be safe at any time: the new
+code reaches the output about 11 input cycles after the write (Start-up and
+calibration), and in the load bench at tt and 3.2 GHz no pulse was added,
+lost or cut short. Two items stand open in ``signoff/pending``. The 42
+ordered changes with the load request are not run at ff, and with seed 1001
+they count one bad period at ss and 3.2 GHz, the first after the output is
+enabled, and at tt a first code that was never loaded (``review_R8``,
+``review_R24_select_first_load``). The select settles 14.1 ps before the
+hold edge at ss and 3.2 GHz (12.6 ps with seed 1001) against the 15 ps asked
+(``review_R8_select_settle``).
 
 **Clock loss.** If clk_in stops for more than 2 to 5 ns, locked falls and
 the sequencer restarts once edges return. The host registers, DUTY among
@@ -452,6 +485,10 @@ reason. The ones an integrator should know:
   (table under Duty over the named seeds). The random duty budget
   asks for a cell sigma of 3.0 % of the cell's delay, where the line reaches
   3.5 to 6.6 % today (design notes, Random duty budget).
+- **Hold phase during a search.** Until lock the hold phase follows the
+  preset line: down to 29.1 ps at ff and 3.2 GHz with code 6, against
+  62.5 ps in lock (Start-up and calibration, The output during a search).
+  Samples taken while locked is low are invalid.
 - **First select load.** On some parts the select retimer misses its first
   load after power-up, so clk_out carries no pulse until DUTY is written
   with another code (review finding R24). Over the named seeds at tt this

@@ -736,3 +736,32 @@ the transistor schematic; each names its corner, seed and run.
        (``runs/jitter-fallback-*.txt``), every kick check passing: 0.214,
        0.321 and 0.146 ps at both frequencies, against 0.095 / 0.153 /
        0.067 ps estimated before; the mode table takes them.
+   * - R42
+     - A DUTY write was said to take effect within two reference cycles and
+       to be safe at any time, while sel_load rises two logic cycles after
+       the write and R8's rows stood open.
+     - minor
+     - The datasheet gives the measured latency and points its safety
+       sentence at the open rows (``review_R8``,
+       ``review_R8_select_settle``).
+     - Logic bench: 2 logic cycles (8 input cycles) from the write to
+       sel_load, 5 (20) when queued behind a load (``runs/logic.txt``).
+       ``make duty-write`` at tt and 3.2 GHz, forced lock: the new duty
+       first in full in the second period after the load request, the third
+       where the request lands in the last 27 ps before a hold edge; 24
+       changes, none with a stray, lost or doubled pulse
+       (``runs/duty-write-tt-3p2.txt``, ``runs/duty-write-tt-3p2-late.txt``).
+   * - R43
+     - In every search with fb low clk_out is built from the line preset to
+       band 0's fast end, so code 6's hold phase is shorter than in lock
+       (worked from the records: about 28 ps at ff).
+     - major
+     - Measured and listed as a known limit with a host rule (samples are
+       invalid while locked is low). Holding fb high until lock would need
+       the switch between modes at lock made clean first (R9).
+     - ``make output-at-preset`` at 3.2 GHz, code 6, over the logic's whole
+       preset: shortest hold 38.8 ps at tt, 51.7 ps at ss (58.4 ps with
+       doubled wire loads), 29.1 ps at ff and 26.8 ps at ff from vctrl at
+       the monitor's top trip, against 62.5 ps; no pulse lost or doubled
+       (``runs/output-at-preset-*.txt``). It also found the preset bench's
+       level read before the bias settles (``preset_level_settle``).

@@ -193,6 +193,9 @@ that are not met yet, and every row whose bench is not built, stand in
 | Closed loop at ss with doubled wire loads, seed 1001 | locked in 14 cycles, static error −1.85 ps, α 0.13, model against transistors 12.7 %, 0.348 mW | (loop rows) | `make loop-2w CORNER=ss` (`runs/loop-ss-2w.txt`) |
 | Lock window half-widths with doubled wire loads, early and late, tt / ss / ff | 18.8 and 6.8 / 26.3 and 7.8 / 13.3 and 6.2 ps (11.3 and 9.2 / 15.3 and 12.2 / 8.3 and 7.7 ps with the estimated wires) | about 10 ps | window bench of the model's block benches, run alone |
 | Fallback entry and exit on transistors with the logic, 1.6 GHz, code 6, line off lock in band 3 | clk_out follows the inverted input 0.31 ns after fb rises and 9.7 ns before pdn; over 77 periods no stuck period, runt or double rise at tt, ss and ff; fallback duty 50.0 / 49.7 / 50.1 % | no stuck level or runt (review finding S1) | `make fallback-entry` (`runs/fallback-entry-*.txt`) |
+| Output during a search: line at band 0's preset, PFD in reset, 3.2 GHz, code 6, tt / ss / ff | shortest hold phase 38.8 / 51.7 / 29.1 ps (58.4 ps at ss with doubled wires), no pulse lost or doubled | 62.5 ps in lock; a known limit with a host rule (review finding R43) | `make output-at-preset` (`runs/output-at-preset-*.txt`) |
+| A duty write's time to the output, tt, 3.2 GHz | sel_load 8 input cycles after the write (20 when queued); the new duty first in full in the second period after the load request, the third when it lands in the last 27 ps before a hold edge; no stray pulse over 24 changes | (review finding R42) | `make logic`, `make duty-write` (`runs/duty-write-tt-3p2*.txt`) |
+| Search time from the reset's release, logic bench | 1,040 logic cycles at worst, 528 without a good sample | host time-out 1,200 cycles (review finding R41) | `make logic` (`runs/logic.txt`) |
 | Mode toggled over a period at 3.2 GHz, code 6, set edge unlocked, ss / ff | every toggle followed; 2 / 2 periods with a double rise and 33 / 24 short pulses, 13 / 5 of them away from any toggle | none (review finding R9, missed) | `make fallback-toggle` (`runs/fallback-toggle-*.txt`) |
 | Planted slip: the gate of band 2's load in the cell with its polarity swapped | f_low 1.69 GHz (tt), 1.76 GHz (ss), 1.91 GHz (ff): `spec:range_low` fails | caught | CI run above (faults), `runs/ci-fault-band_select_swapped-dline-*.txt`; the three corners alone, `runs/fault-band-select-swapped-*.txt` |
 | Planted slip: the bias's start-up switch gated by pdn | rdy not up 3 µs after pdn falls at tt and ff, so the model bench prints that as the cold start's lower bound (3.0 µs) and runs no block bench: `spec:cold_start` fails (at ss the bias still starts, in 743 ps) | caught | CI run above (faults), `runs/ci-fault-bias_startup_polarity-model-*.txt` |
