@@ -520,6 +520,30 @@ T and 4T alike. Inside the input range D never reaches 4T (band 3's slow end
 is below 1.25 ns at every corner), so the case is kept as a listed miss of the
 logic bench.
 
+STATUS kept the old result
+--------------------------
+The sequencer cleared cal_fail only on lock and never cleared its count of
+failed searches when it left fallback, so after CTRL was written back to
+auto a host's poll stopped at once on the old cal_fail, and a failing retry
+fell back after one search. Leaving fallback or power-down now clears both.
+The sequencer acts on a CTRL write one logic cycle after it, so a poll in
+that cycle still read the old bits (0x86 after a return to auto, 0x51 after
+a restart while locked). STATUS therefore reads locked and cal_fail low for
+that one cycle, which leaves the locked pin one cycle ahead of
+STATUS.locked there. The logic bench's case r40_status_poll follows the
+datasheet's polling procedure and failed 6 checks on the RTL before the
+change.
+
+Worst search longer than the datasheet said
+-------------------------------------------
+The datasheet's worst search (524 logic cycles) counted only bands without a
+good sample. One good dwell sample sends a band into confirmation for up to
+64 cycles, so two searches take 2 × 4 × (16 + 1 + 48 + 64) cycles plus 8 of
+reset and rdy, 1,040 in all, and a part with flickering flags could lock
+after the 600 cycles at which the host was told to give up. The logic
+bench's case r41_search_time runs that pattern and prints the figure, and
+the host's time-out is now 1,200 cycles.
+
 Doubled wire loads, fallback and jitter
 =======================================
 
