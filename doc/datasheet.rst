@@ -27,7 +27,7 @@ from one of four sources, and each names the run that made it:
 Random jitter is an estimate from device noise (``.noise``) and simulated
 sensitivities, since ngspice's devices are silent in transient. Nothing in
 this datasheet is signed off: only a ``signoff run`` whose last line is
-SIGNOFF PASS is. The CI run on a clean clone of 2a06fe5 (``signoff run
+SIGNOFF PASS is. The CI run on a clean clone of 628490f (``signoff run
 signoff/rutil.toml`` in ``.ci/run``) ends in SIGNOFF PASS: the lock
 comparison passes, every one of the 22 rows is met, ``hold_jitter`` among
 them (0.295 ps at ss and 1.6 GHz against 0.5 ps), and the four faults are
@@ -235,7 +235,7 @@ samples in a row, and STATUS.locked and the locked pin rise together.
      - 1.30 µs
 
 The cold start figures come from the model's cold start at each corner in
-the CI run on 2a06fe5 (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
+the CI run on 628490f (``runs/ci-model-*-1p6.txt``), where bands 0 and 1 fail
 and band 2 locks. The row asks for 2 µs at 1.6 GHz. The last two rows come
 from the logic bench's search cases (``make logic``, ``runs/logic.txt``,
 ``search_no_good_cycles`` and ``search_worst_cycles``). The worst case is a
@@ -397,7 +397,7 @@ The lock transient at tt and 3.2 GHz, transistors and model from the same
    :alt: Lock transient
 
 Phase noise of the hold edge by source at ss and 1.6 GHz, from the jitter
-bench of the CI run on 2a06fe5 (an estimate from device noise and simulated
+bench of the CI run on 628490f (an estimate from device noise and simulated
 sensitivities):
 
 .. image:: img/phase_noise_ss.png

@@ -1211,8 +1211,12 @@ pair, the cells' power-down nMOS, the tap buffers' units and the stronger
 set and hold stages added about 140 devices to every transient (about
 9 %), and the loop bench rose by 14 %, the duty bench by 9 %, the jitter bench by 10 % with its off-path
 bounds and retries, and the fallback bench nearly doubled because it now
-simulates past the line's settling. No cut has been tried yet, so the sum
-stands open in the pending list (``bench_cpu``).
+simulates past the line's settling. The jitter bench's cut that follows
+(CPU of the jitter bench) brought the CI run on 628490f, with nothing else
+running, to 12,990 s. The run on 2a06fe5, with the same benches and Icarus
+runs of the logic beside it, used 14,506 s, so the margin is smaller than
+the machine's spread, and the jitter and loop benches stay over their
+budgets (``bench_cpu``).
 
 CPU of the jitter bench
 -----------------------
