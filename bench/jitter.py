@@ -1285,6 +1285,15 @@ def bounded_net_reasons(shares, labels, limit=MINOR_SHARE_PCT):
             for label, share in known_shares(shares, labels).items() if share >= limit]
 
 
+def share_figures(parts, tag):
+    """Each source's rms (ps) and share of the variance (%) as figures."""
+    figures = {}
+    for label, (rms, share) in parts.items():
+        figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
+        figures[f"share_{label}_{tag}_pct"] = share
+    return figures
+
+
 def print_figures(figures):
     """Each figure as 'name = value': a number, or a net's label for the leading source."""
     for key, value in figures.items():
@@ -1386,9 +1395,7 @@ def frequency_run(corner, frequency_ghz, step_check, workers=WORKERS):
     # figures
     figures = {f"band_{tag}": band, f"vlock_{tag}_mv": 1e3 * vlock, f"held_runs_{tag}": len(held_runs),
                f"hold_rms_{tag}_ps": 1e12 * total, f"leading_source_{tag}": noise.leading(variances)}
-    for label, (rms, share) in parts.items():
-        figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
-        figures[f"share_{label}_{tag}_pct"] = share
+    figures |= share_figures(parts, tag)
     for node in NODES:
         found = measured[node.label]
         figures[f"kick_{node.label}_fc"] = 1e15 * node.charge
@@ -1541,9 +1548,7 @@ def fallback_run(corner, frequency_ghz, step_check, workers=WORKERS, whole=()):
                f"vctrl_end_{tag}_mv": 1e3 * level(reference.waves, "vctrl", reference.last_edge),
                f"hold_delay_{tag}_ps": 1e12 * delay, f"hold_rms_{tag}_ps": 1e12 * total,
                f"leading_source_{tag}": noise.leading(variances)}
-    for label, (rms, share) in parts.items():
-        figures[f"share_{label}_{tag}_ps"] = 1e12 * rms
-        figures[f"share_{label}_{tag}_pct"] = share
+    figures |= share_figures(parts, tag)
     for node in FALLBACK_NODES:
         found = responses[node.label]
         figures[f"kick_{node.label}_fc"] = 1e15 * node.charge
@@ -1591,13 +1596,14 @@ def fallback_run(corner, frequency_ghz, step_check, workers=WORKERS, whole=()):
     return figures, 1e12 * total, reasons, notes
 
 
-def fallback_main(corner, options):
+def run_frequencies(run, options, kind=""):
+    """Each input frequency's run(frequency_ghz, step_check) printed, then the worst hold_rms and the CPU; fails on
+    any run's reasons."""
     totals, reasons, cpu = {}, [], 0.0
     for frequency_ghz in frequencies():
         tag = tag_of(frequency_ghz)
-        check = options.step_check and frequency_ghz == max(frequencies())
-        figures, totals[tag], found, notes = fallback_run(corner, frequency_ghz, check, options.workers,
-                                                          options.whole_top)
+        figures, totals[tag], found, notes = run(frequency_ghz,
+                                                 options.step_check and frequency_ghz == max(frequencies()))
         print_figures(figures)
         for note in notes:
             print(note, flush=True)
@@ -1608,7 +1614,7 @@ def fallback_main(corner, options):
     if len(totals) > 1:
         print(f"hold_rms_worst_frequency = {tag}")
     print(f"cpu_s = {cpu:.4g}")
-    print("hold_rms_ps and every share are fallback estimates from device noise and simulated sensitivities, not "
+    print(f"hold_rms_ps and every share are {kind}estimates from device noise and simulated sensitivities, not "
           "from a noiseless transient")
     if reasons:
         raise measure.MeasureError("; ".join(reasons))
@@ -1637,27 +1643,11 @@ def main():
         parser.error(f"no net {unknown[0]} on the fallback path")
     corner = sim.current_corner()
     if options.fallback:
-        fallback_main(corner, options)
-        return
-    totals, reasons, cpu = {}, [], 0.0
-    for frequency_ghz in frequencies():
-        tag = tag_of(frequency_ghz)
-        check = options.step_check and frequency_ghz == max(frequencies())
-        figures, totals[tag], found, notes = frequency_run(corner, frequency_ghz, check, options.workers)
-        print_figures(figures)
-        for note in notes:
-            print(note, flush=True)
-        reasons += [f"{tag}: {reason}" for reason in found]
-        cpu += figures[f"cpu_s_{tag}"]
-    tag, worst = noise.worst(totals)
-    print(f"hold_rms_ps = {worst:.4g}")
-    if len(totals) > 1:
-        print(f"hold_rms_worst_frequency = {tag}")
-    print(f"cpu_s = {cpu:.4g}")
-    print("hold_rms_ps and every share are estimates from device noise and simulated sensitivities, not from a "
-          "noiseless transient")
-    if reasons:
-        raise measure.MeasureError("; ".join(reasons))
+        run_frequencies(lambda frequency_ghz, check: fallback_run(corner, frequency_ghz, check, options.workers,
+                                                                  options.whole_top), options, "fallback ")
+    else:
+        run_frequencies(lambda frequency_ghz, check: frequency_run(corner, frequency_ghz, check, options.workers),
+                        options)
 
 
 if __name__ == "__main__":

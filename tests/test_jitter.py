@@ -1,5 +1,8 @@
 """Known-answer tests of the jitter bench's own measurements: raw files, edges, kick windows, restarts and checks."""
 
+import argparse
+import contextlib
+import io
 import math
 import re
 import tempfile
@@ -1365,19 +1368,58 @@ class FallbackRun(unittest.TestCase):
         self.assertEqual(reasons, [])
 
 
+class RunFrequencies(unittest.TestCase):
+    def run_all(self, rms, reasons=()):
+        options = argparse.Namespace(step_check=True)
+        calls = []
+
+        def run(frequency_ghz, check):
+            calls.append((frequency_ghz, check))
+            tag = jitter.tag_of(frequency_ghz)
+            return {f"cpu_s_{tag}": 10.0}, rms[tag], list(reasons), []
+
+        output = io.StringIO()
+        with unittest.mock.patch.dict(jitter.os.environ, {}, clear=False), contextlib.redirect_stdout(output):
+            jitter.os.environ.pop("SIGNOFF_FIN", None)
+            jitter.run_frequencies(run, options, "fallback ")
+        return calls, output.getvalue()
+
+    def test_worst_frequency_in_either_order_and_the_check_at_the_highest(self):
+        for rms, tag in (({"1p6": 0.3, "3p2": 0.2}, "1p6"), ({"1p6": 0.2, "3p2": 0.3}, "3p2")):
+            calls, text = self.run_all(rms)
+            self.assertEqual(calls, [(1.6, False), (3.2, True)])
+            self.assertIn("hold_rms_ps = 0.3\n", text)
+            self.assertIn(f"hold_rms_worst_frequency = {tag}\n", text)
+            self.assertIn("cpu_s = 20\n", text)
+            self.assertIn("every share are fallback estimates", text)
+
+    def test_a_run_with_reasons_fails(self):
+        with self.assertRaisesRegex(Error, "1p6: a reason; 3p2: a reason"):
+            self.run_all({"1p6": 0.3, "3p2": 0.2}, ["a reason"])
+
+
 class FallbackOptions(unittest.TestCase):
     def parse(self, *words):
+        """The runner and options that main hands to run_frequencies, and the fallback and normal runs it calls."""
         with unittest.mock.patch.object(jitter.sys, "argv", ["jitter.py", *words]), \
-                unittest.mock.patch.object(jitter, "fallback_main") as fallback, \
+                unittest.mock.patch.object(jitter, "run_frequencies") as frequencies, \
+                unittest.mock.patch.object(jitter, "fallback_run") as fallback, \
+                unittest.mock.patch.object(jitter, "frequency_run") as normal, \
                 unittest.mock.patch.object(jitter.sim, "current_corner", return_value="corner"), \
                 unittest.mock.patch("sys.stderr"):
             jitter.main()
-        return fallback
+            run, options = frequencies.call_args.args[:2]
+            run(1.6, False)
+        return options, fallback, normal
 
-    def test_fallback_runs_its_own_main(self):
-        fallback = self.parse("--fallback", "--whole-top", "reff", "--whole-top", "outbuf_y1")
-        options = fallback.call_args.args[1]
+    def test_fallback_runs_its_own_run(self):
+        options, fallback, normal = self.parse("--fallback", "--whole-top", "reff", "--whole-top", "outbuf_y1")
         self.assertEqual(options.whole_top, ["reff", "outbuf_y1"])
+        self.assertEqual(fallback.call_args.args, ("corner", 1.6, False, jitter.WORKERS, ["reff", "outbuf_y1"]))
+        normal.assert_not_called()
+        options, fallback, normal = self.parse()
+        fallback.assert_not_called()
+        self.assertEqual(normal.call_args.args, ("corner", 1.6, False, jitter.WORKERS))
 
     def test_whole_top_needs_fallback_and_a_fallback_net(self):
         for words in (("--whole-top", "reff"), ("--fallback", "--whole-top", "refh")):
