@@ -1214,9 +1214,11 @@ bounds and retries, and the fallback bench nearly doubled because it now
 simulates past the line's settling. The jitter bench's cut that follows
 (CPU of the jitter bench) brought the CI run on 628490f, with nothing else
 running, to 12,990 s. The run on 2a06fe5, with the same benches and Icarus
-runs of the logic beside it, used 14,506 s, so the margin is smaller than
-the machine's spread, and the jitter and loop benches stay over their
-budgets (``bench_cpu``).
+runs of the logic beside it, used 14,506 s, and the run on 4ad2bcc, the
+same benches again with nothing else running, 14,107 s, every bench 5 to
+18 % heavier than on 628490f. The margin is smaller than the machine's
+spread, and the jitter and loop benches stay over their budgets
+(``bench_cpu``).
 
 CPU of the jitter bench
 -----------------------

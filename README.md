@@ -364,8 +364,11 @@ took 1,063 and 985 s at ss against 1,272 and 1,262 s in the run on 0e76775
 window is widened to 14 kicks and not 20, and the off-path checks take their
 single kicks from the sweep (design notes, CPU of the jitter bench). The
 same benches used 14,506 s on 2a06fe5 earlier the same day, with
-Icarus runs of the logic sharing the machine, and the circuits of 0e76775
-used 18,307 s on 77c8c75 on another day (`runs/time-ci-77c8c75.txt`).
+Icarus runs of the logic sharing the machine, and 14,107 s on 4ad2bcc 50
+minutes after it with nothing else running, every bench 5 to 18 % heavier
+(`runs/time-ci-4ad2bcc.txt`); the circuits of 0e76775 used 18,307 s on
+77c8c75 on another day (`runs/time-ci-77c8c75.txt`). The sum is therefore
+met with a margin smaller than the machine's spread.
 Every bench ran its own circuits, with no run shared between benches. The
 jitter bench, the loop bench at every corner and the duty bench at 1.6 GHz
 at ss are still over their budgets (`bench_cpu` in `signoff/pending`). CPU
