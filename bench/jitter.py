@@ -1285,6 +1285,14 @@ def bounded_net_reasons(shares, labels, limit=MINOR_SHARE_PCT):
             for label, share in known_shares(shares, labels).items() if share >= limit]
 
 
+def half_step_figures(label, tag, coarse, fine):
+    """The change (%) of a net's integral of Gamma and of Gamma squared at half the step."""
+    coarse_sum, coarse_square = integrals(coarse)
+    fine_sum, fine_square = integrals(fine)
+    return {f"half_step_{label}_{tag}_integral_pct": 100 * (fine_sum / coarse_sum - 1),
+            f"half_step_{label}_{tag}_square_pct": 100 * (fine_square / coarse_square - 1)}
+
+
 def share_figures(parts, tag):
     """Each source's rms (ps) and share of the variance (%) as figures."""
     figures = {}
@@ -1422,10 +1430,7 @@ def frequency_run(corner, frequency_ghz, step_check, workers=WORKERS):
             results = parallel(sweep_calls(setup, window, f"jitter_half_step_{label}_{tag}", step / 2), workers)
             stages["half_step"] += sum(result[1] for result in results)
             fine = window_response(window.node, window.before, window.spacing, sweep_shifts(window, results))
-            coarse_sum, coarse_square = integrals(responses[label])
-            fine_sum, fine_square = integrals(fine)
-            figures[f"half_step_{label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
-            figures[f"half_step_{label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
+            figures |= half_step_figures(label, tag, responses[label], fine)
     figures[f"cpu_s_{tag}"] = sum(stages.values())
     figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
 
@@ -1583,10 +1588,7 @@ def fallback_run(corner, frequency_ghz, step_check, workers=WORKERS, whole=()):
             stages["half_step"] += sum(result[1] for result in results)
             fine = window_response(window.node, window.before, window.spacing,
                                    sweep_shifts(dataclasses.replace(window), results))
-            coarse_sum, coarse_square = integrals(responses[label])
-            fine_sum, fine_square = integrals(fine)
-            figures[f"half_step_{label}_{tag}_integral_pct"] = 100 * (fine_sum / coarse_sum - 1)
-            figures[f"half_step_{label}_{tag}_square_pct"] = 100 * (fine_square / coarse_square - 1)
+            figures |= half_step_figures(label, tag, responses[label], fine)
     figures[f"cpu_s_{tag}"] = sum(stages.values())
     figures |= {f"cpu_{stage}_{tag}_s": value for stage, value in stages.items()}
 
