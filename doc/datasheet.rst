@@ -247,9 +247,18 @@ cold-start row, which the model's ordinary search meets. A search that ends
 without lock is retried once from band 0. When the second one fails too,
 the sequencer sets cal_fail, asserts fb and powers the line down 4 cycles
 later, once the output buffer has switched. After a clock loss (clk_ok low
-from the clock detector, which times out 2 to 5 ns after the last input
-edge) the sequencer and STATUS are reset, the host registers are kept and
-the search starts again when edges return.
+from the clock detector) the sequencer and STATUS are reset, the host
+registers are kept and the search starts again when edges return.
+
+At the three judged corners the clock detector times out 2 to 5 ns after
+the last input edge. At tt it reads 3.34 ns with the input stopped low and
+3.45 ns stopped high (``make monitors``, ``runs/monitors-tt.txt``). At ss
+and ff it reads 3.99 and 2.35 ns stopped low (``make model-params``,
+``clkdet_timeout_ps`` in ``model/params/ss.txt`` and ``ff.txt``), and the
+input stopped high was not run there. Away from the judged corners the
+time-out spreads further. It is shorter than 2 ns at ff and 125 °C and
+longer than 5 ns at ss and −40 °C, where no bench of the project gives a
+figure.
 
 A write to DUTY reaches the output about 11 input cycles after the logic
 edge that takes it. The logic puts the new code on sel one logic cycle after
@@ -300,8 +309,13 @@ Fallback against normal mode
 ----------------------------
 
 In fallback the output is the inverted input through the input buffer and
-the output buffer's fallback input. The line and its biases are powered
-down, so the line's path carries no edge. The table compares it with normal mode at the 50 %
+the output buffer's fallback input. The line and the bias are powered
+down, so the line's path carries no edge. The control bias keeps drawing a
+current that rises with the vctrl held on the loop capacitor. Its pdn
+switches pull vcn low and vcp to the supply, but its sixteen vctrl-gated
+units still conduct from vcp into their degeneration resistor. In fallback
+the pump is off and no preset is made, so vctrl stays where the search or
+the lock left it. The table compares fallback with normal mode at the 50 %
 setting (code 3) at each corner and both ends of the range. Normal mode's
 duty and power come from the duty bench in the closed loop, fallback's from
 the fallback bench, both with seed 1001 and the same supply, which carries
@@ -461,9 +475,12 @@ enabled, and at tt a first code that was never loaded (``review_R8``,
 hold edge at ss and 3.2 GHz (12.6 ps with seed 1001) against the 15 ps asked
 (``review_R8_select_settle``).
 
-**Clock loss.** If clk_in stops for more than 2 to 5 ns, locked falls and
-the sequencer restarts once edges return. The host registers, DUTY among
-them, are kept.
+**Clock loss.** At the three judged corners, if clk_in stops for more than
+2 to 5 ns, locked falls and the sequencer restarts once edges return. The
+host registers, DUTY among them, are kept. The time-out is shorter than
+2 ns at ff and 125 °C and longer than 5 ns at ss and −40 °C (Start-up and
+calibration), so a host can count neither on riding through a 2 ns gap in
+its clock nor on locked falling within 5 ns of a stop.
 
 Duty over the named seeds
 -------------------------
@@ -513,8 +530,13 @@ reason. The ones an integrator should know:
   around the toggle (review finding R9). Enter and leave fallback through the
   sequencer, as the logic does.
 - **Power-down.** CTRL mode 3 reaches the same analog state as fallback: the
-  line is powered down and clk_out carries the inverted input. The input
-  buffer, the divider, the clock detector and the logic keep running.
+  line and the bias are powered down and clk_out carries the inverted
+  input. The input buffer, the divider, the clock detector and the logic
+  keep running. The control bias keeps drawing a current that rises with
+  the vctrl held on the loop capacitor, so the fallback power of the mode
+  table, read with vctrl at 0 V, is not the power-down figure whenever a
+  search or a lock has left vctrl inside the working window. No bench of the
+  project measures the power with vctrl held.
 - **Pre-layout.** Nothing analog is drawn. Doubled wire loads stand in for
   layout, and the doubled-load figures are given beside the estimated ones
   above. With doubled wire loads the lock window's early side widens to

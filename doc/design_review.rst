@@ -174,8 +174,8 @@ the transistor schematic; each names its corner, seed and run.
    * - R11
      - With the input stopped, the logic freezes with locked set.
      - major
-     - ``rutil_clkdet`` resets the logic after 2 to 5 ns without an edge; the
-       sequencer waits for the bias's rdy.
+     - ``rutil_clkdet`` resets the logic after 2 to 5 ns without an edge at
+       the judged corners; the sequencer waits for the bias's rdy.
      - Time-out 3.34 ns (input stopped low) and 3.45 ns (stopped high) (``make
        monitors``). Logic bench on the model at each corner's parameters: a 20
        ns stop while locked at 1.6 and 3.2 GHz, restarted at the same and at

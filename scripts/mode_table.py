@@ -27,10 +27,14 @@ Every figure comes from the transistor schematic with mismatch seed 1001 and the
 The normal mode runs the closed loop at duty code 3 (50 % track), and its duty and supply power are taken over
 code 3's settled period in the duty bench's transient. The fallback bench holds fb and pdn high with a 50 % input.
 Both benches supply the analog top alone from vdd, the output buffer's 20 fF load included, so their powers
-compare. In fallback the line, the bias and the control bias are powered down. The fallback bench measures from
-2.5 ns on, where the powered-down line has come to rest, so its power is the settled figure, and the line edges
-column counts the edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in
-every input cycle, and the bench fails on any.
+compare. In fallback the line and the bias are powered down. The fallback bench measures from 2.5 ns on, where
+the powered-down line has come to rest, so its power is the settled figure, and the line edges column counts the
+edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in every input cycle, and the bench fails on any.
+
+The fallback bench starts from a uic operating point and nothing charges the loop capacitor, so its power column
+holds with vctrl discharged (0 V). The control bias keeps drawing a current that rises with vctrl, so with vctrl
+held inside the working window, where a search or a lock leaves it, the fallback power is higher. No bench of the
+project measures it there.
 
 Both jitter columns give the hold edge's rms from the jitter bench's noise budget, which takes device noise from
 10 kHz to fin/2 through simulated kick sensitivities, so each is an estimate and not a measured transient. The
