@@ -367,8 +367,11 @@ same benches used 14,506 s on 2a06fe5 earlier the same day, with
 Icarus runs of the logic sharing the machine, and 14,107 s on 4ad2bcc 50
 minutes after it with nothing else running, every bench 5 to 18 % heavier
 (`runs/time-ci-4ad2bcc.txt`); the circuits of 0e76775 used 18,307 s on
-77c8c75 on another day (`runs/time-ci-77c8c75.txt`). The sum is therefore
-met with a margin smaller than the machine's spread.
+77c8c75 on another day (`runs/time-ci-77c8c75.txt`). The run on 0174f3a,
+on another day with the same circuits and nothing else running, used
+24,174 s in 59 minutes, every bench 1.5 to 2.6 times its CPU on 628490f
+(`runs/time-ci-0174f3a.txt`). The sum is therefore met only on some days,
+with a margin smaller than the machine's spread.
 Every bench ran its own circuits, with no run shared between benches. The
 jitter bench, the loop bench at every corner and the duty bench at 1.6 GHz
 at ss are still over their budgets (`bench_cpu` in `signoff/pending`). CPU
