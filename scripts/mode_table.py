@@ -29,7 +29,8 @@ code 3's settled period in the duty bench's transient. The fallback bench holds 
 Both benches supply the analog top alone from vdd, the output buffer's 20 fF load included, so their powers
 compare. In fallback the line and the bias are powered down. The fallback bench measures from 2.5 ns on, where
 the powered-down line has come to rest, so its power is the settled figure, and the line edges column counts the
-edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in every input cycle, and the bench fails on any.
+edges of ph0, ph1, hold and the line's nodes in that window. A running line would make four in every input cycle,
+and the bench fails on any.
 
 The fallback bench starts from a uic operating point and nothing charges the loop capacitor, so its power column
 holds with vctrl discharged (0 V). The control bias keeps drawing a current that rises with vctrl, so with vctrl
